@@ -1,0 +1,48 @@
+decision time at code 16
+.include $ROOT/benches/lib/slice_fixture.spice
+.param vr=0.4267 overdrive=0.005
+
+* supplies and references
+VDD VDD 0 {vdd}
+VDDL VDDL 0 {vdd}
+VCMS CMSRC 0 {vcm}
+VRPS REFPSRC 0 {vcm+vr}
+VRNS REFNSRC 0 {vcm-vr}
+
+* 200 MHz clock, first rise at 5 ns
+VCK CLKSRC 0 PULSE(0 {vdd} 5n 100p 100p 2.4n 5n)
+
+* code 16
+VC0 C0 0 0
+VC1 C1 0 0
+VC2 C2 0 0
+VC3 C3 0 0
+VC4 C4 0 {vdd}
+
+* input below, above, then below the threshold
+VSRC SRC 0 PWL(0 {vcm-overdrive} 8.0n {vcm-overdrive} 8.1n {vcm+overdrive} 13.0n {vcm+overdrive} 13.1n {vcm-overdrive})
+
+XF SRC CMSRC REFPSRC REFNSRC CLKSRC C0 C1 C2 C3 C4 Q VDD VDDL 0 slice_fixture
+
+.control
+set num_threads=1
+tran 10p 19n
+let half = v(VDD)[0]/2
+
+* a wrong or missing decision counts as a whole period
+let tpos = 5e-9
+let tneg = 5e-9
+meas tran tpos trig v(xf.CMP) val=$&half td=10n rise=1 targ v(Q) val=$&half td=10n rise=1
+meas tran tneg trig v(xf.CMP) val=$&half td=15n rise=1 targ v(Q) val=$&half td=15n fall=1
+meas tran qpos find v(Q) at=14.9n
+meas tran qneg find v(Q) at=18.9n
+if qpos < half
+  let tpos = 5e-9
+end
+if qneg > half
+  let tneg = 5e-9
+end
+echo "pos $&tpos" > decision.txt
+echo "neg $&tneg" >> decision.txt
+.endc
+.end

@@ -1,0 +1,50 @@
+power at 200 MS/s
+.include $ROOT/circuits/quantizer.spice
+.include $ROOT/benches/lib/quantizer_sources.spice
+.include $ROOT/benches/lib/uniform_codes.spice
+.include $ROOT/tests/cases/power64.spice
+.param vr=0.4267
+
+* supplies and references
+* The code buffers have their own supply, because logic is left out of the figure.
+VDD VDD 0 {vdd}
+VDDL VDDL 0 {vdd}
+VCMS CMSRC 0 {vcm}
+VRPS REFPSRC 0 {vcm+vr}
+VRNS REFNSRC 0 {vcm-vr}
+
+* 200 MHz clock, first rise at 5 ns
+VCK CLKSRC 0 PULSE(0 {vdd} 5n 100p 100p 2.4n 5n)
+
+XSRC vsrc CMSRC REFPSRC REFNSRC CLKSRC VIN VCM VREFP VREFN CLK quantizer_sources
+XCODE
++ T1_0 T1_1 T1_2 T1_3 T1_4 T2_0 T2_1 T2_2 T2_3 T2_4 T3_0 T3_1 T3_2 T3_3 T3_4 T4_0 T4_1 T4_2 T4_3 T4_4 T5_0 T5_1 T5_2 T5_3 T5_4 T6_0 T6_1 T6_2 T6_3 T6_4 T7_0 T7_1 T7_2 T7_3 T7_4 VDDL 0 uniform_codes
+XQ VIN VCM VREFP VREFN CLK
++ T1_0 T1_1 T1_2 T1_3 T1_4 T2_0 T2_1 T2_2 T2_3 T2_4 T3_0 T3_1 T3_2 T3_3 T3_4 T4_0 T4_1 T4_2 T4_3 T4_4 T5_0 T5_1 T5_2 T5_3 T5_4 T6_0 T6_1 T6_2 T6_3 T6_4 T7_0 T7_1 T7_2 T7_3 T7_4
++ D0 D1 D2 CLK_EQ VDD 0 quantizer
+
+* start the divider in a known state
+.ic v(xq.xclk.div0)=0 v(xq.xclk.div1)=0
+
+.control
+set num_threads=1
+save v(VDD) v(CMSRC) v(REFPSRC) v(REFNSRC) i(VDD) i(VCMS) i(VRPS) i(VRNS)
+tran 50p 330n
+
+* average over 64 whole conversions
+meas tran supply_ma avg i(VDD) from=5n to=325n
+meas tran common_ma avg i(VCMS) from=5n to=325n
+meas tran refp_ma avg i(VRPS) from=5n to=325n
+meas tran refn_ma avg i(VRNS) from=5n to=325n
+let supply_mw = -1e3*v(VDD)[0]*supply_ma
+let common_mw = -1e3*v(CMSRC)[0]*common_ma
+let refp_mw = -1e3*v(REFPSRC)[0]*refp_ma
+let refn_mw = -1e3*v(REFNSRC)[0]*refn_ma
+let power_mw = supply_mw + common_mw + refp_mw + refn_mw
+echo "supply_mw = $&supply_mw"
+echo "vrefp_mw = $&refp_mw"
+echo "vrefn_mw = $&refn_mw"
+echo "common_mode_mw = $&common_mw"
+echo "power_mw = $&power_mw"
+.endc
+.end

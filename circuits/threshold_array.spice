@@ -1,0 +1,95 @@
+* Threshold array
+.subckt threshold_array TOP VCM VREFP VREFN DAC B0 B1 B2 B3 B4 VDD VSS
+
+* DAC phases
+* DACB opens the common-mode switches' n side and closes the shared VREFP switch,
+* DAC2 closes the shared VREFN switch one gate later, so the plates leave VCM first.
+XMD1 DACB DAC VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMD2 DACB DAC VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMD3 DAC2 DACB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD4 DAC2 DACB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* shared reference switches
+* about three times the largest group driver, so the shared part adds a third of its resistance
+XMRP PR DACB VREFP VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMRN NR DAC2 VREFN VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* group drivers, an inverter between PR and NR for each bit
+* Widths scale with the group, so every group settles with the same time constant,
+* 1.2 um of p and 0.25 um of n for each unit. The p side is the slow one, because its
+* source sits at VREFP and its well at VDD. B high sends the group to VREFN.
+XMP4 BOT4 B4 PR VDD sky130_fd_pr__pfet_01v8 w=19.2 l=0.15 ad=5.568 as=5.568 pd=38.98 ps=38.98
+XMN4 BOT4 B4 NR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP3 BOT3 B3 PR VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78
+XMN3 BOT3 B3 NR VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP2 BOT2 B2 PR VDD sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XMN2 BOT2 B2 NR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP1 BOT1 B1 PR VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMN1 BOT1 B1 NR VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMP0 BOT0 B0 PR VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMN0 BOT0 B0 NR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* termination unit, always to VREFP
+XMPT BOTT VSS PR VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+
+* common-mode switches, on while DAC is low
+* The track phase leaves 2.5 ns, so these are a quarter of the group drivers.
+XMC4N BOT4 DACB VCM VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMC4P BOT4 DAC VCM VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMC3N BOT3 DACB VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMC3P BOT3 DAC VCM VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMC2N BOT2 DACB VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMC2P BOT2 DAC VCM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMC1N BOT1 DACB VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMC1P BOT1 DAC VCM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMC0N BOT0 DACB VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMC0P BOT0 DAC VCM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCTN BOTT DACB VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCTP BOTT DAC VCM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire estimates
+* top plate straps across the common-centroid matrix, about 100 um of metal 4
+CWT TOP VSS 4f
+* bottom-plate straps, about 0.5 fF for each unit, and the shared reference rails
+CW4 BOT4 VSS 8f
+CW3 BOT3 VSS 4f
+CW2 BOT2 VSS 2f
+CW1 BOT1 VSS 1f
+CW0 BOT0 VSS 0.5f
+CWTT BOTT VSS 0.5f
+CWPR PR VSS 5f
+CWNR NR VSS 5f
+
+* units, 1.8 um square, 7.6 fF each
+XC4_1 TOP BOT4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XC4_2 TOP BOT4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XC4_3 TOP BOT4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XC4_4 TOP BOT4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XC4_5 TOP BOT4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XC4_6 TOP BOT4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XC4_7 TOP BOT4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XC4_8 TOP BOT4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XC4_9 TOP BOT4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XC4_10 TOP BOT4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XC4_11 TOP BOT4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XC4_12 TOP BOT4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XC4_13 TOP BOT4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XC4_14 TOP BOT4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XC4_15 TOP BOT4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XC4_16 TOP BOT4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XC3_1 TOP BOT3 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XC3_2 TOP BOT3 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XC3_3 TOP BOT3 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XC3_4 TOP BOT3 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XC3_5 TOP BOT3 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XC3_6 TOP BOT3 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XC3_7 TOP BOT3 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XC3_8 TOP BOT3 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XC2_1 TOP BOT2 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XC2_2 TOP BOT2 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XC2_3 TOP BOT2 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XC2_4 TOP BOT2 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XC1_1 TOP BOT1 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XC1_2 TOP BOT1 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XC0_1 TOP BOT0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCT_1 TOP BOTT sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+.ends threshold_array

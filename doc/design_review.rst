@@ -1,0 +1,76 @@
+Design review findings
+======================
+
+The plan was reviewed before design work started, and again later by reading the plan and the
+specification. Each row gives the failing case that was worked through, its severity, the fix
+taken into the design, and the bench, test or later part that covers it. A part named as later is
+not built yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The MIM capacitance moves by -22 % and +27 % at the cap corners while the top-plate
+       parasitic stays, so with the references trimmed at typical the end codes drift by 11 to
+       16 mV on a 1.3 um unit, and a decision 5 mV past the threshold at code 0 or 31 comes out
+       wrong.
+     - high
+     - Decision time is measured at code 16, where gain error vanishes. The unit is 1.8 um
+       square (7.6 fF), the parasitic is held under 7 % of the plate, and the end-code gain error
+       has its own 7 mV budget line.
+     - ``decision`` bench at four corners, ``budget.gain_error_mv`` at four corners
+   * - R2
+     - A slice bench with only the package between the reference sources and the slice rings at
+       10 to 15 GHz and leaves the references tens of millivolts off when the comparator fires.
+     - medium
+     - ``reference_decap`` is a block of its own, and every slice bench carries one seventh of it
+       (``reference_decap_slice``).
+     - ``budget.settling_mv`` at four corners
+   * - R3
+     - A planted fault of one StrongARM input at twice its width is caught only on the dummy side
+       and only from about 40 mV of offset, and a fault inside ``threshold_array`` cancels between
+       the two plates.
+     - medium
+     - The circuit faults are the dummy-side input device at four times its width and the dummy
+       array tied to code 15 in the slice.
+     - later: the faults come with the model and the layout
+   * - R4
+     - D0 passes two mux levels, so a capture clock late in the period takes a stale D0, and a new
+       code could reach the bottom-plate drivers after the next DAC edge.
+     - high
+     - CLK_EQ rises after TRACK falls and before CMP, so the flops take the code that the SR
+       latches still hold from the previous conversion. Each slice keeps its code in latches that
+       are transparent only while TRACK is high.
+     - ``loop`` bench (``code_errors``) at four corners; later: slack of the flow
+   * - R5
+     - Dropping TRAIN freezes a random point of the sign dither and costs up to 0.7 bit.
+     - medium
+     - A running average of each code is loaded when TRAIN falls.
+     - later: running-average hold, entropy bench and logic bench
+   * - R6
+     - The reference droop at the slow corner fills the settling line with 200 pF of decoupling,
+       and a MOS gate on VREFN gives a fraction of its drawn value.
+     - medium
+     - The decoupling is 450 pF effective at each reference, built from MIM units.
+     - ``budget.settling_mv`` at ``ss_hot`` and ``ss_cold``
+   * - R7
+     - An 800-conversion ramp at the planned simulation rate takes 21 minutes at each corner.
+     - medium
+     - The ramp runs from -350 mV to +350 mV in 2 mV steps (351 conversions), and the threshold
+       searches use 8 bisection steps in a 40 mV window.
+     - run times in the README
+   * - S1
+     - LOAD writes only the code. After loading T4 = 5 and training for 256 updates, the average
+       has reached only about 9, so dropping TRAIN loads code 9 and 76 % of samples fall below T4.
+       Codes loaded with TRAIN high return to near the uniform codes when TRAIN falls.
+     - high
+     - LOAD writes LOAD_CODE into the code and into its average with a zero fraction. A hold
+       changes codes only on the falling edge of TRAIN and never the code being loaded in that
+       cycle.
+     - later: running-average hold and its two logic bench sequences

@@ -1,0 +1,200 @@
+"""Quantizer figures"""
+
+import numpy as np
+
+from kilhist import MeasurementError
+
+STEP = 0.025
+MID_CODE = 16
+CODE_COUNT = 32
+LEVELS = 8
+GUARD = 0.025
+SEARCH_HALF_WIDTH = 0.020
+SEARCH_STEPS = 8
+SEARCH_STEP = 2 * SEARCH_HALF_WIDTH / 2**SEARCH_STEPS
+
+
+def threshold_volts(code):
+    """Programmed threshold relative to VCM."""
+    return STEP * (np.asarray(code, dtype=float) - MID_CODE)
+
+
+def histogram(codes, levels=LEVELS):
+    codes = np.asarray(codes)
+    if codes.size == 0:
+        raise MeasurementError("no codes to count")
+    if not np.issubdtype(codes.dtype, np.integer) or codes.min() < 0 or codes.max() >= levels:
+        raise MeasurementError(f"codes must be integers from 0 to {levels - 1}")
+    return np.bincount(codes, minlength=levels)
+
+
+def entropy_bits(codes, levels=LEVELS):
+    """Shannon entropy of the code histogram in bits."""
+    counts = histogram(codes, levels)
+    share = counts[counts > 0] / counts.sum()
+    return float(abs(np.sum(share * np.log2(share))))
+
+
+def tree_codes(inputs, thresholds):
+    """Code of the binary-search mux tree, and each input's distance from the thresholds on its path."""
+    inputs = np.asarray(inputs, dtype=float)
+    levels = threshold_volts(thresholds)
+    if levels.shape != (len(inputs), 7):
+        raise MeasurementError(f"thresholds must have shape ({len(inputs)}, 7), not {levels.shape}")
+    rows = np.arange(len(inputs))
+
+    # Walk the tree, T4 then T2 or T6 then T1, T3, T5 or T7
+    top = levels[:, 3]
+    d2 = inputs > top
+    middle = np.where(d2, levels[:, 5], levels[:, 1])
+    d1 = inputs > middle
+    bottom = levels[rows, 4 * d2 + 2 * d1]
+    d0 = inputs > bottom
+
+    codes = 4 * d2.astype(int) + 2 * d1.astype(int) + d0.astype(int)
+    path = np.column_stack([top, middle, bottom])
+    return codes, np.min(np.abs(path - inputs[:, None]), axis=1)
+
+
+def _matched(inputs, codes):
+    inputs = np.asarray(inputs, dtype=float)
+    codes = np.asarray(codes)
+    if inputs.shape != codes.shape or inputs.ndim != 1:
+        raise MeasurementError("inputs and codes must be 1-D arrays of equal length")
+    return inputs, codes
+
+
+def ramp_figures(inputs, codes, thresholds):
+    """Bubbles, missing codes and transition error of a slow ramp."""
+    inputs, codes = _matched(inputs, codes)
+    thresholds = np.asarray(thresholds)
+    if len(inputs) < 2:
+        raise MeasurementError("a ramp needs at least two conversions")
+    if thresholds.shape != (len(inputs), 7):
+        raise MeasurementError(f"thresholds must have shape ({len(inputs)}, 7), not {thresholds.shape}")
+    if np.any(thresholds != thresholds[0]):
+        raise MeasurementError("the programmed thresholds change during the ramp")
+    counts = histogram(codes)
+
+    # Sort along the ramp
+    order = np.argsort(inputs, kind="stable")
+    ramp = inputs[order]
+    along = codes[order]
+    bubbles = int(np.count_nonzero(np.diff(along) < 0))
+
+    # Place each transition by code density
+    # A transition beyond either end of the ramp is placed at that end, which bounds its error from below.
+    transitions = np.empty(7)
+    for k in range(1, 8):
+        below = int(np.count_nonzero(codes < k))
+        if below == 0:
+            transitions[k - 1] = ramp[0]
+        elif below == len(ramp):
+            transitions[k - 1] = ramp[-1]
+        else:
+            transitions[k - 1] = (ramp[below - 1] + ramp[below]) / 2
+
+    programmed = threshold_volts(thresholds[0])
+    return {
+        "bubbles": bubbles,
+        "missing_codes": int(np.count_nonzero(counts == 0)),
+        "transition_error_mv": float(np.max(np.abs(transitions - programmed)) * 1e3),
+        "transitions": transitions,
+        "programmed": programmed,
+    }
+
+
+def loop_figures(inputs, thresholds, codes, guard=GUARD):
+    """Code errors against the mux tree at the thresholds in effect, outside the guard band."""
+    inputs, codes = _matched(inputs, codes)
+    expected, margin = tree_codes(inputs, thresholds)
+    checked = margin >= guard
+    if not np.any(checked):
+        raise MeasurementError("every conversion lies inside the guard band, so none could be checked")
+    return {
+        "code_errors": int(np.count_nonzero(codes[checked] != expected[checked])),
+        "checked": int(np.count_nonzero(checked)),
+    }
+
+
+def equalize_figures(codes, adapting=256, judged=512):
+    """Entropy after adaptation, with the histograms before and after."""
+    codes = np.asarray(codes)
+    if len(codes) < adapting + judged:
+        raise MeasurementError(f"{len(codes)} conversions, fewer than the {adapting + judged} needed")
+    return {
+        "entropy_bits": entropy_bits(codes[-judged:]),
+        "before": histogram(codes[:adapting]),
+        "after": histogram(codes[-judged:]),
+    }
+
+
+def bracket_thresholds(codes, lows, highs):
+    """Threshold of each searched code from its bisection bracket.
+
+    Also returns the saturation of each bracket: -1 at the bottom of its
+    window, +1 at the top, 0 inside. A saturated threshold is given at the
+    window edge and is only known to lie beyond it.
+    """
+    codes = np.asarray(codes)
+    lows = np.asarray(lows, dtype=float)
+    highs = np.asarray(highs, dtype=float)
+    if not (codes.shape == lows.shape == highs.shape) or codes.ndim != 1:
+        raise MeasurementError("codes and brackets must be 1-D arrays of equal length")
+    if not np.all(np.isfinite(lows) & np.isfinite(highs)) or np.any(highs <= lows):
+        raise MeasurementError("every bracket must have a finite low end below its high end")
+
+    # Check each bracket against its search window
+    centre = threshold_volts(codes)
+    bottom = centre - SEARCH_HALF_WIDTH
+    top = centre + SEARCH_HALF_WIDTH
+    tolerance = SEARCH_STEP / 4
+    outside = (lows < bottom - tolerance) | (highs > top + tolerance)
+    if np.any(outside):
+        code = codes[np.argmax(outside)]
+        raise MeasurementError(f"the bracket of code {code} lies outside its 40 mV search window")
+    below = lows <= bottom + tolerance
+    above = highs >= top - tolerance
+    if np.any(below & above):
+        raise MeasurementError("a bracket spans its whole search window")
+
+    middle = (lows + highs) / 2
+    thresholds = np.where(above, top, np.where(below, bottom, middle))
+    return thresholds, above.astype(int) - below.astype(int)
+
+
+def codes_figures(codes, lows, highs):
+    """Monotonicity and step range of the 32 programmed thresholds."""
+    codes = np.asarray(codes)
+    if sorted(codes.tolist()) != list(range(CODE_COUNT)):
+        raise MeasurementError(f"the search must cover codes 0 to {CODE_COUNT - 1} once each")
+    thresholds, saturation = bracket_thresholds(codes, lows, highs)
+    order = np.argsort(codes)
+    thresholds = thresholds[order]
+    steps = np.diff(thresholds) * 1e3
+    return {
+        "monotonic": int(np.all(steps > 0)),
+        "step_min_mv": float(steps.min()),
+        "step_max_mv": float(steps.max()),
+        "thresholds": thresholds,
+        "saturation": saturation[order],
+    }
+
+
+def offset_figures(codes, lows, highs):
+    """Input-referred offset from the single search at code 16."""
+    codes = np.asarray(codes)
+    if codes.tolist() != [MID_CODE]:
+        raise MeasurementError(f"the offset search must hold exactly one line, for code {MID_CODE}")
+    thresholds, saturation = bracket_thresholds(codes, lows, highs)
+    return {"offset_mv": float(thresholds[0] * 1e3), "saturation": int(saturation[0])}
+
+
+def decision_figures(times):
+    """Worst decision time of both polarities, from {polarity: seconds}."""
+    missing = {"pos", "neg"} - set(times)
+    if missing:
+        raise MeasurementError(f"no decision time for polarity {' '.join(sorted(missing))}")
+    if not all(np.isfinite(times[key]) and times[key] > 0 for key in ("pos", "neg")):
+        raise MeasurementError("decision times must be positive numbers")
+    return {"time_ns": max(times["pos"], times["neg"]) * 1e9}

@@ -1,0 +1,311 @@
+"""Figure function tests"""
+
+import numpy as np
+import pytest
+
+from kilhist import MeasurementError
+from kilhist.figures import (
+    bracket_thresholds,
+    codes_figures,
+    decision_figures,
+    entropy_bits,
+    equalize_figures,
+    loop_figures,
+    offset_figures,
+    ramp_figures,
+    threshold_volts,
+    tree_codes,
+)
+
+UNIFORM = np.array([4, 8, 12, 16, 20, 24, 28])
+STEP = 40e-3 / 256
+
+
+def ideal_codes(inputs, levels):
+    """Thermometer count of ordered levels, for cross-checking the tree."""
+    return np.sum(np.asarray(inputs)[:, None] > np.asarray(levels)[None, :], axis=1)
+
+
+def ramp_inputs():
+    """A 2 mV ramp placed 0.5 mV off the threshold grid, so no input sits on a threshold."""
+    return -0.3495 + 0.002 * np.arange(351)
+
+
+def repeat(codes, count):
+    return np.tile(codes, (count, 1))
+
+
+# Entropy
+
+def test_entropy_of_uniform_codes_is_three_bits():
+    assert entropy_bits(np.arange(8).repeat(5)) == pytest.approx(3.0, abs=1e-12)
+
+
+def test_entropy_of_known_histograms():
+    assert entropy_bits(np.zeros(100, dtype=int)) == pytest.approx(0.0, abs=1e-12)
+    assert entropy_bits(np.array([0, 7] * 10)) == pytest.approx(1.0, abs=1e-12)
+    assert entropy_bits(np.array([0, 0, 3, 5])) == pytest.approx(1.5, abs=1e-12)
+
+
+def test_entropy_rejects_bad_codes():
+    with pytest.raises(MeasurementError):
+        entropy_bits(np.array([], dtype=int))
+    with pytest.raises(MeasurementError):
+        entropy_bits(np.array([0, 8]))
+    with pytest.raises(MeasurementError):
+        entropy_bits(np.array([0.0, 1.0]))
+
+
+# Mux tree
+
+def test_threshold_volts_is_25_mv_per_code_about_16():
+    assert threshold_volts(16) == pytest.approx(0.0)
+    assert threshold_volts(0) == pytest.approx(-0.400)
+    assert threshold_volts(31) == pytest.approx(0.375)
+
+
+def test_tree_matches_thermometer_for_ordered_thresholds():
+    inputs = np.linspace(-0.39, 0.39, 157)
+    codes, _ = tree_codes(inputs, repeat(UNIFORM, len(inputs)))
+    assert np.array_equal(codes, ideal_codes(inputs, threshold_volts(UNIFORM)))
+
+
+def test_tree_follows_its_path_when_thresholds_are_out_of_order():
+    # Pick T6 below T4 and T7 high, so the tree and a thermometer count disagree
+    thresholds = np.array([[20, 24, 12, 16, 4, 8, 28]])
+    codes, margin = tree_codes(np.array([0.030]), thresholds)
+    assert codes.tolist() == [6]
+    assert margin[0] == pytest.approx(0.030)
+
+
+def test_tree_codes_on_each_side_of_t4():
+    inputs = np.array([0.05, 0.15, -0.05, -0.15])
+    codes, margin = tree_codes(inputs, repeat(UNIFORM, 4))
+    assert codes.tolist() == [4, 5, 3, 2]
+    assert margin == pytest.approx([0.05, 0.05, 0.05, 0.05])
+
+
+# Ramp
+
+def test_ideal_ramp_has_no_bubble_or_missing_code():
+    inputs = ramp_inputs()
+    thresholds = repeat(UNIFORM, len(inputs))
+    result = ramp_figures(inputs, ideal_codes(inputs, threshold_volts(UNIFORM)), thresholds)
+    assert result["bubbles"] == 0
+    assert result["missing_codes"] == 0
+    assert result["transition_error_mv"] == pytest.approx(0.5, abs=1e-6)
+    assert result["transitions"] == pytest.approx(threshold_volts(UNIFORM) - 0.0005)
+
+
+def test_ramp_transition_error_takes_the_worst_in_both_orders():
+    inputs = ramp_inputs()
+    thresholds = repeat(UNIFORM, len(inputs))
+    for shift_low, shift_high, worst in ((0.012, -0.005, 11.5), (0.005, -0.012, 12.5)):
+        actual = threshold_volts(UNIFORM).copy()
+        actual[1] += shift_low
+        actual[5] += shift_high
+        result = ramp_figures(inputs, ideal_codes(inputs, actual), thresholds)
+        assert result["transition_error_mv"] == pytest.approx(worst, abs=1e-6)
+
+
+def test_ramp_transition_moves_with_the_sign_of_the_shift():
+    inputs = ramp_inputs()
+    actual = threshold_volts(UNIFORM).copy()
+    actual[2] += 0.010
+    result = ramp_figures(inputs, ideal_codes(inputs, actual), repeat(UNIFORM, len(inputs)))
+    assert result["transitions"][2] == pytest.approx(threshold_volts(12) + 0.0095)
+
+
+def test_ramp_counts_bubbles_and_missing_codes():
+    inputs = ramp_inputs()
+    codes = ideal_codes(inputs, threshold_volts(UNIFORM))
+    thresholds = repeat(UNIFORM, len(inputs))
+
+    # Swap two codes around the T3 transition
+    bubbled = codes.copy()
+    index = np.flatnonzero(codes == 3)[0]
+    bubbled[index - 1], bubbled[index] = bubbled[index], bubbled[index - 1]
+    assert ramp_figures(inputs, bubbled, thresholds)["bubbles"] == 1
+
+    # Drop code 5
+    dropped = np.where(codes == 5, 4, codes)
+    assert ramp_figures(inputs, dropped, thresholds)["missing_codes"] == 1
+
+
+def test_ramp_sorts_a_falling_ramp():
+    inputs = ramp_inputs()[::-1]
+    codes = ideal_codes(inputs, threshold_volts(UNIFORM))
+    result = ramp_figures(inputs, codes, repeat(UNIFORM, len(inputs)))
+    assert result["bubbles"] == 0
+    assert result["transition_error_mv"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_ramp_transition_beyond_the_ramp_is_placed_at_its_end():
+    inputs = np.linspace(-0.150, 0.350, 251)
+    codes = ideal_codes(inputs, threshold_volts(UNIFORM))
+    result = ramp_figures(inputs, codes, repeat(UNIFORM, len(inputs)))
+    assert result["transitions"][0] == pytest.approx(-0.150)
+    assert result["transition_error_mv"] == pytest.approx(150.0, abs=1e-6)
+
+
+def test_ramp_rejects_moving_thresholds():
+    inputs = ramp_inputs()
+    thresholds = repeat(UNIFORM, len(inputs))
+    thresholds[100, 3] = 17
+    with pytest.raises(MeasurementError, match="change"):
+        ramp_figures(inputs, ideal_codes(inputs, threshold_volts(UNIFORM)), thresholds)
+
+
+# Closed loop
+
+def loop_case(seed=3, count=400):
+    generator = np.random.default_rng(seed)
+    inputs = generator.normal(0, 0.132, count)
+    thresholds = generator.integers(0, 32, size=(count, 7))
+    codes, margin = tree_codes(inputs, thresholds)
+    return inputs, thresholds, codes, margin
+
+
+def test_loop_counts_no_error_on_tree_codes():
+    inputs, thresholds, codes, margin = loop_case()
+    result = loop_figures(inputs, thresholds, codes)
+    assert result["code_errors"] == 0
+    assert result["checked"] == np.count_nonzero(margin >= 0.025)
+    assert 0 < result["checked"] < len(inputs)
+
+
+def test_loop_counts_errors_outside_the_guard_band_only():
+    inputs, thresholds, codes, margin = loop_case()
+    wrong = codes.copy()
+    outside = np.flatnonzero(margin >= 0.025)[:3]
+    inside = np.flatnonzero(margin < 0.025)[:2]
+    wrong[outside] = (wrong[outside] + 1) % 8
+    wrong[inside] = (wrong[inside] + 1) % 8
+    assert loop_figures(inputs, thresholds, wrong)["code_errors"] == 3
+
+
+def test_loop_fails_when_nothing_can_be_checked():
+    inputs = np.array([0.010, -0.010])
+    thresholds = repeat(np.full(7, 16), 2)
+    with pytest.raises(MeasurementError, match="guard band"):
+        loop_figures(inputs, thresholds, np.array([7, 0]))
+
+
+# Equalization
+
+def test_equalize_judges_the_last_512_conversions():
+    codes = np.concatenate([np.zeros(256, dtype=int), np.arange(8).repeat(64)])
+    result = equalize_figures(codes)
+    assert result["entropy_bits"] == pytest.approx(3.0)
+    assert result["before"].tolist() == [256, 0, 0, 0, 0, 0, 0, 0]
+    assert result["after"].tolist() == [64] * 8
+
+
+def test_equalize_rejects_a_short_run():
+    with pytest.raises(MeasurementError):
+        equalize_figures(np.zeros(767, dtype=int))
+
+
+# Bisection
+
+def ideal_brackets(offsets=None):
+    codes = np.arange(32)
+    centres = threshold_volts(codes) + (0 if offsets is None else offsets)
+    lows = np.floor(centres / STEP) * STEP - STEP / 2
+    return codes, lows, lows + STEP
+
+
+def test_bracket_threshold_is_its_middle():
+    thresholds, saturation = bracket_thresholds(np.array([16, 20]), np.array([0.002, 0.1]), np.array([0.0021, 0.1001]))
+    assert thresholds == pytest.approx([0.00205, 0.10005])
+    assert saturation.tolist() == [0, 0]
+
+
+def test_saturated_brackets_are_given_at_the_window_edge():
+    codes = np.array([16, 16])
+    lows = np.array([0.020 - STEP, -0.020])
+    highs = np.array([0.020, -0.020 + STEP])
+    thresholds, saturation = bracket_thresholds(codes, lows, highs)
+    assert thresholds == pytest.approx([0.020, -0.020])
+    assert saturation.tolist() == [1, -1]
+
+
+def test_bracket_outside_its_window_or_inverted_raises():
+    with pytest.raises(MeasurementError, match="window"):
+        bracket_thresholds(np.array([16]), np.array([0.030]), np.array([0.0302]))
+    with pytest.raises(MeasurementError):
+        bracket_thresholds(np.array([16]), np.array([0.002]), np.array([0.001]))
+
+
+def test_codes_on_ideal_steps():
+    result = codes_figures(*ideal_brackets())
+    assert result["monotonic"] == 1
+    assert result["step_min_mv"] == pytest.approx(25.0, abs=0.2)
+    assert result["step_max_mv"] == pytest.approx(25.0, abs=0.2)
+
+
+def test_codes_step_extremes_and_monotonicity():
+    offsets = np.zeros(32)
+    offsets[10] = 0.005
+    result = codes_figures(*ideal_brackets(offsets))
+    assert result["step_max_mv"] == pytest.approx(30.0, abs=0.2)
+    assert result["step_min_mv"] == pytest.approx(20.0, abs=0.2)
+
+    # Push code 10 below code 9
+    offsets[10] = -0.015
+    offsets[9] = 0.015
+    result = codes_figures(*ideal_brackets(offsets))
+    assert result["monotonic"] == 0
+    assert result["step_min_mv"] < 0
+
+
+def test_codes_accept_lines_in_any_order():
+    codes, lows, highs = ideal_brackets()
+    order = np.random.default_rng(1).permutation(32)
+    assert codes_figures(codes[order], lows[order], highs[order])["monotonic"] == 1
+
+
+def test_codes_with_a_saturated_end_still_give_figures():
+    codes, lows, highs = ideal_brackets()
+    highs[31] = threshold_volts(31) + 0.020
+    lows[31] = highs[31] - STEP
+    result = codes_figures(codes, lows, highs)
+    assert result["saturation"][31] == 1
+    assert result["step_max_mv"] == pytest.approx(45.0, abs=0.2)
+
+
+def test_codes_missing_or_duplicated_raise():
+    codes, lows, highs = ideal_brackets()
+    with pytest.raises(MeasurementError):
+        codes_figures(codes[:-1], lows[:-1], highs[:-1])
+    codes[5] = 6
+    with pytest.raises(MeasurementError):
+        codes_figures(codes, lows, highs)
+
+
+def test_offset_keeps_its_sign():
+    for offset in (0.0031, -0.0047):
+        low = offset - STEP / 2
+        result = offset_figures(np.array([16]), np.array([low]), np.array([low + STEP]))
+        assert result["offset_mv"] == pytest.approx(offset * 1e3, abs=1e-9)
+
+
+def test_offset_needs_exactly_code_16():
+    with pytest.raises(MeasurementError):
+        offset_figures(np.array([15]), np.array([-0.025]), np.array([-0.0248]))
+    with pytest.raises(MeasurementError):
+        offset_figures(np.array([16, 16]), np.array([0.0, 0.0]), np.array([0.0002, 0.0002]))
+
+
+# Decision time
+
+def test_decision_time_is_the_worst_polarity_in_both_orders():
+    assert decision_figures({"pos": 1.2e-9, "neg": 1.4e-9})["time_ns"] == pytest.approx(1.4)
+    assert decision_figures({"pos": 1.4e-9, "neg": 1.2e-9})["time_ns"] == pytest.approx(1.4)
+
+
+def test_decision_time_needs_both_positive_polarities():
+    with pytest.raises(MeasurementError, match="neg"):
+        decision_figures({"pos": 1.2e-9})
+    with pytest.raises(MeasurementError):
+        decision_figures({"pos": 1.2e-9, "neg": -1.0e-9})
