@@ -6,6 +6,7 @@ CONFIG := signoff/kilhist.toml
 BENCH ?= ramp
 CORNER ?= tt
 COSIM := build/equalizer_cosim.vvp
+REPLAY := build/equalizer_replay.vvp
 
 .PHONY: setup cosim demo test bench signoff clean
 
@@ -13,12 +14,17 @@ COSIM := build/equalizer_cosim.vvp
 setup: cosim
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
 
-cosim: $(COSIM)
+cosim: $(COSIM) $(REPLAY)
 
 # Compile the equalizer and its d_cosim wrapper for the ivlng shim
 $(COSIM): rtl/equalizer.sv rtl/equalizer_cosim.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s equalizer_cosim -o $@ $^
+
+# Compile the equalizer and the replay program of the equalize bench
+$(REPLAY): rtl/equalizer.sv benches/lib/equalizer_replay.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s equalizer_replay -o $@ $^
 
 # Closed loop at typical, with the code histogram before and after equalization
 demo: setup

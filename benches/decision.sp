@@ -1,16 +1,10 @@
 decision time at code 16
 .include $ROOT/benches/lib/slice_fixture.spice
-.param vr=0.4267 overdrive=0.005
+* input 5 mV past the threshold
+.param overdrive=0.005
 
-* supplies and references
-VDD VDD 0 {vdd}
-VDDL VDDL 0 {vdd}
-VCMS CMSRC 0 {vcm}
-VRPS REFPSRC 0 {vcm+vr}
-VRNS REFNSRC 0 {vcm-vr}
-
-* 200 MHz clock, first rise at 5 ns
-VCK CLKSRC 0 PULSE(0 {vdd} 5n 100p 100p 2.4n 5n)
+* supplies, references and clock
+.include $ROOT/benches/lib/supplies.spice
 
 * code 16
 VC0 C0 0 0

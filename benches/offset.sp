@@ -1,20 +1,14 @@
 offset at code 16 by bisection
 .include $ROOT/benches/lib/slice_fixture.spice
-.param vr=0.4267
 .csparam first_code=16
 .csparam last_code=16
+.csparam window=0.16
+.csparam steps=10
 .csparam vdd_level={vdd}
 .csparam vcm_level={vcm}
 
-* supplies and references
-VDD VDD 0 {vdd}
-VDDL VDDL 0 {vdd}
-VCMS CMSRC 0 {vcm}
-VRPS REFPSRC 0 {vcm+vr}
-VRNS REFNSRC 0 {vcm-vr}
-
-* 200 MHz clock, first rise at 5 ns
-VCK CLKSRC 0 PULSE(0 {vdd} 5n 100p 100p 2.4n 5n)
+* supplies, references and clock
+.include $ROOT/benches/lib/supplies.spice
 
 * code and input, moved by the search
 VC0 C0 0 DC 0

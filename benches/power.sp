@@ -3,18 +3,9 @@ power at 200 MS/s
 .include $ROOT/benches/lib/quantizer_sources.spice
 .include $ROOT/benches/lib/uniform_codes.spice
 .include $ROOT/tests/cases/power64.spice
-.param vr=0.4267
 
-* supplies and references
-* The code buffers have their own supply, because logic is left out of the figure.
-VDD VDD 0 {vdd}
-VDDL VDDL 0 {vdd}
-VCMS CMSRC 0 {vcm}
-VRPS REFPSRC 0 {vcm+vr}
-VRNS REFNSRC 0 {vcm-vr}
-
-* 200 MHz clock, first rise at 5 ns
-VCK CLKSRC 0 PULSE(0 {vdd} 5n 100p 100p 2.4n 5n)
+* supplies, references and clock
+.include $ROOT/benches/lib/supplies.spice
 
 XSRC vsrc CMSRC REFPSRC REFNSRC CLKSRC VIN VCM VREFP VREFN CLK quantizer_sources
 XCODE
@@ -29,7 +20,7 @@ XQ VIN VCM VREFP VREFN CLK
 .control
 set num_threads=1
 save v(VDD) v(CMSRC) v(REFPSRC) v(REFNSRC) i(VDD) i(VCMS) i(VRPS) i(VRNS)
-tran 50p 330n
+tran 500p 330n
 
 * average over 64 whole conversions
 meas tran supply_ma avg i(VDD) from=5n to=325n

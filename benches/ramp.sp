@@ -3,17 +3,9 @@ slow ramp with uniform codes
 .include $ROOT/benches/lib/quantizer_sources.spice
 .include $ROOT/benches/lib/uniform_codes.spice
 .include $ROOT/tests/cases/ramp351.spice
-.param vr=0.4267
 
-* supplies and references
-VDD VDD 0 {vdd}
-VDDL VDDL 0 {vdd}
-VCMS CMSRC 0 {vcm}
-VRPS REFPSRC 0 {vcm+vr}
-VRNS REFNSRC 0 {vcm-vr}
-
-* 200 MHz clock, first rise at 5 ns
-VCK CLKSRC 0 PULSE(0 {vdd} 5n 100p 100p 2.4n 5n)
+* supplies, references and clock
+.include $ROOT/benches/lib/supplies.spice
 
 XSRC vsrc CMSRC REFPSRC REFNSRC CLKSRC VIN VCM VREFP VREFN CLK quantizer_sources
 XCODE
@@ -29,7 +21,7 @@ XQ VIN VCM VREFP VREFN CLK
 set num_threads=1
 save v(CLK) v(xq.TRACK) v(VIN) v(VCM) v(D2) v(D1) v(D0) v(VDD)
 + v(T1_0) v(T1_1) v(T1_2) v(T1_3) v(T1_4) v(T2_0) v(T2_1) v(T2_2) v(T2_3) v(T2_4) v(T3_0) v(T3_1) v(T3_2) v(T3_3) v(T3_4) v(T4_0) v(T4_1) v(T4_2) v(T4_3) v(T4_4) v(T5_0) v(T5_1) v(T5_2) v(T5_3) v(T5_4) v(T6_0) v(T6_1) v(T6_2) v(T6_3) v(T6_4) v(T7_0) v(T7_1) v(T7_2) v(T7_3) v(T7_4)
-tran 50p 1761n
+tran 500p 1761n
 .include $ROOT/benches/lib/waves.spice
 .endc
 .end

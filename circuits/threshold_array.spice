@@ -2,7 +2,7 @@
 .subckt threshold_array TOP VCM VREFP VREFN DAC B0 B1 B2 B3 B4 VDD VSS
 
 * DAC phases
-* DACB opens the common-mode switches' n side and closes the shared VREFP switch,
+* DACB opens the common-mode switches and closes the shared VREFP switch,
 * DAC2 closes the shared VREFN switch one gate later, so the plates leave VCM first.
 XMD1 DACB DAC VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMD2 DACB DAC VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -32,19 +32,16 @@ XMN0 BOT0 B0 NR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XMPT BOTT VSS PR VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * common-mode switches, on while DAC is low
-* The track phase leaves 2.5 ns, so these are a quarter of the group drivers.
-XMC4N BOT4 DACB VCM VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMC4P BOT4 DAC VCM VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMC3N BOT3 DACB VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMC3P BOT3 DAC VCM VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMC2N BOT2 DACB VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMC2P BOT2 DAC VCM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMC1N BOT1 DACB VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMC1P BOT1 DAC VCM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMC0N BOT0 DACB VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMC0P BOT0 DAC VCM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMCTN BOTT DACB VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMCTP BOTT DAC VCM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Low-threshold n devices, 0.5 um for each unit. At VCM a standard n device gives
+* 19 kohm-um and a standard p device 44 kohm-um, so a transmission gate of either
+* left the plates tens of mV from VCM when the next sample was taken. These return
+* every plate within a millivolt in the 0.25 ns between DAC falling and TRACK rising.
+XMC4 BOT4 DACB VCM VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC3 BOT3 DACB VCM VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC2 BOT2 DACB VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC1 BOT1 DACB VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC0 BOT0 DACB VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMCT BOTT DACB VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * wire estimates
 * top plate straps across the common-centroid matrix, about 100 um of metal 4

@@ -12,6 +12,8 @@ GUARD = 0.025
 SEARCH_HALF_WIDTH = 0.020
 SEARCH_STEPS = 8
 SEARCH_STEP = 2 * SEARCH_HALF_WIDTH / 2**SEARCH_STEPS
+OFFSET_HALF_WIDTH = 0.080
+OFFSET_STEPS = 10
 
 
 def threshold_volts(code):
@@ -129,7 +131,7 @@ def equalize_figures(codes, adapting=256, judged=512):
     }
 
 
-def bracket_thresholds(codes, lows, highs):
+def bracket_thresholds(codes, lows, highs, half_width=SEARCH_HALF_WIDTH, steps=SEARCH_STEPS):
     """Threshold of each searched code from its bisection bracket.
 
     Also returns the saturation of each bracket: -1 at the bottom of its
@@ -146,13 +148,13 @@ def bracket_thresholds(codes, lows, highs):
 
     # Check each bracket against its search window
     centre = threshold_volts(codes)
-    bottom = centre - SEARCH_HALF_WIDTH
-    top = centre + SEARCH_HALF_WIDTH
-    tolerance = SEARCH_STEP / 4
+    bottom = centre - half_width
+    top = centre + half_width
+    tolerance = 2 * half_width / 2**steps / 4
     outside = (lows < bottom - tolerance) | (highs > top + tolerance)
     if np.any(outside):
         code = codes[np.argmax(outside)]
-        raise MeasurementError(f"the bracket of code {code} lies outside its 40 mV search window")
+        raise MeasurementError(f"the bracket of code {code} lies outside its {2e3 * half_width:g} mV search window")
     below = lows <= bottom + tolerance
     above = highs >= top - tolerance
     if np.any(below & above):
@@ -186,7 +188,7 @@ def offset_figures(codes, lows, highs):
     codes = np.asarray(codes)
     if codes.tolist() != [MID_CODE]:
         raise MeasurementError(f"the offset search must hold exactly one line, for code {MID_CODE}")
-    thresholds, saturation = bracket_thresholds(codes, lows, highs)
+    thresholds, saturation = bracket_thresholds(codes, lows, highs, OFFSET_HALF_WIDTH, OFFSET_STEPS)
     return {"offset_mv": float(thresholds[0] * 1e3), "saturation": int(saturation[0])}
 
 

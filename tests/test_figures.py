@@ -290,6 +290,23 @@ def test_offset_keeps_its_sign():
         assert result["offset_mv"] == pytest.approx(offset * 1e3, abs=1e-9)
 
 
+def test_offset_window_is_wider_than_the_code_window():
+    step = 0.16 / 2**10
+    for offset in (0.0431, -0.0617):
+        low = offset - step / 2
+        result = offset_figures(np.array([16]), np.array([low]), np.array([low + step]))
+        assert result["offset_mv"] == pytest.approx(offset * 1e3, abs=1e-9)
+        assert result["saturation"] == 0
+
+
+def test_offset_saturates_at_80_mv_both_ways():
+    step = 0.16 / 2**10
+    top = offset_figures(np.array([16]), np.array([0.08 - step]), np.array([0.08]))
+    bottom = offset_figures(np.array([16]), np.array([-0.08]), np.array([-0.08 + step]))
+    assert (top["offset_mv"], top["saturation"]) == (pytest.approx(80.0), 1)
+    assert (bottom["offset_mv"], bottom["saturation"]) == (pytest.approx(-80.0), -1)
+
+
 def test_offset_needs_exactly_code_16():
     with pytest.raises(MeasurementError):
         offset_figures(np.array([15]), np.array([-0.025]), np.array([-0.0248]))

@@ -3,11 +3,8 @@
 * conversion, reads the decision just made, and moves the input and the code for the next.
 .control
 set num_threads=1
-let window = 0.04
-let steps = 8
 let code = first_code
 let step = 0
-let conversion = 0
 let lo = 0.025*(code-16) - window/2
 let hi = lo + window
 
@@ -30,9 +27,11 @@ alter vc3 dc = $&level
 let level = bit4*vdd_level
 alter vc4 dc = $&level
 
+* one warm-up conversion, so every judged conversion follows another
 let total = (last_code - first_code + 1)*steps
-let tstop = 5e-9 + (total+1)*5e-9
-let tbreak = 5e-9 + 3e-9
+let tstop = 5e-9 + (total+2)*5e-9
+let conversion = 1
+let tbreak = 5e-9 + conversion*5e-9 + 3e-9
 stop when time > $&tbreak
 tran 20p $&tstop
 

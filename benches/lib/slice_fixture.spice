@@ -11,7 +11,7 @@ RRP REFPSRC VRP1 10
 LRP VRP1 VREFP 1n
 RRN REFNSRC VRN1 10
 LRN VRN1 VREFN 1n
-XDEC VREFP VREFN VCM VSS reference_decap_slice
+XDEC VREFP VREFN VCM VSS reference_decap shares=1
 
 * clock and phases
 RCK CLKSRC CLK 50

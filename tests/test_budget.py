@@ -1,0 +1,294 @@
+"""Error budget arithmetic"""
+
+import numpy as np
+import pytest
+
+from kilhist import MeasurementError, budget
+
+VCM = 0.9
+VR = 0.4
+
+
+def ideal(code):
+    return budget.ideal_bottom_levels(code, VCM, VR)
+
+
+# Bottom-plate error
+
+def test_ideal_levels_follow_the_code_bits():
+    print("checking the ideal bottom-plate levels")
+    assert ideal(0) == {group: VCM + VR for group in budget.GROUPS}
+    levels = ideal(31)
+    assert all(levels[group] == pytest.approx(VCM - VR) for group in ("bot4", "bot3", "bot2", "bot1", "bot0"))
+    assert levels["bott"] == pytest.approx(VCM + VR)
+    levels = ideal(16)
+    assert levels["bot4"] == pytest.approx(VCM - VR)
+    assert levels["bot3"] == pytest.approx(VCM + VR)
+
+
+def test_bottom_plate_error_is_unit_weighted():
+    print("checking the weighted bottom-plate error")
+    levels = ideal(0)
+    levels["bot4"] -= 0.032
+    assert budget.bottom_plate_error(levels, 0, VCM, VR) == pytest.approx(-0.016)
+    levels = ideal(0)
+    levels["bot0"] += 0.032
+    assert budget.bottom_plate_error(levels, 0, VCM, VR) == pytest.approx(0.001)
+
+
+def test_dac_error_subtracts_the_dummy():
+    print("checking main less dummy")
+    main = ideal(31)
+    main["bot3"] += 0.004
+    dummy = ideal(16)
+    dummy["bot4"] += 0.008
+    assert budget.dac_error(main, dummy, 31, VCM, VR) == pytest.approx(8 * 0.004 / 32 - 16 * 0.008 / 32)
+    assert budget.dac_error(ideal(16), ideal(16), 16, VCM, VR) == pytest.approx(0)
+
+
+def test_bottom_plate_error_needs_every_group():
+    levels = ideal(0)
+    del levels["bott"]
+    with pytest.raises(MeasurementError):
+        budget.bottom_plate_error(levels, 0, VCM, VR)
+    with pytest.raises(MeasurementError):
+        budget.ideal_bottom_levels(32, VCM, VR)
+
+
+# Step error
+
+def test_endpoint_residual_removes_gain_and_offset():
+    print("checking the endpoint-line residual")
+    codes = np.arange(32)
+    estimates = 0.003 + 0.0241 * (codes - 16)
+    estimates[10] += 0.0025
+    assert budget.endpoint_residual(codes, estimates) == pytest.approx(0.0025)
+    estimates[10] -= 0.0050
+    assert budget.endpoint_residual(codes, estimates) == pytest.approx(0.0025)
+
+
+def test_endpoint_residual_uses_the_end_codes():
+    codes = np.arange(32)
+    estimates = 0.025 * (codes - 16.0)
+    estimates[31] += 0.0031
+    # The line moves with code 31, so code 30 is off by 30/31 of the shift
+    assert budget.endpoint_residual(codes, estimates) == pytest.approx(0.0031 * 30 / 31)
+
+
+def test_endpoint_residual_needs_both_ends():
+    with pytest.raises(MeasurementError):
+        budget.endpoint_residual(np.arange(31), np.zeros(31))
+    with pytest.raises(MeasurementError):
+        budget.endpoint_residual(np.arange(32), np.full(32, np.nan))
+
+
+# Gain error
+
+def test_gain_error_takes_the_worse_span():
+    print("checking the gain error")
+    assert budget.gain_error({0: -0.402, 16: 0.001, 31: 0.377}) == pytest.approx(0.003)
+    assert budget.gain_error({0: -0.399, 16: 0.001, 31: 0.380}) == pytest.approx(0.004)
+    assert budget.gain_error({0: -0.390, 16: 0.010, 31: 0.385}) == pytest.approx(0.0)
+
+
+def test_gain_error_needs_three_codes():
+    with pytest.raises(MeasurementError):
+        budget.gain_error({0: -0.4, 31: 0.375})
+
+
+def test_bracket_threshold_flags_saturation():
+    print("checking bisection brackets")
+    step = 0.04 / 256
+    assert budget.bracket_threshold(0.003, 0.003 + step, 0.0) == (pytest.approx(0.003 + step / 2), 0)
+    assert budget.bracket_threshold(0.020 - step, 0.020, 0.0)[1] == 1
+    assert budget.bracket_threshold(-0.020, -0.020 + step, 0.0)[1] == -1
+    with pytest.raises(MeasurementError):
+        budget.bracket_threshold(0.05, 0.06, 0.0)
+    with pytest.raises(MeasurementError):
+        budget.bracket_threshold(0.002, 0.001, 0.0)
+
+
+# Kickback
+
+def kickback_waves():
+    time = np.linspace(0, 10e-9, 10001)
+    cmp = np.where(((time > 2e-9) & (time < 4.5e-9)) | ((time > 7e-9) & (time < 9.5e-9)), 1.8, 0.0)
+    q = np.where((time > 2.5e-9) & (time < 7.4e-9), 1.8, 0.0)
+    diff = 0.005 + 0.002 * np.exp(-((time - 2.2e-9) / 0.05e-9) ** 2)
+    diff -= 0.003 * np.exp(-((time - 7.2e-9) / 0.05e-9) ** 2)
+    # A larger move after the decision must not count
+    diff += 0.010 * np.exp(-((time - 8.0e-9) / 0.05e-9) ** 2)
+    return time, diff, cmp, q
+
+
+def test_kickback_stops_at_the_decision():
+    print("checking kickback extraction")
+    time, diff, cmp, q = kickback_waves()
+    excursions = budget.kickback_excursions(time, diff, cmp, q, 0.9, skip=0)
+    assert excursions == [pytest.approx(0.002, rel=1e-3), pytest.approx(0.003, rel=1e-3)]
+    assert budget.kickback_excursions(time, diff, cmp, q, 0.9, skip=1) == [pytest.approx(0.003, rel=1e-3)]
+
+
+def test_kickback_needs_a_decision():
+    time, diff, cmp, q = kickback_waves()
+    with pytest.raises(MeasurementError):
+        budget.kickback_excursions(time, diff, cmp, np.zeros_like(q), 0.9, skip=0)
+    with pytest.raises(MeasurementError):
+        budget.kickback_excursions(time, diff, np.zeros_like(cmp), q, 0.9, skip=0)
+
+
+# Track settling
+
+def test_track_settling_compares_with_the_held_run():
+    print("checking track settling")
+    samples = np.zeros(11)
+    samples[[3, 5, 7]] = [0.379, 0.3785, 0.3800]
+    samples[[4, 8, 10]] = [-0.3790, -0.3770, -0.3800]
+    assert budget.track_settling(samples) == pytest.approx(0.003)
+    with pytest.raises(MeasurementError):
+        budget.track_settling(samples[:9])
+
+
+# Worst case, noise and total
+
+@pytest.mark.parametrize("values", [[1.0, -3.0], [-3.0, 1.0], [3.0, -1.0], [-1.0, 3.0]])
+def test_worst_takes_the_largest_magnitude(values):
+    assert budget.worst(values) == 3.0
+
+
+def test_worst_refuses_nothing_and_nan():
+    with pytest.raises(MeasurementError):
+        budget.worst([])
+    with pytest.raises(MeasurementError):
+        budget.worst([1.0, np.nan])
+
+
+def test_rss_needs_finite_positive_terms():
+    assert budget.rss(3e-4, 4e-4) == pytest.approx(5e-4)
+    for bad in (0.0, -1e-4, np.nan, np.inf):
+        with pytest.raises(MeasurementError):
+            budget.rss(3e-4, bad)
+
+
+def test_total_weights_noise_three_times():
+    print("checking the total")
+    parts = {"kickback_mv": 1.0, "settling_mv": 2.0, "gain_error_mv": 3.0, "step_error_mv": 4.0, "noise_mv": 0.5}
+    assert budget.total(parts) == pytest.approx(11.5)
+    with pytest.raises(MeasurementError):
+        budget.total({name: value for name, value in parts.items() if name != "noise_mv"})
+    with pytest.raises(MeasurementError):
+        budget.total({**parts, "settling_mv": -1.0})
+
+
+# Code readback
+
+def test_codes_at_refuses_a_moving_code():
+    time = np.linspace(0, 4e-9, 401)
+    code = np.where(time < 2e-9, 0.0, 31 * 1.8)
+    data = {"time": time, "code": code}
+    assert budget.codes_at(data, np.array([1e-9, 3e-9]), 1.8).tolist() == [0, 31]
+    ramp = {"time": time, "code": np.linspace(0, 31 * 1.8, 401)}
+    with pytest.raises(MeasurementError):
+        budget.codes_at(ramp, np.array([7.5 / 31 * 4e-9]), 1.8)
+    with pytest.raises(MeasurementError):
+        budget.check_codes([0, 31], [0, 30], "test")
+
+
+# Files from ngspice
+
+def test_read_values(tmp_path):
+    print("checking result files")
+    path = tmp_path / "levels.txt"
+    path.write_text("vdd 1.8\nvcm 9.000000e-01\n")
+    assert budget.read_values(path, ["vdd", "vcm"]) == {"vdd": 1.8, "vcm": 0.9}
+
+
+@pytest.mark.parametrize("text", ["vdd 1.8\n", "vdd 1.8\nvcm abc\n", "vdd 1.8\nvcm 0.9 0.1\n",
+                                  "vdd 1.8\nvcm nan\n", "vdd 1.8\nvdd 1.8\nvcm 0.9\n", "", "vdd 1.8\nvcx 0.9\n"])
+def test_read_values_refuses_garbled_files(tmp_path, text):
+    path = tmp_path / "levels.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        budget.read_values(path, ["vdd", "vcm"])
+
+
+def test_read_values_refuses_a_missing_file(tmp_path):
+    with pytest.raises(MeasurementError):
+        budget.read_values(tmp_path / "absent.txt", ["vdd"])
+
+
+def test_read_bracket(tmp_path):
+    path = tmp_path / "gain31_bisection.txt"
+    path.write_text("31 3.549e-01 3.551e-01\n")
+    assert budget.read_bracket(path, 31) == (pytest.approx(0.3549), pytest.approx(0.3551))
+    with pytest.raises(MeasurementError):
+        budget.read_bracket(path, 16)
+    path.write_text("31 0.35 high\n")
+    with pytest.raises(MeasurementError):
+        budget.read_bracket(path, 31)
+    with pytest.raises(MeasurementError):
+        budget.read_bracket(tmp_path / "absent.txt", 31)
+
+
+@pytest.mark.parametrize("line", ["Error: no such vector diff", "doAnalyses: TRAN:  Timestep too small",
+                                  "tran simulation(s) aborted", "Warning from checkvalid: vector q is not available",
+                                  "Error: Could not find include file x.spice"])
+def test_failure_lines_are_caught(line):
+    assert budget.FAILURE.search("Circuit: test\n" + line + "\n")
+
+
+def test_clean_log_passes():
+    assert not budget.FAILURE.search("Circuit: test\nUsing SPARSE 1.3 as Direct Linear Solver\nNo. of Data Rows : 128\n")
+
+
+# Decks
+
+def test_pwl_moves_in_the_track_phase():
+    print("checking the stimulus")
+    text = budget.pwl(["vcm-0.005", "vcm+0.005", "vcm+0.005", "vcm-0.005"])
+    assert text == "PWL(0 {vcm-0.005} 8.0000n {vcm-0.005} 8.1000n {vcm+0.005} 18.0000n {vcm+0.005} 18.1000n {vcm-0.005})"
+
+
+def test_code_sources_hold_constant_bits():
+    lines = budget.code_sources([16, 17]).splitlines()
+    assert lines[4] == "VC4 C4 0 DC {vdd}"
+    assert lines[1] == "VC1 C1 0 DC {0}"
+    assert lines[0].startswith("VC0 C0 0 PWL(0 {0} 8.0000n {0} 8.1000n {vdd}")
+
+
+FIXTURE_TEXT = """.subckt slice_fixture SRC Q VDD VSS
+XDEC VREFP VREFN VCM VSS reference_decap shares=1
+XCLK CLK TRACK TRACKB DAC CMP CLK_EQ VDD VSS clock_generator
+XB0 C0 VSS VSS VDDL VDDL B0 sky130_fd_sc_hd__buf_2
+XB1 C1 VSS VSS VDDL VDDL B1 sky130_fd_sc_hd__buf_2
+XS VIN VCM Q VDD VSS slice
+.ends slice_fixture
+"""
+
+
+def test_fixture_cells_skip_parameters():
+    assert budget.fixture_cells(FIXTURE_TEXT) == ["reference_decap", "clock_generator", "sky130_fd_sc_hd__buf_2", "slice"]
+
+
+def test_support_adds_only_missing_cells(tmp_path):
+    print("checking the support netlist")
+    root = tmp_path / "root"
+    (root / "circuits").mkdir(parents=True)
+    (root / budget.FIXTURE).parent.mkdir(parents=True)
+    (root / budget.FIXTURE).write_text(FIXTURE_TEXT)
+    for cell in ("clock_generator", "reference_decap"):
+        (root / "circuits" / f"{cell}.spice").write_text("* cell\n")
+    kit = tmp_path / "pdk" / budget.KIT_LIBRARY
+    kit.parent.mkdir(parents=True)
+    kit.write_text(".subckt sky130_fd_sc_hd__buf_1 A X\n.ends\n.subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\nX0 a\n.ends\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f".include {tmp_path / 'pdk'}/libs.tech/combined/models.spice\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt slice A B\n.ends\n.subckt clock_generator A\n.ends\n")
+    text = budget.write_support(root, header, netlist, tmp_path).read_text()
+    assert "clock_generator.spice" not in text and "slice.spice" not in text
+    assert "reference_decap.spice" in text
+    assert text.count(".subckt sky130_fd_sc_hd__buf_2 ") == 1 and "buf_1" not in text
+    (root / "circuits" / "reference_decap.spice").unlink()
+    with pytest.raises(MeasurementError):
+        budget.write_support(root, header, netlist, tmp_path)

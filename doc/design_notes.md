@@ -1,0 +1,86 @@
+# Design notes
+
+Each note is a failure met while the first cut was brought up, with its cause and the fix
+that is now in the design. Figures are from the schematic at the typical corner (tt, 1.8 V,
+27 C), from `signoff sim signoff/kilhist.toml BENCH --corner tt` or from a copy of that
+bench's deck run by hand in its run folder, as each note says.
+
+## Comparator hysteresis from the SR latch
+
+At code 16 the slice decided low with the input 5 mV above the threshold and high 5 mV
+below it, and decided right only from about 20 mV (slice probe with ideal phases). The
+StrongARM outputs drove the NAND latch directly, and the gate capacitance that each output
+saw depended on the state that the latch held from the previous decision, which unbalanced
+the regeneration. Each latch input now goes through two small inverters, so both comparator
+outputs always see the same load. The slice then decided right at 2 mV of overdrive.
+
+## Bottom plates too slow for CMP at 0.6 ns
+
+With CMP 0.35 ns after DAC, the differential top-plate voltage at codes 0 and 31 was still
+33 to 38 mV from its final value when the comparator fired. The p switches to VREFP have
+their source at VREFP and their well at VDD, and a 6 um p device measured 1.25 kohm at
+1.3 V of gate drive, about twice the hand estimate. The group drivers were widened to
+1.2 um of p and 0.25 um of n for each unit, and the clock generator delays CMP by four
+long-channel stages, so it now rises about 0.94 ns after DAC (CMP 1.17 ns after CLK in the
+decision bench). The decision time is measured from CMP and is unaffected. The timing table
+of the plan gives 0.6 ns for CMP; this design uses the later edge.
+
+## Bottom plates not back at VCM before the next sample
+
+The codes bench found every threshold 20 to 25 mV off in the direction of the previous
+conversion's code. The common-mode switches were transmission gates of standard devices,
+which measured 19 kohm-um (n) and 44 kohm-um (p) at 0.9 V, so the plates were still 40 to
+70 mV from VCM when TRACK fell, and that error was sampled with the input. The common-mode
+switches are now low-threshold n devices (4.6 kohm-um at 0.9 V), 0.5 um for each unit, which
+return the plates in the 0.25 ns between DAC falling and TRACK rising.
+
+## Sample switch and the top-plate parasitic
+
+The same gap near mid-supply left the sample switch of standard devices at about 7 kohm at
+0.9 V, a time constant of 1.9 ns against a track phase of 2.1 ns. It is now a transmission
+gate of low-threshold devices (n 4 um, p 8 um at 0.35 um length) with half-size dummies.
+The cost is top-plate parasitic: the threshold step fell from 25 mV to 23.0 mV at
+vr = 426.7 mV, which puts the parasitic at about 16 % of the plate, over the 7 % that the
+unit size was chosen for. The references are set to vr = 464 mV to bring the step back to
+25 mV at typical. The gain then moves by about 3.5 % over the MIM corners, about 14 mV at
+the end codes, which is over the 7 mV budget line for gain error. The p dummy, whose
+channel is on during the conversion, is the largest single part of the parasitic.
+
+## Dummy array code latches
+
+The dummy array first took its tied code 16 through the same pass gates as the main array.
+That gave -1.33 mV of systematic offset at code 16 (offset bench without mismatch), and
++0.08 mV with the code tied straight to the rails, because with CMP after full settling the
+only effect left of the pass gates was their own charge. The dummy array's code is tied.
+
+## Dummy array switching
+
+The dummy array switches its bottom plates in the net-zero pattern of code 16, 16 units to
+each reference, rather than holding them at VCM. Both top plates then see the same switch
+feedthrough when DAC moves, and the dummy plate settles back to VCM well before CMP. It
+doubles the reference charge of a slice, which the power bench includes.
+
+## Offset search saturated
+
+The first offset run used the 40 mV window of the code search, and one of the 30 mismatch
+samples sat at its +20 mV edge, so its offset was known only to lie beyond it. The offset
+bench now searches a window of +-80 mV in 10 steps.
+
+## Slow closed-loop transients
+
+The quantizer takes about 95 time points for each conversion. With the d_cosim harness in
+the deck, the same 45 ns took 1,851 accepted time points where the quantizer alone took 815,
+because every XSPICE hybrid (d_cosim and the bridges) changes the step control, even with
+constant inputs. A 768-conversion run would have taken close to two hours. The loop bench
+keeps the d_cosim harness with its capture flops, which is the check of the capture timing,
+at every corner over 128 conversions. The equalize bench stops after every CLK rise that
+CLK_EQ follows, reads D, replays the captured codes through the same equalizer RTL in Icarus
+(`benches/lib/equalizer_replay.sv`), and moves the threshold sources before its buffers
+0.6 ns after the edge, as the routed logic would. It also runs with `trtol=20`, which moved a
+slice threshold by up to 6 mV in a bisection test, well inside the 25 mV code step.
+
+## Solver
+
+KLU with device bypass took 38 % off the slice bench and about a third off the quantizer,
+and moved a bisected threshold by under 0.2 mV, so `[spice] options` sets both. A looser
+relative tolerance (reltol = 2e-3) moved the same threshold by 20 mV and was not used.
