@@ -40,9 +40,6 @@ DUMMY_CODE = 16
 GROUPS = {"bot4": (16, 4), "bot3": (8, 3), "bot2": (4, 2), "bot1": (2, 1), "bot0": (1, 0), "bott": (1, None)}
 DAC_CODES = (0, 16, 31)
 GAIN_CODES = (0, 16, 31)
-GAIN_SHIFTS = 5
-GAIN_WARMUP = 1
-STEP_CODES = tuple(range(32))
 SETTLED_TOLERANCE = 0.25
 NOISE_START = 1e3
 TRACK_NOISE_STOP = 100e9
@@ -57,6 +54,7 @@ SETTLING_INPUTS = (-1, -1, -1, 1, -1, 1, 1, 1, -1, -1, -1)
 SETTLING_CASES = {3: 7, 5: 7, 4: 10, 8: 10}
 
 FIXTURE = "benches/lib/slice_fixture.spice"
+BISECTION = "benches/lib/bisection.spice"
 KIT_PREFIX = "sky130_fd_sc_hd__"
 KIT_LIBRARY = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -262,33 +260,6 @@ def read_values(path, names):
     return values
 
 
-def bracket_threshold(lo, hi, centre):
-    """Threshold from a bisection bracket, and -1, 0 or +1 as it lies below, inside or above its window."""
-    if not (math.isfinite(lo) and math.isfinite(hi) and hi > lo):
-        raise MeasurementError(f"the bracket {lo} to {hi} is not an interval")
-    half = figures.SEARCH_HALF_WIDTH
-    tolerance = figures.SEARCH_STEP / 4
-    if lo < centre - half - tolerance or hi > centre + half + tolerance:
-        raise MeasurementError(f"the bracket {lo} to {hi} lies outside its window about {centre}")
-    if lo <= centre - half + tolerance:
-        return centre - half, -1
-    if hi >= centre + half - tolerance:
-        return centre + half, 1
-    return (lo + hi) / 2, 0
-
-
-def read_bracket(path, code):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path} does not exist")
-    codes, lows, highs = post.parse_bisection(path.read_text(errors="replace"), str(path))
-    if codes.tolist() != [code]:
-        raise MeasurementError(f"{path} must hold code {code} alone, not {codes.tolist()}")
-    return float(lows[0]), float(highs[0])
-
-
-# Decks
-
 def pwl(levels, start=FIRST_RISE, period=PERIOD, move=INPUT_MOVE, edge=EDGE):
     """PWL with one level for each conversion, moved in the track phase before it."""
     points = [f"0 {{{levels[0]}}}"]
@@ -391,7 +362,7 @@ def settling_deck(setup):
 
 def step_deck(setup):
     # A warm-up conversion at code 0 comes first, so code 0 follows a conversion like every other code
-    codes = (0,) + STEP_CODES
+    codes = (0,) + DAC_CODES
     sources = code_sources(codes) + "\nVSRC SRC 0 DC {vcm}"
     stop = FIRST_RISE + (len(codes) - 1) * PERIOD + 2e-9
     nets = []
@@ -401,46 +372,22 @@ def step_deck(setup):
             nets.append(f"v(xf.xs.{array}.{group})")
             lets.append(f"let {prefix}{group} = v(xf.xs.{array}.{group})")
     columns = " ".join(f"{prefix}{group}" for prefix in "md" for group in GROUPS)
-    return fixture_deck("threshold steps and DAC settling at the input common mode", setup, sources,
+    return fixture_deck("DAC settling at the input common mode", setup, sources,
                         transient_control("steps", stop, 20e-12, " ".join(nets), "\n".join(lets), columns))
 
 
-def gain_deck(setup, name, code, centre):
-    sources = code_sources([code]) + "\nVSRC SRC 0 DC {vcm}"
-    control = f"""let code_value = {code}
-let lo = {centre:.6f} - {figures.SEARCH_HALF_WIDTH}
-let hi = {centre:.6f} + {figures.SEARCH_HALF_WIDTH}
-let start = vcm_level + (lo+hi)/2
-alter vsrc dc = $&start
-
-* one conversion for each step, stopped in the track phase that follows it
-* The warm-up conversions are not judged, because a conversion from the operating point does
-* not see the residue that each conversion leaves on the bottom plates.
-let step = 0
-let tstop = {FIRST_RISE} + ({figures.SEARCH_STEPS}+{GAIN_WARMUP}+1)*{PERIOD}
-let tbreak = {FIRST_RISE + INPUT_MOVE + GAIN_WARMUP * PERIOD}
-stop when time > $&tbreak
-tran 20p $&tstop
-while step < {figures.SEARCH_STEPS}
-  let decision = v(Q)[length(v(Q))-1]
-  let mid = (lo+hi)/2
-  if decision > vdd_level/2
-    let hi = mid
-  else
-    let lo = mid
-  end
-  let step = step + 1
-  if step < {figures.SEARCH_STEPS}
-    let next = vcm_level + (lo+hi)/2
-    alter vsrc dc = $&next
-    let tbreak = {FIRST_RISE + INPUT_MOVE + GAIN_WARMUP * PERIOD} + step*{PERIOD}
-    delete all
-    stop when time > $&tbreak
-    resume
-  end
-end
-echo "$&code_value $&lo $&hi" > {name}_bisection.txt"""
-    return fixture_deck(f"threshold of code {code} by bisection", setup, sources, control)
+def bisection_deck(setup):
+    """All 32 codes by bisection, with the control script of the codes bench."""
+    deck = fixture_deck("threshold codes by bisection", setup,
+                        code_sources([0]) + "\nVSRC SRC 0 DC {vcm}", "")
+    search = f""".csparam first_code=0
+.csparam last_code=31
+.csparam window={2 * figures.SEARCH_HALF_WIDTH}
+.csparam steps={figures.SEARCH_STEPS}
+.include {setup['root']}/{BISECTION}
+.end
+"""
+    return deck[:deck.index(".control")] + search
 
 
 def track_noise_deck(setup):
@@ -640,8 +587,8 @@ def measure_track_settling(setup, folder):
     return track_settling(samples) * 1e3
 
 
-def measure_steps(setup, folder):
-    """Step error, and the DAC settling part of the settling term, from one sweep of the codes."""
+def measure_dac(setup, folder):
+    """DAC settling and reference droop at the comparison, at codes 0, 16 and 31."""
     simulate("steps", step_deck(setup), folder, ["steps_waves.txt", "steps_levels.txt"])
     data = waves.read_waves(folder / "steps_waves.txt")
     bench = levels(folder, "steps")
@@ -649,43 +596,44 @@ def measure_steps(setup, folder):
     if abs(vr - VR) > 1e-9:
         raise MeasurementError(f"the steps deck ran with vr = {vr}, not {VR}")
     waves.require(data, ["diff", "cmp"] + [prefix + group for prefix in "md" for group in GROUPS])
-    codes = (0,) + STEP_CODES
+    codes = (0,) + DAC_CODES
     rises = instants(rising_crossings(data["time"], data["cmp"], vdd / 2), len(codes), "CMP rising")[1:]
-    check_codes(codes_at(data, rises, vdd), STEP_CODES, "steps")
-
-    # Threshold estimates from the top plates
-    estimates = -waves.sample(data["time"], data["diff"], rises)
-    step_error = endpoint_residual(STEP_CODES, estimates) * 1e3
+    check_codes(codes_at(data, rises, vdd), DAC_CODES, "steps")
 
     # Bottom-plate error at the comparison
     errors = []
-    for code in DAC_CODES:
-        moment = rises[STEP_CODES.index(code)]
+    for code, moment in zip(DAC_CODES, rises):
         main = {group: float(np.interp(moment, data["time"], data["m" + group])) for group in GROUPS}
         dummy = {group: float(np.interp(moment, data["time"], data["d" + group])) for group in GROUPS}
         errors.append(dac_error(main, dummy, code, vcm, vr))
     progress("DAC error " + ", ".join(f"{value * 1e3:.3f} mV at code {code}" for code, value in zip(DAC_CODES, errors)))
-    return step_error, worst(errors) * 1e3
+    return worst(errors) * 1e3
 
 
-def measure_gain(setup, folder):
-    thresholds = {}
-    for code in GAIN_CODES:
-        # Move the window by its width while the threshold lies beyond it
-        centre = float(figures.threshold_volts(code))
-        for attempt in range(GAIN_SHIFTS + 1):
-            name = f"gain{code}" if not attempt else f"gain{code}_shift{attempt}"
-            simulate(name, gain_deck(setup, name, code, centre), folder, [f"{name}_bisection.txt"])
-            threshold, side = bracket_threshold(*read_bracket(folder / f"{name}_bisection.txt", code), centre)
-            if not side:
-                break
-            centre += side * 2 * figures.SEARCH_HALF_WIDTH
-            progress(f"code {code} lies beyond its window, searching again about {centre * 1e3:.0f} mV")
-        else:
-            raise MeasurementError(f"the threshold of code {code} lies more than {GAIN_SHIFTS} windows from t({code})")
-        thresholds[code] = threshold
-    progress("thresholds " + ", ".join(f"{value * 1e3:.2f} mV at code {code}" for code, value in thresholds.items()))
-    return gain_error(thresholds) * 1e3
+def threshold_errors(codes, lows, highs):
+    """Gain error and step error, in volts, from the bisection brackets of all 32 codes."""
+    codes = np.asarray(codes)
+    if sorted(codes.tolist()) != list(range(UNIT_COUNT)):
+        raise MeasurementError(f"the bisection must cover codes 0 to {UNIT_COUNT - 1} once each")
+    thresholds, saturation = figures.bracket_thresholds(codes, lows, highs)
+    if np.any(saturation):
+        beyond = " ".join(str(code) for code in codes[saturation != 0])
+        raise MeasurementError(f"code(s) {beyond} lie beyond their search window")
+    order = np.argsort(codes)
+    codes, thresholds = codes[order], thresholds[order]
+    gain = gain_error({int(code): float(value) for code, value in zip(codes, thresholds)})
+    return gain, endpoint_residual(codes, thresholds), thresholds
+
+
+def measure_thresholds(setup, folder):
+    """Gain and step error from the thresholds that the comparator itself decides."""
+    simulate("bisection", bisection_deck(setup), folder, ["bisection.txt"])
+    path = folder / "bisection.txt"
+    codes, lows, highs = post.parse_bisection(path.read_text(errors="replace"), str(path))
+    gain, step, thresholds = threshold_errors(codes, lows, highs)
+    progress(f"thresholds {thresholds[0] * 1e3:.2f} mV at code 0, {thresholds[16] * 1e3:.2f} mV at code 16, "
+             f"{thresholds[31] * 1e3:.2f} mV at code 31")
+    return gain * 1e3, step * 1e3
 
 
 def measure_noise(setup, folder):
@@ -717,10 +665,10 @@ def run():
 
     parts = {"kickback_mv": measure_kickback(setup, folder)}
     track = measure_track_settling(setup, folder)
-    parts["step_error_mv"], dac = measure_steps(setup, folder)
+    dac = measure_dac(setup, folder)
     parts["settling_mv"] = track + dac
     progress(f"settling {track:.3f} mV of track and {dac:.3f} mV of DAC and reference droop")
-    parts["gain_error_mv"] = measure_gain(setup, folder)
+    parts["gain_error_mv"], parts["step_error_mv"] = measure_thresholds(setup, folder)
     parts["noise_mv"] = measure_noise(setup, folder)
     parts["total_mv"] = total(parts)
 

@@ -96,20 +96,6 @@ def test_gain_error_needs_three_codes():
         budget.gain_error({0: -0.4, 31: 0.375})
 
 
-def test_bracket_threshold_flags_saturation():
-    print("checking bisection brackets")
-    step = 0.04 / 256
-    assert budget.bracket_threshold(0.003, 0.003 + step, 0.0) == (pytest.approx(0.003 + step / 2), 0)
-    assert budget.bracket_threshold(0.020 - step, 0.020, 0.0)[1] == 1
-    assert budget.bracket_threshold(-0.020, -0.020 + step, 0.0)[1] == -1
-    with pytest.raises(MeasurementError):
-        budget.bracket_threshold(0.05, 0.06, 0.0)
-    with pytest.raises(MeasurementError):
-        budget.bracket_threshold(0.002, 0.001, 0.0)
-
-
-# Kickback
-
 def kickback_waves():
     time = np.linspace(0, 10e-9, 10001)
     cmp = np.where(((time > 2e-9) & (time < 4.5e-9)) | ((time > 7e-9) & (time < 9.5e-9)), 1.8, 0.0)
@@ -217,19 +203,6 @@ def test_read_values_refuses_a_missing_file(tmp_path):
         budget.read_values(tmp_path / "absent.txt", ["vdd"])
 
 
-def test_read_bracket(tmp_path):
-    path = tmp_path / "gain31_bisection.txt"
-    path.write_text("31 3.549e-01 3.551e-01\n")
-    assert budget.read_bracket(path, 31) == (pytest.approx(0.3549), pytest.approx(0.3551))
-    with pytest.raises(MeasurementError):
-        budget.read_bracket(path, 16)
-    path.write_text("31 0.35 high\n")
-    with pytest.raises(MeasurementError):
-        budget.read_bracket(path, 31)
-    with pytest.raises(MeasurementError):
-        budget.read_bracket(tmp_path / "absent.txt", 31)
-
-
 @pytest.mark.parametrize("line", ["Error: no such vector diff", "doAnalyses: TRAN:  Timestep too small",
                                   "tran simulation(s) aborted", "Warning from checkvalid: vector q is not available",
                                   "Error: Could not find include file x.spice"])
@@ -292,3 +265,47 @@ def test_support_adds_only_missing_cells(tmp_path):
     (root / "circuits" / "reference_decap.spice").unlink()
     with pytest.raises(MeasurementError):
         budget.write_support(root, header, netlist, tmp_path)
+
+
+def ideal_bisection(gain=1.0, offset=0.0, bend=None):
+    codes = np.arange(32)
+    centres = (codes - 16) * 0.025 * gain + offset
+    if bend is not None:
+        centres = centres + bend(codes)
+    step = 0.04 / 2**8
+    lows = centres - step / 2
+    return codes, lows, lows + step
+
+
+def test_threshold_errors_of_an_ideal_array_are_zero():
+    gain, step, thresholds = budget.threshold_errors(*ideal_bisection())
+    assert gain == pytest.approx(0.0, abs=1e-9)
+    assert step == pytest.approx(0.0, abs=1e-9)
+    assert thresholds[31] == pytest.approx(0.375)
+
+
+def test_threshold_errors_remove_offset_but_keep_gain():
+    gain, step, _ = budget.threshold_errors(*ideal_bisection(gain=1.02, offset=0.007))
+    assert gain == pytest.approx(0.008, abs=1e-6)
+    assert step == pytest.approx(0.0, abs=1e-9)
+    gain, _, _ = budget.threshold_errors(*ideal_bisection(gain=0.98))
+    assert gain == pytest.approx(0.008, abs=1e-6)
+    gain, _, _ = budget.threshold_errors(*ideal_bisection(gain=1.04))
+    assert gain == pytest.approx(0.016, abs=1e-6)
+
+
+def test_threshold_errors_find_a_bent_code_in_either_direction():
+    for sign in (1, -1):
+        _, step, _ = budget.threshold_errors(*ideal_bisection(bend=lambda codes: sign * 0.003 * (codes == 20)))
+        assert step == pytest.approx(0.003, abs=1e-6)
+
+
+def test_threshold_errors_refuse_a_saturated_or_missing_code():
+    codes, lows, highs = ideal_bisection()
+    top = 0.025 * (31 - 16) + 0.02
+    lows[31], highs[31] = top - 0.04 / 2**8, top
+    with pytest.raises(MeasurementError):
+        budget.threshold_errors(codes, lows, highs)
+    codes, lows, highs = ideal_bisection()
+    with pytest.raises(MeasurementError):
+        budget.threshold_errors(codes[:-1], lows[:-1], highs[:-1])
