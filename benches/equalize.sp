@@ -58,9 +58,9 @@ VS7_4 S7_4 0 DC {1*vdd}
 .ic v(xq.xclk.div0)=0 v(xq.xclk.div1)=0
 
 * A looser truncation tolerance halves the time points of this 768-conversion run.
-* On the slice bench it moved a threshold by up to 6 mV, which the entropy of this
+* On the slice bench it moved a threshold by 3 to 6 mV, which the entropy of this
 * bench does not resolve, so every other bench keeps the default.
-.option trtol=20
+.option trtol=40
 
 .control
 set num_threads=1

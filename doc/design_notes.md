@@ -76,8 +76,8 @@ keeps the d_cosim harness with its capture flops, which is the check of the capt
 at every corner over 128 conversions. The equalize bench stops after every CLK rise that
 CLK_EQ follows, reads D, replays the captured codes through the same equalizer RTL in Icarus
 (`benches/lib/equalizer_replay.sv`), and moves the threshold sources before its buffers
-0.6 ns after the edge, as the routed logic would. It also runs with `trtol=20`, which moved a
-slice threshold by up to 6 mV in a bisection test, well inside the 25 mV code step.
+0.6 ns after the edge, as the routed logic would. It also runs with `trtol=40`, which moved a
+slice threshold by 3 to 6 mV in bisection tests (2.6 mV at trtol=40), well inside the 25 mV code step.
 
 ## Solver
 

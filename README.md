@@ -1,0 +1,147 @@
+# kilhist
+
+kilhist is a 3-bit, 200 MS/s flash quantizer in SKY130 for the column read-out of an analog
+in-memory-compute accelerator. Its seven thresholds place themselves by on-line histogram
+equalization: the middle threshold moves toward the median of the input, and each deeper
+threshold toward the median of the partition between its parents, so that every output code
+occurs about equally often whatever the shape of the column voltage distribution.
+
+Each of the seven slices samples the column onto a 5-bit binary MIM threshold array, moves the
+bottom plates to the references to subtract its programmed threshold, and decides with a
+StrongARM and a NAND latch. A binary-search mux tree encodes the seven decisions, and the
+equalization logic, clocked every fourth conversion, writes the 35 threshold bits back.
+
+## Block diagram
+
+```
+ VIN  VCM  VREFP  VREFN                          CLK (200 MHz)
+  |    |     |      |                             |
+  |    |     |      |                  +----------+----------+
+  |    |     |      |                  |   clock_generator   |--> TRACK TRACKB DAC CMP
+  |    |     |      |                  +----------+----------+
+  |    |     |      |                             +--> CLK_EQ (every fourth period)
+ +------------------------------------------------+
+ | slice 1..7                                     |
+ |  sample_switch --> threshold_array (code Tk) --+--> strongarm --> sr_latch --> Qk
+ |  sample_switch --> threshold_array (code 16) --+
+ +------------------------+-----------------------+
+                          | Q1..Q7
+                    +-----+-----+
+                    |  encoder  |  binary-search mux tree
+                    +-----+-----+
+                          | D2 D1 D0 --------------------------------> code
+                    +-----+------+
+                    | equalizer  |  SystemVerilog, clocked by CLK_EQ
+                    +-----+------+
+                          +--> T1..T7, 5 bits each, back to the slices
+ reference_decap: 458 pF on each of VREFP, VREFN and VCM
+```
+
+## Results
+
+Every figure below is from the schematic (transistors with junction areas and estimated wire
+loads), from the run named beside it. Nothing is drawn yet, so no figure comes from an
+extracted layout, and the model of the bank is not built yet. `signoff/pending` lists every
+row that is not met or not built, with its reason.
+
+RESULTS_TABLE
+
+## Tools you need
+
+The sign-off command `signoff` is part of this machine's tool set and is the project's
+sign-off: `signoff run signoff/kilhist.toml` runs every bench at every corner and judges each
+figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every failure is on the pending list. The benches also need
+ngspice 45 with its XSPICE code models (`ivlng.so` for d_cosim), Icarus Verilog and Python 3
+with numpy, scipy and pytest, all of which this machine provides or `make` installs.
+
+## Quick start
+
+Two commands do all the set-up on a fresh machine. The first runs the closed loop at typical
+and prints the code histogram before and after equalization, and the second runs the tests:
+
+```
+make demo
+make test
+```
+
+`make bench BENCH=ramp CORNER=ss_hot` runs one bench at one corner, and `make signoff` runs the
+whole sign-off.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VIN | in | column voltage, about VCM +- 0.4 V, through the column buffer |
+| VCM | in | common mode, 0.9 V |
+| VREFP, VREFN | in | references, VCM +- 453 mV at the typical corner (schematic) |
+| CLK | in | 200 MHz clock, low for tracking, high for conversion |
+| T1_0 .. T7_4 | in | threshold codes, bit 4 the most significant |
+| D2 D1 D0 | out | output code |
+| CLK_EQ | out | clock of the equalization logic, every fourth conversion |
+| VDD, VSS | supply | 1.71 to 1.89 V |
+
+The threshold of slice k relative to VCM is 25 mV x (Tk - 16), and Qk is 1 when VIN lies above
+it. Uniform codes (4, 8, ..., 28) place the thresholds at -300 mV to +300 mV.
+
+## Timing
+
+The clock generator derives every phase from the rising and falling edges of CLK. The times
+below are from the decision bench at typical (schematic).
+
+| After CLK rises | Event |
+|---|---|
+| 0.15 ns | TRACK falls, the code latches close |
+| 0.24 ns | DAC rises, the bottom plates leave VCM |
+| about 0.4 ns | CLK_EQ rises, every fourth period |
+| 1.17 ns | CMP rises |
+| about 1.6 ns | Q valid |
+| 2.5 ns | CLK falls, CMP and DAC fall |
+| 3.0 ns | TRACK rises after DAC has fallen, the code latches open |
+
+The equalizer samples the code of the previous conversion, which the SR latches hold until the
+current decision. A new code waits in the closed code latches and takes effect from the next
+conversion.
+
+## Equalization logic
+
+`rtl/equalizer.sv` updates three thresholds on each rising edge of CLK_EQ while TRAIN is high:
+T4 moves toward D2, T2 or T6 (as D2 selects) toward D1, and T1, T3, T5 or T7 (as D2 and D1
+select) toward D0. Codes saturate at 0 and 31. Reset loads the uniform codes, and LOAD writes
+LOAD_CODE into threshold LOAD_INDEX. The word width and the slice count are parameters.
+
+The hold of codes at their running averages when TRAIN falls is not built yet. When it is,
+LOAD must write LOAD_CODE into the code and into its average with a zero fraction, and a hold
+must change codes only on the falling edge of TRAIN and never the code being loaded in that
+cycle. Otherwise a loaded code returns toward the uniform codes when TRAIN falls.
+
+## Benches
+
+| Bench | What it runs | Wall time at tt |
+|---|---|---|
+BENCH_TIMES
+
+Each bench drives the IP through the source impedances of the specification: 100 ohm on VIN,
+10 ohm and 1 nH on each reference and on VCM, 50 ohm and 100 ps edges on CLK. Slice benches
+run one slice with the whole clock generator, one seventh of the decoupling, the phase loads of
+the six other slices and an encoder input on Q. Seeded inputs are in `tests/cases/`, written by
+`scripts/make_cases.py`.
+
+The loop bench runs the equalizer RTL inside ngspice through d_cosim and Icarus, with the code
+captured by `sky130_fd_sc_hd__dfxtp_1` flops and the thresholds driven by
+`sky130_fd_sc_hd__buf_2` cells after 0.5 ns of clock-to-output delay and 100 ps bridges. The
+XSPICE bridges more than double the time points of the transient, so the 768-conversion
+equalize bench replays the captured codes through the same RTL in Icarus at each CLK_EQ edge
+instead, and moves the threshold sources before the buffers 0.6 ns after the edge.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | one SPICE subcircuit for each block |
+| `rtl/` | the equalization logic and its d_cosim wrapper |
+| `benches/` | ngspice decks, and `benches/lib/` for their fixtures |
+| `kilhist/` | measurements and the budget bench (Python) |
+| `tests/` | pytest tests, seeded input cases and planted faults |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design notes and the design review table |
