@@ -1,23 +1,23 @@
 * Clock phase generator
-.subckt clock_generator CLK TRACK TRACKB DAC CMP CLK_EQ VDD VSS cwire=0.1p
+.subckt clock_generator CLK TRACK TRACKB DAC CMP CLK_EQ VDD VSS cwire=35f
 
 * Hold TRACK low until both CLK and DAC are low
 * TRACK senses the DAC net itself, so the switches close only after the
 * bottom plates have left the references.
-XMtrkna track_p CLK VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; sets the TRACK fall delay
-XMtrknb track_p DAC VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; sets the TRACK fall delay
-XMtrkpa track_p_stack CLK VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58 ; series pair, sized for the TRACK rise
-XMtrkpb track_p DAC track_p_stack VDD sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58 ; series pair, sized for the TRACK rise
-XMtan track_n track_p VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; sized for the TRACK rise
-XMtap track_n track_p VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; sized for the TRACK fall, one third of the driver
-XMtdn TRACK track_n VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; fast fall into 0.35 pF
-XMtdp TRACK track_n VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; slower rise, which only starts the track phase
+XMtrkna track_p CLK VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; sets the TRACK fall delay
+XMtrknb track_p DAC VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; sets the TRACK fall delay
+XMtrkpa track_p_stack CLK VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; series pair, sized for the TRACK rise
+XMtrkpb track_p DAC track_p_stack VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; series pair, sized for the TRACK rise
+XMtan track_n track_p VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; sized for the TRACK rise
+XMtap track_n track_p VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; sized for the TRACK fall, one third of the driver
+XMtdn TRACK track_n VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; fast fall into about 0.13 pF of switches and wire
+XMtdp TRACK track_n VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; slower rise, which only starts the track phase
 
 * Derive TRACKB through a pass gate, one inverter delay like the TRACK branch
-XMbgn trackb_n VDD track_p VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matches the delay of Mta into the larger driver
-XMbgp trackb_n VSS track_p VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matches the delay of Mta into the larger driver
-XMbdn TRACKB trackb_n VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; slower fall, matched to the TRACK rise
-XMbdp TRACKB trackb_n VDD VDD sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=12.76 as=12.76 pd=88.58 ps=88.58 ; fast rise into 0.45 pF
+XMbgn trackb_n VDD track_p VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; matches the delay of Mta into the larger driver
+XMbgp trackb_n VSS track_p VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; matches the delay of Mta into the larger driver
+XMbdn TRACKB trackb_n VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; slower fall, matched to the TRACK rise
+XMbdp TRACKB trackb_n VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; fast rise into about 0.14 pF of switches and wire
 
 * Align the TRACK and TRACKB crossings
 XMkan trackb_n track_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; weak, only trims the skew
@@ -28,18 +28,18 @@ XMkbp track_n trackb_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=
 * Buffer the clock for the DAC and CMP gates
 XMckbn ckb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; drives one inverter
 XMckbp ckb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; drives one inverter
-XMckn ck ckb VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; drives the DAC and CMP gates, sized for their early fall
-XMckp ck ckb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives the DAC and CMP gates, sized for their early fall
+XMckn ck ckb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the DAC and CMP gates, sized for their early fall
+XMckp ck ckb VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; drives the DAC and CMP gates, sized for their early fall
 
 * Raise DAC once CLK is high and TRACKB has risen
 * DAC waits for the TRACKB net, the complement of TRACK within a few ps, so
 * the bottom plates move only after the switches have opened.
-XMdacna dac_n ck dac_n_stack VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; stack of two, sized for the DAC rise
-XMdacnb dac_n_stack TRACKB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; stack of two, sized for the DAC rise
-XMdacpa dac_n ck VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; sized for the DAC fall
-XMdacpb dac_n TRACKB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; sized for the DAC fall
-XMddn DAC dac_n VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; DAC fall, which TRACK waits for
-XMddp DAC dac_n VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; fast rise into 0.4 pF
+XMdacna dac_n ck dac_n_stack VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; stack of two, sized for the DAC rise
+XMdacnb dac_n_stack TRACKB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; stack of two, sized for the DAC rise
+XMdacpa dac_n ck VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sized for the DAC fall
+XMdacpb dac_n TRACKB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sized for the DAC fall
+XMddn DAC dac_n VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; DAC fall, which TRACK waits for
+XMddp DAC dac_n VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; fast rise into the DAC inverters of 14 arrays and the wire
 
 * Delay the comparator clock from the DAC edge
 XMsdn delay0 DAC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; light load on DAC, fast fall
@@ -47,23 +47,24 @@ XMsdp delay0 DAC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XMe1n delay1 delay0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; light, fall is not timed
 XMe1p delay1 delay0 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives the CLK_EQ gate, the counter clock and the line
 * Four long-channel stages hold CMP back until the bottom plates have settled to
-* within a millivolt, about 0.8 ns after DAC at tt.
+* within a millivolt, about 0.95 ns after DAC at tt. The last stage is narrower than
+* the one before, and the gate pair that it drives keeps its width, to hold that delay.
 XMe2n delay2 delay1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMe2p delay2 delay1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMe3n delay3 delay2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMe3p delay3 delay2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMe4n delay4 delay3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMe4p delay4 delay3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMe5n delay5 delay4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-XMe5p delay5 delay4 VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMe5n delay5 delay4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMe5p delay5 delay4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Gate the comparator clock with CLK so that it falls early
-XMcmpna cmp_n ck cmp_n_stack VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; stack of two, sized for the CMP rise
-XMcmpnb cmp_n_stack delay5 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; stack of two, sized for the CMP rise
-XMcmppa cmp_n ck VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; sized for the CMP fall
-XMcmppb cmp_n delay5 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; sized for the CMP fall
-XMcdn CMP cmp_n VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; slower fall, not timed
-XMcdp CMP cmp_n VDD VDD sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58 ; fast rise into 0.25 pF
+XMcmpna cmp_n ck cmp_n_stack VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; stack of two, sized for the CMP rise
+XMcmpnb cmp_n_stack delay5 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; wider than its partner, loads delay5 to set the CMP delay
+XMcmppa cmp_n ck VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; sized for the CMP fall
+XMcmppb cmp_n delay5 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; wider than its partner, loads delay5 to set the CMP delay
+XMcdn CMP cmp_n VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; slower fall, not timed
+XMcdp CMP cmp_n VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; fast rise into 7 comparator tails and the wire
 
 * Clock the counter on the falling delay1 edge
 * The CLK_EQ gate is already closed by then, so the count never changes under
@@ -119,6 +120,7 @@ XMeqdn CLK_EQ clk_eq_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 XMeqdp CLK_EQ clk_eq_n VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; rise into 0.05 pF
 
 * Wire estimates for the distribution to seven slices, removed once extracted
+* About 250 um of metal for each phase at 0.14 fF/um.
 Cwire_track TRACK VSS {cwire}
 Cwire_trackb TRACKB VSS {cwire}
 Cwire_dac DAC VSS {cwire}

@@ -4,15 +4,29 @@
 * DAC phases
 * DACB opens the common-mode switches and closes the shared VREFP switch,
 * DAC2 closes the shared VREFN switch one gate later, so the plates leave VCM first.
-XMD1 DACB DAC VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMD2 DACB DAC VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMD3 DAC2 DACB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMD4 DAC2 DACB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The inverters are sized for the shared switches below, since their gate charge
+* at 200 MS/s in 14 arrays is most of the supply power outside the clock generator.
+XMD1 DACB DAC VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMD2 DACB DAC VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMD3 DAC2 DACB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD4 DAC2 DACB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * shared reference switches
-* about three times the largest group driver, so the shared part adds a third of its resistance
-XMRP PR DACB VREFP VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMRN NR DAC2 VREFN VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* About the width of the largest group driver. At 60 um of p and 12 um of n the code 0
+* plates settled worse (2.3 mV against 1.4 mV at CMP, tt), because the larger gate
+* kicked VREFP through the package when DACB fell and cost 0.45 mW in 14 arrays.
+XMRP PR DACB VREFP VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMRN NR DAC2 VREFN VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* rail clamps, on while DAC is low
+* Without them PR and NR float in the track phase, still near their references and
+* kicked further by the shared switch gates, and they hold the plates of the groups
+* that they drive away from VCM through the group drivers. At ss_cold the VREFP plates
+* sat 0.3 to 0.5 V above VCM when the next sample was taken.
+* The PR clamp is a p device, because PR comes down from VREFP and an n device at
+* VCM hardly conducts at ss_cold.
+XMCPR PR DAC VCM VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCNR NR DACB VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * group drivers, an inverter between PR and NR for each bit
 * Widths scale with the group, so every group settles with the same time constant,

@@ -14,6 +14,9 @@ BAD_WORD = re.compile(r"(?<!\S)(?!" + NUMBER.pattern + r"(?!\S))\S+")
 THRESHOLD_NAMES = tuple(f"t{k}" for k in range(1, 8))
 CODE_NAMES = ("d2", "d1", "d0")
 CODE_READ_LEAD = 0.1e-9
+# Input and thresholds are read just before TRACK falls, because the falling edge kicks both
+# through the sample switch and the code latches.
+SAMPLE_LEAD = 0.1e-9
 SETTLED_TOLERANCE = 0.25
 
 
@@ -144,6 +147,6 @@ def conversions(waves, vdd, inputs=True, thresholds=True):
     # Sample input and thresholds
     held = None
     if inputs:
-        held = sample(time, waves["vin"], starts) - sample(time, waves["vcm"], starts)
-    programmed = threshold_codes(waves, starts) if thresholds else None
+        held = sample(time, waves["vin"], starts - SAMPLE_LEAD) - sample(time, waves["vcm"], starts - SAMPLE_LEAD)
+    programmed = threshold_codes(waves, starts - SAMPLE_LEAD) if thresholds else None
     return Conversions(starts, held, programmed, codes)
