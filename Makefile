@@ -12,7 +12,7 @@ REPLAY := build/equalizer_replay.vvp
 
 # Python packages that the measurements and tests import
 setup: cosim
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
 cosim: $(COSIM) $(REPLAY)
 
@@ -29,6 +29,7 @@ $(REPLAY): rtl/equalizer.sv benches/lib/equalizer_replay.sv
 # Closed loop at typical, with the code histogram before and after equalization
 demo: setup
 	signoff sim $(CONFIG) equalize --corner tt
+	@grep -h histogram build/signoff/kilhist.sim.equalize/spec/equalize/tt/post.log
 
 test: setup
 	$(PYTHON) -m pytest -v

@@ -53,7 +53,7 @@ sign-off: `signoff run signoff/kilhist.toml` runs every bench at every corner an
 figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failure is on the pending list. The benches also need
 ngspice 45 with its XSPICE code models (`ivlng.so` for d_cosim), Icarus Verilog and Python 3
-with numpy, scipy and pytest, all of which this machine provides or `make` installs.
+with numpy and pytest, all of which this machine provides or `make` installs.
 
 ## Quick start
 
