@@ -5,21 +5,15 @@ IVERILOG ?= iverilog
 CONFIG := signoff/kilhist.toml
 BENCH ?= ramp
 CORNER ?= tt
-COSIM := build/equalizer_cosim.vvp
 REPLAY := build/equalizer_replay.vvp
 
-.PHONY: setup cosim demo test bench signoff clean
+.PHONY: setup replay demo test bench signoff clean
 
 # Python packages that the measurements and tests import
-setup: cosim
+setup: replay
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
-cosim: $(COSIM) $(REPLAY)
-
-# Compile the equalizer and its d_cosim wrapper for the ivlng shim
-$(COSIM): rtl/equalizer.sv rtl/equalizer_cosim.sv
-	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -s equalizer_cosim -o $@ $^
+replay: $(REPLAY)
 
 # Compile the equalizer and the replay program of the equalize bench
 $(REPLAY): rtl/equalizer.sv benches/lib/equalizer_replay.sv

@@ -13,7 +13,7 @@ XMD4 DAC2 DACB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 
 * shared reference switches
 * About the width of the largest group driver. At 60 um of p and 12 um of n the code 0
-* plates settled worse (2.3 mV against 1.4 mV at CMP, tt), because the larger gate
+* plates settled worse (2.4 mV against 1.8 mV at CMP, tt), because the larger gate
 * kicked VREFP through the package when DACB fell and cost 0.45 mW in 14 arrays.
 XMRP PR DACB VREFP VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMRN NR DAC2 VREFN VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58

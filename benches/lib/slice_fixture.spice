@@ -17,11 +17,11 @@ XDEC VREFP VREFN VCM VSS reference_decap shares=1
 RCK CLKSRC CLK 50
 XCLK CLK TRACK TRACKB DAC CMP CLK_EQ VDD VSS clock_generator
 
-* phase loads of the six other slices
-CLTR TRACK VSS 80f
-CLTB TRACKB VSS 90f
-CLDA DAC VSS 200f
-CLCM CMP VSS 40f
+* phase loads of the six other slices, gate and junction estimates of their switches and drivers
+CLTR TRACK VSS 220f
+CLTB TRACKB VSS 340f
+CLDA DAC VSS 380f
+CLCM CMP VSS 30f
 
 * code drivers
 XB0 C0 VSS VSS VDDL VDDL B0 sky130_fd_sc_hd__buf_2

@@ -84,3 +84,13 @@ slice threshold by 3 to 6 mV in bisection tests (2.6 mV at trtol=40), well insid
 KLU with device bypass took 38 % off the slice bench and about a third off the quantizer,
 and moved a bisected threshold by under 0.2 mV, so `[spice] options` sets both. A looser
 relative tolerance (reltol = 2e-3) moved the same threshold by 20 mV and was not used.
+
+## Power
+
+The power bench gave 2.37 mW against the 2.0 mW row. With separate supplies in a copy of the
+deck, the clock generator drew 1.13 mW and the DAC inverters of the 14 arrays 0.84 mW, most of it
+the gate charge of the 60 um shared VREFP switches. The shared switches are now 20 um (p) and
+6 um (n) with their inverters halved, which also settled the code 0 plates better (1.8 mV against
+2.4 mV of DAC error in the budget bench), because the smaller gate kicks VREFP less. The clock generator's drivers were
+sized for 0.25 to 0.45 pF and a 0.1 pF wire on every phase, and they now drive the real loads
+with a 35 fF wire estimate (about 250 um of metal). The bench now gives 1.49 mW.
