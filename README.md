@@ -52,7 +52,7 @@ The sign-off command `signoff` is part of this machine's tool set and is the pro
 sign-off: `signoff run signoff/kilhist.toml` runs every bench at every corner and judges each
 figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failure is on the pending list. The benches also need
-ngspice 45 with its XSPICE code models (`ivlng.so` for d_cosim), Icarus Verilog and Python 3
+ngspice 45, Icarus Verilog and Python 3
 with numpy and pytest, all of which this machine provides or `make` installs.
 
 ## Quick start
@@ -127,20 +127,20 @@ run one slice with the whole clock generator, one seventh of the decoupling, the
 the six other slices and an encoder input on Q. Seeded inputs are in `tests/cases/`, written by
 `scripts/make_cases.py`.
 
-The loop bench runs the equalizer RTL inside ngspice through d_cosim and Icarus, with the code
-captured by `sky130_fd_sc_hd__dfxtp_1` flops and the thresholds driven by
-`sky130_fd_sc_hd__buf_2` cells after 0.5 ns of clock-to-output delay and 100 ps bridges. The
-XSPICE bridges more than double the time points of the transient, so the 768-conversion
-equalize bench replays the captured codes through the same RTL in Icarus at each CLK_EQ edge
-instead, and moves the threshold sources before the buffers 0.6 ns after the edge.
+The closed-loop benches (loop and equalize) stop after every CLK rise that CLK_EQ follows,
+replay the captured codes through the equalizer RTL in Icarus, and move the threshold sources
+before their `sky130_fd_sc_hd__buf_2` drivers, as the routed logic would after its
+clock-to-output time. The loop bench captures D with `sky130_fd_sc_hd__dfxtp_1` flops on
+CLK_EQ. ngspice's d_cosim was tried first and is not used, for the reasons in
+`doc/design_notes.md`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit for each block |
-| `rtl/` | the equalization logic and its d_cosim wrapper |
-| `benches/` | ngspice decks, and `benches/lib/` for their fixtures |
+| `rtl/` | the equalization logic |
+| `benches/` | ngspice decks, and `benches/lib/` for their fixtures and the replay program |
 | `kilhist/` | measurements and the budget bench (Python) |
 | `tests/` | pytest tests, seeded input cases and planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |

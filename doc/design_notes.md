@@ -66,18 +66,22 @@ The first offset run used the 40 mV window of the code search, and one of the 30
 samples sat at its +20 mV edge, so its offset was known only to lie beyond it. The offset
 bench now searches a window of +-80 mV in 10 steps.
 
-## Slow closed-loop transients
+## Closed loop through d_cosim
 
-The quantizer takes about 95 time points for each conversion. With the d_cosim harness in
-the deck, the same 45 ns took 1,851 accepted time points where the quantizer alone took 815,
-because every XSPICE hybrid (d_cosim and the bridges) changes the step control, even with
-constant inputs. A 768-conversion run would have taken close to two hours. The loop bench
-keeps the d_cosim harness with its capture flops, which is the check of the capture timing,
-at every corner over 128 conversions. The equalize bench stops after every CLK rise that
-CLK_EQ follows, reads D, replays the captured codes through the same equalizer RTL in Icarus
-(`benches/lib/equalizer_replay.sv`), and moves the threshold sources before its buffers
-0.6 ns after the edge, as the routed logic would. It also runs with `trtol=40`, which moved a
-slice threshold by 3 to 6 mV in bisection tests (2.6 mV at trtol=40), well inside the 25 mV code step.
+The first closed-loop benches ran the equalizer RTL inside ngspice through d_cosim and Icarus,
+with capture flops, 100 ps bridges and buffers. Two things failed. The XSPICE hybrids change the
+step control even with constant inputs: the same 45 ns of the quantizer took 1,851 accepted time
+points with the harness and 815 without it, so a 768-conversion run would have taken close to
+two hours. And the loop bench at tt stopped with "time reversal in Icarus Shim VPI" errors,
+because ngspice rejected time points after the co-simulation had already advanced past them.
+
+Both closed-loop benches now stop after every CLK rise that CLK_EQ follows, replay the captured
+codes through the same equalizer RTL in Icarus (`benches/lib/equalizer_replay.sv`), and move the
+threshold sources before their buffers, as the routed logic would after its clock-to-output time.
+The loop bench keeps real `dfxtp_1` capture flops on CLK_EQ and reads them 1.5 ns after the CLK
+rise, which checks the capture timing at every corner. The equalize bench reads D at 1.0 ns,
+before the current decision, and runs with `trtol=40`, which moved a slice threshold by 3 to 6 mV
+in bisection tests (2.6 mV at trtol=40), well inside the 25 mV code step.
 
 ## Solver
 
@@ -91,6 +95,6 @@ The power bench gave 2.37 mW against the 2.0 mW row. With separate supplies in a
 deck, the clock generator drew 1.13 mW and the DAC inverters of the 14 arrays 0.84 mW, most of it
 the gate charge of the 60 um shared VREFP switches. The shared switches are now 20 um (p) and
 6 um (n) with their inverters halved, which also settled the code 0 plates better (1.8 mV against
-2.4 mV of DAC error in the budget bench), because the smaller gate kicks VREFP less. The clock generator's drivers were
-sized for 0.25 to 0.45 pF and a 0.1 pF wire on every phase, and they now drive the real loads
+2.4 mV of DAC error in the budget bench), because the smaller gate kicks VREFP less.
+The clock generator's drivers were sized for 0.25 to 0.45 pF and a 0.1 pF wire on every phase, and they now drive the real loads
 with a 35 fF wire estimate (about 250 um of metal). The bench now gives 1.49 mW.
