@@ -98,3 +98,24 @@ the gate charge of the 60 um shared VREFP switches. The shared switches are now 
 2.4 mV of DAC error in the budget bench), because the smaller gate kicks VREFP less.
 The clock generator's drivers were sized for 0.25 to 0.45 pF and a 0.1 pF wire on every phase, and they now drive the real loads
 with a 35 fF wire estimate (about 250 um of metal). The bench now gives 1.49 mW.
+
+## Slow corner, cold
+
+At ss_cold (1.71 V, -20 C) the slice decided wrong 5 mV past code 16, and its threshold at code
+16 lay beyond -80 mV (offset bench without mismatch). Three attempts, each with the decision
+bench at ss_cold:
+
+1. Rail clamps on PR and NR (low-threshold n devices, on while DAC is low). The shared rails
+   floated in the track phase and held the VREFP plates 0.3 to 0.5 V above VCM through the group
+   drivers. The threshold at code 16 came back to -2.4 mV, but the decision at -5 mV stayed wrong.
+2. The PR clamp as a low-threshold p device, because an n device at VCM hardly conducts at
+   ss_cold. The threshold at code 16 moved to -1.0 mV, and the decision stayed wrong: at the end
+   of the track phase both top plates were still 6 to 8 mV below their sources.
+3. The p side of the sample switch in its own well tied to its input, to remove its body effect.
+   Nothing changed, because the top plates lag the bottom plates: the VREFP groups were still
+   13 mV above VCM 0.25 ns before TRACK fell, and after DAC rose the differential top-plate
+   voltage still moved by 6 mV after CMP. This change was taken back out.
+
+The remaining cause is the drive of the common-mode switches and of the p group drivers at
+mid-supply and 1.71 V, which needs more width (and power) or a longer track phase. The rows
+that it fails stand in `signoff/pending`.
