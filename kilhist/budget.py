@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from kilhist import MeasurementError, figures, post, waves
+from kilhist import MeasurementError, figures, post, stimulus, waves
+from kilhist.stimulus import EDGE, PERIOD
 
 SUPPLIES = Path(__file__).resolve().parents[1] / "benches" / "lib" / "supplies.spice"
 
@@ -28,10 +29,8 @@ def reference_span(path=SUPPLIES):
 
 
 VR = reference_span()
-PERIOD = 5e-9
-FIRST_RISE = 5e-9
-INPUT_MOVE = 3e-9
-EDGE = 100e-12
+FIRST_RISE = stimulus.START
+INPUT_MOVE = stimulus.EDGE_DELAY
 SAMPLE_DELAY = 20e-12
 OVERDRIVE = 0.005
 SWING = 0.380
