@@ -44,7 +44,32 @@ loads), from the run named beside it. Nothing is drawn yet, so no figure comes f
 extracted layout, and the model of the bank is not built yet. `signoff/pending` lists every
 row that is not met or not built, with its reason.
 
-RESULTS_TABLE
+| Row (limit) | tt | ss_hot | ss_cold | ff_cold | Run |
+|---|---|---|---|---|---|
+| Decision time at 5 mV, code 16 (at most 1.5 ns) | 0.36 ns | 0.47 ns | wrong decision | 0.28 ns | decision |
+| Thresholds monotonic over 32 codes | yes | yes | yes | yes | codes |
+| Smallest step (at least 17.5 mV) | 21.7 mV | 1.1 mV | 20.3 mV | 22.0 mV | codes |
+| Largest step (at most 32.5 mV) | 27.7 mV | 48.3 mV | 37.3 mV | 26.1 mV | codes |
+| Monotonic in 20 mismatch samples | 20 of 20 | | | | codes, samples |
+| Offset sigma, 30 samples (at most 10 mV) | 10.9 mV | | | | offset, samples |
+| Ramp bubbles (none) | 0 | 18 | 5 | 1 | ramp |
+| Ramp missing codes (none) | 0 | 0 | 0 | 0 | ramp |
+| Ramp transition error (at most 25 mV) | 9.3 mV | 13.7 mV | 15.4 mV | 20.3 mV | ramp |
+| Power at 200 MS/s (at most 2.0 mW) | 1.49 mW | | | | power |
+| Error budget (at most 25 mV) | 15.6 mV | 89.0 mV | not measured | 29.6 mV | budget |
+| Noise from .noise, stretch (1 mV) | 0.56 mV | 0.66 mV | not measured | 0.49 mV | budget |
+| Kickback, stretch (4 mV) | 1.78 mV | 1.92 mV | not measured | 2.33 mV | budget |
+| Closed-loop code errors (none) | 0 | 1 | 1 | 0 | loop |
+| Equalized entropy, Gaussian (at least 2.9 bit) | 2.958 bit | | | | equalize |
+
+Each figure was printed by `signoff sim signoff/kilhist.toml BENCH --corner CORNER` on the
+schematic, with the circuits of this release. Blank cells are rows that the specification
+judges at typical only. At typical the error budget is 1.8 mV of kickback, 3.6 mV of
+settling, 3.9 mV of end-code gain error, 4.7 mV of step error and three times 0.56 mV of
+noise. The first cut works at typical, where every row is met except the offset sigma. The
+slow and fast corners are not met yet, and `doc/design_notes.md` says what was tried. The
+equalize bench moved the code histogram of a Gaussian input (sigma 132 mV) from 18 22 26 28
+47 32 65 18 over its first 256 conversions to 57 74 88 66 46 62 40 79 over its last 512.
 
 ## Tools you need
 
@@ -87,17 +112,18 @@ it. Uniform codes (4, 8, ..., 28) place the thresholds at -300 mV to +300 mV.
 ## Timing
 
 The clock generator derives every phase from the rising and falling edges of CLK. The times
-below are from the decision bench at typical (schematic).
+below are from a transient of the whole quantizer at typical (schematic), after CLK crosses
+half the supply at the pin.
 
-| After CLK rises | Event |
+| Time | Event |
 |---|---|
-| 0.15 ns | TRACK falls, the code latches close |
-| 0.24 ns | DAC rises, the bottom plates leave VCM |
-| about 0.4 ns | CLK_EQ rises, every fourth period |
-| 1.17 ns | CMP rises |
+| 0.17 ns after CLK rises | TRACK falls, the code latches close |
+| 0.25 ns | DAC rises, the bottom plates leave VCM |
+| 0.35 ns | CLK_EQ rises, every fourth period |
+| 1.22 ns | CMP rises |
 | about 1.6 ns | Q valid |
-| 2.5 ns | CLK falls, CMP and DAC fall |
-| 3.0 ns | TRACK rises after DAC has fallen, the code latches open |
+| 2.5 ns | CLK falls, then CMP (0.24 ns later) and DAC (0.26 ns later) fall |
+| 3.0 ns | TRACK rises, 0.24 ns after DAC has fallen, and the code latches open |
 
 The equalizer samples the code of the previous conversion, which the SR latches hold until the
 current decision. A new code waits in the closed code latches and takes effect from the next
@@ -117,9 +143,18 @@ cycle. Otherwise a loaded code returns toward the uniform codes when TRAIN falls
 
 ## Benches
 
+Wall times are from single runs at tt while other benches shared the 8 cores.
+
 | Bench | What it runs | Wall time at tt |
 |---|---|---|
-BENCH_TIMES
+| decision | three conversions at code 16, 5 mV below, above and below the threshold | 25 s |
+| codes | 32 codes by bisection, 8 steps in a 40 mV window, 257 conversions | 5.6 min |
+| offset | code 16 by bisection, 10 steps in a 160 mV window, 30 samples | 1.6 min for 30 |
+| ramp | -350 mV to +350 mV in 2 mV steps, uniform codes, 351 conversions | 17.5 min |
+| power | 64 conversions of a seeded Gaussian input, uniform codes | 4.6 min |
+| budget | kickback, track and DAC settling, 32-code bisection, .noise | 6.2 min |
+| loop | 128 conversions of a seeded Gaussian input, logic acting, capture flops | 8 min |
+| equalize | 768 conversions of a seeded Gaussian input from uniform codes | 29.3 min |
 
 Each bench drives the IP through the source impedances of the specification: 100 ohm on VIN,
 10 ohm and 1 nH on each reference and on VCM, 50 ohm and 100 ps edges on CLK. Slice benches
