@@ -144,7 +144,7 @@ cycle. Otherwise a loaded code returns toward the uniform codes when TRAIN falls
 ## Benches
 
 Wall times are from single runs at tt while other benches shared the 8 cores. The whole of
-`.ci/run` took 49 minutes on 8 cores, 48 of them in `signoff run`, which starts the equalize
+`.ci/run` took 47 and 49 minutes in two runs on 8 cores, 44 and 48 of them in `signoff run`, which starts the equalize
 bench after the others.
 
 | Bench | What it runs | Wall time at tt |
