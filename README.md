@@ -112,8 +112,10 @@ it. Uniform codes (4, 8, ..., 28) place the thresholds at -300 mV to +300 mV.
 ## Timing
 
 The clock generator derives every phase from the rising and falling edges of CLK. The times
-below are from a transient of the whole quantizer at typical (schematic), after CLK crosses
-half the supply at the pin.
+below are from a transient of the whole quantizer at typical (schematic), measured after CLK
+crosses half the supply at the pin. That transient was a copy of the power deck with edge
+measures added, run by hand and not kept as a bench, and Q valid is CMP plus the decision
+time of the decision bench.
 
 | Time | Event |
 |---|---|

@@ -119,3 +119,20 @@ bench at ss_cold:
 The remaining cause is the drive of the common-mode switches and of the p group drivers at
 mid-supply and 1.71 V, which needs more width (and power) or a longer track phase. The rows
 that it fails stand in `signoff/pending`.
+
+## Offset sigma
+
+The offset bench gives 10.9 mV of sigma over its 30 samples at tt (range -17.7 to +40.1 mV),
+against the 10 mV row. The StrongARM input pair is 4 um x 0.2 um, which was kept small
+because its gate adds to the top-plate parasitic. A larger pair, with the references trimmed
+again for the larger parasitic, or a preamplifier is the next step. The row stands in
+`signoff/pending`.
+
+## Threshold scatter at the corners
+
+At ss_hot, ss_cold and ff_cold the bisected thresholds do not follow a smooth line: at ss_hot
+the steps run from 1.1 to 48.3 mV, and the ramp shows 18, 5 and 1 bubbles at the three
+corners. At tt the steps run from 21.7 to 27.7 mV with no bubble. The budget bench at ss_hot
+puts 60 mV into track settling, which points at the same slow return of the plates to VCM as
+the cold corner, but the cause at ff_cold is not found yet. The rows stand in
+`signoff/pending`.
