@@ -2,8 +2,8 @@
 .subckt slice VIN VCM VREFP VREFN TRACK TRACKB DAC CMP B0 B1 B2 B3 B4 Q QB VDD VSS
 
 * code latches
-* Dynamic: each pass gate stores the code on its group driver's gates, about 5 to 15 fF,
-* which holds for the 2.5 ns of the conversion phase with microvolts of leakage.
+* Each pass gate stores the code on the first code buffer of the array, which the
+* plates cannot reach, and holds it through the conversion phase.
 XL0N B0 TRACK BL0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XL0P B0 TRACKB BL0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XL1N B1 TRACK BL1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

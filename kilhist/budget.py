@@ -55,6 +55,7 @@ SETTLING_CASES = {3: 7, 5: 7, 4: 10, 8: 10}
 FIXTURE = "benches/lib/slice_fixture.spice"
 BISECTION = "benches/lib/bisection.spice"
 KIT_PREFIX = "sky130_fd_sc_hd__"
+DEVICE_PREFIX = "sky130_fd_pr__"
 KIT_LIBRARY = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 FAILURE = re.compile(
@@ -504,7 +505,7 @@ def write_support(root, header, netlist, folder):
     lines = ["* Fixture cells outside the slice netlist"]
     kit_cells = []
     for cell in fixture_cells(fixture_text):
-        if cell in defined:
+        if cell in defined or cell.startswith(DEVICE_PREFIX):
             continue
         if cell.startswith(KIT_PREFIX):
             kit_cells.append(cell)

@@ -17,9 +17,31 @@ XDEC VREFP VREFN VCM VSS reference_decap shares=1
 RCK CLKSRC CLK 50
 XCLK CLK TRACK TRACKB DAC CMP CLK_EQ VDD VSS clock_generator
 
-* phase loads of the six other slices, gate and junction estimates of their switches and drivers
-CLTR TRACK VSS 220f
-CLTB TRACKB VSS 340f
+* the six other slices on the column, their input switches and plates behind the same 100 ohm
+* Each plate is 32 units to VCM with 12 fF for the comparator gate and the top-plate wires.
+XL1 VIN LTOP1 TRACK TRACKB VDD VSS sample_switch
+XL2 VIN LTOP2 TRACK TRACKB VDD VSS sample_switch
+XL3 VIN LTOP3 TRACK TRACKB VDD VSS sample_switch
+XL4 VIN LTOP4 TRACK TRACKB VDD VSS sample_switch
+XL5 VIN LTOP5 TRACK TRACKB VDD VSS sample_switch
+XL6 VIN LTOP6 TRACK TRACKB VDD VSS sample_switch
+XLC1 LTOP1 VCM sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=32
+XLC2 LTOP2 VCM sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=32
+XLC3 LTOP3 VCM sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=32
+XLC4 LTOP4 VCM sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=32
+XLC5 LTOP5 VCM sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=32
+XLC6 LTOP6 VCM sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=32
+CLP1 LTOP1 VSS 12f
+CLP2 LTOP2 VSS 12f
+CLP3 LTOP3 VSS 12f
+CLP4 LTOP4 VSS 12f
+CLP5 LTOP5 VSS 12f
+CLP6 LTOP6 VSS 12f
+
+* phase loads of the six other slices, gate and junction estimates of their common-mode
+* switches, code latches and array drivers
+CLTR TRACK VSS 110f
+CLTB TRACKB VSS 170f
 CLDA DAC VSS 380f
 CLCM CMP VSS 30f
 
