@@ -1,17 +1,20 @@
 * Clock phase generator
 .subckt clock_generator CLK TRACK TRACKB DAC CMP CLK_EQ VDD VSS cwire=35f
 
-* Hold TRACK low until both CLK and DAC are low
+* Hold TRACK low from the CLK rise until the decision is latched and DAC has fallen
 * TRACK senses the DAC net itself, so the switches close only after the
-* bottom plates have left the references.
-XMtrkna track_p CLK VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; sets the TRACK fall delay
-XMtrknb track_p DAC VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; sets the TRACK fall delay
-XMtrkpa track_p_stack CLK VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; series pair, sized for the TRACK rise
-XMtrkpb track_p DAC track_p_stack VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; series pair, sized for the TRACK rise
-XMtan track_n track_p VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; sized for the TRACK rise
+* bottom plates have left the references. The track phase then starts about
+* 2 ns after CLK rises rather than after CLK falls, which the bank needs at ss.
+XMtrkna track_p CLK track_p_stack VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; stack of two, sets the TRACK fall delay
+XMtrknc track_p_stack done_b VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; stack of two, sets the TRACK fall delay
+XMtrknb track_p DAC VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; sets the TRACK fall after DAC
+XMtrkpa track_p_stack_p CLK VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; sized for the TRACK rise
+XMtrkpc track_p_stack_p done_b VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; sized for the TRACK rise
+XMtrkpb track_p DAC track_p_stack_p VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; series with the pair above
+XMtan track_n track_p VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; sized for the TRACK rise
 XMtap track_n track_p VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; sized for the TRACK fall, one third of the driver
 XMtdn TRACK track_n VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; fast fall into about 0.13 pF of switches and wire
-XMtdp TRACK track_n VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; slower rise, which only starts the track phase
+XMtdp TRACK track_n VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; rise starts the track phase, which the bank needs long
 
 * Derive TRACKB through a pass gate, one inverter delay like the TRACK branch
 XMbgn trackb_n VDD track_p VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; matches the delay of Mta into the larger driver
@@ -34,11 +37,13 @@ XMckp ck ckb VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5
 * Raise DAC once CLK is high and TRACKB has risen
 * DAC waits for the TRACKB net, the complement of TRACK within a few ps, so
 * the bottom plates move only after the switches have opened.
-XMdacna dac_n ck dac_n_stack VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; stack of two, sized for the DAC rise
-XMdacnb dac_n_stack TRACKB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; stack of two, sized for the DAC rise
+XMdacna dac_n ck dac_n_stack VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; stack of three, sized for the DAC rise
+XMdacnb dac_n_stack TRACKB dac_n_stack2 VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; stack of three, sized for the DAC rise
+XMdacnc dac_n_stack2 done_b VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; stack of three, sized for the DAC rise
 XMdacpa dac_n ck VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sized for the DAC fall
 XMdacpb dac_n TRACKB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sized for the DAC fall
-XMddn DAC dac_n VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; DAC fall, which TRACK waits for
+XMdacpc dac_n done_b VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; ends the conversion
+XMddn DAC dac_n VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; DAC fall, which TRACK waits for, into the return switches of 14 arrays
 XMddp DAC dac_n VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; fast rise into the DAC inverters of 14 arrays and the wire
 
 * Delay the comparator clock from the DAC edge
@@ -59,12 +64,32 @@ XMe5n delay5 delay4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.14
 XMe5p delay5 delay4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Gate the comparator clock with CLK so that it falls early
-XMcmpna cmp_n ck cmp_n_stack VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; stack of two, sized for the CMP rise
-XMcmpnb cmp_n_stack delay5 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; wider than its partner, loads delay5 to set the CMP delay
+XMcmpna cmp_n ck cmp_n_stack VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; stack of three, sized for the CMP rise
+XMcmpnb cmp_n_stack delay5 cmp_n_stack2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; wider than its partners, loads delay5 to set the CMP delay
+XMcmpnc cmp_n_stack2 done_b VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; stack of three, sized for the CMP rise
 XMcmppa cmp_n ck VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; sized for the CMP fall
 XMcmppb cmp_n delay5 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; wider than its partner, loads delay5 to set the CMP delay
+XMcmppc cmp_n done_b VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; ends the comparison
 XMcdn CMP cmp_n VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; slower fall, not timed
 XMcdp CMP cmp_n VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; fast rise into 7 comparator tails and the wire
+
+* End the conversion once the decision is latched
+* Two short and one long-channel stage after CMP give the comparator about 0.45 ns at tt
+* and more at the slow corners, where it needs more. The NAND pair holds the end until CLK falls.
+XMf1n cmpd1 CMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMf1p cmpd1 CMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMf2n cmpd2 cmpd1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMf2p cmpd2 cmpd1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMf3n cmpd_b cmpd2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMf3p cmpd_b cmpd2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdsna done cmpd_b done_stack VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdsnb done_stack done_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdspa done cmpd_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdspb done done_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdrna done_b ck done_b_stack VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; drives the TRACK, DAC and CMP gates
+XMdrnb done_b_stack done VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMdrpa done_b ck VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMdrpb done_b done VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Clock the counter on the falling delay1 edge
 * The CLK_EQ gate is already closed by then, so the count never changes under
