@@ -5,7 +5,7 @@ import numpy as np
 START = 5e-9
 PERIOD = 5e-9
 SAMPLE_DELAY = 0.15e-9
-EDGE_DELAY = 3.0e-9
+EDGE_DELAY = 2.5e-9
 EDGE = 100e-12
 SIGMA = 0.132
 
@@ -21,7 +21,7 @@ def pwl_points(values, start=START, period=PERIOD):
     if values.ndim != 1 or len(values) == 0:
         raise ValueError("values must be a non-empty 1-D sequence")
 
-    # Hold the first value from time 0, then step 3 ns after each clock edge
+    # Hold the first value from time 0, then step as each clock falls, after every decision is latched
     times = [0.0]
     levels = [values[0]]
     for n in range(1, len(values)):

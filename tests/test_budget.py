@@ -216,10 +216,10 @@ def test_clean_log_passes():
 
 # Decks
 
-def test_pwl_moves_in_the_track_phase():
+def test_pwl_moves_as_the_clock_falls():
     print("checking the stimulus")
     text = budget.pwl(["vcm-0.005", "vcm+0.005", "vcm+0.005", "vcm-0.005"])
-    assert text == "PWL(0 {vcm-0.005} 8.0000n {vcm-0.005} 8.1000n {vcm+0.005} 18.0000n {vcm+0.005} 18.1000n {vcm-0.005})"
+    assert text == "PWL(0 {vcm-0.005} 7.5000n {vcm-0.005} 7.6000n {vcm+0.005} 17.5000n {vcm+0.005} 17.6000n {vcm-0.005})"
 
 
 def test_code_sources_hold_constant_bits():

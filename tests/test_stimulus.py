@@ -36,8 +36,8 @@ def test_pwl_holds_each_value_through_its_sampling_instant():
     instants = stimulus.sampling_instants(len(values))
     assert np.interp(instants, times, levels) == pytest.approx(values)
 
-    # Check flat from 3.1 ns after the previous clock edge, and the edge midway
-    settled = instants[1:] - 0.15e-9 - 5e-9 + 3.1e-9
+    # Check flat from 2.6 ns after the previous clock edge, and the edge midway
+    settled = instants[1:] - 0.15e-9 - 5e-9 + 2.6e-9
     assert np.interp(settled, times, levels) == pytest.approx(values[1:])
     assert np.interp(settled - 0.05e-9, times, levels) == pytest.approx((values[1:] + values[:-1]) / 2)
     assert times[0] == 0.0 and levels[0] == pytest.approx(0.1)
@@ -51,7 +51,7 @@ def test_pwl_source_writes_values_relative_to_vcm():
     assert all(line.startswith("+ ") for line in lines[1:])
     assert lines[-1] == "+ )"
     times, levels = read_case(text)
-    assert times == pytest.approx([0.0, 8e-9, 8.1e-9])
+    assert times == pytest.approx([0.0, 7.5e-9, 7.6e-9])
     assert levels == pytest.approx([0.0123, 0.0123, -0.25])
 
 
