@@ -226,7 +226,7 @@ def test_code_sources_hold_constant_bits():
     lines = budget.code_sources([16, 17]).splitlines()
     assert lines[4] == "VC4 C4 0 DC {vdd}"
     assert lines[1] == "VC1 C1 0 DC {0}"
-    assert lines[0].startswith("VC0 C0 0 PWL(0 {0} 8.0000n {0} 8.1000n {vdd}")
+    assert lines[0].startswith("VC0 C0 0 PWL(0 {0} 7.5000n {0} 7.6000n {vdd}")
 
 
 FIXTURE_TEXT = """.subckt slice_fixture SRC Q VDD VSS
