@@ -1,5 +1,5 @@
 * Comparator slice
-.subckt slice VIN VCM VREFP VREFN TRACK TRACKB DAC CMP B0 B1 B2 B3 B4 Q QB VDD VSS
+.subckt slice VIN VCM VCMS VREFP VREFN TRACK TRACKB DAC CMP B0 B1 B2 B3 B4 Q QB VDD VSS
 
 * code latches
 * Each pass gate stores the code on the first code buffer of the array, which the
@@ -16,8 +16,12 @@ XL4N B4 TRACK BL4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XL4P B4 TRACKB BL4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * sampling, input and common mode
+* The dummy side samples VCMS, which reaches VCM through a replica of the column
+* buffer's 100 ohm, so both switches open into the same source and their charge
+* injection cancels. Fed from VCM directly, the seven input switches dumping into
+* VIN left up to +7.6 mV of offset at ff_cold.
 XSP VIN TOPP TRACK TRACKB VDD VSS sample_switch
-XSN VCM TOPN TRACK TRACKB VDD VSS sample_switch
+XSN VCMS TOPN TRACK TRACKB VDD VSS sample_switch
 
 * main array at the programmed code
 XAP TOPP VCM VREFP VREFN DAC BL0 BL1 BL2 BL3 BL4 VDD VSS threshold_array

@@ -33,7 +33,7 @@ let tstop = 5e-9 + (total+2)*5e-9
 let conversion = 1
 let tbreak = 5e-9 + conversion*5e-9 + 3e-9
 stop when time > $&tbreak
-tran 200p $&tstop
+tran 100p $&tstop
 
 while code <= last_code
   * read the decision of the conversion just made
