@@ -77,7 +77,7 @@ let edges = 192
 let edge = 0
 let tbreak = 11e-9
 stop when time > $&tbreak
-tran 500p 3846n
+tran 100p 3846n
 while edge < edges
   * update the thresholds from the codes captured before this edge
   shell vvp -n $ROOT/build/equalizer_replay.vvp +codes=codes.txt +raw=replay.raw > replay.log

@@ -20,7 +20,7 @@ XQ VIN VCM VREFP VREFN CLK
 .control
 set num_threads=1
 save v(VDD) v(CMSRC) v(REFPSRC) v(REFNSRC) i(VDD) i(VCMS) i(VRPS) i(VRNS)
-tran 500p 330n
+tran 100p 330n
 
 * average over 64 whole conversions
 meas tran supply_ma avg i(VDD) from=5n to=325n

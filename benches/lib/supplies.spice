@@ -1,7 +1,7 @@
 * Bench supplies, references and clock
 * The reference half-span sits above 400 mV to cancel the attenuation by the
 * top-plate parasitic at typical (schematic, from the end-code thresholds of the budget bench).
-.param vr=0.453
+.param vr=0.488
 
 * supplies, the code buffers on their own
 VDD VDD 0 {vdd}
