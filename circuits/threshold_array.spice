@@ -24,8 +24,9 @@ XMRN NR DAC2 VREFN VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.
 * that they drive away from VCM through the group drivers. At ss_cold the VREFP plates
 * sat 0.3 to 0.5 V above VCM when the next sample was taken.
 * The PR clamp is a p device, because PR comes down from VREFP and an n device at
-* VCM hardly conducts at ss_cold.
-XMCPR PR DAC VCM VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* VCM hardly conducts at ss_cold. Both clamps only hold the rails, which the plates'
+* own return switches no longer wait on, so they are small.
+XMCPR PR DAC VCM VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCNR NR DACB VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * code buffers

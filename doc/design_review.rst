@@ -74,3 +74,66 @@ not built yet and stands in ``signoff/pending``.
        changes codes only on the falling edge of TRAIN and never the code being loaded in that
        cycle.
      - later: running-average hold and its two logic bench sequences
+   * - C1
+     - At ss_hot a 200 ps step ceiling moved bisected thresholds by up to 12.5 mV and made them
+       depend on the conversions before, because the StrongARM's regeneration escapes the
+       truncation-error control. A 500 ps ramp gave a bubble every fourth conversion.
+     - high
+     - Every transient bench states a 100 ps ceiling, and a rerun with a quarter of it is kept
+       in ``doc/design_notes.md``.
+     - ``codes``, ``ramp`` and ``loop`` at ``ss_hot``; the quarter-step reruns of
+       ``scripts/step_check.py``
+   * - C2
+     - The code latches stored the code on the group-driver gates, which the bottom-plate swing
+       pulled by up to 0.3 V at ss_cold, so the main array lost drive that the dummy kept and the
+       slice decided wrong 5 mV past code 16.
+     - high
+     - Two static inverters drive the group drivers in both arrays, the dummy's from tied inputs.
+     - ``decision`` at ``ss_cold``
+   * - C3
+     - The n-only return switches left the one-unit groups 22 to 35 mV above VCM when TRACK fell
+       at ss_cold.
+     - high
+     - Low-threshold transmission gates return every group to VCM, and the one-unit groups get
+       twice their share.
+     - ``budget`` steps deck at four corners (plate levels at TRACK fall)
+   * - V1
+     - Seven plates share the 100 ohm column buffer, so a bench with one plate hides most of the
+       track settling error (10.6 mV of memory at tt and 52 mV at ss_hot in the whole quantizer).
+     - high
+     - Slice benches load VIN with the six other input switches and plates. The conversion ends
+       once the decision is latched, so the track phase starts about 2.2 ns after CLK rises, and
+       the input steps as CLK falls. The sample switch is wider.
+     - ``budget.settling_mv`` at four corners
+   * - V2
+     - A fixed 1/256 running average lags a LOAD by four to five codes.
+     - medium
+     - A geared average with 12 fraction bits.
+     - later: running-average hold and its logic bench sequences
+   * - V3
+     - A 40 mV search window clamps a slice that is 60 mV off, so a planted offset fault could
+       read as a small one.
+     - medium
+     - A search whose bracket ends at a window edge widens its window, and fails if it still
+       cannot bracket.
+     - ``codes`` and ``offset`` posts; later: entropy and agreement benches
+   * - V4
+     - A fault patched into the slice schematic never reaches the extracted netlist once the
+       slice is drawn.
+     - medium
+     - Each slice fault patches the schematic and the layout script together and is LVS clean in
+       the faulted copy.
+     - later: the slice's planted faults
+   * - V5
+     - CI has little room for the finer step, the bank load and the extracted slice.
+     - medium
+     - The README keeps a table of the measured CPU time of each bench.
+     - CI wall time printed by ``.ci/run``
+   * - X1
+     - With the dummy switch fed straight from VCM, the seven input switches dumped their channel
+       charge into VIN as they opened, and the top plates came apart by up to 7.6 mV at ff_cold,
+       so the slice decided wrong 5 mV below code 16.
+     - high
+     - The dummy side samples VCMS, which reaches VCM through a 100 ohm poly replica of the
+       column buffer, so both switches open into the same source.
+     - ``decision`` at ``ff_cold``
