@@ -63,7 +63,7 @@ CWCMS VCMS VSS 20f
 * and array drivers
 CLTR TRACK VSS 40f
 CLTB TRACKB VSS 40f
-CLDA DAC VSS 700f
+CLDA DAC VSS 300f
 CLCM CMP VSS 30f
 
 * code drivers
