@@ -1,9 +1,10 @@
 # Design notes
 
-Each note is a failure met while the first cut was brought up, with its cause and the fix
-that is now in the design. Figures are from the schematic at the typical corner (tt, 1.8 V,
-27 C), from `signoff sim signoff/kilhist.toml BENCH --corner tt` or from a copy of that
-bench's deck run by hand in its run folder, as each note says.
+Each note is a failure met while the design was brought up, with its cause and the fix that
+is now in the design. Figures are from the schematic, from `signoff sim signoff/kilhist.toml
+BENCH --corner CORNER` or from a copy of that bench's deck run by hand in its run folder, as
+each note says. The notes of the first release come first. Where a later note replaces the
+fix of an earlier one, the earlier note says so.
 
 ## Comparator hysteresis from the SR latch
 
@@ -53,7 +54,9 @@ That gave -1.33 mV of systematic offset at code 16 (offset bench without mismatc
 +0.08 mV with the code tied straight to the rails, because with CMP after full settling the
 only effect left of the pass gates was their own charge. The dummy array's code is tied.
 
-## Dummy array switching
+## Dummy array switching (first release)
+
+The dummy array is now held at VCM, as the note on power below says.
 
 The dummy array switches its bottom plates in the net-zero pattern of code 16, 16 units to
 each reference, rather than holding them at VCM. Both top plates then see the same switch
@@ -99,7 +102,10 @@ the gate charge of the 60 um shared VREFP switches. The shared switches are now 
 The clock generator's drivers were sized for 0.25 to 0.45 pF and a 0.1 pF wire on every phase, and they now drive the real loads
 with a 35 fF wire estimate (about 250 um of metal). The bench now gives 1.49 mW.
 
-## Slow corner, cold
+## Slow corner, cold (first release)
+
+This note is kept for its three attempts. The cause was found later, in the notes on code
+storage and on the return to VCM below.
 
 At ss_cold (1.71 V, -20 C) the slice decided wrong 5 mV past code 16, and its threshold at code
 16 lay beyond -80 mV (offset bench without mismatch). Three attempts, each with the decision
@@ -120,7 +126,9 @@ The remaining cause is the drive of the common-mode switches and of the p group 
 mid-supply and 1.71 V, which needs more width (and power) or a longer track phase. The rows
 that it fails stand in `signoff/pending`.
 
-## Offset sigma
+## Offset sigma (first release)
+
+The offset bench now gives 7.4 mV, as the note on the time step below says.
 
 The offset bench gives 10.9 mV of sigma over its 30 samples at tt (range -17.7 to +40.1 mV),
 against the 10 mV row. The StrongARM input pair is 4 um x 0.2 um, which was kept small
@@ -128,7 +136,9 @@ because its gate adds to the top-plate parasitic. A larger pair, with the refere
 again for the larger parasitic, or a preamplifier is the next step. The row stands in
 `signoff/pending`.
 
-## Threshold scatter at the corners
+## Threshold scatter at the corners (first release)
+
+The cause was the step ceiling of the benches, in the note on the time step below.
 
 At ss_hot, ss_cold and ff_cold the bisected thresholds do not follow a smooth line: at ss_hot
 the steps run from 1.1 to 48.3 mV, and the ramp shows 18, 5 and 1 bubbles at the three
@@ -136,3 +146,72 @@ corners. At tt the steps run from 21.7 to 27.7 mV with no bubble. The budget ben
 puts 60 mV into track settling, which points at the same slow return of the plates to VCM as
 the cold corner, but the cause at ff_cold is not found yet. The rows stand in
 `signoff/pending`.
+
+## Time step
+
+The StrongARM's regeneration is not held by ngspice's truncation-error control, so a coarse
+step ceiling acts as a comparator offset that depends on the code and on the conversions
+before. At ss_hot the first release's 200 ps ceiling moved bisected thresholds by up to
+12.5 mV, and its 500 ps quantizer decks gave a ramp bubble every fourth conversion. Every
+transient deck now states a 100 ps ceiling, and the quarter-step reruns are in the table of
+the note on step convergence below. The first release's threshold scatter (steps of 1.1 to
+48.3 mV at ss_hot) is gone: the codes bench at 100 ps gives steps of 25.2 to 27.2 mV at
+ss_hot (schematic, `signoff sim ... codes --corner ss_hot --samples 0`), and the offset sigma
+fell from 10.9 mV to 7.4 mV over the same 30 samples (offset bench, schematic), because the
+coarse step had added its own scatter to every sample.
+
+## Code storage
+
+At ss_cold the slice decided wrong 5 mV past code 16. The code latches stored the code on the
+group-driver gates, and the bottom-plate swing pulled a stored 0 up to +0.23 V and a stored 1
+down to 1.60 V through the drivers' gate-drain capacitance, so the main array's drivers lost
+drive that the dummy array's tied gates kept. Each array now has two static inverters for each
+bit between the code input and its group driver, the dummy's from tied inputs, and the code
+latch stores on the first of them, which the plates cannot reach. The decision bench then
+gave 0.50 ns at ss_cold (schematic).
+
+## Return to VCM
+
+The n-only return switches have 0.81 V of gate drive from VCM at ss_cold, with their body at
+VSS, and the plates that sat at VREFP were still tens of mV above VCM when TRACK fell. The
+return switches are now low-threshold transmission gates (0.75 um of n and 0.5 um of p for
+each unit, twice that for the one-unit groups). With half that p width the settling deck at
+ss_cold still showed the 16-unit group 28 mV above VCM 0.2 ns before TRACK fell, after a
+conversion at code 0 (hand run of the budget's settling deck with the plates saved).
+
+## Track phase and the bank
+
+Seven plates share the 100 ohm column buffer, and each slice bench now loads VIN with the six
+other input switches and plates (and VCMS with the six other dummy switches). With that load
+the budget's settling deck gave 14.6 mV of track error at tt, 81.7 mV at ss_cold and 65.1 mV
+at ss_hot, because the track phase was only 1.85 ns long at ss_cold (TRACK rose 0.9 ns after
+CLK fell). The clock generator now ends the conversion once the decision is latched: three
+stages after CMP set a latch that lowers CMP and DAC, TRACK rises once DAC has fallen, and the
+latch clears when CLK falls. TRACK now rises 2.2 ns after CLK at tt and 2.75 ns at ss, and
+CMP falls 0.3 ns after Q is valid at 5 mV of overdrive at ss. The inputs of the benches step
+as CLK falls, after every decision is latched, so the step sees the whole track phase.
+
+## Charge injection into the column
+
+With the bank load, the decision bench failed at ff_cold: the top plates came apart by 7.6 mV
+when TRACK fell (2.9 mV without the load), so the slice decided high 5 mV below code 16. The
+seven input switches dump their channel charge into VIN as they open, while the dummy switch
+opened into VCM and its decoupling. Switches sized for equal n and p channel charge (n 12 um,
+p 8 um, both 0.35 um long) cut the step to 0.6 mV at ff_cold but added 20 fF of parasitic to
+each plate. The dummy side now samples VCMS, which reaches VCM through a 100 ohm poly resistor
+(a replica of the column buffer) shared by the seven dummy switches, so both switches open
+into the same source. The top-plate difference at CMP then lies within 2.0 mV of its value
+before TRACK fell at every corner (hand run of the decision deck at code 16, with the dummy
+array held as the note on power says), and the decision bench passes at all four corners
+(schematic).
+
+## Power
+
+The power bench gave 1.89 mW at tt with the wider switches and return gates, 1.63 mW of it
+from the supply (schematic). A run with the supply split by block put 0.44 mW in the 14 arrays
+and 0.12 mW in the comparators and latches, and about 1.07 mW in the clock generator and
+encoder. The dummy arrays now hold their plates at VCM (DAC input tied low), which halves the
+reference charge and removes the dummy's drivers from DAC, and the rail clamps are 2 um. The
+bench then gave 1.42 mW net and 1.50 mW with absorbed power counted as zero (schematic).
+Holding the dummy gave no offset at code 16: the decision bench still passes at all four
+corners, within 40 ps of the same time for both polarities.
