@@ -6,8 +6,9 @@ CONFIG := signoff/kilhist.toml
 BENCH ?= ramp
 CORNER ?= tt
 REPLAY := build/equalizer_replay.vvp
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: setup replay demo test bench signoff clean
+.PHONY: setup replay demo test bench signoff layout picture clean
 
 # Python packages that the measurements and tests import
 setup: replay
@@ -33,6 +34,15 @@ bench: setup
 
 signoff: setup
 	signoff run $(CONFIG)
+
+# Slice layout; INPUT_PAIR_W=6 redraws it with another StrongARM input width
+layout:
+	@mkdir -p build/layout
+	$(LAYOUT_PYTHON) layout/slice.py $(if $(INPUT_PAIR_W),--input-pair-w $(INPUT_PAIR_W)) build/layout/slice.gds
+
+# doc/slice_layout.png, drawn by KLayout's LayoutView from the layout
+picture: layout
+	$(LAYOUT_PYTHON) layout/picture.py build/layout/slice.gds doc/slice_layout.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,702 @@
+#!/usr/bin/env python3
+# Comparator slice layout
+import argparse
+import math
+import os
+import re
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# StrongARM input device width, each of XM1 and XM2 (um)
+INPUT_PAIR_W = float(os.environ.get("SLICE_INPUT_PAIR_W", "4.0"))
+
+# Device sizes, w and l in um, as in the schematic
+SIZES = {
+    "slice": {
+        "XL0N": (0.42, 0.15), "XL0P": (0.42, 0.15),
+        "XL1N": (0.42, 0.15), "XL1P": (0.42, 0.15),
+        "XL2N": (0.42, 0.15), "XL2P": (0.42, 0.15),
+        "XL3N": (0.42, 0.15), "XL3P": (0.42, 0.15),
+        "XL4N": (0.42, 0.15), "XL4P": (0.42, 0.15),
+    },
+    "sample_switch": {
+        "XMN1": (4.0, 0.15), "XMP1": (8.0, 0.35),
+        "XMN2": (2.0, 0.15), "XMP2": (4.0, 0.35),
+    },
+    "threshold_array": {
+        "XMD1": (3.0, 0.15), "XMD2": (1.5, 0.15), "XMD3": (1.0, 0.15), "XMD4": (0.5, 0.15),
+        "XMRP": (20.0, 0.15), "XMRN": (6.0, 0.15),
+        "XMCPR": (8.0, 0.35), "XMCNR": (2.0, 0.15),
+        "XMBI4P": (0.84, 0.15), "XMBI4N": (0.42, 0.15), "XMBO4P": (2.0, 0.15), "XMBO4N": (1.0, 0.15),
+        "XMBI3P": (0.84, 0.15), "XMBI3N": (0.42, 0.15), "XMBO3P": (1.0, 0.15), "XMBO3N": (0.5, 0.15),
+        "XMBI2P": (0.84, 0.15), "XMBI2N": (0.42, 0.15), "XMBO2P": (0.84, 0.15), "XMBO2N": (0.42, 0.15),
+        "XMBI1P": (0.84, 0.15), "XMBI1N": (0.42, 0.15), "XMBO1P": (0.84, 0.15), "XMBO1N": (0.42, 0.15),
+        "XMBI0P": (0.84, 0.15), "XMBI0N": (0.42, 0.15), "XMBO0P": (0.84, 0.15), "XMBO0N": (0.42, 0.15),
+        "XMP4": (19.2, 0.15), "XMN4": (4.0, 0.15),
+        "XMP3": (9.6, 0.15), "XMN3": (2.0, 0.15),
+        "XMP2": (4.8, 0.15), "XMN2": (1.0, 0.15),
+        "XMP1": (2.4, 0.15), "XMN1": (0.5, 0.15),
+        "XMP0": (1.2, 0.15), "XMN0": (0.42, 0.15),
+        "XMPT": (1.2, 0.15),
+        "XMC4": (8.0, 0.15), "XMCP4": (8.0, 0.35),
+        "XMC3": (4.0, 0.15), "XMCP3": (4.0, 0.35),
+        "XMC2": (2.0, 0.15), "XMCP2": (2.0, 0.35),
+        "XMC1": (1.0, 0.15), "XMCP1": (1.0, 0.35),
+        "XMC0": (1.0, 0.15), "XMCP0": (1.0, 0.35),
+        "XMCT": (1.0, 0.15), "XMCPT": (1.0, 0.35),
+    },
+    "strongarm": {
+        "XMT": (3.0, 0.15),
+        "XM1": (INPUT_PAIR_W, 0.2), "XM2": (INPUT_PAIR_W, 0.2),
+        "XM3": (1.0, 0.2), "XM4": (1.0, 0.2), "XM5": (1.0, 0.2), "XM6": (1.0, 0.2),
+        "XM7": (0.5, 0.15), "XM8": (0.5, 0.15), "XM9": (0.5, 0.15), "XM10": (0.5, 0.15),
+    },
+    "sr_latch": {
+        "XMB1": (0.84, 0.15), "XMB2": (0.42, 0.15), "XMB3": (0.84, 0.15), "XMB4": (0.42, 0.15),
+        "XMB5": (0.84, 0.15), "XMB6": (0.42, 0.15), "XMB7": (0.84, 0.15), "XMB8": (0.42, 0.15),
+        "XMP1": (0.84, 0.15), "XMP2": (0.84, 0.15), "XMN1": (0.84, 0.15), "XMN2": (0.84, 0.15),
+        "XMP3": (0.84, 0.15), "XMP4": (0.84, 0.15), "XMN3": (0.84, 0.15), "XMN4": (0.84, 0.15),
+    },
+}
+
+# Widest finger in each row (um); wider devices are split into fingers
+FINGER_N = 2.0
+FINGER_P = 4.0
+
+# Layers (GDS layer, datatype)
+L = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
+    "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20),
+}
+LABEL = {"met1": (68, 5), "met2": (69, 5), "met4": (71, 5)}
+PIN = {"met1": (68, 16), "met2": (69, 16), "met4": (71, 16)}
+
+PORTS = "VIN VCM VREFP VREFN TRACK TRACKB DAC CMP B0 B1 B2 B3 B4 Q QB VDD VSS".split()
+
+# Grid of vertical met2 wires (nm): n row on even slots, p row and matrix on odd ones
+SLOT = 800
+TRACK = 400
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def snap(value, grid=5):
+    return int(round(value / grid)) * grid
+
+
+# Schematic connectivity
+def read_subckts(paths):
+    subckts = {}
+    for path in paths:
+        name = None
+        for raw in open(path):
+            line = raw.split("*")[0].strip() if raw.lstrip().startswith("*") else raw.strip()
+            if not line:
+                continue
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                name = words[1]
+                subckts[name] = (words[2:], [])
+            elif words[0].lower() == ".ends":
+                name = None
+            elif name and words[0][0] in "Xx":
+                subckts[name][1].append(words)
+    return subckts
+
+
+def flatten(subckts, cell, prefix="", netmap=None, devices=None):
+    ports, lines = subckts[cell]
+    netmap = netmap or {p: p for p in ports}
+    devices = devices if devices is not None else []
+
+    def net(name):
+        return netmap.get(name, prefix + name)
+
+    for words in lines:
+        inst = words[0]
+        target = next(w for w in words[1:] if "=" not in w and (w in subckts or w.startswith("sky130")))
+        index = words.index(target)
+        nets = [net(w) for w in words[1:index]]
+        if target in subckts:
+            inner = dict(zip(subckts[target][0], nets))
+            flatten(subckts, target, prefix + inst + ".", inner, devices)
+        else:
+            devices.append((prefix + inst, cell, inst, target, nets))
+    return devices
+
+
+def build_devices():
+    paths = [os.path.join(ROOT, "circuits", name + ".spice")
+             for name in ("slice", "sample_switch", "threshold_array", "strongarm", "sr_latch")]
+    mos, caps = {}, []
+    for path, cell, inst, model, nets in flatten(read_subckts(paths), "slice"):
+        if "cap_mim" in model:
+            caps.append((path, nets[0], nets[1]))
+            continue
+        w, l = SIZES[cell][inst]
+        kind = "p" if "pfet" in model else "n"
+        mos[path] = dict(name=path, d=nets[0], g=nets[1], s=nets[2], b=nets[3],
+                         w=w, l=l, kind=kind, lvt=model.endswith("_lvt"))
+    return mos, caps
+
+
+class Layout:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("slice")
+        self.regions = {key: db.Region() for key in L}
+        self.texts = []
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.regions[layer].insert(db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def square(self, layer, xc, yc, size):
+        half = size // 2
+        self.box(layer, xc - half, yc - half, xc + half, yc + half)
+
+    def label(self, layer, text, x, y):
+        self.texts.append((layer, text, x, y))
+
+    def write(self, path):
+        lvt = self.regions["lvtn"].merged()
+        self.regions["lvtn"] = lvt.sized(190).sized(-190)
+        self.regions["npc"] = self.regions["npc"].merged().sized(140).sized(-140)
+        for key, region in self.regions.items():
+            index = self.layout.layer(*L[key])
+            self.top.shapes(index).insert(region.merged())
+        for layer, text, x, y in self.texts:
+            self.top.shapes(self.layout.layer(*LABEL[layer])).insert(db.Text(text, x, y))
+            self.top.shapes(self.layout.layer(*PIN[layer])).insert(db.Box(x - 70, y - 70, x + 70, y + 70))
+        self.layout.write(path)
+
+
+# Transistor template, local y up from the gate bar:
+# gate bar 0..330, source bar 500..790, diffusion from 940, drain bar above it.
+GATE_BAR = (20, 310)
+SOURCE_BAR = (500, 790)
+DIFF_Y = 940
+
+
+def fingers(dev, widest):
+    count = max(1, math.ceil(dev["w"] / widest - 1e-9))
+    return count, snap(nm(dev["w"]) / count)
+
+
+def diff_width(dev, widest):
+    count, _ = fingers(dev, widest)
+    gate = nm(dev["l"])
+    return 530 + count * gate + (count - 1) * 280
+
+
+def device_height(dev, widest):
+    _, width = fingers(dev, widest)
+    return width + 1380
+
+
+class Row:
+    """Devices side by side; flip puts the rail on top (p row)."""
+
+    def __init__(self, lay, kind, base, flip, x0, grid_offset):
+        self.lay, self.kind, self.base, self.flip = lay, kind, base, flip
+        self.x = x0
+        self.x0 = x0
+        self.grid_offset = grid_offset
+        self.widest = FINGER_P if kind == "p" else FINGER_N
+        self.pins = []
+        self.ties = []
+        self.height = 0
+        self.segments = []
+
+    def y(self, local):
+        return self.base - local if self.flip else self.base + local
+
+    def ybox(self, layer, x0, y0, x1, y1):
+        self.lay.box(layer, x0, self.y(y0), x1, self.y(y1))
+
+    def start_segment(self, x0):
+        if self.x > self.x0:
+            self.segments.append((self.x0, self.x))
+        self.x = x0
+        self.x0 = x0
+
+    def close(self):
+        self.segments.append((self.x0, self.x))
+
+    def gap(self, width):
+        self.x += width
+
+    def tie(self):
+        slot = self.next_slot(self.x + 160)
+        self.ties.append(slot)
+        self.x = slot + 400
+
+    def next_slot(self, x):
+        return self.grid_offset + math.ceil((x - self.grid_offset) / SLOT) * SLOT
+
+    def column(self, levels, min_slots=3):
+        """levels: lists of devices, bottom level first, each side by side."""
+        self.x = self.next_slot(self.x + SLOT // 2) - SLOT // 2
+        widths = []
+        for level in levels:
+            widths.append([SLOT * math.ceil(max(diff_width(dev, self.widest) + 2 * (400 if dev["lvt"] else 160),
+                                                min_slots * SLOT) / SLOT) for dev in level])
+        width = max(sum(row) for row in widths)
+        local = 640
+        for level, row_widths in zip(levels, widths):
+            x = self.x
+            for dev, cell in zip(level, row_widths):
+                self.device(dev, x, cell, local)
+                x += cell
+            local += max(device_height(dev, self.widest) for dev in level) + 150
+        self.height = max(self.height, local - 150)
+        self.x += width
+
+    def device(self, dev, x0, cell, origin):
+        lay = self.lay
+        count, width = fingers(dev, self.widest)
+        gate = nm(dev["l"])
+        pitch = gate + 280
+        dx0 = x0 + (cell - diff_width(dev, self.widest)) // 2
+        dx0 = snap(dx0)
+        dy0 = origin + DIFF_Y
+
+        # diffusion and threshold implant
+        self.ybox("diff", dx0, dy0, dx0 + diff_width(dev, self.widest), dy0 + width)
+        if dev["lvt"]:
+            self.ybox("lvtn", dx0 - 180, dy0 - 180, dx0 + diff_width(dev, self.widest) + 180,
+                      dy0 + width + 180)
+
+        # gate fingers and gate bar
+        first = dx0 + 265
+        last = first + (count - 1) * pitch + gate
+        for index in range(count):
+            gx = first + index * pitch
+            self.ybox("poly", gx, origin, gx + gate, dy0 + width + 130)
+        bar0, bar1 = first - 60, last + 60
+        self.ybox("poly", bar0, origin, bar1, origin + 330)
+        self.ybox("npc", bar0 - 100, origin - 100, bar1 + 100, origin + 430)
+        self.ybox("li", bar0, origin, bar1, origin + 330)
+        x = bar0 + 50
+        while x + 170 <= bar1 - 50:
+            self.ybox("licon", x, origin + 80, x + 170, origin + 250)
+            x += 340
+        x = bar0 + 50
+        while x + 170 <= bar1 - 50:
+            self.ybox("mcon", x, origin + 80, x + 170, origin + 250)
+            x += 360
+
+        # bars on metal 1
+        self.ybox("met1", x0 + 70, origin + GATE_BAR[0], x0 + cell - 70, origin + GATE_BAR[1])
+        self.ybox("met1", x0 + 70, origin + SOURCE_BAR[0], x0 + cell - 70, origin + SOURCE_BAR[1])
+        drain_bar = (dy0 + width + 150, dy0 + width + 440)
+        self.ybox("met1", x0 + 70, drain_bar[0], x0 + cell - 70, drain_bar[1])
+
+        # source and drain contacts
+        licons = (width - 290) // 340 + 1
+        span = 170 + (licons - 1) * 340
+        ly0 = dy0 + snap((width - span) / 2)
+        mcons = (width - 290) // 360 + 1
+        mspan = 170 + (mcons - 1) * 360
+        my0 = dy0 + snap((width - mspan) / 2)
+        for column in range(count + 1):
+            cx = dx0 + 40 + column * pitch
+            for index in range(licons):
+                y = ly0 + index * 340
+                self.ybox("licon", cx, y, cx + 170, y + 170)
+            self.ybox("li", cx, min(ly0 - 80, my0), cx + 170, max(ly0 + span + 80, my0 + mspan))
+            for index in range(mcons):
+                y = my0 + index * 360
+                self.ybox("mcon", cx, y, cx + 170, y + 170)
+            if column % 2 == 0:
+                self.ybox("met1", cx - 30, origin + SOURCE_BAR[0], cx + 200, my0 + mspan + 60)
+            else:
+                self.ybox("met1", cx - 30, my0 - 60, cx + 200, drain_bar[1])
+
+        bar = (x0 + 70, x0 + cell - 70)
+        self.pins.append((dev["g"], bar, self.y(origin + 165)))
+        self.pins.append((dev["s"], bar, self.y(origin + 645)))
+        self.pins.append((dev["d"], bar, self.y(drain_bar[0] + 145)))
+
+    def finish(self, rail_net):
+        """Rail, taps and implants along every segment."""
+        lay = self.lay
+        tap_implant, device_implant = ("psdm", "nsdm") if self.kind == "n" else ("nsdm", "psdm")
+        top = 640 + self.height
+        for x0, x1 in self.segments:
+            self.ybox("met1", x0, 0, x1, 480)
+            self.ybox("tap", x0 + 100, 60, x1 - 100, 420)
+            self.ybox(tap_implant, x0 - 25, -65, x1 + 25, 545)
+            self.ybox(device_implant, x0, 1455, x1, top)
+            self.ybox("li", x0 + 100, 65, x1 - 100, 395)
+            x = x0 + 220
+            while x + 170 <= x1 - 220:
+                self.ybox("licon", x, 145, x + 170, 315)
+                self.ybox("mcon", x, 145, x + 170, 315)
+                x += 400
+            if self.kind == "p":
+                self.ybox("nwell", x0 - 300, -300, x1 + 300, top + 300)
+        return self.y(240)
+
+
+class Wires:
+    """Vertical met2 wires on the slot grid and horizontal met1 tracks in the channel."""
+
+    def __init__(self, lay, tracks, channel_y):
+        self.lay = lay
+        self.order = tracks
+        self.track_y = {net: channel_y + 130 + index * TRACK for index, net in enumerate(tracks)}
+        self.used = {}
+        self.track_x = {}
+
+    def free(self, x, y0, y1, net):
+        for a0, a1, other in self.used.get(x, []):
+            if other != net and y0 < a1 + 500 and a0 < y1 + 500:
+                return False
+        return True
+
+    def claim(self, x, y0, y1, net):
+        self.used.setdefault(x, []).append((y0, y1, net))
+
+    def via1(self, x, y):
+        self.lay.square("via", x, y, 150)
+
+    def vertical(self, x, y0, y1, net, vias=True):
+        y0, y1 = sorted((y0, y1))
+        self.claim(x, y0, y1, net)
+        self.lay.box("met2", x - 130, y0 - 160, x + 130, y1 + 160)
+        if vias:
+            self.via1(x, y0)
+            self.via1(x, y1)
+
+    def to_track(self, x, y, net):
+        track = self.track_y[net]
+        self.vertical(x, y, track, net)
+        span = self.track_x.setdefault(net, [x, x])
+        span[0], span[1] = min(span[0], x), max(span[1], x)
+
+    def pin(self, row, net, bar, y, rail_net):
+        target = row.y(240) if net == rail_net else self.track_y[net]
+        lo, hi = sorted((y, target))
+        x = row.next_slot(bar[0] + 160)
+        while x <= bar[1] - 160:
+            if self.free(x, lo, hi, net):
+                if net == rail_net:
+                    self.vertical(x, y, target, net)
+                else:
+                    self.to_track(x, y, net)
+                return
+            x += SLOT
+        raise SystemExit("no free slot for %s at x=%d y=%d" % (net, bar[0], y))
+
+    def draw_tracks(self):
+        for net, (x0, x1) in self.track_x.items():
+            y = self.track_y[net]
+            self.lay.box("met1", x0 - 160, y - 130, x1 + 160, y + 130)
+
+
+# Common-centroid matrix: 8 x 8 units of both arrays in alternate columns, dummy ring around
+UNIT = 1800
+COLUMN_PITCH = 7 * SLOT
+ROW_PITCH = 3800
+MAIN_COLUMNS = (1, 3, 6, 8)
+DUMMY_COLUMNS = (2, 4, 5, 7)
+
+# Bit of each unit of one array: four columns, rows from the bottom; the pattern is
+# point-symmetric, so every group has its centroid at the centre of the matrix.
+PATTERN = [
+    "4444",  # row 1
+    "4334",
+    "4224",
+    "3013",
+    "31T3",
+    "4224",
+    "4334",
+    "4444",
+]
+
+
+def check_pattern():
+    counts = {}
+    for row, text in enumerate(PATTERN):
+        for column, bit in enumerate(text):
+            counts[bit] = counts.get(bit, 0) + 1
+            mirror = PATTERN[7 - row][3 - column]
+            if bit in "432" and mirror != bit:
+                raise SystemExit("pattern is not symmetric at %d,%d" % (row, column))
+    assert counts == {"4": 16, "3": 8, "2": 4, "1": 2, "0": 1, "T": 1}, counts
+
+
+def unit_nets(column, row):
+    """(array prefix, bottom net) of a unit, or None for a dummy."""
+    if column in (0, 9) or row in (0, 9):
+        return None
+    if column in MAIN_COLUMNS:
+        prefix, local = "XAP.", MAIN_COLUMNS.index(column)
+    else:
+        prefix, local = "XAN.", DUMMY_COLUMNS.index(column)
+    bit = PATTERN[row - 1][local]
+    return prefix, prefix + ("BOTT" if bit == "T" else "BOT" + bit)
+
+
+def column_slots(column):
+    """Slot index of each bottom net in a column; slot 3 lies under the top-plate strap."""
+    nets = []
+    for row in range(10):
+        unit = unit_nets(column, row)
+        net = unit[1] if unit else "VSS"
+        if net not in nets:
+            nets.append(net)
+    order = sorted(nets, key=lambda n: (n != "VSS", n))
+    free = [0, 1, 2, 4, 5, 6]
+    return dict(zip(order, free))
+
+
+def draw_matrix(lay, wires, x0, y0, bus_y):
+    """Units, their bottom-plate wires down to the channel and the two top-plate buses."""
+    top_bus = {"TOPN": (bus_y + 1200, bus_y + 1800), "TOPP": (bus_y, bus_y + 600)}
+    strap_x = {}
+    for column in range(10):
+        cx = x0 + column * COLUMN_PITCH
+        slots = column_slots(column)
+        lowest = {}
+        for row in range(10):
+            ry = y0 + row * ROW_PITCH
+            ux, uy = cx + 1900, ry + 1000
+            unit = unit_nets(column, row)
+            net = unit[1] if unit else "VSS"
+
+            # plates: capm on a met3 plate with a tab below for the bottom contact
+            lay.box("capm", ux, uy, ux + UNIT, uy + UNIT)
+            lay.box("met3", ux - 140, uy - 140, ux + UNIT + 140, uy + UNIT + 140)
+            # Magic sees via2 with its landing, so the cut stays 0.2 um from the capm
+            centre = cx + 2800
+            tab = uy - 300
+            lay.box("met3", centre - 185, tab - 185, centre + 185, uy - 140)
+            lay.square("via2", centre, tab, 200)
+            lay.box("met2", centre - 185, tab - 185, centre + 185, tab + 185)
+            wires.via1(centre, tab)
+            slot_x = cx + 400 + slots[net] * SLOT
+            lay.box("met1", min(centre, slot_x) - 160, tab - 130, max(centre, slot_x) + 160, tab + 130)
+            wires.via1(slot_x, tab)
+            lowest[net] = max(lowest.get(net, 0), tab)
+
+            # top plate: via3 over the unit, or for a dummy a short to its own plate
+            if unit:
+                for i in range(4):
+                    for j in range(4):
+                        lay.square("via3", ux + 300 + i * 400, uy + 300 + j * 400, 200)
+                lay.box("met4", ux, uy, ux + UNIT, uy + UNIT)
+            else:
+                for j in range(4):
+                    lay.square("via3", ux + 260, uy + 300 + j * 400, 200)
+                lay.box("met3", ux - 430, uy + 500, ux, uy + 1000)
+                lay.square("via3", ux - 240, uy + 750, 200)
+                lay.box("met4", ux - 405, uy, ux + 425, uy + UNIT)
+
+        # bottom-plate wires of the column, down to their tracks
+        for net, slot in slots.items():
+            x = cx + 400 + slot * SLOT
+            wires.claim(x, wires.track_y[net], lowest[net], net)
+            wires.lay.box("met2", x - 130, wires.track_y[net] - 160, x + 130, lowest[net] + 160)
+            wires.via1(x, wires.track_y[net])
+            span = wires.track_x.setdefault(net, [x, x])
+            span[0], span[1] = min(span[0], x), max(span[1], x)
+
+        # top-plate strap down the column centre
+        if 1 <= column <= 8:
+            net = "TOPP" if column in MAIN_COLUMNS else "TOPN"
+            x = cx + 2800
+            strap_x.setdefault(net, []).append(x)
+            strap_top = y0 + 8 * ROW_PITCH + 1000 + UNIT
+            if net == "TOPN":
+                lay.box("met4", x - 150, top_bus["TOPN"][0], x + 150, strap_top)
+            else:
+                # cross the TOPN bus on metal 3
+                upper, lower = top_bus["TOPN"][1] + 500, top_bus["TOPN"][0] - 500
+                lay.box("met4", x - 150, upper - 200, x + 150, strap_top)
+                lay.box("met4", x - 200, upper - 200, x + 200, upper + 200)
+                lay.square("via3", x, upper, 200)
+                lay.box("met3", x - 200, lower - 200, x + 200, upper + 200)
+                lay.square("via3", x, lower, 200)
+                lay.box("met4", x - 200, lower - 200, x + 200, lower + 200)
+                lay.box("met4", x - 150, top_bus["TOPP"][0], x + 150, lower)
+
+    # buses and their drops to the channel in the last column
+    cx = x0 + 9 * COLUMN_PITCH
+    for net, slot in (("TOPP", 4), ("TOPN", 5)):
+        x = cx + 400 + slot * SLOT
+        y_lo, y_hi = top_bus[net]
+        lay.box("met4", min(strap_x[net]) - 150, y_lo, x + 200, y_hi)
+        yc = (y_lo + y_hi) // 2
+        lay.square("via3", x, yc, 200)
+        lay.box("met3", x - 190, yc - 585, x + 190, yc + 190)
+        lay.square("via2", x, yc - 400, 200)
+        track = wires.track_y[net]
+        wires.claim(x, track, yc - 400, net)
+        lay.box("met2", x - 140, track - 160, x + 140, yc - 400 + 185)
+        wires.via1(x, track)
+        span = wires.track_x.setdefault(net, [x, x])
+        span[0], span[1] = min(span[0], x), max(span[1], x)
+        lay.label("met4", net, x - 600, yc)
+
+
+def array_order(prefix, kind):
+    if kind == "p":
+        names = ["XMD1", "XMD3", "XMRP", "XMCPR"]
+        for bit in "43210":
+            names += ["XMBI%sP" % bit, "XMBO%sP" % bit, "XMP" + bit, "XMCP" + bit]
+        names += ["XMPT", "XMCPT"]
+    else:
+        names = ["XMD2", "XMD4", "XMRN", "XMCNR"]
+        for bit in "43210":
+            names += ["XMBI%sN" % bit, "XMBO%sN" % bit, "XMN" + bit, "XMC" + bit]
+        names += ["XMCT"]
+    return [prefix + name for name in names]
+
+
+FRONT_P = (["XSN.XMP1", "XSN.XMP2", "XSP.XMP1", "XSP.XMP2"]
+           + ["XCMP.XM%d" % i for i in (5, 6, 7, 8, 9, 10)]
+           + ["XSR.XMB1", "XSR.XMB3", "XSR.XMB5", "XSR.XMB7",
+              "XSR.XMP1", "XSR.XMP2", "XSR.XMP3", "XSR.XMP4"]
+           + ["XL%dP" % i for i in range(5)])
+FRONT_N = (["XL%dN" % i for i in range(5)]
+           + ["XSR.XMB2", "XSR.XMB4", "XSR.XMB6", "XSR.XMB8",
+              "XSR.XMN1", "XSR.XMN2", "XSR.XMN3", "XSR.XMN4"]
+           + ["XCMP.XM3", "XCMP.XM4", "XCMP.XMT", "QUAD",
+              "XSP.XMN1", "XSP.XMN2", "XSN.XMN1", "XSN.XMN2"])
+
+
+def split_pair(mos):
+    """Input pair as four halves: XM1 at bottom left and top right, XM2 at the others."""
+    halves = {}
+    for name in ("XCMP.XM1", "XCMP.XM2"):
+        dev = mos.pop(name)
+        for part in "ab":
+            half = dict(dev, name=name + part, w=dev["w"] / 2)
+            halves[name + part] = half
+    mos.update(halves)
+    return [[halves["XCMP.XM1a"], halves["XCMP.XM2a"]],
+            [halves["XCMP.XM2b"], halves["XCMP.XM1b"]]]
+
+
+def place(row, names, mos, quad):
+    for name in names:
+        if name == "QUAD":
+            row.column(quad, min_slots=5)
+        elif name == "TIE":
+            row.tie()
+        else:
+            row.column([[mos[name]]])
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the comparator slice")
+    parser.add_argument("output", nargs="?", default=os.path.join(ROOT, "build/layout/slice.gds"))
+    parser.add_argument("--input-pair-w", type=float, help="StrongARM input device width (um)")
+    args = parser.parse_args()
+    if args.input_pair_w:
+        SIZES["strongarm"]["XM1"] = SIZES["strongarm"]["XM2"] = (args.input_pair_w, 0.2)
+
+    # netlist and matrix pattern
+    check_pattern()
+    mos, caps = build_devices()
+    drawn = {}
+    for column in range(10):
+        for row in range(10):
+            unit = unit_nets(column, row)
+            if unit:
+                drawn[unit[1]] = drawn.get(unit[1], 0) + 1
+    wanted = {}
+    for _, top, bottom in caps:
+        wanted[bottom] = wanted.get(bottom, 0) + 1
+    assert drawn == wanted, (drawn, wanted)
+    quad = split_pair(mos)
+    lay = Layout()
+
+    # row contents, left to right
+    n_names = (["TIE"] + array_order("XAP.", "n") + ["TIE"] + FRONT_N + ["TIE"]
+               + array_order("XAN.", "n") + ["TIE"])
+    p_left = ["TIE"] + array_order("XAP.", "p") + ["TIE"]
+    p_right = ["TIE"] + FRONT_P + ["TIE"] + array_order("XAN.", "p") + ["TIE"]
+    placed = [name for name in n_names + p_left + p_right if name not in ("TIE", "QUAD")]
+    placed += [dev["name"] for level in quad for dev in level]
+    assert sorted(placed) == sorted(mos), set(mos) ^ set(placed)
+
+    # n row
+    print("slice: placing the n row")
+    n_row = Row(lay, "n", 0, False, 0, 0)
+    place(n_row, n_names, mos, quad)
+    n_row.close()
+
+    # channel tracks, p-row nets at the top
+    rail = {"n": "VSS", "p": "VDD"}
+    uses = {}
+    for dev in mos.values():
+        for net in (dev["g"], dev["s"], dev["d"]):
+            if net != rail[dev["kind"]]:
+                uses.setdefault(net, []).append(dev["kind"] == "p")
+    for column in range(10):
+        for net in column_slots(column):
+            uses.setdefault(net, []).append(True)
+    uses.setdefault("VSS", []).append(False)
+    uses.setdefault("VDD", []).append(True)
+    uses["TOPP"] = uses["TOPN"] = [True] * 100
+    tracks = sorted(uses, key=lambda net: (sum(uses[net]) / len(uses[net]), net))
+    channel_y = snap(640 + n_row.height + 400, 10)
+    channel_top = channel_y + len(tracks) * TRACK
+    wires = Wires(lay, tracks, channel_y)
+    print("slice: %d tracks, channel %.1f um" % (len(tracks), len(tracks) * TRACK / 1000))
+
+    # p row in two segments on either side of the matrix
+    print("slice: placing the p row")
+    p_height = max(device_height(dev, FINGER_P) for dev in mos.values() if dev["kind"] == "p")
+    p_base = channel_top + 300 + 640 + p_height
+    p_row = Row(lay, "p", p_base, True, 0, SLOT // 2)
+    place(p_row, p_left, mos, quad)
+    matrix_x = (p_row.x // SLOT + 2) * SLOT
+    p_row.start_segment(matrix_x + 10 * COLUMN_PITCH + SLOT)
+    place(p_row, p_right, mos, quad)
+    p_row.close()
+    p_row.height = p_height
+
+    # matrix above the channel
+    print("slice: drawing the matrix")
+    bus_y = channel_top + 600
+    draw_matrix(lay, wires, matrix_x, bus_y + 3200, bus_y)
+
+    # device pins to their tracks or rails
+    print("slice: wiring")
+    for row, net in ((n_row, "VSS"), (p_row, "VDD")):
+        for pin_net, bar, y in row.pins:
+            wires.pin(row, pin_net, bar, y, net)
+        rail_y = row.finish(net)
+        for x in row.ties:
+            wires.to_track(x, rail_y, net)
+    wires.draw_tracks()
+
+    # port labels
+    for net in PORTS:
+        if net in ("VDD", "VSS"):
+            continue
+        x0, _ = wires.track_x[net]
+        lay.label("met1", net, x0, wires.track_y[net])
+    lay.label("met1", "VSS", 400, n_row.y(240))
+    lay.label("met1", "VDD", 400, p_row.y(240))
+
+    os.makedirs(os.path.dirname(os.path.abspath(args.output)), exist_ok=True)
+    lay.write(args.output)
+    box = lay.top.dbbox()
+    print("slice: %s, %.1f x %.1f um" % (args.output, box.width(), box.height()))
+
+
+if __name__ == "__main__":
+    main()
