@@ -62,9 +62,10 @@ SIZES = {
     },
 }
 
-# Widest finger in each row (um); wider devices are split into fingers
+# Widest finger (um) in the array rows and in the front end; wider devices are split
 FINGER_N = 2.0
 FINGER_P = 4.0
+FINGER_FRONT = 1.0
 
 # Layers (GDS layer, datatype)
 L = {
@@ -82,6 +83,9 @@ PORTS = "VIN VCM VREFP VREFN TRACK TRACKB DAC CMP B0 B1 B2 B3 B4 Q QB VDD VSS".s
 # Grid of vertical met2 wires (nm): n row on even slots, p row and matrix on odd ones
 SLOT = 800
 TRACK = 400
+
+# Top plates: no other net on a neighbouring slot
+QUIET = ("TOPP", "TOPN")
 
 
 def nm(value):
@@ -205,15 +209,16 @@ def device_height(dev, widest):
 class Row:
     """Devices side by side; flip puts the rail on top (p row)."""
 
-    def __init__(self, lay, kind, base, flip, x0, grid_offset):
+    def __init__(self, lay, kind, base, flip, x0, grid_offset, height, widest, min_slots=3):
         self.lay, self.kind, self.base, self.flip = lay, kind, base, flip
         self.x = x0
         self.x0 = x0
         self.grid_offset = grid_offset
-        self.widest = FINGER_P if kind == "p" else FINGER_N
+        self.min_slots = min_slots
+        self.widest = widest
         self.pins = []
         self.ties = []
-        self.height = 0
+        self.height = height
         self.segments = []
 
     def y(self, local):
@@ -242,25 +247,28 @@ class Row:
     def next_slot(self, x):
         return self.grid_offset + math.ceil((x - self.grid_offset) / SLOT) * SLOT
 
-    def column(self, levels, min_slots=3):
+    def column(self, levels, min_slots=None, mirror=False):
         """levels: lists of devices, bottom level first, each side by side."""
         self.x = self.next_slot(self.x + SLOT // 2) - SLOT // 2
+        min_slots = min_slots or self.min_slots
         widths = []
         for level in levels:
             widths.append([SLOT * math.ceil(max(diff_width(dev, self.widest) + 2 * (400 if dev["lvt"] else 160),
                                                 min_slots * SLOT) / SLOT) for dev in level])
         width = max(sum(row) for row in widths)
-        local = 640
+
+        # stack against the channel side, so that pins are close to their tracks
+        stack = sum(max(device_height(dev, self.widest) for dev in level) + 150 for level in levels) - 150
+        local = 640 + self.height - stack
         for level, row_widths in zip(levels, widths):
             x = self.x
-            for dev, cell in zip(level, row_widths):
-                self.device(dev, x, cell, local)
+            for index, (dev, cell) in enumerate(zip(level, row_widths)):
+                self.device(dev, x, cell, local, mirror or index >= len(level) / 2 and len(level) > 1)
                 x += cell
             local += max(device_height(dev, self.widest) for dev in level) + 150
-        self.height = max(self.height, local - 150)
         self.x += width
 
-    def device(self, dev, x0, cell, origin):
+    def device(self, dev, x0, cell, origin, mirror=False):
         lay = self.lay
         count, width = fingers(dev, self.widest)
         gate = nm(dev["l"])
@@ -322,9 +330,9 @@ class Row:
                 self.ybox("met1", cx - 30, my0 - 60, cx + 200, drain_bar[1])
 
         bar = (x0 + 70, x0 + cell - 70)
-        self.pins.append((dev["g"], bar, self.y(origin + 165)))
-        self.pins.append((dev["s"], bar, self.y(origin + 645)))
-        self.pins.append((dev["d"], bar, self.y(drain_bar[0] + 145)))
+        self.pins.append((dev["g"], bar, self.y(origin + 165), mirror))
+        self.pins.append((dev["s"], bar, self.y(origin + 645), mirror))
+        self.pins.append((dev["d"], bar, self.y(drain_bar[0] + 145), mirror))
 
     def finish(self, rail_net):
         """Rail, taps and implants along every segment."""
@@ -350,17 +358,27 @@ class Row:
 class Wires:
     """Vertical met2 wires on the slot grid and horizontal met1 tracks in the channel."""
 
-    def __init__(self, lay, tracks, channel_y):
+    def __init__(self, lay, lanes, channel_y, pitch=TRACK, used=None):
+        """lanes: one track each, shared by nets that never overlap along it."""
         self.lay = lay
-        self.order = tracks
-        self.track_y = {net: channel_y + 130 + index * TRACK for index, net in enumerate(tracks)}
-        self.used = {}
+        self.lanes = [[lane] if isinstance(lane, str) else lane for lane in lanes]
+        self.track_y = {net: channel_y + 130 + index * pitch
+                        for index, lane in enumerate(self.lanes) for net in lane}
+        self.top = channel_y + len(lanes) * pitch
+        self.used = used if used is not None else {}
         self.track_x = {}
 
+    def reach(self, net, x):
+        span = self.track_x.setdefault(net, [x, x])
+        span[0], span[1] = min(span[0], x), max(span[1], x)
+
     def free(self, x, y0, y1, net):
-        for a0, a1, other in self.used.get(x, []):
-            if other != net and y0 < a1 + 500 and a0 < y1 + 500:
-                return False
+        for dx in (-SLOT // 2, 0, SLOT // 2):
+            for a0, a1, other in self.used.get(x + dx, []):
+                if other == net or not (y0 < a1 + 500 and a0 < y1 + 500):
+                    continue
+                if dx == 0 or net in QUIET or other in QUIET:
+                    return False
         return True
 
     def claim(self, x, y0, y1, net):
@@ -380,24 +398,27 @@ class Wires:
     def to_track(self, x, y, net):
         track = self.track_y[net]
         self.vertical(x, y, track, net)
-        span = self.track_x.setdefault(net, [x, x])
-        span[0], span[1] = min(span[0], x), max(span[1], x)
+        self.reach(net, x)
 
-    def pin(self, row, net, bar, y, rail_net):
+    def pin(self, row, net, bar, y, rail_net, mirror=False):
         target = row.y(240) if net == rail_net else self.track_y[net]
         lo, hi = sorted((y, target))
-        x = row.next_slot(bar[0] + 160)
-        while x <= bar[1] - 160:
+        slots = list(range(row.next_slot(bar[0] + 160), bar[1] - 160 + 1, SLOT))
+        for x in reversed(slots) if mirror else slots:
             if self.free(x, lo, hi, net):
                 if net == rail_net:
                     self.vertical(x, y, target, net)
                 else:
                     self.to_track(x, y, net)
                 return
-            x += SLOT
         raise SystemExit("no free slot for %s at x=%d y=%d" % (net, bar[0], y))
 
     def draw_tracks(self):
+        for lane in self.lanes:
+            spans = sorted(self.track_x[net] + [net] for net in lane if net in self.track_x)
+            for (_, end, net), (start, _, other) in zip(spans, spans[1:]):
+                if start - end < 460:
+                    raise SystemExit("%s and %s overlap on one track" % (net, other))
         for net, (x0, x1) in self.track_x.items():
             y = self.track_y[net]
             self.lay.box("met1", x0 - 160, y - 130, x1 + 160, y + 130)
@@ -460,7 +481,7 @@ def column_slots(column):
     return dict(zip(order, free))
 
 
-def draw_matrix(lay, wires, x0, y0, bus_y):
+def draw_matrix(lay, wires, front, x0, y0, bus_y):
     """Units, their bottom-plate wires down to the channel and the two top-plate buses."""
     top_bus = {"TOPN": (bus_y + 1200, bus_y + 1800), "TOPP": (bus_y, bus_y + 600)}
     strap_x = {}
@@ -508,8 +529,7 @@ def draw_matrix(lay, wires, x0, y0, bus_y):
             wires.claim(x, wires.track_y[net], lowest[net], net)
             wires.lay.box("met2", x - 130, wires.track_y[net] - 160, x + 130, lowest[net] + 160)
             wires.via1(x, wires.track_y[net])
-            span = wires.track_x.setdefault(net, [x, x])
-            span[0], span[1] = min(span[0], x), max(span[1], x)
+            wires.reach(net, x)
 
         # top-plate strap down the column centre
         if 1 <= column <= 8:
@@ -530,23 +550,34 @@ def draw_matrix(lay, wires, x0, y0, bus_y):
                 lay.box("met4", x - 200, lower - 200, x + 200, lower + 200)
                 lay.box("met4", x - 150, top_bus["TOPP"][0], x + 150, lower)
 
-    # buses and their drops to the channel in the last column
-    cx = x0 + 9 * COLUMN_PITCH
-    for net, slot in (("TOPP", 4), ("TOPN", 5)):
-        x = cx + 400 + slot * SLOT
+    # supply shield on metal 3 under both buses, open around the jumpers
+    jumpers = [x0 + column * COLUMN_PITCH + 2800 for column in MAIN_COLUMNS]
+    edges = [x0] + [x for jumper in jumpers for x in (jumper - 500, jumper + 500)] + [x0 + 10 * COLUMN_PITCH]
+    for start, end in zip(edges[::2], edges[1::2]):
+        for y_lo, y_hi in top_bus.values():
+            lay.box("met3", start, y_lo - 100, end, y_hi + 100)
+            for column in range(10):
+                x = x0 + column * COLUMN_PITCH + 400
+                if start + 200 < x < end - 200:
+                    yc = (y_lo + y_hi) // 2
+                    lay.square("via2", x, yc, 200)
+                    lay.box("met2", x - 140, yc - 185, x + 140, yc + 185)
+
+    # buses, and risers beside the matrix up to the front-end tracks
+    right = x0 + 10 * COLUMN_PITCH
+    for net, offset in (("TOPN", 600), ("TOPP", 1600)):
+        x = right + offset
         y_lo, y_hi = top_bus[net]
         lay.box("met4", min(strap_x[net]) - 150, y_lo, x + 200, y_hi)
-        yc = (y_lo + y_hi) // 2
-        lay.square("via3", x, yc, 200)
-        lay.box("met3", x - 190, yc - 585, x + 190, yc + 190)
-        lay.square("via2", x, yc - 400, 200)
-        track = wires.track_y[net]
-        wires.claim(x, track, yc - 400, net)
-        lay.box("met2", x - 140, track - 160, x + 140, yc - 400 + 185)
-        wires.via1(x, track)
-        span = wires.track_x.setdefault(net, [x, x])
-        span[0], span[1] = min(span[0], x), max(span[1], x)
-        lay.label("met4", net, x - 600, yc)
+        track = front.track_y[net]
+        lay.box("met4", x - 200, y_lo, x + 200, track + 1000)
+        lay.square("via3", x, track + 800, 200)
+        lay.box("met3", x - 190, track + 215, x + 190, track + 990)
+        lay.square("via2", x, track + 400, 200)
+        lay.box("met2", x - 140, track - 160, x + 140, track + 585)
+        front.via1(x, track)
+        front.reach(net, x)
+        lay.label("met4", net, x, (y_lo + y_hi) // 2)
 
 
 def array_order(prefix, kind):
@@ -563,16 +594,27 @@ def array_order(prefix, kind):
     return [prefix + name for name in names]
 
 
-FRONT_P = (["XSN.XMP1", "XSN.XMP2", "XSP.XMP1", "XSP.XMP2"]
-           + ["XCMP.XM%d" % i for i in (5, 6, 7, 8, 9, 10)]
-           + ["XSR.XMB1", "XSR.XMB3", "XSR.XMB5", "XSR.XMB7",
-              "XSR.XMP1", "XSR.XMP2", "XSR.XMP3", "XSR.XMP4"]
-           + ["XL%dP" % i for i in range(5)])
-FRONT_N = (["XL%dN" % i for i in range(5)]
-           + ["XSR.XMB2", "XSR.XMB4", "XSR.XMB6", "XSR.XMB8",
-              "XSR.XMN1", "XSR.XMN2", "XSR.XMN3", "XSR.XMN4"]
-           + ["XCMP.XM3", "XCMP.XM4", "XCMP.XMT", "QUAD",
-              "XSP.XMN1", "XSP.XMN2", "XSN.XMN1", "XSN.XMN2"])
+# Front-end bank beside the matrix: sample switches, StrongARM and SR latch
+# The StrongARM and the two sample switches are mirror images about the quad, which
+# keeps the coupling into both top plates equal. The n row is shifted to line up the axes.
+FRONT_N = ["TIE", "GAP2400", "XSP.XMN1", "XSP.XMN2", "XCMP.XM3", "QUAD", "~XCMP.XM4", "~XSN.XMN2",
+           "~XSN.XMN1", "XCMP.XMT", "TIE"]
+FRONT_P = ["TIE", "XSP.XMP1", "XSP.XMP2", "XCMP.XM9", "XCMP.XM7", "XCMP.XM5", "~XCMP.XM6",
+           "~XCMP.XM8", "~XCMP.XM10", "~XSN.XMP2", "~XSN.XMP1", "TIE"]
+SR_N = ["TIE", "XSR.XMB2", "XSR.XMB4", "XSR.XMB6", "XSR.XMB8",
+        "XSR.XMN1", "XSR.XMN2", "XSR.XMN3", "XSR.XMN4", "TIE"]
+SR_P = ["TIE", "XSR.XMB1", "XSR.XMB3", "XSR.XMB5", "XSR.XMB7",
+        "XSR.XMP1", "XSR.XMP2", "XSR.XMP3", "XSR.XMP4", "TIE"]
+LATCH_N = ["XL%dN" % i for i in range(5)]
+LATCH_P = ["XL%dP" % i for i in range(5)]
+
+# Front-end lanes from the bottom. Latch nets share lanes with nets of the switches and
+# the comparator, which lie to their left. Each top plate has quiet lanes on both sides,
+# and CMP separates the two comparator outputs.
+FRONT_TRACKS = [["XCMP.TAIL", "XSR.NS"], ["XCMP.XP", "XSR.NR"], ["XCMP.XN", "XSR.SBI"],
+                ["TRACK", "XSR.RBI"], ["TRACKB", "XSR.SBD"], ["VIN", "XSR.RBD"], "VSS",
+                ["TOPP", "Q"], ["VCM", "QB"], "TOPN", "VDD", "OUTN", "CMP", "OUTP"]
+FRONT_PITCH = 500
 
 
 def split_pair(mos):
@@ -594,8 +636,49 @@ def place(row, names, mos, quad):
             row.column(quad, min_slots=5)
         elif name == "TIE":
             row.tie()
+        elif name.startswith("GAP"):
+            row.gap(int(name[3:]))
         else:
-            row.column([[mos[name]]])
+            row.column([[mos[name.lstrip("~")]]], mirror=name.startswith("~"))
+
+
+def row_height(names, mos, quad, widest):
+    height = 0
+    for name in names:
+        if name == "QUAD":
+            levels = quad
+        elif name == "TIE" or name.startswith("GAP"):
+            continue
+        else:
+            levels = [[mos[name.lstrip("~")]]]
+        stack = sum(max(device_height(dev, widest) for dev in level) + 150 for level in levels) - 150
+        height = max(height, stack)
+    return height
+
+
+def pin_nets(names, mos, quad, rail):
+    nets = []
+    for name in names:
+        if name == "TIE" or name.startswith("GAP"):
+            continue
+        devices = [dev for level in quad for dev in level] if name == "QUAD" else [mos[name.lstrip("~")]]
+        for dev in devices:
+            nets += [net for net in (dev["g"], dev["s"], dev["d"]) if net != rail]
+    return nets
+
+
+def link(wires, front, net, x_range):
+    """Met2 from a front-end track down to its main track, on the first free slot."""
+    y0, y1 = wires.track_y[net], front.track_y[net]
+    x = SLOT // 2 + math.ceil((x_range[0] - SLOT // 2) / SLOT) * SLOT
+    while x <= x_range[1]:
+        if wires.free(x, y0, y1, net):
+            wires.vertical(x, y0, y1, net)
+            wires.reach(net, x)
+            front.reach(net, x)
+            return x
+        x += SLOT
+    raise SystemExit("no free slot to link %s" % net)
 
 
 def main():
@@ -623,65 +706,103 @@ def main():
     lay = Layout()
 
     # row contents, left to right
-    n_names = (["TIE"] + array_order("XAP.", "n") + ["TIE"] + FRONT_N + ["TIE"]
-               + array_order("XAN.", "n") + ["TIE"])
-    p_left = ["TIE"] + array_order("XAP.", "p") + ["TIE"]
-    p_right = ["TIE"] + FRONT_P + ["TIE"] + array_order("XAN.", "p") + ["TIE"]
-    placed = [name for name in n_names + p_left + p_right if name not in ("TIE", "QUAD")]
+    n_left = ["TIE"] + array_order("XAP.", "n") + LATCH_N + ["TIE"]
+    n_right = ["TIE"] + array_order("XAN.", "n") + ["TIE"]
+    p_left = ["TIE"] + array_order("XAP.", "p") + LATCH_P + ["TIE"]
+    p_right = ["TIE"] + array_order("XAN.", "p") + ["TIE"]
+    placed = [name.lstrip("~") for name in n_left + n_right + p_left + p_right + FRONT_N + FRONT_P + SR_N + SR_P
+              if name not in ("TIE", "QUAD") and not name.startswith("GAP")]
     placed += [dev["name"] for level in quad for dev in level]
     assert sorted(placed) == sorted(mos), set(mos) ^ set(placed)
 
-    # n row
-    print("slice: placing the n row")
-    n_row = Row(lay, "n", 0, False, 0, 0)
-    place(n_row, n_names, mos, quad)
-    n_row.close()
-
-    # channel tracks, p-row nets at the top
-    rail = {"n": "VSS", "p": "VDD"}
+    # main channel tracks, p-row nets at the top
+    main_n = pin_nets(n_left + n_right, mos, quad, "VSS")
+    main_p = pin_nets(p_left + p_right, mos, quad, "VDD")
+    front_nets = set(pin_nets(FRONT_N + SR_N, mos, quad, "VSS") + pin_nets(FRONT_P + SR_P, mos, quad, "VDD"))
+    missing = front_nets - {net for lane in FRONT_TRACKS for net in ([lane] if isinstance(lane, str) else lane)}
+    assert not missing, missing
+    links = sorted((front_nets & set(main_n + main_p + PORTS)) | {"VDD", "VSS"})
     uses = {}
-    for dev in mos.values():
-        for net in (dev["g"], dev["s"], dev["d"]):
-            if net != rail[dev["kind"]]:
-                uses.setdefault(net, []).append(dev["kind"] == "p")
+    for net in main_n:
+        uses.setdefault(net, []).append(False)
+    for net in main_p:
+        uses.setdefault(net, []).append(True)
     for column in range(10):
         for net in column_slots(column):
             uses.setdefault(net, []).append(True)
-    uses.setdefault("VSS", []).append(False)
-    uses.setdefault("VDD", []).append(True)
-    uses["TOPP"] = uses["TOPN"] = [True] * 100
-    tracks = sorted(uses, key=lambda net: (sum(uses[net]) / len(uses[net]), net))
-    channel_y = snap(640 + n_row.height + 400, 10)
-    channel_top = channel_y + len(tracks) * TRACK
-    wires = Wires(lay, tracks, channel_y)
-    print("slice: %d tracks, channel %.1f um" % (len(tracks), len(tracks) * TRACK / 1000))
+    for net in links:
+        uses.setdefault(net, []).append(True)
+    tracks = sorted(uses, key=lambda net: (net == "VSS", sum(uses[net]) / len(uses[net]), net))
 
-    # p row in two segments on either side of the matrix
-    print("slice: placing the p row")
-    p_height = max(device_height(dev, FINGER_P) for dev in mos.values() if dev["kind"] == "p")
-    p_base = channel_top + 300 + 640 + p_height
-    p_row = Row(lay, "p", p_base, True, 0, SLOT // 2)
+    # heights and channel
+    n_height = row_height(n_left + n_right, mos, quad, FINGER_N)
+    p_height = row_height(p_left + p_right, mos, quad, FINGER_P)
+    channel_y = snap(640 + n_height + 400, 10)
+    wires = Wires(lay, tracks, channel_y)
+    print("slice: %d main tracks, channel %.1f um" % (len(tracks), len(tracks) * TRACK / 1000))
+
+    # p row left of the matrix
+    print("slice: placing the rows")
+    p_base = wires.top + 300 + 640 + p_height
+    p_row = Row(lay, "p", p_base, True, 0, SLOT // 2, p_height, FINGER_P)
     place(p_row, p_left, mos, quad)
     matrix_x = (p_row.x // SLOT + 2) * SLOT
-    p_row.start_segment(matrix_x + 10 * COLUMN_PITCH + SLOT)
+    matrix_right = matrix_x + 10 * COLUMN_PITCH
+
+    # front-end bank right of the matrix
+    front_x = (matrix_right // SLOT + 5) * SLOT
+    front_n_height = row_height(FRONT_N + SR_N, mos, quad, FINGER_FRONT)
+    front_n = Row(lay, "n", wires.top + 300, False, front_x, 0, front_n_height, FINGER_FRONT, 4)
+    place(front_n, FRONT_N, mos, quad)
+    front_y = snap(front_n.y(640 + front_n_height + 400), 10)
+    front = Wires(lay, FRONT_TRACKS, front_y, FRONT_PITCH, wires.used)
+    front_p_height = row_height(FRONT_P + SR_P, mos, quad, FINGER_FRONT)
+    front_p = Row(lay, "p", front.top + 300 + 640 + front_p_height, True, front_x, SLOT // 2,
+                  front_p_height, FINGER_FRONT, 4)
+    place(front_p, FRONT_P, mos, quad)
+
+    # latch after both halves of the comparator section
+    latch_x = max(front_n.x, front_p.x) + 2 * SLOT
+    for row, names in ((front_n, SR_N), (front_p, SR_P)):
+        row.gap(latch_x - row.x)
+        place(row, names, mos, quad)
+        row.close()
+    front_right = max(front_n.x, front_p.x)
+
+    # p row right of the bank, and the n row below both, aligned with it
+    p_row.start_segment((front_right // SLOT + 2) * SLOT)
     place(p_row, p_right, mos, quad)
     p_row.close()
-    p_row.height = p_height
+    n_row = Row(lay, "n", 0, False, 0, 0, n_height, FINGER_N)
+    place(n_row, n_left, mos, quad)
+    n_row.gap(max(0, p_row.segments[-1][0] - n_row.x))
+    place(n_row, n_right, mos, quad)
+    n_row.close()
 
-    # matrix above the channel
+    # matrix above the main channel
     print("slice: drawing the matrix")
-    bus_y = channel_top + 600
-    draw_matrix(lay, wires, matrix_x, bus_y + 3200, bus_y)
+    bus_y = wires.top + 600
+    draw_matrix(lay, wires, front, matrix_x, bus_y + 3200, bus_y)
 
     # device pins to their tracks or rails
     print("slice: wiring")
-    for row, net in ((n_row, "VSS"), (p_row, "VDD")):
-        for pin_net, bar, y in row.pins:
-            wires.pin(row, pin_net, bar, y, net)
-        rail_y = row.finish(net)
+    for row, rail, channel in ((n_row, "VSS", wires), (p_row, "VDD", wires),
+                               (front_n, "VSS", front), (front_p, "VDD", front)):
+        for net, bar, y, mirror in row.pins:
+            channel.pin(row, net, bar, y, rail, mirror)
+        rail_y = row.finish(rail)
         for x in row.ties:
-            wires.to_track(x, rail_y, net)
+            channel.to_track(x, rail_y, rail)
+
+    # front-end nets down to the main channel, supplies at both ends of the bank
+    span = (front_x + SLOT // 2, front_right - SLOT // 2)
+    for net in links:
+        if net in ("VIN", "VCM", "TRACK", "TRACKB", "VDD", "VSS"):
+            link(wires, front, net, span)
+        if net not in ("VIN", "VCM", "TRACK", "TRACKB"):
+            link(wires, front, net, (span[1] - 12 * SLOT, span[1]))
     wires.draw_tracks()
+    front.draw_tracks()
 
     # port labels
     for net in PORTS:
