@@ -220,6 +220,7 @@ class Row:
         self.ties = []
         self.height = height
         self.segments = []
+        self.mirrored = []
 
     def y(self, local):
         return self.base - local if self.flip else self.base + local
@@ -247,25 +248,27 @@ class Row:
     def next_slot(self, x):
         return self.grid_offset + math.ceil((x - self.grid_offset) / SLOT) * SLOT
 
-    def column(self, levels, min_slots=None, mirror=False):
-        """levels: lists of devices, bottom level first, each side by side."""
-        self.x = self.next_slot(self.x + SLOT // 2) - SLOT // 2
+    def widths(self, levels, min_slots=None):
         min_slots = min_slots or self.min_slots
-        widths = []
-        for level in levels:
-            widths.append([SLOT * math.ceil(max(diff_width(dev, self.widest) + 2 * (400 if dev["lvt"] else 160),
-                                                min_slots * SLOT) / SLOT) for dev in level])
+        return [[SLOT * math.ceil(max(diff_width(dev, self.widest) + 2 * (400 if dev["lvt"] else 160),
+                                      min_slots * SLOT) / SLOT) for dev, _ in level] for level in levels]
+
+    def column(self, levels, min_slots=None):
+        """levels: lists of (device, mirror) side by side, from the rail towards the channel."""
+        self.x = self.next_slot(self.x + SLOT // 2) - SLOT // 2
+        widths = self.widths(levels, min_slots)
         width = max(sum(row) for row in widths)
 
         # stack against the channel side, so that pins are close to their tracks
-        stack = sum(max(device_height(dev, self.widest) for dev in level) + 150 for level in levels) - 150
+        stack = sum(max(device_height(dev, self.widest) for dev, _ in level) + 150 for level in levels) - 150
         local = 640 + self.height - stack
+        mirrored = all(mirror for level in levels for _, mirror in level)
         for level, row_widths in zip(levels, widths):
-            x = self.x
-            for index, (dev, cell) in enumerate(zip(level, row_widths)):
-                self.device(dev, x, cell, local, mirror or index >= len(level) / 2 and len(level) > 1)
+            x = self.x + (width - sum(row_widths) if mirrored else 0)
+            for (dev, mirror), cell in zip(level, row_widths):
+                self.device(dev, x, cell, local, mirror)
                 x += cell
-            local += max(device_height(dev, self.widest) for dev in level) + 150
+            local += max(device_height(dev, self.widest) for dev, _ in level) + 150
         self.x += width
 
     def device(self, dev, x0, cell, origin, mirror=False):
@@ -300,13 +303,9 @@ class Row:
         x = bar0 + 50
         while x + 170 <= bar1 - 50:
             self.ybox("mcon", x, origin + 80, x + 170, origin + 250)
+            gate_end = x + 230
             x += 360
-
-        # bars on metal 1
-        self.ybox("met1", x0 + 70, origin + GATE_BAR[0], x0 + cell - 70, origin + GATE_BAR[1])
-        self.ybox("met1", x0 + 70, origin + SOURCE_BAR[0], x0 + cell - 70, origin + SOURCE_BAR[1])
         drain_bar = (dy0 + width + 150, dy0 + width + 440)
-        self.ybox("met1", x0 + 70, drain_bar[0], x0 + cell - 70, drain_bar[1])
 
         # source and drain contacts
         licons = (width - 290) // 340 + 1
@@ -329,10 +328,18 @@ class Row:
             else:
                 self.ybox("met1", cx - 30, my0 - 60, cx + 200, drain_bar[1])
 
-        bar = (x0 + 70, x0 + cell - 70)
-        self.pins.append((dev["g"], bar, self.y(origin + 165), mirror))
-        self.pins.append((dev["s"], bar, self.y(origin + 645), mirror))
-        self.pins.append((dev["d"], bar, self.y(drain_bar[0] + 145), mirror))
+        # Bars on metal 1 are drawn once the wiring has chosen their slot, each only as long
+        # as its contacts and that slot need.
+        cell_range = (x0 + 70, x0 + cell - 70)
+        strips = [dx0 + 40 + column * pitch for column in range(count + 1)]
+        cores = {
+            "g": ((bar0 - 10, gate_end), (origin + GATE_BAR[0], origin + GATE_BAR[1])),
+            "s": ((strips[0] - 30, strips[-1 - (count % 2)] + 200), (origin + SOURCE_BAR[0], origin + SOURCE_BAR[1])),
+            "d": ((strips[1] - 30, strips[-1 - (1 - count % 2)] + 200), drain_bar),
+        }
+        for terminal, (core, (y0, y1)) in cores.items():
+            ys = sorted((self.y(y0), self.y(y1)))
+            self.pins.append((dev[terminal], cell_range, (ys[0] + ys[1]) // 2, mirror, core, ys, terminal))
 
     def finish(self, rail_net):
         """Rail, taps and implants along every segment."""
@@ -400,18 +407,47 @@ class Wires:
         self.vertical(x, y, track, net)
         self.reach(net, x)
 
-    def pin(self, row, net, bar, y, rail_net, mirror=False):
+    def span(self, row, pin, rail_net):
+        net, _, y = pin[:3]
         target = row.y(240) if net == rail_net else self.track_y[net]
-        lo, hi = sorted((y, target))
+        return (y, target) if y < target else (target, y)
+
+    def slots(self, row, pin):
+        _, bar, _, mirror, core = pin[:5]
         slots = list(range(row.next_slot(bar[0] + 160), bar[1] - 160 + 1, SLOT))
-        for x in reversed(slots) if mirror else slots:
-            if self.free(x, lo, hi, net):
-                if net == rail_net:
-                    self.vertical(x, y, target, net)
-                else:
-                    self.to_track(x, y, net)
+        centre = (core[0] + core[1]) / 2
+        return sorted(slots, key=lambda x: (abs(x - centre), -x if mirror else x))
+
+    def commit(self, row, pin, x, rail_net):
+        net, _, y, _, core, bar_y = pin[:6]
+        self.lay.box("met1", min(core[0], x - 160), bar_y[0], max(core[1], x + 160), bar_y[1])
+        if net == rail_net:
+            self.vertical(x, y, row.y(240), net)
+        else:
+            self.to_track(x, y, net)
+
+    def pin(self, row, pin, rail_net):
+        for x in self.slots(row, pin):
+            if self.free(x, *self.span(row, pin, rail_net), pin[0]):
+                self.commit(row, pin, x, rail_net)
                 return
-        raise SystemExit("no free slot for %s at x=%d y=%d" % (net, bar[0], y))
+        raise SystemExit("no free slot for %s at x=%d y=%d" % (pin[0], pin[1][0], pin[2]))
+
+    def pair(self, row, left, right, axis, rail_net):
+        """Slots for a pin and its mirror image about the axis."""
+        right_slots = self.slots(row, right)
+        for x in self.slots(row, left):
+            mirror = 2 * axis - x
+            if mirror not in right_slots or not self.free(x, *self.span(row, left, rail_net), left[0]):
+                continue
+            self.claim(x, *self.span(row, left, rail_net), left[0])
+            fits = self.free(mirror, *self.span(row, right, rail_net), right[0])
+            self.used[x].pop()
+            if fits:
+                self.commit(row, left, x, rail_net)
+                self.commit(row, right, mirror, rail_net)
+                return
+        raise SystemExit("no mirrored slots for %s at x=%d y=%d" % (left[0], left[1][0], left[2]))
 
     def draw_tracks(self):
         for lane in self.lanes:
@@ -595,76 +631,80 @@ def array_order(prefix, kind):
 
 
 # Front-end bank beside the matrix: sample switches, StrongARM and SR latch
-# The StrongARM and the two sample switches are mirror images about the quad, which
-# keeps the coupling into both top plates equal. The n row is shifted to line up the axes.
-FRONT_N = ["TIE", "GAP2400", "XSP.XMN1", "XSP.XMN2", "XCMP.XM3", "QUAD", "~XCMP.XM4", "~XSN.XMN2",
-           "~XSN.XMN1", "XCMP.XMT", "TIE"]
-FRONT_P = ["TIE", "XSP.XMP1", "XSP.XMP2", "XCMP.XM9", "XCMP.XM7", "XCMP.XM5", "~XCMP.XM6",
-           "~XCMP.XM8", "~XCMP.XM10", "~XSN.XMP2", "~XSN.XMP1", "TIE"]
-SR_N = ["TIE", "XSR.XMB2", "XSR.XMB4", "XSR.XMB6", "XSR.XMB8",
-        "XSR.XMN1", "XSR.XMN2", "XSR.XMN3", "XSR.XMN4", "TIE"]
-SR_P = ["TIE", "XSR.XMB1", "XSR.XMB3", "XSR.XMB5", "XSR.XMB7",
-        "XSR.XMP1", "XSR.XMP2", "XSR.XMP3", "XSR.XMP4", "TIE"]
+# Front end in three sections along the channel: the two sample switches, the StrongARM
+# with the first latch inverters, and the tail device with the rest of the latch. The
+# StrongARM is a mirror image about the quad, which keeps the coupling into both top plates
+# equal; its p devices are stacked two high to keep the outputs short.
+QUAD = "XCMP.XM1a+~XCMP.XM2a/XCMP.XM2b+~XCMP.XM1b@5"
+FRONT = [
+    (["TIE", "XSP.XMN1", "XSP.XMN2", "~XSN.XMN2", "~XSN.XMN1"],
+     ["TIE", "XSP.XMP1", "XSP.XMP2", "~XSN.XMP2", "~XSN.XMP1"]),
+    (["XSR.XMB2@4", "XCMP.XM3@3", "*" + QUAD, "~XCMP.XM4@3", "~XSR.XMB6@4"],
+     ["XSR.XMB1@4", "XCMP.XM9/XCMP.XM7+XCMP.XM5@4", "*GAP800", "~XCMP.XM10/~XCMP.XM6+~XCMP.XM8@4",
+      "~XSR.XMB5@4"]),
+    (["XCMP.XMT", "XSR.XMB4", "XSR.XMB8", "XSR.XMN1", "XSR.XMN2", "XSR.XMN3", "XSR.XMN4", "TIE"],
+     ["XSR.XMB3", "XSR.XMB7", "XSR.XMP1", "XSR.XMP2", "XSR.XMP3", "XSR.XMP4", "TIE"]),
+]
+FRONT_N = [name.lstrip("*") for n_names, _ in FRONT for name in n_names]
+FRONT_P = [name.lstrip("*") for _, p_names in FRONT for name in p_names]
 LATCH_N = ["XL%dN" % i for i in range(5)]
 LATCH_P = ["XL%dP" % i for i in range(5)]
 
-# Front-end lanes from the bottom. Latch nets share lanes with nets of the switches and
-# the comparator, which lie to their left. Each top plate has quiet lanes on both sides,
-# and CMP separates the two comparator outputs.
-FRONT_TRACKS = [["XCMP.TAIL", "XSR.NS"], ["XCMP.XP", "XSR.NR"], ["XCMP.XN", "XSR.SBI"],
-                ["TRACK", "XSR.RBI"], ["TRACKB", "XSR.SBD"], ["VIN", "XSR.RBD"], "VSS",
-                ["TOPP", "Q"], ["VCM", "QB"], "TOPN", "VDD", "OUTN", "CMP", "OUTP"]
+# Front-end lanes from the bottom. Nets of the switches, the StrongARM and the latch lie
+# side by side along the channel and share lanes. The top plates come first, since only n
+# devices take them in the StrongARM, each with quiet lanes on both sides. TAIL lies
+# between XP and XN, and CMP between the two outputs.
+FRONT_TRACKS = [["TRACK", "XSR.SBI"], ["TRACKB", "XSR.RBI"], "VSS", ["TOPP", "XSR.NS"],
+                ["VCM", "XSR.NR"], "TOPN", "VDD", ["VIN", "XCMP.XP", "Q"], ["XCMP.TAIL", "XSR.RBD"],
+                ["XCMP.XN", "QB"], "XSR.SBD", "OUTN", "CMP", "OUTP"]
 FRONT_PITCH = 500
 
 
 def split_pair(mos):
-    """Input pair as four halves: XM1 at bottom left and top right, XM2 at the others."""
-    halves = {}
+    """Input pair as four halves, placed as the quad: XM1 at bottom left and top right."""
     for name in ("XCMP.XM1", "XCMP.XM2"):
         dev = mos.pop(name)
         for part in "ab":
-            half = dict(dev, name=name + part, w=dev["w"] / 2)
-            halves[name + part] = half
-    mos.update(halves)
-    return [[halves["XCMP.XM1a"], halves["XCMP.XM2a"]],
-            [halves["XCMP.XM2b"], halves["XCMP.XM1b"]]]
+            mos[name + part] = dict(dev, name=name + part, w=dev["w"] / 2)
 
 
-def place(row, names, mos, quad):
+def entry(name, mos):
+    """Levels of (device, mirror) of a placement entry: NAME, ~NAME (mirrored), A+B side by
+    side, A/B stacked from the rail, and @N for the fewest slots of each device."""
+    name, _, slots = name.partition("@")
+    levels = [[(mos[part.lstrip("~")], part.startswith("~")) for part in level.split("+")]
+              for level in name.split("/")]
+    return levels, int(slots) if slots else None
+
+
+def place(row, names, mos):
     for name in names:
-        if name == "QUAD":
-            row.column(quad, min_slots=5)
-        elif name == "TIE":
+        if name == "TIE":
             row.tie()
         elif name.startswith("GAP"):
             row.gap(int(name[3:]))
         else:
-            row.column([[mos[name.lstrip("~")]]], mirror=name.startswith("~"))
+            row.column(*entry(name, mos))
 
 
-def row_height(names, mos, quad, widest):
+def devices_of(names, mos):
+    return [dev for name in names if name != "TIE" and not name.startswith("GAP")
+            for level in entry(name, mos)[0] for dev, _ in level]
+
+
+def row_height(names, mos, widest):
     height = 0
     for name in names:
-        if name == "QUAD":
-            levels = quad
-        elif name == "TIE" or name.startswith("GAP"):
+        if name == "TIE" or name.startswith("GAP"):
             continue
-        else:
-            levels = [[mos[name.lstrip("~")]]]
-        stack = sum(max(device_height(dev, widest) for dev in level) + 150 for level in levels) - 150
+        levels, _ = entry(name, mos)
+        stack = sum(max(device_height(dev, widest) for dev, _ in level) + 150 for level in levels) - 150
         height = max(height, stack)
     return height
 
 
-def pin_nets(names, mos, quad, rail):
-    nets = []
-    for name in names:
-        if name == "TIE" or name.startswith("GAP"):
-            continue
-        devices = [dev for level in quad for dev in level] if name == "QUAD" else [mos[name.lstrip("~")]]
-        for dev in devices:
-            nets += [net for net in (dev["g"], dev["s"], dev["d"]) if net != rail]
-    return nets
+def pin_nets(names, mos, rail):
+    return [net for dev in devices_of(names, mos) for net in (dev["g"], dev["s"], dev["d"]) if net != rail]
 
 
 def link(wires, front, net, x_range):
@@ -702,7 +742,7 @@ def main():
     for _, top, bottom in caps:
         wanted[bottom] = wanted.get(bottom, 0) + 1
     assert drawn == wanted, (drawn, wanted)
-    quad = split_pair(mos)
+    split_pair(mos)
     lay = Layout()
 
     # row contents, left to right
@@ -710,15 +750,13 @@ def main():
     n_right = ["TIE"] + array_order("XAN.", "n") + ["TIE"]
     p_left = ["TIE"] + array_order("XAP.", "p") + LATCH_P + ["TIE"]
     p_right = ["TIE"] + array_order("XAN.", "p") + ["TIE"]
-    placed = [name.lstrip("~") for name in n_left + n_right + p_left + p_right + FRONT_N + FRONT_P + SR_N + SR_P
-              if name not in ("TIE", "QUAD") and not name.startswith("GAP")]
-    placed += [dev["name"] for level in quad for dev in level]
+    placed = [dev["name"] for dev in devices_of(n_left + n_right + p_left + p_right + FRONT_N + FRONT_P, mos)]
     assert sorted(placed) == sorted(mos), set(mos) ^ set(placed)
 
     # main channel tracks, p-row nets at the top
-    main_n = pin_nets(n_left + n_right, mos, quad, "VSS")
-    main_p = pin_nets(p_left + p_right, mos, quad, "VDD")
-    front_nets = set(pin_nets(FRONT_N + SR_N, mos, quad, "VSS") + pin_nets(FRONT_P + SR_P, mos, quad, "VDD"))
+    main_n = pin_nets(n_left + n_right, mos, "VSS")
+    main_p = pin_nets(p_left + p_right, mos, "VDD")
+    front_nets = set(pin_nets(FRONT_N, mos, "VSS") + pin_nets(FRONT_P, mos, "VDD"))
     missing = front_nets - {net for lane in FRONT_TRACKS for net in ([lane] if isinstance(lane, str) else lane)}
     assert not missing, missing
     links = sorted((front_nets & set(main_n + main_p + PORTS)) | {"VDD", "VSS"})
@@ -735,8 +773,8 @@ def main():
     tracks = sorted(uses, key=lambda net: (net == "VSS", sum(uses[net]) / len(uses[net]), net))
 
     # heights and channel
-    n_height = row_height(n_left + n_right, mos, quad, FINGER_N)
-    p_height = row_height(p_left + p_right, mos, quad, FINGER_P)
+    n_height = row_height(n_left + n_right, mos, FINGER_N)
+    p_height = row_height(p_left + p_right, mos, FINGER_P)
     channel_y = snap(640 + n_height + 400, 10)
     wires = Wires(lay, tracks, channel_y)
     print("slice: %d main tracks, channel %.1f um" % (len(tracks), len(tracks) * TRACK / 1000))
@@ -745,38 +783,55 @@ def main():
     print("slice: placing the rows")
     p_base = wires.top + 300 + 640 + p_height
     p_row = Row(lay, "p", p_base, True, 0, SLOT // 2, p_height, FINGER_P)
-    place(p_row, p_left, mos, quad)
+    place(p_row, p_left, mos)
     matrix_x = (p_row.x // SLOT + 2) * SLOT
     matrix_right = matrix_x + 10 * COLUMN_PITCH
 
     # front-end bank right of the matrix
     front_x = (matrix_right // SLOT + 5) * SLOT
-    front_n_height = row_height(FRONT_N + SR_N, mos, quad, FINGER_FRONT)
+    front_n_height = row_height(FRONT_N, mos, FINGER_FRONT)
     front_n = Row(lay, "n", wires.top + 300, False, front_x, 0, front_n_height, FINGER_FRONT, 4)
-    place(front_n, FRONT_N, mos, quad)
     front_y = snap(front_n.y(640 + front_n_height + 400), 10)
     front = Wires(lay, FRONT_TRACKS, front_y, FRONT_PITCH, wires.used)
-    front_p_height = row_height(FRONT_P + SR_P, mos, quad, FINGER_FRONT)
+    front_p_height = row_height(FRONT_P, mos, FINGER_FRONT)
     front_p = Row(lay, "p", front.top + 300 + 640 + front_p_height, True, front_x, SLOT // 2,
                   front_p_height, FINGER_FRONT, 4)
-    place(front_p, FRONT_P, mos, quad)
 
-    # latch after both halves of the comparator section
-    latch_x = max(front_n.x, front_p.x) + 2 * SLOT
-    for row, names in ((front_n, SR_N), (front_p, SR_P)):
-        row.gap(latch_x - row.x)
-        place(row, names, mos, quad)
-        row.close()
+    # sections start together in both rows; a section with an axis entry (*) is placed so
+    # that the axis is the same in both rows
+    starts = []
+    for index, (n_names, p_names) in enumerate(FRONT):
+        start = max(front_n.x, front_p.x) + (2 * SLOT if index else 0)
+        starts.append(start)
+        rows = ((front_n, n_names), (front_p, p_names))
+        if any(name.startswith("*") for name in n_names):
+            left = {}
+            for row, names in rows:
+                mid = next(i for i, name in enumerate(names) if name.startswith("*"))
+                width = lambda name: int(name[3:]) if name.startswith("GAP") else max(map(sum, row.widths(*entry(name, mos))))
+                left[row] = sum(width(name) for name in names[:mid]) + width(names[mid][1:]) // 2
+            axis = max(row.next_slot(start + SLOT // 2) - SLOT // 2 + left[row] for row, _ in rows)
+            for row, names in rows:
+                row.gap(axis - left[row] - row.x)
+                first = len(row.pins)
+                place(row, [name.lstrip("*") for name in names], mos)
+                row.mirrored.append((axis, first, len(row.pins)))
+            continue
+        for row, names in rows:
+            row.gap(start - row.x)
+            place(row, names, mos)
+    front_n.close()
+    front_p.close()
     front_right = max(front_n.x, front_p.x)
 
     # p row right of the bank, and the n row below both, aligned with it
     p_row.start_segment((front_right // SLOT + 2) * SLOT)
-    place(p_row, p_right, mos, quad)
+    place(p_row, p_right, mos)
     p_row.close()
     n_row = Row(lay, "n", 0, False, 0, 0, n_height, FINGER_N)
-    place(n_row, n_left, mos, quad)
+    place(n_row, n_left, mos)
     n_row.gap(max(0, p_row.segments[-1][0] - n_row.x))
-    place(n_row, n_right, mos, quad)
+    place(n_row, n_right, mos)
     n_row.close()
 
     # matrix above the main channel
@@ -788,8 +843,20 @@ def main():
     print("slice: wiring")
     for row, rail, channel in ((n_row, "VSS", wires), (p_row, "VDD", wires),
                                (front_n, "VSS", front), (front_p, "VDD", front)):
-        for net, bar, y, mirror in row.pins:
-            channel.pin(row, net, bar, y, rail, mirror)
+        paired = set()
+        for axis, first, last in row.mirrored:
+            section = row.pins[first:last]
+            for index, left in enumerate(section):
+                if left[3]:
+                    continue
+                cell = (2 * axis - left[1][1], 2 * axis - left[1][0])
+                right = next(i for i, pin in enumerate(section)
+                             if pin[3] and pin[1] == cell and pin[5] == left[5] and pin[6] == left[6])
+                channel.pair(row, left, section[right], axis, rail)
+                paired.update((first + index, first + right))
+        for index, pin in enumerate(row.pins):
+            if index not in paired:
+                channel.pin(row, pin, rail)
         rail_y = row.finish(rail)
         for x in row.ties:
             channel.to_track(x, rail_y, rail)
@@ -799,7 +866,9 @@ def main():
     for net in links:
         if net in ("VIN", "VCM", "TRACK", "TRACKB", "VDD", "VSS"):
             link(wires, front, net, span)
-        if net not in ("VIN", "VCM", "TRACK", "TRACKB"):
+        elif net == "CMP":
+            link(wires, front, net, (starts[2], starts[2] + 4 * SLOT))
+        if net in ("Q", "QB", "VDD", "VSS"):
             link(wires, front, net, (span[1] - 12 * SLOT, span[1]))
     wires.draw_tracks()
     front.draw_tracks()
