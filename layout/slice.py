@@ -496,11 +496,13 @@ def unit_nets(column, row):
     """(array prefix, bottom net) of a unit, or None for a dummy."""
     if column in (0, 9) or row in (0, 9):
         return None
+    # the dummy array takes the pattern mirrored, as its devices lie on the other side
     if column in MAIN_COLUMNS:
-        prefix, local = "XAP.", MAIN_COLUMNS.index(column)
+        bit = PATTERN[row - 1][MAIN_COLUMNS.index(column)]
+        prefix = "XAP."
     else:
-        prefix, local = "XAN.", DUMMY_COLUMNS.index(column)
-    bit = PATTERN[row - 1][local]
+        bit = PATTERN[row - 1][3 - DUMMY_COLUMNS.index(column)]
+        prefix = "XAN."
     return prefix, prefix + ("BOTT" if bit == "T" else "BOT" + bit)
 
 
@@ -586,21 +588,24 @@ def draw_matrix(lay, wires, front, x0, y0, bus_y):
                 lay.box("met4", x - 200, lower - 200, x + 200, lower + 200)
                 lay.box("met4", x - 150, top_bus["TOPP"][0], x + 150, lower)
 
-    # supply shield on metal 3 under both buses, open around the jumpers
+    # supply shield on metal 3: a strip under the lower bus and pieces under the upper bus,
+    # open around the jumpers, tied to the supply wire of every column
+    right = x0 + 10 * COLUMN_PITCH
     jumpers = [x0 + column * COLUMN_PITCH + 2800 for column in MAIN_COLUMNS]
-    edges = [x0] + [x for jumper in jumpers for x in (jumper - 500, jumper + 500)] + [x0 + 10 * COLUMN_PITCH]
-    for start, end in zip(edges[::2], edges[1::2]):
-        for y_lo, y_hi in top_bus.values():
-            lay.box("met3", start, y_lo - 100, end, y_hi + 100)
-            for column in range(10):
-                x = x0 + column * COLUMN_PITCH + 400
-                if start + 200 < x < end - 200:
-                    yc = (y_lo + y_hi) // 2
-                    lay.square("via2", x, yc, 200)
-                    lay.box("met2", x - 140, yc - 185, x + 140, yc + 185)
+    edges = [x0] + [x for jumper in jumpers for x in (jumper - 500, jumper + 500)] + [right]
+    strips = [(x0, right + 2000, top_bus["TOPP"][0] - 500, top_bus["TOPP"][0] + 200)]
+    strips += [(start, end, top_bus["TOPN"][0] - 100, top_bus["TOPN"][1] + 100)
+               for start, end in zip(edges[::2], edges[1::2])]
+    for start, end, y_lo, y_hi in strips:
+        lay.box("met3", start, y_lo, end, y_hi)
+        for column in range(10):
+            x = x0 + column * COLUMN_PITCH + 400
+            if start + 200 < x < end - 200:
+                yc = (y_lo + y_hi) // 2
+                lay.square("via2", x, yc, 200)
+                lay.box("met2", x - 140, yc - 185, x + 140, yc + 185)
 
     # buses, and risers beside the matrix up to the front-end tracks
-    right = x0 + 10 * COLUMN_PITCH
     for net, offset in (("TOPN", 600), ("TOPP", 1600)):
         x = right + offset
         y_lo, y_hi = top_bus[net]
@@ -616,7 +621,8 @@ def draw_matrix(lay, wires, front, x0, y0, bus_y):
         lay.label("met4", net, x, (y_lo + y_hi) // 2)
 
 
-def array_order(prefix, kind):
+def array_order(prefix, kind, reverse=False):
+    """Devices of one array, the smallest groups last; reversed for the array right of the matrix."""
     if kind == "p":
         names = ["XMD1", "XMD3", "XMRP", "XMCPR"]
         for bit in "43210":
@@ -627,22 +633,24 @@ def array_order(prefix, kind):
         for bit in "43210":
             names += ["XMBI%sN" % bit, "XMBO%sN" % bit, "XMN" + bit, "XMC" + bit]
         names += ["XMCT"]
-    return [prefix + name for name in names]
+    return [prefix + name for name in (names[::-1] if reverse else names)]
 
 
 # Front-end bank beside the matrix: sample switches, StrongARM and SR latch
-# Front end in three sections along the channel: the two sample switches, the StrongARM
-# with the first latch inverters, and the tail device with the rest of the latch. The
-# StrongARM is a mirror image about the quad, which keeps the coupling into both top plates
-# equal; its p devices are stacked two high to keep the outputs short.
+# Front end in sections along the channel: the two sample switches, the StrongARM, the
+# first latch inverters and the rest of the latch. The first three are mirror images about
+# their axis (*), which keeps the coupling into both top plates and both comparator outputs
+# equal. The StrongARM's p devices are stacked two high to keep its outputs short, and its
+# tail device is split in two halves at either end.
 QUAD = "XCMP.XM1a+~XCMP.XM2a/XCMP.XM2b+~XCMP.XM1b@5"
 FRONT = [
-    (["TIE", "XSP.XMN1", "XSP.XMN2", "~XSN.XMN2", "~XSN.XMN1"],
-     ["TIE", "XSP.XMP1", "XSP.XMP2", "~XSN.XMP2", "~XSN.XMP1"]),
-    (["XSR.XMB2@4", "XCMP.XM3@3", "*" + QUAD, "~XCMP.XM4@3", "~XSR.XMB6@4"],
-     ["XSR.XMB1@4", "XCMP.XM9/XCMP.XM7+XCMP.XM5@4", "*GAP800", "~XCMP.XM10/~XCMP.XM6+~XCMP.XM8@4",
-      "~XSR.XMB5@4"]),
-    (["XCMP.XMT", "XSR.XMB4", "XSR.XMB8", "XSR.XMN1", "XSR.XMN2", "XSR.XMN3", "XSR.XMN4", "TIE"],
+    (["XSP.XMN1", "XSP.XMN2", "*GAP800", "~XSN.XMN2", "~XSN.XMN1"],
+     ["XSP.XMP1", "XSP.XMP2", "*GAP0", "~XSN.XMP2", "~XSN.XMP1"]),
+    (["XCMP.XMTa", "XCMP.XM3@3", "*" + QUAD, "~XCMP.XM4@3", "~XCMP.XMTb"],
+     ["XCMP.XM9/XCMP.XM7+XCMP.XM5@4", "*GAP800", "~XCMP.XM10/~XCMP.XM6+~XCMP.XM8@4"]),
+    (["XSR.XMB2", "*GAP800", "~XSR.XMB6"],
+     ["XSR.XMB1", "*GAP0", "~XSR.XMB5"]),
+    (["XSR.XMB4", "XSR.XMB8", "XSR.XMN1", "XSR.XMN2", "XSR.XMN3", "XSR.XMN4", "TIE"],
      ["XSR.XMB3", "XSR.XMB7", "XSR.XMP1", "XSR.XMP2", "XSR.XMP3", "XSR.XMP4", "TIE"]),
 ]
 FRONT_N = [name.lstrip("*") for n_names, _ in FRONT for name in n_names]
@@ -652,17 +660,18 @@ LATCH_P = ["XL%dP" % i for i in range(5)]
 
 # Front-end lanes from the bottom. Nets of the switches, the StrongARM and the latch lie
 # side by side along the channel and share lanes. The top plates come first, since only n
-# devices take them in the StrongARM, each with quiet lanes on both sides. TAIL lies
-# between XP and XN, and CMP between the two outputs.
-FRONT_TRACKS = [["TRACK", "XSR.SBI"], ["TRACKB", "XSR.RBI"], "VSS", ["TOPP", "XSR.NS"],
-                ["VCM", "XSR.NR"], "TOPN", "VDD", ["VIN", "XCMP.XP", "Q"], ["XCMP.TAIL", "XSR.RBD"],
-                ["XCMP.XN", "QB"], "XSR.SBD", "OUTN", "CMP", "OUTP"]
+# devices take them in the StrongARM, with supplies and VCM around them. The sampling
+# phases lie at the far side, so that neither plate sees them more than the other. TAIL
+# lies between XP and XN, and CMP between the two outputs.
+FRONT_TRACKS = ["VSS", ["TOPP", "XSR.NS"], ["VCM", "XSR.NR"], "TOPN", "VDD",
+                ["VIN", "XCMP.XP", "XSR.SBI", "Q"], ["XCMP.TAIL", "XSR.RBD"],
+                ["XCMP.XN", "XSR.RBI", "QB"], "XSR.SBD", "OUTN", "CMP", "OUTP", "TRACK", "TRACKB"]
 FRONT_PITCH = 500
 
 
 def split_pair(mos):
-    """Input pair as four halves, placed as the quad: XM1 at bottom left and top right."""
-    for name in ("XCMP.XM1", "XCMP.XM2"):
+    """Input pair and tail device in halves: the pair as the quad, XM1 at bottom left and top right."""
+    for name in ("XCMP.XM1", "XCMP.XM2", "XCMP.XMT"):
         dev = mos.pop(name)
         for part in "ab":
             mos[name + part] = dict(dev, name=name + part, w=dev["w"] / 2)
@@ -745,21 +754,24 @@ def main():
     split_pair(mos)
     lay = Layout()
 
-    # row contents, left to right
-    n_left = ["TIE"] + array_order("XAP.", "n") + LATCH_N + ["TIE"]
-    n_right = ["TIE"] + array_order("XAN.", "n") + ["TIE"]
-    p_left = ["TIE"] + array_order("XAP.", "p") + LATCH_P + ["TIE"]
-    p_right = ["TIE"] + array_order("XAN.", "p") + ["TIE"]
+    # row contents, left to right: the code latches, the main array's devices, the matrix,
+    # then the dummy array's devices in mirror order, with the front end above them
+    n_left = ["TIE"] + LATCH_N + array_order("XAP.", "n") + ["TIE"]
+    n_right = ["TIE"] + array_order("XAN.", "n", True) + ["TIE"]
+    p_left = ["TIE"] + LATCH_P + array_order("XAP.", "p") + ["TIE"]
+    p_right = ["TIE"] + array_order("XAN.", "p", True) + ["TIE"]
     placed = [dev["name"] for dev in devices_of(n_left + n_right + p_left + p_right + FRONT_N + FRONT_P, mos)]
     assert sorted(placed) == sorted(mos), set(mos) ^ set(placed)
 
-    # main channel tracks, p-row nets at the top
+    # main channel lanes, p-row nets at the top; nets inside one array's devices share
+    # a lane with their twin in the other array
     main_n = pin_nets(n_left + n_right, mos, "VSS")
     main_p = pin_nets(p_left + p_right, mos, "VDD")
     front_nets = set(pin_nets(FRONT_N, mos, "VSS") + pin_nets(FRONT_P, mos, "VDD"))
     missing = front_nets - {net for lane in FRONT_TRACKS for net in ([lane] if isinstance(lane, str) else lane)}
     assert not missing, missing
-    links = sorted((front_nets & set(main_n + main_p + PORTS)) | {"VDD", "VSS"})
+    links = sorted((front_nets & set(main_n + main_p)) | {"VDD", "VSS"},
+                   key=lambda net: (net not in ("VDD", "VSS"), net))
     uses = {}
     for net in main_n:
         uses.setdefault(net, []).append(False)
@@ -770,31 +782,41 @@ def main():
             uses.setdefault(net, []).append(True)
     for net in links:
         uses.setdefault(net, []).append(True)
-    tracks = sorted(uses, key=lambda net: (net == "VSS", sum(uses[net]) / len(uses[net]), net))
+    local = ("BN", "G", "PR", "NR", "DACB", "DAC2")
+    lanes = []
+    for net in sorted(uses, key=lambda net: (net in ("VDD", "VSS"), net == "VSS", sum(uses[net]) / len(uses[net]), net)):
+        if net.startswith("XAN.") and net[4:].rstrip("01234") in local:
+            continue
+        if net.startswith("XAP.") and net[4:].rstrip("01234") in local:
+            lanes.append([net, "XAN." + net[4:]])
+        else:
+            lanes.append(net)
 
     # heights and channel
     n_height = row_height(n_left + n_right, mos, FINGER_N)
     p_height = row_height(p_left + p_right, mos, FINGER_P)
     channel_y = snap(640 + n_height + 400, 10)
-    wires = Wires(lay, tracks, channel_y)
-    print("slice: %d main tracks, channel %.1f um" % (len(tracks), len(tracks) * TRACK / 1000))
+    wires = Wires(lay, lanes, channel_y)
+    print("slice: %d main lanes, channel %.1f um" % (len(lanes), len(lanes) * TRACK / 1000))
 
-    # p row left of the matrix
+    # p row left of the matrix; the gaps on both sides of the matrix are equal and hold the
+    # top-plate risers and the front-end links on the right
     print("slice: placing the rows")
     p_base = wires.top + 300 + 640 + p_height
     p_row = Row(lay, "p", p_base, True, 0, SLOT // 2, p_height, FINGER_P)
     place(p_row, p_left, mos)
-    matrix_x = (p_row.x // SLOT + 2) * SLOT
+    gap = (len(links) + 6) * SLOT
+    matrix_x = (p_row.x // SLOT + 1) * SLOT + gap
     matrix_right = matrix_x + 10 * COLUMN_PITCH
+    right_x = matrix_right + gap
 
-    # front-end bank right of the matrix
-    front_x = (matrix_right // SLOT + 5) * SLOT
+    # front-end bank above the dummy array's p devices
     front_n_height = row_height(FRONT_N, mos, FINGER_FRONT)
-    front_n = Row(lay, "n", wires.top + 300, False, front_x, 0, front_n_height, FINGER_FRONT, 4)
+    front_n = Row(lay, "n", p_base + 1200, False, right_x, 0, front_n_height, FINGER_FRONT, 4)
     front_y = snap(front_n.y(640 + front_n_height + 400), 10)
     front = Wires(lay, FRONT_TRACKS, front_y, FRONT_PITCH, wires.used)
     front_p_height = row_height(FRONT_P, mos, FINGER_FRONT)
-    front_p = Row(lay, "p", front.top + 300 + 640 + front_p_height, True, front_x, SLOT // 2,
+    front_p = Row(lay, "p", front.top + 300 + 640 + front_p_height, True, right_x, SLOT // 2,
                   front_p_height, FINGER_FRONT, 4)
 
     # sections start together in both rows; a section with an axis entry (*) is placed so
@@ -812,6 +834,8 @@ def main():
                 left[row] = sum(width(name) for name in names[:mid]) + width(names[mid][1:]) // 2
             axis = max(row.next_slot(start + SLOT // 2) - SLOT // 2 + left[row] for row, _ in rows)
             for row, names in rows:
+                if row.next_slot(axis - left[row] + SLOT // 2) - SLOT // 2 != axis - left[row]:
+                    raise SystemExit("section %d is off the slot grid about its axis; change its axis gap" % index)
                 row.gap(axis - left[row] - row.x)
                 first = len(row.pins)
                 place(row, [name.lstrip("*") for name in names], mos)
@@ -822,15 +846,14 @@ def main():
             place(row, names, mos)
     front_n.close()
     front_p.close()
-    front_right = max(front_n.x, front_p.x)
 
-    # p row right of the bank, and the n row below both, aligned with it
-    p_row.start_segment((front_right // SLOT + 2) * SLOT)
+    # p row right of the matrix, and the n row below both, aligned with it
+    p_row.start_segment(right_x)
     place(p_row, p_right, mos)
     p_row.close()
     n_row = Row(lay, "n", 0, False, 0, 0, n_height, FINGER_N)
     place(n_row, n_left, mos)
-    n_row.gap(max(0, p_row.segments[-1][0] - n_row.x))
+    n_row.gap(max(0, right_x - n_row.x))
     place(n_row, n_right, mos)
     n_row.close()
 
@@ -861,15 +884,17 @@ def main():
         for x in row.ties:
             channel.to_track(x, rail_y, rail)
 
-    # front-end nets down to the main channel, supplies at both ends of the bank
-    span = (front_x + SLOT // 2, front_right - SLOT // 2)
-    for net in links:
-        if net in ("VIN", "VCM", "TRACK", "TRACKB", "VDD", "VSS"):
-            link(wires, front, net, span)
-        elif net == "CMP":
-            link(wires, front, net, (starts[2], starts[2] + 4 * SLOT))
-        if net in ("Q", "QB", "VDD", "VSS"):
-            link(wires, front, net, (span[1] - 12 * SLOT, span[1]))
+    # front-end nets down to the main channel beside the risers, supplies first
+    for index, net in enumerate(links):
+        x = matrix_right + 4 * SLOT + SLOT // 2 + index * SLOT
+        link(wires, front, net, (x, x))
+    # The comparator outputs and the nodes under them end at different latch inverters, so
+    # each lane of a pair is drawn as long as the pair's longer one to balance their load.
+    for pair in (("OUTP", "OUTN"), ("XCMP.XP", "XCMP.XN")):
+        spans = [front.track_x[net] for net in pair]
+        union = [min(span[0] for span in spans), max(span[1] for span in spans)]
+        for net in pair:
+            front.track_x[net] = list(union)
     wires.draw_tracks()
     front.draw_tracks()
 
@@ -877,8 +902,9 @@ def main():
     for net in PORTS:
         if net in ("VDD", "VSS"):
             continue
-        x0, _ = wires.track_x[net]
-        lay.label("met1", net, x0, wires.track_y[net])
+        channel = wires if net in wires.track_x else front
+        x0, _ = channel.track_x[net]
+        lay.label("met1", net, x0, channel.track_y[net])
     lay.label("met1", "VSS", 400, n_row.y(240))
     lay.label("met1", "VDD", 400, p_row.y(240))
 
