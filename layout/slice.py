@@ -637,36 +637,39 @@ def array_order(prefix, kind, reverse=False):
 
 
 # Front-end bank beside the matrix: sample switches, StrongARM and SR latch
-# Front end in sections along the channel: the two sample switches, the StrongARM, the
-# first latch inverters and the rest of the latch. The first three are mirror images about
-# their axis (*), which keeps the coupling into both top plates and both comparator outputs
-# equal. The StrongARM's p devices are stacked two high to keep its outputs short, and its
-# tail device is split in two halves at either end.
+# Front end above the dummy array's p devices, in four sections: the two sample switches,
+# the StrongARM, the first latch inverters and the rest of the latch. The first three are
+# mirror images about their axis (*), which keeps the coupling into both top plates and
+# both comparator outputs equal. The StrongARM has a channel of its own, so that its n and
+# p devices are close; its p devices are stacked two high, and its tail device is split in
+# halves at either end.
 QUAD = "XCMP.XM1a+~XCMP.XM2a/XCMP.XM2b+~XCMP.XM1b@5"
-FRONT = [
-    (["XSP.XMN1", "XSP.XMN2", "*GAP800", "~XSN.XMN2", "~XSN.XMN1"],
-     ["XSP.XMP1", "XSP.XMP2", "*GAP0", "~XSN.XMP2", "~XSN.XMP1"]),
-    (["XCMP.XMTa", "XCMP.XM3@3", "*" + QUAD, "~XCMP.XM4@3", "~XCMP.XMTb"],
-     ["XCMP.XM9/XCMP.XM7+XCMP.XM5@4", "*GAP800", "~XCMP.XM10/~XCMP.XM6+~XCMP.XM8@4"]),
-    (["XSR.XMB2", "*GAP800", "~XSR.XMB6"],
-     ["XSR.XMB1", "*GAP0", "~XSR.XMB5"]),
-    (["XSR.XMB4", "XSR.XMB8", "XSR.XMN1", "XSR.XMN2", "XSR.XMN3", "XSR.XMN4", "TIE"],
-     ["XSR.XMB3", "XSR.XMB7", "XSR.XMP1", "XSR.XMP2", "XSR.XMP3", "XSR.XMP4", "TIE"]),
-]
-FRONT_N = [name.lstrip("*") for n_names, _ in FRONT for name in n_names]
-FRONT_P = [name.lstrip("*") for _, p_names in FRONT for name in p_names]
-LATCH_N = ["XL%dN" % i for i in range(5)]
-LATCH_P = ["XL%dP" % i for i in range(5)]
+SWITCHES = (["XSP.XMN1", "XSP.XMN2", "*GAP800", "~XSN.XMN2", "~XSN.XMN1"],
+            ["XSP.XMP1", "XSP.XMP2", "*GAP0", "~XSN.XMP2", "~XSN.XMP1"])
+COMPARATOR = (["XCMP.XMTa", "XCMP.XM3@3", "*" + QUAD, "~XCMP.XM4@3", "~XCMP.XMTb"],
+              ["XCMP.XM9/XCMP.XM7+XCMP.XM5@4", "*GAP800", "~XCMP.XM10/~XCMP.XM6+~XCMP.XM8@4"])
+LATCH_INPUT = (["XSR.XMB2", "*GAP800", "~XSR.XMB6"],
+               ["XSR.XMB1", "*GAP0", "~XSR.XMB5"])
+LATCH = (["XSR.XMB4", "XSR.XMB8", "XSR.XMN1", "XSR.XMN2", "XSR.XMN3", "XSR.XMN4"],
+         ["XSR.XMB3", "XSR.XMB7", "XSR.XMP1", "XSR.XMP2", "XSR.XMP3", "XSR.XMP4"])
+FRONT_N = [name.lstrip("*") for names in (SWITCHES[0], COMPARATOR[0], LATCH_INPUT[0], LATCH[0]) for name in names]
+FRONT_P = [name.lstrip("*") for names in (SWITCHES[1], COMPARATOR[1], LATCH_INPUT[1], LATCH[1]) for name in names]
 
-# Front-end lanes from the bottom. Nets of the switches, the StrongARM and the latch lie
-# side by side along the channel and share lanes. The top plates come first, since only n
-# devices take them in the StrongARM, with supplies and VCM around them. The sampling
-# phases lie at the far side, so that neither plate sees them more than the other. TAIL
-# lies between XP and XN, and CMP between the two outputs.
-FRONT_TRACKS = ["VSS", ["TOPP", "XSR.NS"], ["VCM", "XSR.NR"], "TOPN", "VDD",
-                ["VIN", "XCMP.XP", "XSR.SBI", "Q"], ["XCMP.TAIL", "XSR.RBD"],
-                ["XCMP.XN", "XSR.RBI", "QB"], "XSR.SBD", "OUTN", "CMP", "OUTP", "TRACK", "TRACKB"]
+# Lanes from the bottom. Switch and latch nets share lanes, as they lie on either side of
+# the StrongARM. Each top plate has a supply or VCM on both sides, and the sampling phases
+# lie far from both.
+FRONT_TRACKS = ["VSS", ["TOPP", "XSR.SBI"], ["VCM", "XSR.RBI"], ["TOPN", "XSR.SBD"], "VDD",
+                ["VIN", "XSR.RBD"], ["TRACK", "XSR.NS"], ["TRACKB", "XSR.NR"], "Q", "QB",
+                "OUTN", "OUTP"]
+# StrongARM lanes: the top plates next to the n row, then a symmetric stack about TAIL
+# between empty lanes, and CMP last.
+COMPARATOR_TRACKS = ["TOPP", "TOPN", [], "OUTN", "XCMP.XP", "XCMP.TAIL", "XCMP.XN", "OUTP", [], "CMP"]
 FRONT_PITCH = 500
+COMPARATOR_PITCH = 450
+
+# Code latches, beside the main array's code inverters
+CODE_N = ["XL%dN" % i for i in range(5)]
+CODE_P = ["XL%dP" % i for i in range(5)]
 
 
 def split_pair(mos):
@@ -716,6 +719,43 @@ def pin_nets(names, mos, rail):
     return [net for dev in devices_of(names, mos) for net in (dev["g"], dev["s"], dev["d"]) if net != rail]
 
 
+def place_section(rows, section, start, mos):
+    """Both rows of a section from start; one with an axis entry (*) gets the same axis in
+    both rows, and its pins are wired in mirror pairs."""
+    if not any(name.startswith("*") for name in section[0]):
+        for row, names in zip(rows, section):
+            row.gap(start - row.x)
+            place(row, names, mos)
+        return
+    left = {}
+    for row, names in zip(rows, section):
+        mid = next(i for i, name in enumerate(names) if name.startswith("*"))
+        width = lambda name: int(name[3:]) if name.startswith("GAP") else max(map(sum, row.widths(*entry(name, mos))))
+        left[row] = sum(width(name) for name in names[:mid]) + width(names[mid][1:]) // 2
+    axis = max(row.next_slot(max(start, row.x) + SLOT // 2) - SLOT // 2 + left[row] for row in rows)
+    for row, names in zip(rows, section):
+        if row.next_slot(axis - left[row] + SLOT // 2) - SLOT // 2 != axis - left[row]:
+            raise SystemExit("a section is off the slot grid about its axis; change its axis gap")
+        row.gap(axis - left[row] - row.x)
+        first = len(row.pins)
+        place(row, [name.lstrip("*") for name in names], mos)
+        row.mirrored.append((axis, first, len(row.pins)))
+
+
+def bridge(lay, lower, upper, net, x):
+    """The lanes of one net in two channels joined in the gap between their banks, on metal 1
+    where they nearly meet, else on metal 2."""
+    y0, y1 = sorted((lower.track_y[net], upper.track_y[net]))
+    if y1 - y0 < 400:
+        lay.box("met1", x - 130, y0 - 130, x + 130, y1 + 130)
+    else:
+        lay.box("met2", x - 130, y0 - 160, x + 130, y1 + 160)
+        for y in (y0, y1):
+            lay.square("via", x, y, 150)
+    lower.reach(net, x)
+    upper.reach(net, x)
+
+
 def link(wires, front, net, x_range):
     """Met2 from a front-end track down to its main track, on the first free slot."""
     y0, y1 = wires.track_y[net], front.track_y[net]
@@ -756,9 +796,9 @@ def main():
 
     # row contents, left to right: the code latches, the main array's devices, the matrix,
     # then the dummy array's devices in mirror order, with the front end above them
-    n_left = ["TIE"] + LATCH_N + array_order("XAP.", "n") + ["TIE"]
+    n_left = ["TIE"] + CODE_N + array_order("XAP.", "n") + ["TIE"]
     n_right = ["TIE"] + array_order("XAN.", "n", True) + ["TIE"]
-    p_left = ["TIE"] + LATCH_P + array_order("XAP.", "p") + ["TIE"]
+    p_left = ["TIE"] + CODE_P + array_order("XAP.", "p") + ["TIE"]
     p_right = ["TIE"] + array_order("XAN.", "p", True) + ["TIE"]
     placed = [dev["name"] for dev in devices_of(n_left + n_right + p_left + p_right + FRONT_N + FRONT_P, mos)]
     assert sorted(placed) == sorted(mos), set(mos) ^ set(placed)
@@ -768,7 +808,8 @@ def main():
     main_n = pin_nets(n_left + n_right, mos, "VSS")
     main_p = pin_nets(p_left + p_right, mos, "VDD")
     front_nets = set(pin_nets(FRONT_N, mos, "VSS") + pin_nets(FRONT_P, mos, "VDD"))
-    missing = front_nets - {net for lane in FRONT_TRACKS for net in ([lane] if isinstance(lane, str) else lane)}
+    missing = front_nets - {net for lane in FRONT_TRACKS + COMPARATOR_TRACKS
+                            for net in ([lane] if isinstance(lane, str) else lane)}
     assert not missing, missing
     links = sorted((front_nets & set(main_n + main_p)) | {"VDD", "VSS"},
                    key=lambda net: (net not in ("VDD", "VSS"), net))
@@ -810,40 +851,37 @@ def main():
     matrix_right = matrix_x + 10 * COLUMN_PITCH
     right_x = matrix_right + gap
 
-    # front-end bank above the dummy array's p devices
-    front_n_height = row_height(FRONT_N, mos, FINGER_FRONT)
-    front_n = Row(lay, "n", p_base + 1200, False, right_x, 0, front_n_height, FINGER_FRONT, 4)
-    front_y = snap(front_n.y(640 + front_n_height + 400), 10)
-    front = Wires(lay, FRONT_TRACKS, front_y, FRONT_PITCH, wires.used)
-    front_p_height = row_height(FRONT_P, mos, FINGER_FRONT)
-    front_p = Row(lay, "p", front.top + 300 + 640 + front_p_height, True, right_x, SLOT // 2,
-                  front_p_height, FINGER_FRONT, 4)
+    # front-end banks above the dummy array's p devices
+    front_base = p_base + 1200
+    outer = [names for section in (SWITCHES, LATCH_INPUT, LATCH) for names in section]
+    heights = [row_height([name.lstrip("*") for name in names], mos, FINGER_FRONT) for names in outer]
+    front_n = Row(lay, "n", front_base, False, right_x, 0, max(heights[0::2]), FINGER_FRONT, 4)
+    front = Wires(lay, FRONT_TRACKS, snap(front_n.y(640 + front_n.height + 400), 10), FRONT_PITCH, wires.used)
+    front_p = Row(lay, "p", front.top + 940 + max(heights[1::2]), True, right_x, SLOT // 2,
+                  max(heights[1::2]), FINGER_FRONT, 4)
+    place_section((front_n, front_p), SWITCHES, right_x, mos)
+    gaps = [max(front_n.x, front_p.x)]
+    for row in (front_n, front_p):
+        row.gap(gaps[0] - row.x)
 
-    # sections start together in both rows; a section with an axis entry (*) is placed so
-    # that the axis is the same in both rows
-    starts = []
-    for index, (n_names, p_names) in enumerate(FRONT):
-        start = max(front_n.x, front_p.x) + (2 * SLOT if index else 0)
-        starts.append(start)
-        rows = ((front_n, n_names), (front_p, p_names))
-        if any(name.startswith("*") for name in n_names):
-            left = {}
-            for row, names in rows:
-                mid = next(i for i, name in enumerate(names) if name.startswith("*"))
-                width = lambda name: int(name[3:]) if name.startswith("GAP") else max(map(sum, row.widths(*entry(name, mos))))
-                left[row] = sum(width(name) for name in names[:mid]) + width(names[mid][1:]) // 2
-            axis = max(row.next_slot(start + SLOT // 2) - SLOT // 2 + left[row] for row, _ in rows)
-            for row, names in rows:
-                if row.next_slot(axis - left[row] + SLOT // 2) - SLOT // 2 != axis - left[row]:
-                    raise SystemExit("section %d is off the slot grid about its axis; change its axis gap" % index)
-                row.gap(axis - left[row] - row.x)
-                first = len(row.pins)
-                place(row, [name.lstrip("*") for name in names], mos)
-                row.mirrored.append((axis, first, len(row.pins)))
-            continue
-        for row, names in rows:
-            row.gap(start - row.x)
-            place(row, names, mos)
+    comp_x = gaps[0] + 4 * SLOT
+    comp_heights = [row_height([name.lstrip("*") for name in names], mos, FINGER_FRONT) for names in COMPARATOR]
+    comp_n = Row(lay, "n", front_base, False, comp_x, 0, comp_heights[0], FINGER_FRONT, 4)
+    comp = Wires(lay, COMPARATOR_TRACKS, snap(comp_n.y(640 + comp_n.height + 400), 10), COMPARATOR_PITCH,
+                 wires.used)
+    comp_p = Row(lay, "p", comp.top + 940 + comp_heights[1], True, comp_x, SLOT // 2,
+                 comp_heights[1], FINGER_FRONT, 4)
+    place_section((comp_n, comp_p), COMPARATOR, comp_x, mos)
+    gaps.append(max(comp_n.x, comp_p.x))
+    for row in (comp_n, comp_p):
+        row.gap(gaps[1] - row.x)
+        row.close()
+
+    latch_x = gaps[1] + 4 * SLOT
+    for row in (front_n, front_p):
+        row.start_segment(latch_x)
+    place_section((front_n, front_p), LATCH_INPUT, latch_x, mos)
+    place_section((front_n, front_p), LATCH, max(front_n.x, front_p.x) + 2 * SLOT, mos)
     front_n.close()
     front_p.close()
 
@@ -865,7 +903,8 @@ def main():
     # device pins to their tracks or rails
     print("slice: wiring")
     for row, rail, channel in ((n_row, "VSS", wires), (p_row, "VDD", wires),
-                               (front_n, "VSS", front), (front_p, "VDD", front)):
+                               (front_n, "VSS", front), (front_p, "VDD", front),
+                               (comp_n, "VSS", comp), (comp_p, "VDD", comp)):
         paired = set()
         for axis, first, last in row.mirrored:
             section = row.pins[first:last]
@@ -884,25 +923,50 @@ def main():
         for x in row.ties:
             channel.to_track(x, rail_y, rail)
 
-    # front-end nets down to the main channel beside the risers, supplies first
+    # front-end nets down to the main channel beside the risers, supplies first; these
+    # also take the front-end rails, drawn out to them
     for index, net in enumerate(links):
         x = matrix_right + 4 * SLOT + SLOT // 2 + index * SLOT
         link(wires, front, net, (x, x))
-    # The comparator outputs and the nodes under them end at different latch inverters, so
-    # each lane of a pair is drawn as long as the pair's longer one to balance their load.
+        if net in ("VDD", "VSS"):
+            row = front_p if net == "VDD" else front_n
+            rail_y = row.y(240)
+            lay.box("met1", x - 300, rail_y - 240, right_x, rail_y + 240)
+            lay.box("met2", x - 130, min(rail_y, front.track_y[net]) - 160, x + 130,
+                    max(rail_y, front.track_y[net]) + 160)
+            lay.square("via", x, rail_y, 150)
+
+    # Mirror pairs of the StrongARM lanes are drawn equally long to balance their load.
     for pair in (("OUTP", "OUTN"), ("XCMP.XP", "XCMP.XN")):
-        spans = [front.track_x[net] for net in pair]
+        spans = [comp.track_x[net] for net in pair]
         union = [min(span[0] for span in spans), max(span[1] for span in spans)]
         for net in pair:
-            front.track_x[net] = list(union)
+            comp.track_x[net] = list(union)
+
+    # rails and lanes across the gaps on either side of the StrongARM
+    for gap_x, left, right, nets in ((gaps[0], front_p, comp_p, ("TOPP", "TOPN")),
+                                     (gaps[1], comp_p, front_p, ("OUTN", "OUTP"))):
+        end = gap_x + 4 * SLOT
+        lay.box("met1", gap_x - 100, front_n.y(0), end + 100, front_n.y(480))
+        for index, net in enumerate(nets):
+            bridge(lay, front, comp, net, gap_x + 1000 + index * 600)
+        x = gap_x + 2400
+        left_y, right_y = left.y(240), right.y(240)
+        lay.box("met1", gap_x - 100, left_y - 240, x + 300, left_y + 240)
+        lay.box("met1", x - 300, right_y - 240, end + 100, right_y + 240)
+        lay.box("met2", x - 130, min(left_y, right_y) - 160, x + 130, max(left_y, right_y) + 160)
+        for y in (left_y, right_y):
+            lay.square("via", x, y, 150)
+
     wires.draw_tracks()
     front.draw_tracks()
+    comp.draw_tracks()
 
     # port labels
     for net in PORTS:
         if net in ("VDD", "VSS"):
             continue
-        channel = wires if net in wires.track_x else front
+        channel = next(c for c in (wires, front, comp) if net in c.track_x)
         x0, _ = channel.track_x[net]
         lay.label("met1", net, x0, channel.track_y[net])
     lay.label("met1", "VSS", 400, n_row.y(240))
