@@ -3,8 +3,6 @@
 import argparse
 import math
 import os
-import re
-import sys
 
 import klayout.db as db
 
@@ -280,13 +278,13 @@ class Row:
         dx0 = snap(dx0)
         dy0 = origin + DIFF_Y
 
-        # diffusion and threshold implant
+        # draw the diffusion and threshold implant
         self.ybox("diff", dx0, dy0, dx0 + diff_width(dev, self.widest), dy0 + width)
         if dev["lvt"]:
             self.ybox("lvtn", dx0 - 180, dy0 - 180, dx0 + diff_width(dev, self.widest) + 180,
                       dy0 + width + 180)
 
-        # gate fingers and gate bar
+        # draw the gate fingers and the gate bar
         first = dx0 + 265
         last = first + (count - 1) * pitch + gate
         for index in range(count):
@@ -307,7 +305,7 @@ class Row:
             x += 360
         drain_bar = (dy0 + width + 150, dy0 + width + 440)
 
-        # source and drain contacts
+        # contact the sources and drains
         licons = (width - 290) // 340 + 1
         span = 170 + (licons - 1) * 340
         ly0 = dy0 + snap((width - span) / 2)
@@ -328,8 +326,8 @@ class Row:
             else:
                 self.ybox("met1", cx - 30, my0 - 60, cx + 200, drain_bar[1])
 
-        # Bars on metal 1 are drawn once the wiring has chosen their slot, each only as long
-        # as its contacts and that slot need.
+        # Leave the metal-1 bars to the wiring, which draws each one only as long as its
+        # contacts and its chosen slot need.
         cell_range = (x0 + 70, x0 + cell - 70)
         strips = [dx0 + 40 + column * pitch for column in range(count + 1)]
         cores = {
@@ -394,13 +392,12 @@ class Wires:
     def via1(self, x, y):
         self.lay.square("via", x, y, 150)
 
-    def vertical(self, x, y0, y1, net, vias=True):
+    def vertical(self, x, y0, y1, net):
         y0, y1 = sorted((y0, y1))
         self.claim(x, y0, y1, net)
         self.lay.box("met2", x - 130, y0 - 160, x + 130, y1 + 160)
-        if vias:
-            self.via1(x, y0)
-            self.via1(x, y1)
+        self.via1(x, y0)
+        self.via1(x, y1)
 
     def to_track(self, x, y, net):
         track = self.track_y[net]
@@ -496,7 +493,7 @@ def unit_nets(column, row):
     """(array prefix, bottom net) of a unit, or None for a dummy."""
     if column in (0, 9) or row in (0, 9):
         return None
-    # the dummy array takes the pattern mirrored, as its devices lie on the other side
+    # mirror the pattern for the dummy array, whose devices lie on the other side
     if column in MAIN_COLUMNS:
         bit = PATTERN[row - 1][MAIN_COLUMNS.index(column)]
         prefix = "XAP."
@@ -533,10 +530,10 @@ def draw_matrix(lay, wires, front, x0, y0, bus_y):
             unit = unit_nets(column, row)
             net = unit[1] if unit else "VSS"
 
-            # plates: capm on a met3 plate with a tab below for the bottom contact
+            # draw the capm on its met3 plate, with a tab below for the bottom contact
             lay.box("capm", ux, uy, ux + UNIT, uy + UNIT)
             lay.box("met3", ux - 140, uy - 140, ux + UNIT + 140, uy + UNIT + 140)
-            # Magic sees via2 with its landing, so the cut stays 0.2 um from the capm
+            # Keep the via2 cut 0.2 um from the capm, because Magic sees it with its landing.
             centre = cx + 2800
             tab = uy - 300
             lay.box("met3", centre - 185, tab - 185, centre + 185, uy - 140)
@@ -548,7 +545,7 @@ def draw_matrix(lay, wires, front, x0, y0, bus_y):
             wires.via1(slot_x, tab)
             lowest[net] = max(lowest.get(net, 0), tab)
 
-            # top plate: via3 over the unit, or for a dummy a short to its own plate
+            # contact the top plate with via3, or short a dummy to its own bottom plate
             if unit:
                 for i in range(4):
                     for j in range(4):
@@ -561,7 +558,7 @@ def draw_matrix(lay, wires, front, x0, y0, bus_y):
                 lay.square("via3", ux - 240, uy + 750, 200)
                 lay.box("met4", ux - 405, uy, ux + 425, uy + UNIT)
 
-        # bottom-plate wires of the column, down to their tracks
+        # run the bottom-plate wires of the column down to their lanes
         for net, slot in slots.items():
             x = cx + 400 + slot * SLOT
             wires.claim(x, wires.track_y[net], lowest[net], net)
@@ -569,7 +566,7 @@ def draw_matrix(lay, wires, front, x0, y0, bus_y):
             wires.via1(x, wires.track_y[net])
             wires.reach(net, x)
 
-        # top-plate strap down the column centre
+        # run the top-plate strap down the column centre
         if 1 <= column <= 8:
             net = "TOPP" if column in MAIN_COLUMNS else "TOPN"
             x = cx + 2800
@@ -588,8 +585,8 @@ def draw_matrix(lay, wires, front, x0, y0, bus_y):
                 lay.box("met4", x - 200, lower - 200, x + 200, lower + 200)
                 lay.box("met4", x - 150, top_bus["TOPP"][0], x + 150, lower)
 
-    # supply shield on metal 3: a strip under the lower bus and pieces under the upper bus,
-    # open around the jumpers, tied to the supply wire of every column
+    # shield the buses on metal 3: a strip under the lower bus and pieces under the upper
+    # bus, open around the jumpers, tied to the supply wire of every column
     right = x0 + 10 * COLUMN_PITCH
     jumpers = [x0 + column * COLUMN_PITCH + 2800 for column in MAIN_COLUMNS]
     edges = [x0] + [x for jumper in jumpers for x in (jumper - 500, jumper + 500)] + [right]
@@ -605,7 +602,7 @@ def draw_matrix(lay, wires, front, x0, y0, bus_y):
                 lay.square("via2", x, yc, 200)
                 lay.box("met2", x - 140, yc - 185, x + 140, yc + 185)
 
-    # buses, and risers beside the matrix up to the front-end tracks
+    # draw the buses, and the risers beside the matrix up to the front-end lanes
     for net, offset in (("TOPN", 600), ("TOPP", 1600)):
         x = right + offset
         y_lo, y_hi = top_bus[net]
@@ -636,7 +633,6 @@ def array_order(prefix, kind, reverse=False):
     return [prefix + name for name in (names[::-1] if reverse else names)]
 
 
-# Front-end bank beside the matrix: sample switches, StrongARM and SR latch
 # Front end above the dummy array's p devices, in four sections: the two sample switches,
 # the StrongARM, the first latch inverters and the rest of the latch. The first three are
 # mirror images about their axis (*), which keeps the coupling into both top plates and
@@ -778,7 +774,7 @@ def main():
     if args.input_pair_w:
         SIZES["strongarm"]["XM1"] = SIZES["strongarm"]["XM2"] = (args.input_pair_w, 0.2)
 
-    # netlist and matrix pattern
+    # read the netlist and check the matrix pattern against it
     check_pattern()
     mos, caps = build_devices()
     drawn = {}
@@ -794,7 +790,7 @@ def main():
     split_pair(mos)
     lay = Layout()
 
-    # row contents, left to right: the code latches, the main array's devices, the matrix,
+    # list the rows left to right: the code latches, the main array's devices, the matrix,
     # then the dummy array's devices in mirror order, with the front end above them
     n_left = ["TIE"] + CODE_N + array_order("XAP.", "n") + ["TIE"]
     n_right = ["TIE"] + array_order("XAN.", "n", True) + ["TIE"]
@@ -803,7 +799,7 @@ def main():
     placed = [dev["name"] for dev in devices_of(n_left + n_right + p_left + p_right + FRONT_N + FRONT_P, mos)]
     assert sorted(placed) == sorted(mos), set(mos) ^ set(placed)
 
-    # main channel lanes, p-row nets at the top; nets inside one array's devices share
+    # order the main lanes, p-row nets at the top; nets inside one array's devices share
     # a lane with their twin in the other array
     main_n = pin_nets(n_left + n_right, mos, "VSS")
     main_p = pin_nets(p_left + p_right, mos, "VDD")
@@ -833,15 +829,15 @@ def main():
         else:
             lanes.append(net)
 
-    # heights and channel
+    # size the rows and the channel
     n_height = row_height(n_left + n_right, mos, FINGER_N)
     p_height = row_height(p_left + p_right, mos, FINGER_P)
     channel_y = snap(640 + n_height + 400, 10)
     wires = Wires(lay, lanes, channel_y)
     print("slice: %d main lanes, channel %.1f um" % (len(lanes), len(lanes) * TRACK / 1000))
 
-    # p row left of the matrix; the gaps on both sides of the matrix are equal and hold the
-    # top-plate risers and the front-end links on the right
+    # place the p row left of the matrix; the gaps on both sides of the matrix are equal,
+    # and the right one holds the top-plate risers and the front-end links
     print("slice: placing the rows")
     p_base = wires.top + 300 + 640 + p_height
     p_row = Row(lay, "p", p_base, True, 0, SLOT // 2, p_height, FINGER_P)
@@ -851,7 +847,7 @@ def main():
     matrix_right = matrix_x + 10 * COLUMN_PITCH
     right_x = matrix_right + gap
 
-    # front-end banks above the dummy array's p devices
+    # place the front-end banks above the dummy array's p devices
     front_base = p_base + 1200
     outer = [names for section in (SWITCHES, LATCH_INPUT, LATCH) for names in section]
     heights = [row_height([name.lstrip("*") for name in names], mos, FINGER_FRONT) for names in outer]
@@ -885,7 +881,7 @@ def main():
     front_n.close()
     front_p.close()
 
-    # p row right of the matrix, and the n row below both, aligned with it
+    # place the p row right of the matrix, and the n row below both, aligned with it
     p_row.start_segment(right_x)
     place(p_row, p_right, mos)
     p_row.close()
@@ -895,12 +891,12 @@ def main():
     place(n_row, n_right, mos)
     n_row.close()
 
-    # matrix above the main channel
+    # draw the matrix above the main channel
     print("slice: drawing the matrix")
     bus_y = wires.top + 600
     draw_matrix(lay, wires, front, matrix_x, bus_y + 3200, bus_y)
 
-    # device pins to their tracks or rails
+    # wire the device pins to their lanes or rails, mirror pairs first
     print("slice: wiring")
     for row, rail, channel in ((n_row, "VSS", wires), (p_row, "VDD", wires),
                                (front_n, "VSS", front), (front_p, "VDD", front),
@@ -923,7 +919,7 @@ def main():
         for x in row.ties:
             channel.to_track(x, rail_y, rail)
 
-    # front-end nets down to the main channel beside the risers, supplies first; these
+    # link the front-end nets to the main channel beside the risers, supplies first; these
     # also take the front-end rails, drawn out to them
     for index, net in enumerate(links):
         x = matrix_right + 4 * SLOT + SLOT // 2 + index * SLOT
@@ -936,14 +932,14 @@ def main():
                     max(rail_y, front.track_y[net]) + 160)
             lay.square("via", x, rail_y, 150)
 
-    # Mirror pairs of the StrongARM lanes are drawn equally long to balance their load.
+    # Draw mirror pairs of StrongARM lanes equally long, to balance their load.
     for pair in (("OUTP", "OUTN"), ("XCMP.XP", "XCMP.XN")):
         spans = [comp.track_x[net] for net in pair]
         union = [min(span[0] for span in spans), max(span[1] for span in spans)]
         for net in pair:
             comp.track_x[net] = list(union)
 
-    # rails and lanes across the gaps on either side of the StrongARM
+    # bridge rails and lanes across the gaps on either side of the StrongARM
     for gap_x, left, right, nets in ((gaps[0], front_p, comp_p, ("TOPP", "TOPN")),
                                      (gaps[1], comp_p, front_p, ("OUTN", "OUTP"))):
         end = gap_x + 4 * SLOT
@@ -962,7 +958,7 @@ def main():
     front.draw_tracks()
     comp.draw_tracks()
 
-    # port labels
+    # label the ports
     for net in PORTS:
         if net in ("VDD", "VSS"):
             continue
