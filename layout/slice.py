@@ -655,8 +655,7 @@ FRONT_P = [name.lstrip("*") for names in (SWITCHES[1], COMPARATOR[1], LATCH_INPU
 # the StrongARM. Each top plate has a supply or VCM on both sides, and the sampling phases
 # lie far from both.
 FRONT_TRACKS = ["VSS", ["TOPP", "XSR.SBI"], ["VCM", "XSR.RBI"], ["TOPN", "XSR.SBD"], "VDD",
-                ["VIN", "XSR.RBD"], ["TRACK", "XSR.NS"], ["TRACKB", "XSR.NR"], "Q", "QB",
-                "OUTN", "OUTP"]
+                ["VIN", "XSR.RBD"], "XSR.NS", "XSR.NR", "Q", "QB", "OUTN", "OUTP", "TRACK", "TRACKB"]
 # StrongARM lanes: the top plates next to the n row, then a symmetric stack about TAIL
 # between empty lanes, and CMP last.
 COMPARATOR_TRACKS = ["TOPP", "TOPN", [], "OUTN", "XCMP.XP", "XCMP.TAIL", "XCMP.XN", "OUTP", [], "CMP"]
