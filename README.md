@@ -173,6 +173,37 @@ clock-to-output time. The loop bench captures D with `sky130_fd_sc_hd__dfxtp_1` 
 CLK_EQ. ngspice's d_cosim was tried first and is not used, for the reasons in
 `doc/design_notes.md`.
 
+## Slice layout
+
+The comparator slice is drawn by `layout/slice.py`, a KLayout Python script that draws every
+device and wire itself, and `make layout` writes `build/layout/slice.gds` with it. Device sizes
+come from the table at the top of the script, which mirrors the schematics. When a width in
+the schematic changes, change the same entry in the table and rebuild: rows, fingers and
+channels grow by themselves. The StrongARM input width takes `make layout INPUT_PAIR_W=6`
+(or `SLICE_INPUT_PAIR_W` in the environment).
+
+![Slice layout](doc/slice_layout.png)
+
+Both threshold arrays share one 8 x 8 common-centroid matrix of MIM units in alternate
+columns, inside a ring of dummy units whose plates are tied to VSS. The array devices lie in
+two rows below the matrix, the main array's on the left and the dummy array's in mirror order
+on the right, wired through one channel between the rows. The sample switches, the StrongARM
+and the SR latch sit above the dummy array's devices as mirror images about the quad of the
+input pair, and the StrongARM has a channel of its own. The top plates leave the matrix on
+metal 4 over a shield tied to VSS.
+
+| Command | What it does |
+|---|---|
+| `make layout` | draws the slice |
+| `make picture` | redraws `doc/slice_layout.png` with KLayout's LayoutView |
+| `signoff extract signoff/slice.toml slice` | matches the layout against the schematic in seconds |
+| `signoff run signoff/slice.toml` | DRC in both decks, LVS, extraction and the decision row at every corner |
+
+The slice measures 227.8 um x 63.4 um (14,448 um2), and its extracted wiring adds 1,163 fF.
+It is clean in both DRC decks, and netgen matches it with the schematic. The sign-off LVS
+still fails, because the schematics hold ideal wire-estimate capacitors. The decision row is
+missed at every corner on the extracted slice, as `signoff/pending` explains.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -183,4 +214,5 @@ CLK_EQ. ngspice's d_cosim was tried first and is not used, for the reasons in
 | `kilhist/` | measurements and the budget bench (Python) |
 | `tests/` | pytest tests, seeded input cases and planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `layout/` | the slice layout script and its picture script |
 | `doc/` | design notes and the design review table |
