@@ -36,8 +36,4 @@ XAN TOPN VCM VREFP VREFN VSS VSS VSS VSS VSS VDD VDD VSS threshold_array
 XCMP TOPP TOPN CMP OUTP OUTN VDD VSS strongarm
 XSR OUTN OUTP Q QB VDD VSS sr_latch
 
-* wire estimates
-* top plates from the arrays to the switch and comparator, about 20 um each
-CWP TOPP VSS 2f
-CWN TOPN VSS 2f
 .ends slice

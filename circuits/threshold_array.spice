@@ -90,19 +90,6 @@ XMCP0 BOT0 DAC VCM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd
 XMCT BOTT DACB VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMCPT BOTT DAC VCM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire estimates
-* top plate straps across the common-centroid matrix, about 100 um of metal 4
-CWT TOP VSS 4f
-* bottom-plate straps, about 0.5 fF for each unit, and the shared reference rails
-CW4 BOT4 VSS 8f
-CW3 BOT3 VSS 4f
-CW2 BOT2 VSS 2f
-CW1 BOT1 VSS 1f
-CW0 BOT0 VSS 0.5f
-CWTT BOTT VSS 0.5f
-CWPR PR VSS 5f
-CWNR NR VSS 5f
-
 * units, 1.8 um square, 7.6 fF each
 XC4_1 TOP BOT4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
 XC4_2 TOP BOT4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
