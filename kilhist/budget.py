@@ -615,10 +615,7 @@ def threshold_errors(codes, lows, highs):
     codes = np.asarray(codes)
     if sorted(codes.tolist()) != list(range(UNIT_COUNT)):
         raise MeasurementError(f"the bisection must cover codes 0 to {UNIT_COUNT - 1} once each")
-    thresholds, saturation = figures.bracket_thresholds(codes, lows, highs)
-    if np.any(saturation):
-        beyond = " ".join(str(code) for code in codes[saturation != 0])
-        raise MeasurementError(f"code(s) {beyond} lie beyond their search window")
+    thresholds = figures.bracket_thresholds(codes, lows, highs)
     order = np.argsort(codes)
     codes, thresholds = codes[order], thresholds[order]
     gain = gain_error({int(code): float(value) for code, value in zip(codes, thresholds)})

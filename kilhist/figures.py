@@ -10,9 +10,10 @@ CODE_COUNT = 32
 LEVELS = 8
 GUARD = 0.025
 SEARCH_HALF_WIDTH = 0.020
-SEARCH_STEPS = 8
+SEARCH_STEPS = 6
+SEARCH_SHIFTS = 3
 OFFSET_HALF_WIDTH = 0.080
-OFFSET_STEPS = 10
+OFFSET_STEPS = 8
 
 
 def threshold_volts(code):
@@ -130,38 +131,45 @@ def equalize_figures(codes, adapting=256, judged=512):
     }
 
 
-def bracket_thresholds(codes, lows, highs, half_width=SEARCH_HALF_WIDTH, steps=SEARCH_STEPS):
-    """Threshold of each searched code from its bisection bracket.
+def bracket_thresholds(codes, lows, highs, half_width=SEARCH_HALF_WIDTH, steps=SEARCH_STEPS, shifts=SEARCH_SHIFTS):
+    """Threshold of each searched code, the middle of its bisection bracket.
 
-    Also returns the saturation of each bracket: -1 at the bottom of its
-    window, +1 at the top, 0 inside. A saturated threshold is given at the
-    window edge and is only known to lie beyond it.
+    Both ends of a bracket must be inputs that the search tried. Those lie on the grid of
+    its windows and never on a window edge, which a bracket reaches only when every
+    decision fell on one side. A bracket is one grid step wide, or two where the search
+    closed across the edge between two windows.
     """
     codes = np.asarray(codes)
     lows = np.asarray(lows, dtype=float)
     highs = np.asarray(highs, dtype=float)
     if not (codes.shape == lows.shape == highs.shape) or codes.ndim != 1:
         raise MeasurementError("codes and brackets must be 1-D arrays of equal length")
-    if not np.all(np.isfinite(lows) & np.isfinite(highs)) or np.any(highs <= lows):
-        raise MeasurementError("every bracket must have a finite low end below its high end")
+    if not np.all(np.isfinite(lows) & np.isfinite(highs)):
+        raise MeasurementError("every bracket must have finite ends")
 
-    # Check each bracket against its search window
-    centre = threshold_volts(codes)
-    bottom = centre - half_width
-    top = centre + half_width
-    tolerance = 2 * half_width / 2**steps / 4
-    outside = (lows < bottom - tolerance) | (highs > top + tolerance)
-    if np.any(outside):
-        code = codes[np.argmax(outside)]
-        raise MeasurementError(f"the bracket of code {code} lies outside its {2e3 * half_width:g} mV search window")
-    below = lows <= bottom + tolerance
-    above = highs >= top - tolerance
-    if np.any(below & above):
-        raise MeasurementError("a bracket spans its whole search window")
+    # Place both ends on the grid of the first window
+    span = 2**steps
+    resolution = 2 * half_width / span
+    first = threshold_volts(codes) - half_width
+    places = np.column_stack([lows - first, highs - first]) / resolution
+    grid = np.rint(places)
+    off = np.any(np.abs(places - grid) > 0.125, axis=1)
+    if np.any(off):
+        code = codes[np.argmax(off)]
+        raise MeasurementError(f"the bracket of code {code} is off the {resolution * 1e3:g} mV grid of its search")
+    grid = grid.astype(int)
 
-    middle = (lows + highs) / 2
-    thresholds = np.where(above, top, np.where(below, bottom, middle))
-    return thresholds, above.astype(int) - below.astype(int)
+    # Check each bracket against its windows
+    for code, (low, high) in zip(codes, grid):
+        if low < -shifts * span or high > (shifts + 1) * span:
+            raise MeasurementError(f"the bracket of code {code} lies beyond its search window shifted {shifts} times")
+        if low % span == 0 or high % span == 0:
+            edge = (low if low % span == 0 else high) * resolution + threshold_volts(code) - half_width
+            raise MeasurementError(f"the bracket of code {code} ends at a window edge ({edge * 1e3:.1f} mV), "
+                                   "so the search did not bracket its threshold")
+        if not (high - low == 1 or (high - low == 2 and (low + 1) % span == 0)):
+            raise MeasurementError(f"the bracket of code {code} is {high - low} grid steps wide, not one")
+    return (lows + highs) / 2
 
 
 def codes_figures(codes, lows, highs):
@@ -169,16 +177,16 @@ def codes_figures(codes, lows, highs):
     codes = np.asarray(codes)
     if sorted(codes.tolist()) != list(range(CODE_COUNT)):
         raise MeasurementError(f"the search must cover codes 0 to {CODE_COUNT - 1} once each")
-    thresholds, saturation = bracket_thresholds(codes, lows, highs)
     order = np.argsort(codes)
-    thresholds = thresholds[order]
+    thresholds = bracket_thresholds(codes, lows, highs)[order]
     steps = np.diff(thresholds) * 1e3
+    shifted = np.abs(thresholds - threshold_volts(np.arange(CODE_COUNT))) > SEARCH_HALF_WIDTH
     return {
         "monotonic": int(np.all(steps > 0)),
         "step_min_mv": float(steps.min()),
         "step_max_mv": float(steps.max()),
         "thresholds": thresholds,
-        "saturation": saturation[order],
+        "shifted": np.flatnonzero(shifted),
     }
 
 
@@ -187,8 +195,8 @@ def offset_figures(codes, lows, highs):
     codes = np.asarray(codes)
     if codes.tolist() != [MID_CODE]:
         raise MeasurementError(f"the offset search must hold exactly one line, for code {MID_CODE}")
-    thresholds, saturation = bracket_thresholds(codes, lows, highs, OFFSET_HALF_WIDTH, OFFSET_STEPS)
-    return {"offset_mv": float(thresholds[0] * 1e3), "saturation": int(saturation[0])}
+    threshold = bracket_thresholds(codes, lows, highs, OFFSET_HALF_WIDTH, OFFSET_STEPS)[0]
+    return {"offset_mv": float(threshold * 1e3), "shifted": bool(abs(threshold) > OFFSET_HALF_WIDTH)}
 
 
 def decision_figures(times):

@@ -44,8 +44,13 @@ def _number(word, path, number):
 
 
 def parse_bisection(text, source="bisection"):
-    """Codes and bracket ends of the lines 'code lo_v hi_v'."""
+    """Codes and bracket ends of the lines 'code lo_v hi_v'.
+
+    A line 'code below|above volts' is a code whose search never bracketed its threshold,
+    and fails the file.
+    """
     rows = {}
+    unbracketed = []
     for number, line in enumerate(text.splitlines(), start=1):
         words = line.split()
         if not words:
@@ -55,7 +60,16 @@ def parse_bisection(text, source="bisection"):
         code = int(words[0])
         if code in rows:
             raise MeasurementError(f"{source} holds code {code} twice")
+        if words[1] in ("below", "above"):
+            last = _number(words[2], source, number)
+            decided, way = ("high", "down") if words[1] == "below" else ("low", "up")
+            unbracketed.append(f"code {code} decided {decided} at every input tried, {way} to {last * 1e3:.1f} mV")
+            rows[code] = None
+            continue
         rows[code] = (_number(words[1], source, number), _number(words[2], source, number))
+    if unbracketed:
+        raise MeasurementError(f"{source}: the search did not bracket every threshold, even with its window shifted: "
+                               + "; ".join(unbracketed))
     if not rows:
         raise MeasurementError(f"{source} holds no bracket")
     codes = np.array(list(rows))
@@ -132,18 +146,12 @@ def equalize():
     emit("entropy_bits", result["entropy_bits"])
 
 
-def _report_saturation(codes, saturation):
-    for code, side in zip(codes, saturation):
-        if side:
-            where = "above" if side > 0 else "below"
-            print(f"code {code} saturated: its threshold lies {where} the search window and is given at the edge")
-
-
 def codes():
     path = run_file("bisection.txt")
     searched, lows, highs = parse_bisection(path.read_text(errors="replace"), str(path))
     result = figures.codes_figures(searched, lows, highs)
-    _report_saturation(range(figures.CODE_COUNT), result["saturation"])
+    for code in result["shifted"]:
+        print(f"code {code} was found outside its first search window, at {result['thresholds'][code] * 1e3:.1f} mV")
     print(f"thresholds (mV), codes 0 to 31: {millivolts(result['thresholds'])}")
     for name in ("monotonic", "step_min_mv", "step_max_mv"):
         emit(name, result[name])
@@ -153,7 +161,8 @@ def offset():
     path = run_file("bisection.txt")
     searched, lows, highs = parse_bisection(path.read_text(errors="replace"), str(path))
     result = figures.offset_figures(searched, lows, highs)
-    _report_saturation(searched, [result["saturation"]])
+    if result["shifted"]:
+        print("the offset was found outside the first search window")
     emit("offset_mv", result["offset_mv"])
 
 

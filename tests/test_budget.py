@@ -3,10 +3,11 @@
 import numpy as np
 import pytest
 
-from kilhist import MeasurementError, budget
+from kilhist import MeasurementError, budget, figures
 
 VCM = 0.9
 VR = 0.4
+RESOLUTION = 2 * figures.SEARCH_HALF_WIDTH / 2**figures.SEARCH_STEPS
 
 
 def ideal(code):
@@ -268,44 +269,53 @@ def test_support_adds_only_missing_cells(tmp_path):
 
 
 def ideal_bisection(gain=1.0, offset=0.0, bend=None):
+    """Brackets on the search grid around thresholds of the given gain, offset and bend."""
     codes = np.arange(32)
     centres = (codes - 16) * 0.025 * gain + offset
     if bend is not None:
         centres = centres + bend(codes)
-    step = 0.04 / 2**8
-    lows = centres - step / 2
-    return codes, lows, lows + step
+    lows = np.floor(centres / RESOLUTION + 1e-6) * RESOLUTION
+    return codes, lows, lows + RESOLUTION
 
 
 def test_threshold_errors_of_an_ideal_array_are_zero():
     gain, step, thresholds = budget.threshold_errors(*ideal_bisection())
     assert gain == pytest.approx(0.0, abs=1e-9)
     assert step == pytest.approx(0.0, abs=1e-9)
-    assert thresholds[31] == pytest.approx(0.375)
+    assert thresholds[31] == pytest.approx(0.375 + RESOLUTION / 2)
 
 
 def test_threshold_errors_remove_offset_but_keep_gain():
+    # Each bracket middle is within half a grid step of its threshold, so a span within one step
     gain, step, _ = budget.threshold_errors(*ideal_bisection(gain=1.02, offset=0.007))
-    assert gain == pytest.approx(0.008, abs=1e-6)
-    assert step == pytest.approx(0.0, abs=1e-9)
+    assert gain == pytest.approx(0.008, abs=RESOLUTION)
+    assert step == pytest.approx(0.0, abs=RESOLUTION)
     gain, _, _ = budget.threshold_errors(*ideal_bisection(gain=0.98))
-    assert gain == pytest.approx(0.008, abs=1e-6)
+    assert gain == pytest.approx(0.008, abs=RESOLUTION)
     gain, _, _ = budget.threshold_errors(*ideal_bisection(gain=1.04))
-    assert gain == pytest.approx(0.016, abs=1e-6)
+    assert gain == pytest.approx(0.016, abs=RESOLUTION)
 
 
 def test_threshold_errors_find_a_bent_code_in_either_direction():
     for sign in (1, -1):
-        _, step, _ = budget.threshold_errors(*ideal_bisection(bend=lambda codes: sign * 0.003 * (codes == 20)))
-        assert step == pytest.approx(0.003, abs=1e-6)
+        _, step, _ = budget.threshold_errors(*ideal_bisection(bend=lambda codes: sign * 0.003125 * (codes == 20)))
+        assert step == pytest.approx(0.003125, abs=1e-9)
 
 
-def test_threshold_errors_refuse_a_saturated_or_missing_code():
+def test_threshold_errors_refuse_an_edge_bracket_or_missing_code():
     codes, lows, highs = ideal_bisection()
     top = 0.025 * (31 - 16) + 0.02
-    lows[31], highs[31] = top - 0.04 / 2**8, top
-    with pytest.raises(MeasurementError):
+    lows[31], highs[31] = top - RESOLUTION, top
+    with pytest.raises(MeasurementError, match="window edge"):
         budget.threshold_errors(codes, lows, highs)
     codes, lows, highs = ideal_bisection()
     with pytest.raises(MeasurementError):
         budget.threshold_errors(codes[:-1], lows[:-1], highs[:-1])
+
+
+def test_bisection_deck_searches_with_the_figures_grid():
+    setup = {"root": "/root", "header": "/h.spice", "netlist": "/n.spice", "support": "/s.spice"}
+    deck = budget.bisection_deck(setup)
+    assert f".csparam window={2 * figures.SEARCH_HALF_WIDTH}" in deck
+    assert f".csparam steps={figures.SEARCH_STEPS}" in deck
+    assert deck.rstrip().endswith(".end") and ".include /root/benches/lib/bisection.spice" in deck

@@ -16,9 +16,10 @@ from kilhist.figures import (
     threshold_volts,
     tree_codes,
 )
+from kilhist.figures import OFFSET_HALF_WIDTH, OFFSET_STEPS, SEARCH_HALF_WIDTH, SEARCH_STEPS
 
 UNIFORM = np.array([4, 8, 12, 16, 20, 24, 28])
-STEP = 40e-3 / 256
+STEP = 2 * SEARCH_HALF_WIDTH / 2**SEARCH_STEPS
 
 
 def ideal_codes(inputs, levels):
@@ -208,55 +209,88 @@ def test_equalize_rejects_a_short_run():
 
 # Bisection
 
+def bracket(code, offset, half_width=SEARCH_HALF_WIDTH, steps=SEARCH_STEPS):
+    """Bracket of grid steps that a search finds for a threshold at offset from the programmed one."""
+    resolution = 2 * half_width / 2**steps
+    first = threshold_volts(code) - half_width
+    low = first + np.floor((offset + half_width) / resolution) * resolution
+    return low, low + resolution
+
+
 def ideal_brackets(offsets=None):
     codes = np.arange(32)
-    centres = threshold_volts(codes) + (0 if offsets is None else offsets)
-    lows = np.floor(centres / STEP) * STEP - STEP / 2
-    return codes, lows, lows + STEP
+    offsets = np.zeros(32) if offsets is None else offsets
+    lows, highs = np.array([bracket(code, offset) for code, offset in zip(codes, offsets)]).T
+    return codes, lows, highs
 
 
 def test_bracket_threshold_is_its_middle():
-    thresholds, saturation = bracket_thresholds(np.array([16, 20]), np.array([0.002, 0.1]), np.array([0.0021, 0.1001]))
-    assert thresholds == pytest.approx([0.00205, 0.10005])
-    assert saturation.tolist() == [0, 0]
+    print("checking bracket middles")
+    lows, highs = np.array([bracket(16, 0.0021), bracket(20, -0.0152)]).T
+    thresholds = bracket_thresholds(np.array([16, 20]), lows, highs)
+    assert thresholds == pytest.approx([0.0021875, 0.1 - 0.0153125], abs=1e-12)
 
 
-def test_saturated_brackets_are_given_at_the_window_edge():
-    codes = np.array([16, 16])
-    lows = np.array([0.020 - STEP, -0.020])
-    highs = np.array([0.020, -0.020 + STEP])
-    thresholds, saturation = bracket_thresholds(codes, lows, highs)
-    assert thresholds == pytest.approx([0.020, -0.020])
-    assert saturation.tolist() == [1, -1]
+@pytest.mark.parametrize("low, high", [(-0.020, -0.020 + STEP), (0.020 - STEP, 0.020),
+                                       (0.060 - STEP, 0.060), (-0.100, -0.100 + STEP)])
+def test_bracket_at_a_window_edge_raises(low, high):
+    with pytest.raises(MeasurementError, match="window edge"):
+        bracket_thresholds(np.array([16]), np.array([low]), np.array([high]))
 
 
-def test_bracket_outside_its_window_or_inverted_raises():
-    with pytest.raises(MeasurementError, match="window"):
-        bracket_thresholds(np.array([16]), np.array([0.030]), np.array([0.0302]))
-    with pytest.raises(MeasurementError):
-        bracket_thresholds(np.array([16]), np.array([0.002]), np.array([0.001]))
+def test_bracket_across_the_edge_of_two_windows_is_accepted():
+    thresholds = bracket_thresholds(np.array([16, 16]), np.array([-0.020 - STEP, 0.060 - STEP]),
+                                    np.array([-0.020 + STEP, 0.060 + STEP]))
+    assert thresholds == pytest.approx([-0.020, 0.060], abs=1e-12)
+
+
+def test_bracket_in_a_shifted_window():
+    print("checking shifted windows")
+    low, high = bracket(0, -0.0437)
+    assert bracket_thresholds(np.array([0]), np.array([low]), np.array([high])) == pytest.approx([-0.4434375], abs=1e-12)
+    low, high = bracket(31, 0.1391)
+    assert bracket_thresholds(np.array([31]), np.array([low]), np.array([high])) == pytest.approx([0.5140625], abs=1e-12)
+
+
+def test_bracket_beyond_three_shifts_raises():
+    for offset in (-0.1437, 0.1452):
+        low, high = bracket(16, offset)
+        with pytest.raises(MeasurementError, match="shifted 3 times"):
+            bracket_thresholds(np.array([16]), np.array([low]), np.array([high]))
+
+
+@pytest.mark.parametrize("low, high, message", [
+    (0.0021, 0.0021 + STEP, "grid"),
+    (0.0025, 0.0025 + 2 * STEP, "2 grid steps"),
+    (0.0025, 0.0025 - STEP, "-1 grid steps"),
+    (0.0025, np.nan, "finite"),
+])
+def test_bracket_off_grid_wide_inverted_or_nan_raises(low, high, message):
+    with pytest.raises(MeasurementError, match=message):
+        bracket_thresholds(np.array([16]), np.array([low]), np.array([high]))
 
 
 def test_codes_on_ideal_steps():
     result = codes_figures(*ideal_brackets())
     assert result["monotonic"] == 1
-    assert result["step_min_mv"] == pytest.approx(25.0, abs=0.2)
-    assert result["step_max_mv"] == pytest.approx(25.0, abs=0.2)
+    assert result["step_min_mv"] == pytest.approx(25.0, abs=1e-9)
+    assert result["step_max_mv"] == pytest.approx(25.0, abs=1e-9)
+    assert result["shifted"].size == 0
 
 
 def test_codes_step_extremes_and_monotonicity():
     offsets = np.zeros(32)
     offsets[10] = 0.005
     result = codes_figures(*ideal_brackets(offsets))
-    assert result["step_max_mv"] == pytest.approx(30.0, abs=0.2)
-    assert result["step_min_mv"] == pytest.approx(20.0, abs=0.2)
+    assert result["step_max_mv"] == pytest.approx(30.0, abs=1e-9)
+    assert result["step_min_mv"] == pytest.approx(20.0, abs=1e-9)
 
     # Push code 10 below code 9
     offsets[10] = -0.015
     offsets[9] = 0.015
     result = codes_figures(*ideal_brackets(offsets))
     assert result["monotonic"] == 0
-    assert result["step_min_mv"] < 0
+    assert result["step_min_mv"] == pytest.approx(-5.0, abs=1e-9)
 
 
 def test_codes_accept_lines_in_any_order():
@@ -265,13 +299,19 @@ def test_codes_accept_lines_in_any_order():
     assert codes_figures(codes[order], lows[order], highs[order])["monotonic"] == 1
 
 
-def test_codes_with_a_saturated_end_still_give_figures():
+def test_codes_take_a_threshold_from_a_shifted_window():
+    offsets = np.zeros(32)
+    offsets[31] = 0.030
+    result = codes_figures(*ideal_brackets(offsets))
+    assert result["shifted"].tolist() == [31]
+    assert result["step_max_mv"] == pytest.approx(55.0, abs=1e-9)
+
+
+def test_codes_refuse_a_bracket_at_a_window_edge():
     codes, lows, highs = ideal_brackets()
-    highs[31] = threshold_volts(31) + 0.020
-    lows[31] = highs[31] - STEP
-    result = codes_figures(codes, lows, highs)
-    assert result["saturation"][31] == 1
-    assert result["step_max_mv"] == pytest.approx(45.0, abs=0.2)
+    lows[0], highs[0] = -0.420, -0.420 + STEP
+    with pytest.raises(MeasurementError, match="code 0 ends at a window edge"):
+        codes_figures(codes, lows, highs)
 
 
 def test_codes_missing_or_duplicated_raise():
@@ -283,35 +323,43 @@ def test_codes_missing_or_duplicated_raise():
         codes_figures(codes, lows, highs)
 
 
+def offset_bracket(offset):
+    low, high = bracket(16, offset, OFFSET_HALF_WIDTH, OFFSET_STEPS)
+    return np.array([16]), np.array([low]), np.array([high])
+
+
 def test_offset_keeps_its_sign():
-    for offset in (0.0031, -0.0047):
-        low = offset - STEP / 2
-        result = offset_figures(np.array([16]), np.array([low]), np.array([low + STEP]))
-        assert result["offset_mv"] == pytest.approx(offset * 1e3, abs=1e-9)
+    print("checking the offset sign")
+    assert offset_figures(*offset_bracket(0.0031))["offset_mv"] == pytest.approx(2.8125, abs=1e-9)
+    assert offset_figures(*offset_bracket(-0.0047))["offset_mv"] == pytest.approx(-4.6875, abs=1e-9)
 
 
 def test_offset_window_is_wider_than_the_code_window():
-    step = 0.16 / 2**10
-    for offset in (0.0431, -0.0617):
-        low = offset - step / 2
-        result = offset_figures(np.array([16]), np.array([low]), np.array([low + step]))
-        assert result["offset_mv"] == pytest.approx(offset * 1e3, abs=1e-9)
-        assert result["saturation"] == 0
+    for offset, expected in ((0.0431, 42.8125), (-0.0617, -61.5625)):
+        result = offset_figures(*offset_bracket(offset))
+        assert result["offset_mv"] == pytest.approx(expected, abs=1e-9)
+        assert not result["shifted"]
 
 
-def test_offset_saturates_at_80_mv_both_ways():
-    step = 0.16 / 2**10
-    top = offset_figures(np.array([16]), np.array([0.08 - step]), np.array([0.08]))
-    bottom = offset_figures(np.array([16]), np.array([-0.08]), np.array([-0.08 + step]))
-    assert (top["offset_mv"], top["saturation"]) == (pytest.approx(80.0), 1)
-    assert (bottom["offset_mv"], bottom["saturation"]) == (pytest.approx(-80.0), -1)
+def test_offset_beyond_80_mv_comes_from_a_shifted_window():
+    result = offset_figures(*offset_bracket(-0.0952))
+    assert result["offset_mv"] == pytest.approx(-95.3125, abs=1e-9)
+    assert result["shifted"]
+
+
+def test_offset_at_its_window_edge_raises():
+    step = 0.16 / 2**OFFSET_STEPS
+    for low in (0.08 - step, -0.08):
+        with pytest.raises(MeasurementError, match="window edge"):
+            offset_figures(np.array([16]), np.array([low]), np.array([low + step]))
 
 
 def test_offset_needs_exactly_code_16():
+    low, high = bracket(15, 0.0)
     with pytest.raises(MeasurementError):
-        offset_figures(np.array([15]), np.array([-0.025]), np.array([-0.0248]))
+        offset_figures(np.array([15]), np.array([low]), np.array([high]))
     with pytest.raises(MeasurementError):
-        offset_figures(np.array([16, 16]), np.array([0.0, 0.0]), np.array([0.0002, 0.0002]))
+        offset_figures(np.array([16, 16]), np.array([0.0, 0.0]), np.array([STEP, STEP]))
 
 
 # Decision time

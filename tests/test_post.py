@@ -19,7 +19,7 @@ from test_waves import run_columns, wrdata_text
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 UNIFORM = np.array([4, 8, 12, 16, 20, 24, 28])
-STEP = 40e-3 / 256
+STEP = 40e-3 / 2**6
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)(.*)$")
 
 
@@ -153,7 +153,7 @@ def bisection_text(offsets):
     lines = []
     for code, offset in offsets.items():
         centre = 0.025 * (code - 16) + offset
-        low = np.floor(centre / STEP) * STEP
+        low = np.floor(centre / STEP + 1e-6) * STEP
         lines.append(f"{code} {low:.6e} {low + STEP:.6e}")
     return "\n".join(lines) + "\n"
 
@@ -166,19 +166,32 @@ def test_codes_of_ideal_steps(run_folder, capsys):
     assert found["step_max_mv"] == pytest.approx(25.0, abs=0.2)
 
 
-def test_codes_report_a_saturated_end(run_folder, capsys):
-    # Place code 0 at the bottom edge of its window
+def test_codes_refuse_a_bracket_at_a_window_edge(run_folder, capsys):
+    # Place code 0 at the bottom edge of its window, as a search that never shifted would
     text = f"0 {-0.420:.6e} {-0.420 + STEP:.6e}\n" + bisection_text({code: 0.0 for code in range(1, 32)})
     (run_folder / "bisection.txt").write_text(text)
+    fails("codes", capsys, "code 0 ends at a window edge")
+
+
+def test_codes_fail_on_a_code_never_bracketed(run_folder, capsys):
+    text = bisection_text({code: 0.0 for code in range(31)}) + "31 above 0.514375\n"
+    (run_folder / "bisection.txt").write_text(text)
+    fails("codes", capsys, "code 31 decided low at every input tried, up to 514.4 mV")
+
+
+def test_codes_name_a_code_found_in_a_shifted_window(run_folder, capsys):
+    offsets = {code: 0.0 for code in range(32)}
+    offsets[0] = -0.0432
+    (run_folder / "bisection.txt").write_text(bisection_text(offsets))
     output = post("codes", capsys)
-    assert "code 0 saturated" in output
-    assert figures_of(output)["step_max_mv"] == pytest.approx(45.0, abs=0.2)
+    assert "code 0 was found outside its first search window, at -443.4 mV" in output
+    assert figures_of(output)["step_max_mv"] == pytest.approx(68.75, abs=1e-3)
 
 
 def test_offset_keeps_its_sign(run_folder, capsys):
-    for offset in (0.0042, -0.0042):
+    for offset, expected in ((0.0042, 4.0625), (-0.0042, -4.0625)):
         (run_folder / "bisection.txt").write_text(bisection_text({16: offset}))
-        assert figures_of(post("offset", capsys))["offset_mv"] == pytest.approx(offset * 1e3, abs=0.16)
+        assert figures_of(post("offset", capsys))["offset_mv"] == pytest.approx(expected, abs=1e-3)
 
 
 def test_decision_takes_the_worst_polarity_in_both_orders(run_folder, capsys):
