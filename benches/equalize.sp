@@ -57,11 +57,6 @@ VS7_4 S7_4 0 DC {1*vdd}
 * start the divider so that CLK_EQ first rises on the second CLK edge
 .ic v(xq.xclk.div0)=0 v(xq.xclk.div1)=0
 
-* A looser truncation tolerance halves the time points of this 768-conversion run.
-* On the slice bench it moved a threshold by 3 to 6 mV, which the entropy of this
-* bench does not resolve, so every other bench keeps the default.
-.option trtol=40
-
 .control
 set num_threads=1
 save v(CLK) v(xq.TRACK) v(VIN) v(VCM) v(D2) v(D1) v(D0) v(VDD)
@@ -77,7 +72,8 @@ let edges = 192
 let edge = 0
 let tbreak = 11e-9
 stop when time > $&tbreak
-tran 500p 3846n
+* 100 ps step ceiling
+tran 100p 3846n 0 100p
 while edge < edges
   * update the thresholds from the codes captured before this edge
   shell vvp -n $ROOT/build/equalizer_replay.vvp +codes=codes.txt +raw=replay.raw > replay.log
