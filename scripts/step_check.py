@@ -1,0 +1,330 @@
+#!/usr/bin/env python3
+"""Quarter-step rerun of a bench"""
+
+import argparse
+import contextlib
+import io
+import math
+import os
+import re
+import shlex
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from kilhist import MeasurementError, budget, post  # noqa: E402
+
+THRESHOLD_LIMIT_MV = 0.5
+MARKER = "step_check.txt"
+BUDGET_DECKS = ("kickback", "settling", "steps", "bisection", "track_noise", "comparator_noise")
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", re.IGNORECASE)
+TRAN = re.compile(r"^(\s*\.?tran\s+)(.*?)\s*$", re.IGNORECASE | re.MULTILINE)
+INCLUDE = re.compile(r"^\s*\.(?:include|inc)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)(.*)$")
+INTEGER = re.compile(r"[-+]?\d+")
+TRANSITIONS = re.compile(r"^code transitions \(mV\):(.*)$", re.MULTILINE)
+
+
+def progress(text):
+    print(f"step_check: {text}", flush=True)
+
+
+# Time-step ceilings
+
+def spice_value(word):
+    match = SPICE_NUMBER.fullmatch(word)
+    if not match:
+        raise MeasurementError(f"{word!r} is not a SPICE number")
+    scale = SUFFIXES[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
+
+
+def picoseconds(seconds):
+    return f"{seconds * 1e12:.6g}p"
+
+
+def quarter_ceilings(text, source="deck"):
+    """Deck text with the ceiling of every transient divided by four, and the number changed.
+
+    A transient without a ceiling gets one, a quarter of the ceiling that ngspice would
+    take, the smaller of its step and a fiftieth of its span.
+    """
+    changed = 0
+
+    def quarter(match):
+        nonlocal changed
+        words = match.group(2).split()
+        uic = [word for word in words if word.lower() == "uic"]
+        words = [word for word in words if word.lower() != "uic"]
+        if len(words) < 2 or len(words) > 4:
+            raise MeasurementError(f"{source}: cannot read the transient {match.group(0).strip()!r}")
+        if len(words) == 4:
+            ceiling = spice_value(words[3])
+        else:
+            try:
+                step, stop = spice_value(words[0]), spice_value(words[1])
+                start = spice_value(words[2]) if len(words) == 3 else 0.0
+            except MeasurementError:
+                raise MeasurementError(f"{source}: the transient {match.group(0).strip()!r} states no ceiling, "
+                                       "and its own is not known before the run") from None
+            ceiling = min(step, (stop - start) / 50)
+        if not ceiling > 0:
+            raise MeasurementError(f"{source}: the transient {match.group(0).strip()!r} has no positive ceiling")
+        start_word = words[2] if len(words) >= 3 else "0"
+        changed += 1
+        return f"{match.group(1)}{words[0]} {words[1]} {start_word} {picoseconds(ceiling / 4)}" + "".join(f" {word}" for word in uic)
+
+    return TRAN.sub(quarter, text), changed
+
+
+# Figures
+
+def read_figures(*paths):
+    """{name: word} of every 'name = value' line; a value must be a number or 'failed'."""
+    found = {}
+    for path in paths:
+        if not path.is_file():
+            raise MeasurementError(f"{path} does not exist")
+        for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+            match = FIGURE.match(line)
+            if not match:
+                continue
+            word = match.group(2).rstrip(",")
+            if word.lower() == "failed":
+                found[match.group(1).lower()] = "failed"
+                continue
+            if not post.NUMBER.fullmatch(word) or not math.isfinite(float(word)):
+                raise MeasurementError(f"{path} line {number} gives {match.group(1)} as {word!r}, which is not a number")
+            found[match.group(1).lower()] = word
+    if not found:
+        raise MeasurementError(f"no figure in {' '.join(str(path) for path in paths)}")
+    return found
+
+
+def read_thresholds(folder):
+    """{label: volts} from the bisection brackets or the ramp transitions, or {} where a bench has neither."""
+    path = folder / "bisection.txt"
+    if path.is_file():
+        codes, lows, highs = post.parse_bisection(path.read_text(errors="replace"), str(path))
+        return {f"code {code}": (low + high) / 2 for code, low, high in zip(codes, lows, highs)}
+    log = folder / "post.log"
+    if log.is_file():
+        found = TRANSITIONS.findall(log.read_text(errors="replace"))
+        if found:
+            words = found[-1].split()
+            if len(words) != 7 or not all(post.NUMBER.fullmatch(word) for word in words):
+                raise MeasurementError(f"{log} holds a garbled line of code transitions")
+            return {f"transition {index}": float(word) * 1e-3 for index, word in enumerate(words, start=1)}
+    return {}
+
+
+def compare(before, after, thresholds_before, thresholds_after):
+    """Rows of the side-by-side table, the largest threshold move in mV and the changed counts."""
+    missing = sorted(set(before) ^ set(after))
+    if missing:
+        raise MeasurementError(f"the figure(s) {' '.join(missing)} appear in one run only")
+    rows = []
+    counts = []
+    for name in before:
+        first, second = before[name], after[name]
+        if "failed" in (first, second):
+            rows.append((name, first, second, "" if first == second else "changed"))
+            if first != second:
+                counts.append(name)
+            continue
+        change = float(second) - float(first)
+        is_count = INTEGER.fullmatch(first) and INTEGER.fullmatch(second)
+        if is_count and change != 0:
+            counts.append(name)
+        rows.append((name, first, second, f"{change:+.4g}"))
+
+    if set(thresholds_before) != set(thresholds_after):
+        raise MeasurementError("the two runs searched different thresholds")
+    moves = [abs(thresholds_after[key] - thresholds_before[key]) * 1e3 for key in thresholds_before]
+    return rows, (max(moves) if moves else None), counts
+
+
+def report(rows, largest, counts, thresholds_before, thresholds_after):
+    width = max(len(row[0]) for row in rows)
+    print(f"{'figure':<{width}}  {'as run':>14}  {'quarter step':>14}  change")
+    for name, first, second, change in rows:
+        print(f"{name:<{width}}  {first:>14}  {second:>14}  {change}")
+    if thresholds_before:
+        worst = max(thresholds_before, key=lambda key: abs(thresholds_after[key] - thresholds_before[key]))
+        print(f"thresholds: {len(thresholds_before)}, the largest move {largest:.3f} mV at {worst} "
+              f"({thresholds_before[worst] * 1e3:.3f} to {thresholds_after[worst] * 1e3:.3f} mV)")
+    else:
+        print("thresholds: none in this bench")
+    print("counts changed: " + (" ".join(counts) if counts else "none"))
+    within = (largest is None or largest <= THRESHOLD_LIMIT_MV) and not counts
+    print(f"step ceiling {'holds' if within else 'too coarse'}: a threshold may move by at most "
+          f"{THRESHOLD_LIMIT_MV} mV and no count may change")
+    return within
+
+
+# Runs
+
+def deck_parameters(text):
+    """SIGNOFF_ variables of a run, from its deck: the last value of each .param and .temp."""
+    found = {}
+    for name, value in re.findall(r"^\.param\s+(vdd|vcm)\s*=\s*(\S+)\s*$", text, re.IGNORECASE | re.MULTILINE):
+        found[f"SIGNOFF_{name.upper()}"] = value
+    temperatures = re.findall(r"^\.temp\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)
+    if temperatures:
+        found["SIGNOFF_TEMP"] = temperatures[-1]
+    return found
+
+
+def post_command(folder):
+    """The post command of a run, from the command line that signoff kept, or None."""
+    path = folder / "post.log.cmd"
+    if not path.is_file():
+        return None
+    words = shlex.split(path.read_text())
+    if "-c" not in words:
+        raise MeasurementError(f"{path} holds no 'bash -c' command")
+    return words[words.index("-c") + 1]
+
+
+def fresh_folder(folder):
+    if folder.exists():
+        if not (folder / MARKER).is_file():
+            raise MeasurementError(f"{folder} exists and was not made by this script")
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / MARKER).write_text("quarter-step rerun\n")
+
+
+def run_ngspice(deck, folder):
+    started = time.monotonic()
+    progress(f"running ngspice on {deck.name} in {folder}")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, errors="replace")
+    except OSError as error:
+        raise MeasurementError(f"ngspice does not start: {error}") from None
+    log = folder / "run.log"
+    log.write_text(done.stdout)
+    if done.returncode != 0:
+        raise MeasurementError(f"ngspice exited with {done.returncode}; see {log}")
+    failure = budget.FAILURE.search(done.stdout)
+    if failure:
+        raise MeasurementError(f"ngspice reported {failure.group(0)!r}; see {log}")
+    progress(f"ngspice done in {time.monotonic() - started:.0f} s")
+
+
+def rerun_deck(folder, out):
+    deck = folder / "run.sp"
+    text, changed = quarter_ceilings(deck.read_text(errors="replace"), str(deck))
+    if changed == 0:
+        raise MeasurementError(f"{deck} runs no transient")
+    progress(f"{changed} transient(s) with a quarter of their ceiling")
+    (out / "run.sp").write_text(text)
+
+    # Copy the files that the deck includes from its own folder
+    for name in INCLUDE.findall(text):
+        if not os.path.isabs(name):
+            source = folder / name
+            if not source.is_file():
+                raise MeasurementError(f"{source}, which the deck includes, does not exist")
+            shutil.copy(source, out / name)
+    run_ngspice(out / "run.sp", out)
+
+    # Run the same post on the new folder
+    command = post_command(folder)
+    if command is None:
+        return [out / "run.log"]
+    environment = {**os.environ, **deck_parameters(text), "SIGNOFF_DIR": str(out)}
+    progress(f"running the post: {command}")
+    done = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", command], cwd=ROOT, env=environment,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+    (out / "post.log").write_text(done.stdout)
+    if done.returncode != 0:
+        raise MeasurementError(f"the post exited with {done.returncode}; see {out / 'post.log'}")
+    return [out / "run.log", out / "post.log"]
+
+
+def rerun_budget(folder, out):
+    """Budget command again, each of its decks taken from the finished run with a quarter of its ceiling."""
+    for name in BUDGET_DECKS:
+        if not (folder / f"{name}.sp").is_file():
+            raise MeasurementError(f"{folder / name}.sp does not exist")
+    includes = INCLUDE.findall((folder / "comparator_noise.sp").read_text(errors="replace"))
+    if len(includes) < 2:
+        raise MeasurementError(f"{folder / 'comparator_noise.sp'} does not include the header and the netlist")
+    levels = budget.read_values(folder / "kickback_levels.txt", ["vdd", "vcm", "vr"])
+    changed = 0
+    original = budget.simulate
+
+    def quarter_simulate(name, text, work, outputs, noise=False):
+        nonlocal changed
+        deck = folder / f"{name}.sp"
+        if not deck.is_file():
+            raise MeasurementError(f"{deck} does not exist")
+        scaled, count = quarter_ceilings(deck.read_text(errors="replace"), str(deck))
+        changed += count
+        original(name, scaled, work, outputs, noise)
+
+    environment = {"SIGNOFF_DIR": str(out), "SIGNOFF_HEADER": includes[0], "SIGNOFF_NETLIST": includes[1],
+                   "SIGNOFF_VDD": repr(levels["vdd"]), "SIGNOFF_VCM": repr(levels["vcm"])}
+    saved = {key: os.environ.get(key) for key in environment}
+    output = io.StringIO()
+    os.environ.update(environment)
+    budget.simulate = quarter_simulate
+    try:
+        with contextlib.redirect_stdout(output):
+            budget.run()
+    finally:
+        budget.simulate = original
+        for key, value in saved.items():
+            if value is None:
+                os.environ.pop(key, None)
+            else:
+                os.environ[key] = value
+        (out / "run.log").write_text(output.getvalue())
+    if changed == 0:
+        raise MeasurementError("no budget deck runs a transient")
+    return [out / "run.log"]
+
+
+def check(folder, out):
+    folder = folder.resolve()
+    if not folder.is_dir():
+        raise MeasurementError(f"{folder} is not a folder")
+    out = (out or folder.with_name(folder.name + "_quarter")).resolve()
+    if (folder / "run.sp").is_file():
+        before = read_figures(folder / "run.log", *([folder / "post.log"] if post_command(folder) else []))
+        fresh_folder(out)
+        logs = rerun_deck(folder, out)
+    elif (folder / "bisection.sp").is_file() and (folder / "kickback.sp").is_file():
+        before = read_figures(folder / "run.log")
+        fresh_folder(out)
+        logs = rerun_budget(folder, out)
+    else:
+        raise MeasurementError(f"{folder} holds neither run.sp nor the budget decks")
+    after = read_figures(*logs)
+    rows, largest, counts = compare(before, after, read_thresholds(folder), read_thresholds(out))
+    return report(rows, largest, counts, read_thresholds(folder), read_thresholds(out))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Rerun a finished bench with a quarter of its time-step ceiling.")
+    parser.add_argument("folder", type=Path, help="run folder, such as build/signoff/kilhist.sim.codes/spec/codes/ss_hot")
+    parser.add_argument("--out", type=Path, help="new folder for the rerun (default: FOLDER_quarter)")
+    arguments = parser.parse_args(argv)
+    try:
+        within = check(arguments.folder, arguments.out)
+    except (MeasurementError, OSError) as error:
+        print(f"step_check: error: {error}", file=sys.stderr)
+        return 2
+    return 0 if within else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
