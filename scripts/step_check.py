@@ -201,12 +201,21 @@ def fresh_folder(folder):
     (folder / MARKER).write_text("quarter-step rerun\n")
 
 
-def run_ngspice(deck, folder):
+def start_up(folder):
+    """Folder of the .spiceinit that signoff gave the run, which sets how ngspice reads the kit."""
+    for parent in folder.parents:
+        if (parent / "spice" / ".spiceinit").is_file():
+            return parent / "spice"
+    raise MeasurementError(f"no spice/.spiceinit above {folder}, so a rerun would not start ngspice as the run did")
+
+
+def run_ngspice(deck, folder, init):
     started = time.monotonic()
     progress(f"running ngspice on {deck.name} in {folder}")
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, text=True, errors="replace")
+                              stderr=subprocess.STDOUT, text=True, errors="replace",
+                              env={**os.environ, "SPICE_USERINIT_DIR": str(init)})
     except OSError as error:
         raise MeasurementError(f"ngspice does not start: {error}") from None
     log = folder / "run.log"
@@ -234,7 +243,7 @@ def rerun_deck(folder, out):
             if not source.is_file():
                 raise MeasurementError(f"{source}, which the deck includes, does not exist")
             shutil.copy(source, out / name)
-    run_ngspice(out / "run.sp", out)
+    run_ngspice(out / "run.sp", out, start_up(folder))
 
     # Run the same post on the new folder
     command = post_command(folder)
@@ -272,7 +281,8 @@ def rerun_budget(folder, out):
         original(name, scaled, work, outputs, noise)
 
     environment = {"SIGNOFF_DIR": str(out), "SIGNOFF_HEADER": includes[0], "SIGNOFF_NETLIST": includes[1],
-                   "SIGNOFF_VDD": repr(levels["vdd"]), "SIGNOFF_VCM": repr(levels["vcm"])}
+                   "SIGNOFF_VDD": repr(levels["vdd"]), "SIGNOFF_VCM": repr(levels["vcm"]),
+                   "SPICE_USERINIT_DIR": str(start_up(folder))}
     saved = {key: os.environ.get(key) for key in environment}
     output = io.StringIO()
     os.environ.update(environment)
@@ -287,10 +297,10 @@ def rerun_budget(folder, out):
                 os.environ.pop(key, None)
             else:
                 os.environ[key] = value
-        (out / "run.log").write_text(output.getvalue())
+        (out / "command.log").write_text(output.getvalue())
     if changed == 0:
         raise MeasurementError("no budget deck runs a transient")
-    return [out / "run.log"]
+    return [out / "command.log"]
 
 
 def check(folder, out):
@@ -298,12 +308,13 @@ def check(folder, out):
     if not folder.is_dir():
         raise MeasurementError(f"{folder} is not a folder")
     out = (out or folder.with_name(folder.name + "_quarter")).resolve()
+    start_up(folder)
     if (folder / "run.sp").is_file():
         before = read_figures(folder / "run.log", *([folder / "post.log"] if post_command(folder) else []))
         fresh_folder(out)
         logs = rerun_deck(folder, out)
     elif (folder / "bisection.sp").is_file() and (folder / "kickback.sp").is_file():
-        before = read_figures(folder / "run.log")
+        before = read_figures(folder / "command.log")
         fresh_folder(out)
         logs = rerun_budget(folder, out)
     else:

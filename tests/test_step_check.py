@@ -132,17 +132,20 @@ echo "rise_ns = $&rise_ns"
 """
 
 
-def finished_run(folder, deck=DECK):
+def finished_run(tmp_path, deck=DECK):
+    """Run folder laid out as signoff leaves it, with the start-up file two levels up."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
+    init = write(tmp_path / "spice", ".spiceinit", "set num_threads=1\nset ngbehavior=hsa\n").parent
+    folder = tmp_path / "spec" / "bench" / "tt"
     write(folder, "run.sp", deck)
-    step_check.run_ngspice(folder / "run.sp", folder)
+    step_check.run_ngspice(folder / "run.sp", folder, init)
     return folder
 
 
 def test_whole_run_of_a_deck(tmp_path, capsys):
     print("checking a whole rerun")
-    run = finished_run(tmp_path / "run")
+    run = finished_run(tmp_path)
     assert step_check.main([str(run), "--out", str(tmp_path / "quarter")]) == 0
     output = capsys.readouterr().out
     assert "rise_ns" in output and "thresholds: none in this bench" in output
@@ -151,14 +154,21 @@ def test_whole_run_of_a_deck(tmp_path, capsys):
 
 def test_whole_run_fails_on_a_missing_folder_or_a_failed_rerun(tmp_path, capsys):
     assert step_check.main([str(tmp_path / "absent")]) == 2
-    run = finished_run(tmp_path / "run")
+    run = finished_run(tmp_path)
     (run / "run.sp").write_text(DECK.replace("R1 a b 1k", "R1 a b 1k\nXU1 a b missing_cell"))
     assert step_check.main([str(run), "--out", str(tmp_path / "quarter")]) == 2
     assert "error" in capsys.readouterr().err
 
 
+def test_whole_run_needs_the_start_up_file_of_the_run(tmp_path, capsys):
+    run = finished_run(tmp_path)
+    (tmp_path / "spice" / ".spiceinit").unlink()
+    assert step_check.main([str(run), "--out", str(tmp_path / "quarter")]) == 2
+    assert ".spiceinit" in capsys.readouterr().err
+
+
 def test_whole_run_keeps_a_foreign_folder(tmp_path):
-    run = finished_run(tmp_path / "run")
+    run = finished_run(tmp_path)
     write(tmp_path / "other", "notes.txt", "keep\n")
     assert step_check.main([str(run), "--out", str(tmp_path / "other")]) == 2
     assert (tmp_path / "other" / "notes.txt").is_file()
