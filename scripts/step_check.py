@@ -309,19 +309,23 @@ def check(folder, out):
         raise MeasurementError(f"{folder} is not a folder")
     out = (out or folder.with_name(folder.name + "_quarter")).resolve()
     start_up(folder)
+
+    # Read the finished run first, because signoff empties its folder on the next run of the bench
     if (folder / "run.sp").is_file():
         before = read_figures(folder / "run.log", *([folder / "post.log"] if post_command(folder) else []))
-        fresh_folder(out)
-        logs = rerun_deck(folder, out)
+        rerun = rerun_deck
     elif (folder / "bisection.sp").is_file() and (folder / "kickback.sp").is_file():
         before = read_figures(folder / "command.log")
-        fresh_folder(out)
-        logs = rerun_budget(folder, out)
+        rerun = rerun_budget
     else:
         raise MeasurementError(f"{folder} holds neither run.sp nor the budget decks")
-    after = read_figures(*logs)
-    rows, largest, counts = compare(before, after, read_thresholds(folder), read_thresholds(out))
-    return report(rows, largest, counts, read_thresholds(folder), read_thresholds(out))
+    thresholds_before = read_thresholds(folder)
+
+    fresh_folder(out)
+    after = read_figures(*rerun(folder, out))
+    thresholds_after = read_thresholds(out)
+    rows, largest, counts = compare(before, after, thresholds_before, thresholds_after)
+    return report(rows, largest, counts, thresholds_before, thresholds_after)
 
 
 def main(argv=None):
