@@ -212,19 +212,23 @@ def start_up(folder):
 def run_ngspice(deck, folder, init):
     started = time.monotonic()
     progress(f"running ngspice on {deck.name} in {folder}")
+
+    # Keep stderr apart, because its messages can land in the middle of a printed figure
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, text=True, errors="replace",
+                              stderr=subprocess.PIPE, text=True, errors="replace",
                               env={**os.environ, "SPICE_USERINIT_DIR": str(init)})
     except OSError as error:
         raise MeasurementError(f"ngspice does not start: {error}") from None
     log = folder / "run.log"
     log.write_text(done.stdout)
+    (folder / "run.err").write_text(done.stderr)
     if done.returncode != 0:
         raise MeasurementError(f"ngspice exited with {done.returncode}; see {log}")
-    failure = budget.FAILURE.search(done.stdout)
-    if failure:
-        raise MeasurementError(f"ngspice reported {failure.group(0)!r}; see {log}")
+    for text, path in ((done.stdout, log), (done.stderr, folder / "run.err")):
+        failure = budget.FAILURE.search(text)
+        if failure:
+            raise MeasurementError(f"ngspice reported {failure.group(0)!r}; see {path}")
     progress(f"ngspice done in {time.monotonic() - started:.0f} s")
 
 

@@ -64,7 +64,8 @@ doubles the reference charge of a slice, which the power bench includes.
 
 The first offset run used the 40 mV window of the code search, and one of the 30 mismatch
 samples sat at its +20 mV edge, so its offset was known only to lie beyond it. The offset
-bench now searches a window of +-80 mV in 10 steps.
+bench now searches a window of +-80 mV in 8 steps, and every search shifts a window that does
+not bracket its threshold.
 
 ## Closed loop through d_cosim
 
@@ -80,8 +81,9 @@ codes through the same equalizer RTL in Icarus (`benches/lib/equalizer_replay.sv
 threshold sources before their buffers, as the routed logic would after its clock-to-output time.
 The loop bench keeps real `dfxtp_1` capture flops on CLK_EQ and reads them 1.5 ns after the CLK
 rise, which checks the capture timing at every corner. The equalize bench reads D at 1.0 ns,
-before the current decision, and runs with `trtol=40`, which moved a slice threshold by 3 to 6 mV
-in bisection tests (2.6 mV at trtol=40), well inside the 25 mV code step.
+before the current decision. It first ran with `trtol=40`, which moved a slice threshold by 3 to
+6 mV in bisection tests, and now keeps the default tolerance with a 100 ps step ceiling, as the
+other quantizer benches do, because a coarse step acts as a comparator offset.
 
 ## Solver
 
