@@ -43,35 +43,7 @@ end
 echo "pos $&tpos" > decision.txt
 echo "neg $&tneg" >> decision.txt
 
-* Phases of the conversion at 10 ns, from CLK at the pin crossing vdd/2. Each time is
-* preset to -1 because a failed measure keeps the value that the name held before.
-let period = 5e-9
-let track_fall = -1
-let dac_rise = -1
-let clk_eq_rise = -1
-let cmp_rise = -1
-let q_valid = -1
-let track_rise = -1
-meas tran track_fall trig v(xf.CLK) val=$&half td=9n rise=1 targ v(xf.TRACK) val=$&half td=9n fall=1
-meas tran dac_rise trig v(xf.CLK) val=$&half td=9n rise=1 targ v(xf.DAC) val=$&half td=9n rise=1
-meas tran clk_eq_rise trig v(xf.CLK) val=$&half td=9n rise=1 targ v(xf.CLK_EQ) val=$&half td=9n rise=1
-meas tran cmp_rise trig v(xf.CLK) val=$&half td=9n rise=1 targ v(xf.CMP) val=$&half td=9n rise=1
-meas tran q_valid trig v(xf.CLK) val=$&half td=9n rise=1 targ v(Q) val=$&half td=9n rise=1
-meas tran track_rise trig v(xf.CLK) val=$&half td=9n rise=1 targ v(xf.TRACK) val=$&half td=9n rise=1
-
-* print only the times that fall inside this conversion
-* Q is valid only where the conversion decided right.
-if qpos < half
-  let q_valid = -1
-end
-foreach phase track_fall dac_rise clk_eq_rise cmp_rise q_valid track_rise
-  let time_of_phase = $phase
-  if time_of_phase > 0 and time_of_phase < period
-    let phase_ns = 1e9*time_of_phase
-    echo "{$phase}_ns = $&phase_ns"
-  else
-    echo "$phase not measured in the conversion at 10 ns"
-  end
-end
+* phase times of the conversion at 10 ns
+.include $ROOT/benches/lib/phase_times.control
 .endc
 .end

@@ -23,30 +23,6 @@ save v(VDD) v(CMSRC) v(REFPSRC) v(REFNSRC) i(VDD) i(VCMS) i(VRPS) i(VRNS)
 * 100 ps step ceiling
 tran 100p 330n 0 100p
 
-* average over 64 whole conversions
-meas tran supply_ma avg i(VDD) from=5n to=325n
-meas tran common_ma avg i(VCMS) from=5n to=325n
-meas tran refp_ma avg i(VRPS) from=5n to=325n
-meas tran refn_ma avg i(VRNS) from=5n to=325n
-
-* power that each source delivers
-let supply_mw = -1e3*v(VDD)[0]*supply_ma
-let vrefp_mw = -1e3*v(REFPSRC)[0]*refp_ma
-let vrefn_mw = -1e3*v(REFNSRC)[0]*refn_ma
-let common_mode_mw = -1e3*v(CMSRC)[0]*common_ma
-
-* Count a source that absorbs power as zero. The external source that sinks its current
-* burns that power, and the charge was already counted where it left VDD or VREFP.
-let power_mw = 0
-foreach source supply_mw vrefp_mw vrefn_mw common_mode_mw
-  let delivered = $source
-  echo "$source = $&delivered"
-  if delivered > 0
-    let power_mw = power_mw + delivered
-  else
-    echo "$source absorbs power and is counted as zero"
-  end
-end
-echo "power_mw = $&power_mw"
+.include $ROOT/benches/lib/power_sum.control
 .endc
 .end
