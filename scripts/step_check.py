@@ -263,6 +263,19 @@ def rerun_deck(folder, out):
     return [out / "run.log", out / "post.log"]
 
 
+class Copy(io.StringIO):
+    """Text stream that keeps what is written and passes it on, so progress shows as it runs."""
+
+    def __init__(self, stream):
+        super().__init__()
+        self.stream = stream
+
+    def write(self, text):
+        self.stream.write(text)
+        self.stream.flush()
+        return super().write(text)
+
+
 def rerun_budget(folder, out):
     """Budget command again, each of its decks taken from the finished run with a quarter of its ceiling."""
     for name in BUDGET_DECKS:
@@ -288,7 +301,7 @@ def rerun_budget(folder, out):
                    "SIGNOFF_VDD": repr(levels["vdd"]), "SIGNOFF_VCM": repr(levels["vcm"]),
                    "SPICE_USERINIT_DIR": str(start_up(folder))}
     saved = {key: os.environ.get(key) for key in environment}
-    output = io.StringIO()
+    output = Copy(sys.stdout)
     os.environ.update(environment)
     budget.simulate = quarter_simulate
     try:

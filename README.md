@@ -46,28 +46,33 @@ row that is not met or not built, with its reason.
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_cold | Run |
 |---|---|---|---|---|---|
-| Decision time at 5 mV, code 16 (at most 1.5 ns) | 0.36 ns | 0.47 ns | wrong decision | 0.28 ns | decision |
+| Decision time at 5 mV, code 16 (at most 1.5 ns) | 0.42 ns | 0.50 ns | 0.51 ns | wrong decision | decision |
 | Thresholds monotonic over 32 codes | yes | yes | yes | yes | codes |
-| Smallest step (at least 17.5 mV) | 21.7 mV | 1.1 mV | 20.3 mV | 22.0 mV | codes |
-| Largest step (at most 32.5 mV) | 27.7 mV | 48.3 mV | 37.3 mV | 26.1 mV | codes |
+| Smallest step (at least 17.5 mV) | 23.8 mV | 25.0 mV | 25.0 mV | 22.5 mV | codes |
+| Largest step (at most 32.5 mV) | 26.3 mV | 26.9 mV | 27.5 mV | 25.0 mV | codes |
 | Monotonic in 20 mismatch samples | 20 of 20 | | | | codes, samples |
 | Offset sigma, 30 samples (at most 10 mV) | 10.9 mV | | | | offset, samples |
 | Ramp bubbles (none) | 0 | 18 | 5 | 1 | ramp |
 | Ramp missing codes (none) | 0 | 0 | 0 | 0 | ramp |
 | Ramp transition error (at most 25 mV) | 9.3 mV | 13.7 mV | 15.4 mV | 20.3 mV | ramp |
-| Power at 200 MS/s (at most 2.0 mW) | 1.49 mW | | | | power |
-| Error budget (at most 25 mV) | 15.6 mV | 89.0 mV | not measured | 29.6 mV | budget |
-| Noise from .noise, stretch (1 mV) | 0.56 mV | 0.66 mV | not measured | 0.49 mV | budget |
-| Kickback, stretch (4 mV) | 1.78 mV | 1.92 mV | not measured | 2.33 mV | budget |
+| Power at 200 MS/s (at most 2.0 mW) | 2.008 mW | | | | power |
+| Error budget (at most 25 mV) | 17.9 mV | 89.0 mV | not measured | 29.6 mV | budget |
+| Noise from .noise, stretch (1 mV) | 0.55 mV | 0.66 mV | not measured | 0.49 mV | budget |
+| Kickback, stretch (4 mV) | 1.68 mV | 1.92 mV | not measured | 2.33 mV | budget |
 | Closed-loop code errors (none) | 0 | 1 | 1 | 0 | loop |
 | Equalized entropy, Gaussian (at least 2.9 bit) | 2.958 bit | | | | equalize |
 
 Each figure was printed by `signoff sim signoff/kilhist.toml BENCH --corner CORNER` on the
-schematic, with the circuits of this release. Blank cells are rows that the specification
-judges at typical only. At typical the error budget is 1.8 mV of kickback, 3.6 mV of
-settling, 3.9 mV of end-code gain error, 4.7 mV of step error and three times 0.56 mV of
-noise. The first cut works at typical, where every row is met except the offset sigma. The
-slow and fast corners are not met yet, and `doc/design_notes.md` says what was tried. The
+schematic. Blank cells are rows that the specification judges at typical only. The decision
+and codes rows, the power and the budget at typical come from runs with the clock generator
+that ends each conversion once the decision is latched and with the time-step ceilings and
+searches of the Benches section. The other cells are from the circuits and benches before
+those changes, and their benches still have to be rerun. At typical the error budget is
+1.7 mV of kickback, 5.2 mV of settling, 5.0 mV of end-code gain error, 4.3 mV of step error and
+three times 0.55 mV of noise. At typical every row is met except the offset sigma and the
+power, which counts absorbed power as zero (see Benches). At ff_cold the slice holds Q high
+in every conversion of the decision bench, so that row is missed there. The other slow and
+fast corners are not met yet, and `doc/design_notes.md` says what was tried. The
 equalize bench moved the code histogram of a Gaussian input (sigma 132 mV) from 18 22 26 28
 47 32 65 18 over its first 256 conversions to 57 74 88 66 46 62 40 79 over its last 512.
 
@@ -111,21 +116,24 @@ it. Uniform codes (4, 8, ..., 28) place the thresholds at -300 mV to +300 mV.
 
 ## Timing
 
-The clock generator derives every phase from the rising and falling edges of CLK. The times
-below are from a transient of the whole quantizer at typical (schematic), measured after CLK
-crosses half the supply at the pin. That transient was a copy of the power deck with edge
-measures added, run by hand and not kept as a bench, and Q valid is CMP plus the decision
-time of the decision bench.
+The clock generator derives every phase from the rising edge of CLK and ends each
+conversion once the decision is latched: DAC and CMP fall and TRACK rises without waiting
+for CLK to fall. The times below are from the decision bench (schematic, slice with the
+whole clock generator), in ns after CLK crosses half the supply at the pin, on the
+conversion at 10 ns, where CLK_EQ also rises. Each was printed by
+`signoff sim signoff/kilhist.toml decision --corner CORNER`.
 
-| Time | Event |
-|---|---|
-| 0.17 ns after CLK rises | TRACK falls, the code latches close |
-| 0.25 ns | DAC rises, the bottom plates leave VCM |
-| 0.35 ns | CLK_EQ rises, every fourth period |
-| 1.22 ns | CMP rises |
-| about 1.6 ns | Q valid |
-| 2.5 ns | CLK falls, then CMP (0.24 ns later) and DAC (0.26 ns later) fall |
-| 3.0 ns | TRACK rises, 0.24 ns after DAC has fallen, and the code latches open |
+| Event | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| TRACK falls, the code latches close (`track_fall_ns`) | 0.22 | 0.28 | 0.25 | 0.16 |
+| DAC rises, the bottom plates leave VCM (`dac_rise_ns`) | 0.41 | 0.50 | 0.49 | 0.31 |
+| CLK_EQ rises, every fourth period (`clk_eq_rise_ns`) | 0.51 | 0.64 | 0.64 | 0.39 |
+| CMP rises (`cmp_rise_ns`) | 1.40 | 1.79 | 1.77 | 1.06 |
+| Q valid (`q_valid_ns`) | 1.71 | 2.20 | 2.22 | wrong decision |
+| TRACK rises, the code latches open (`track_rise_ns`) | 2.20 | 2.78 | 2.75 | 1.67 |
+
+Q valid is printed only when the conversion decides right. At ff_cold, Q stays high in every
+conversion of the bench, so neither Q valid nor the decision time is measured there.
 
 The equalizer samples the code of the previous conversion, which the SR latches hold until the
 current decision. A new code waits in the closed code latches and takes effect from the next
@@ -147,16 +155,19 @@ cycle. Otherwise a loaded code returns toward the uniform codes when TRAIN falls
 
 Wall times are from single runs at tt while other benches shared the 8 cores. The whole of
 `.ci/run` took 47 and 49 minutes in two runs on 8 cores, 44 and 48 of them in `signoff run`, which starts the equalize
-bench after the others.
+bench after the others. The ramp, loop and equalize times were taken with a 500 ps ceiling, and
+the equalize time also with a looser truncation tolerance. With the 100 ps ceiling and the
+default tolerance, the equalize bench should take about 45 minutes, an estimate from the rate
+of the power bench, so its time-out is 90 minutes.
 
 | Bench | What it runs | Wall time at tt |
 |---|---|---|
-| decision | three conversions at code 16, 5 mV below, above and below the threshold | 25 s |
-| codes | 32 codes by bisection, 8 steps in a 40 mV window, 257 conversions | 5.6 min |
-| offset | code 16 by bisection, 10 steps in a 160 mV window, 30 samples | 1.6 min for 30 |
+| decision | three conversions at code 16, 5 mV below, above and below the threshold, and the phase times | 19 s |
+| codes | 32 codes by bisection, 6 steps in a 40 mV window, 193 conversions | 4.7 min |
+| offset | code 16 by bisection, 8 steps in a 160 mV window, 30 samples | 20 s for one |
 | ramp | -350 mV to +350 mV in 2 mV steps, uniform codes, 351 conversions | 17.5 min |
-| power | 64 conversions of a seeded Gaussian input, uniform codes | 4.6 min |
-| budget | kickback, track and DAC settling, 32-code bisection, .noise | 6.2 min |
+| power | 64 conversions of a seeded Gaussian input, uniform codes | 6.0 min |
+| budget | kickback, track and DAC settling, 32-code bisection, .noise | 6.4 min |
 | loop | 128 conversions of a seeded Gaussian input, logic acting, capture flops | 8 min |
 | equalize | 768 conversions of a seeded Gaussian input from uniform codes | 29.3 min |
 
@@ -172,6 +183,53 @@ before their `sky130_fd_sc_hd__buf_2` drivers, as the routed logic would after i
 clock-to-output time. The loop bench captures D with `sky130_fd_sc_hd__dfxtp_1` flops on
 CLK_EQ. ngspice's d_cosim was tried first and is not used, for the reasons in
 `doc/design_notes.md`.
+
+The threshold searches (codes, offset and the bisection of the budget bench) run one
+conversion for each step and read the decision during the track phase that follows. The codes
+search takes 6 steps in a 40 mV window about each programmed threshold, a resolution of
+0.625 mV against the 17.5 mV and 32.5 mV step limits. The offset search takes 8 steps in a
+160 mV window, the same resolution against the 10 mV limit on sigma, and the window holds the
+spread of the 30 samples. A search whose decisions all fall on one side has not bracketed its
+threshold, so its window moves by its own width toward that side and the search starts again,
+at most three times. A code that is still not bracketed is written as `code below|above
+volts`, and the post fails on it. The post also refuses a bracket that ends at a window edge
+or lies off the grid of its search.
+
+Every transient states its time-step ceiling, 10 ps in the decision bench and 100 ps in the
+bisection and the quantizer benches. The budget decks run with 10 ps and 20 ps
+steps, which ngspice takes as their ceilings. A coarse step acts as a comparator offset in
+this design, so a ceiling holds only if a rerun with a quarter of it moves no threshold by
+more than 0.5 mV and changes no count, at ss_hot. To check one, run the bench and then
+
+```
+python3 scripts/step_check.py build/signoff/kilhist.sim.codes/spec/codes/ss_hot
+```
+
+which copies the run's deck with every ceiling divided by four into a new folder (the run
+folder with `_quarter` appended, or `--out`), runs it and the same post, and prints both sets
+of figures with the largest threshold move and any changed count. For the budget command it
+reruns the decks that the budget wrote. It exits with 0 when the ceiling holds, 1 when it does
+not, and 2 when a file is missing, a run fails or a figure does not parse. Note that a move of
+one grid step (0.625 mV) already exceeds 0.5 mV, so the check passes only when every bracket
+stays where it was.
+
+The 10 ps ceiling of the decision bench holds at ss_hot: a 2.5 ps rerun moved the decision
+time from 0.503 ns to 0.507 ns and each phase time by under 3 ps. The 100 ps ceiling of the
+bisection does not hold at ss_hot. Against a 25 ps run, codes 18 and 19 moved by 1.9 mV in
+opposite directions and the smallest step fell from 25.0 mV to 23.1 mV, and a further rerun of
+that 25 ps run at 6.25 ps again moved code 8 by 1.9 mV and five codes by 1.25 mV. The moves do
+not shrink with the step, so the scatter of about 2 mV that is left does not come from the
+ceiling, and its cause is not found yet. All of these are codes runs on the schematic.
+
+The power bench averages the current of each bench source over 64 conversions and prints the
+power that each delivers (`supply_mw`, `vrefp_mw`, `vrefn_mw`, `common_mode_mw`). VREFN and
+VCM absorb power on average, because the charge that the arrays take from the supply and
+VREFP returns through them. A source that absorbs power is counted as zero in `power_mw`,
+with no credit, because the external source that sinks that current burns the power, and the
+energy was already counted where it left VDD or VREFP. At tt (schematic, `signoff sim
+signoff/kilhist.toml power --corner tt`) the supply delivers 1.600 mW and VREFP 0.408 mW,
+VREFN absorbs 0.086 mW and VCM 0.098 mW, so `power_mw` is 2.008 mW, where a sum with signs
+would give 1.823 mW.
 
 ## Layout of the repository
 
