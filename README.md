@@ -217,9 +217,10 @@ The 10 ps ceiling of the decision bench holds at ss_hot: a 2.5 ps rerun moved th
 time from 0.503 ns to 0.507 ns and each phase time by under 3 ps. The 100 ps ceiling of the
 bisection does not hold at ss_hot. Against a 25 ps run, codes 18 and 19 moved by 1.9 mV in
 opposite directions and the smallest step fell from 25.0 mV to 23.1 mV, and a further rerun of
-that 25 ps run at 6.25 ps again moved code 8 by 1.9 mV and five codes by 1.25 mV. The moves do
-not shrink with the step, so the scatter of about 2 mV that is left does not come from the
-ceiling, and its cause is not found yet. All of these are codes runs on the schematic.
+that 25 ps run at 6.25 ps again moved code 8 by 1.9 mV and six codes by 1.25 mV. The moves do
+not shrink with the step, so the scatter of about 2 mV that is left is not set by the ceiling
+alone, and its cause is not found yet. The bisection keeps 100 ps, because 25 ps was no
+better. All of these are codes runs on the schematic.
 
 The power bench averages the current of each bench source over 64 conversions and prints the
 power that each delivers (`supply_mw`, `vrefp_mw`, `vrefn_mw`, `common_mode_mw`). VREFN and
