@@ -285,6 +285,7 @@ def rerun_budget(folder, out):
     if len(includes) < 2:
         raise MeasurementError(f"{folder / 'comparator_noise.sp'} does not include the header and the netlist")
     levels = budget.read_values(folder / "kickback_levels.txt", ["vdd", "vcm", "vr"])
+    corner = re.search(r"^budget: corner (\w+),", (folder / "command.log").read_text(errors="replace"), re.MULTILINE)
     changed = 0
     original = budget.simulate
 
@@ -299,7 +300,7 @@ def rerun_budget(folder, out):
 
     environment = {"SIGNOFF_DIR": str(out), "SIGNOFF_HEADER": includes[0], "SIGNOFF_NETLIST": includes[1],
                    "SIGNOFF_VDD": repr(levels["vdd"]), "SIGNOFF_VCM": repr(levels["vcm"]),
-                   "SPICE_USERINIT_DIR": str(start_up(folder))}
+                   "SPICE_USERINIT_DIR": str(start_up(folder)), "SIGNOFF_CORNER": corner.group(1) if corner else "?"}
     saved = {key: os.environ.get(key) for key in environment}
     output = Copy(sys.stdout)
     os.environ.update(environment)
