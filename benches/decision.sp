@@ -1,4 +1,4 @@
-decision time at code 16
+decision time and phase timing at code 16
 .include $ROOT/benches/lib/slice_fixture.spice
 * input 5 mV past the threshold
 .param overdrive=0.005
@@ -18,9 +18,13 @@ VSRC SRC 0 PWL(0 {vcm-overdrive} 8.0n {vcm-overdrive} 8.1n {vcm+overdrive} 13.0n
 
 XF SRC CMSRC REFPSRC REFNSRC CLKSRC C0 C1 C2 C3 C4 Q VDD VDDL 0 slice_fixture
 
+* start the divider so that CLK_EQ rises on the second CLK edge, at 10 ns
+.ic v(xf.xclk.div0)=0 v(xf.xclk.div1)=0
+
 .control
 set num_threads=1
-tran 10p 19n
+* 10 ps step ceiling
+tran 10p 19n 0 10p
 let half = v(VDD)[0]/2
 
 * a wrong or missing decision counts as a whole period
@@ -38,5 +42,8 @@ if qneg > half
 end
 echo "pos $&tpos" > decision.txt
 echo "neg $&tneg" >> decision.txt
+
+* phase times of the conversion at 10 ns
+.include $ROOT/benches/lib/phase_times.control
 .endc
 .end
