@@ -44,6 +44,7 @@ NOISE_START = 1e3
 TRACK_NOISE_STOP = 100e9
 COMPARATOR_NOISE_STOP = 1 / (4 * 100e-12)
 TIMEOUT = 900
+PHASE_HIGH = 0.95
 FIGURES = ("kickback_mv", "settling_mv", "gain_error_mv", "step_error_mv", "noise_mv")
 
 # Track settling: the input steps at the first conversion of each pair, and the second held the
@@ -92,6 +93,13 @@ def total(parts):
         raise MeasurementError("every error term must be a finite magnitude")
     return (values["kickback_mv"] + values["settling_mv"] + values["gain_error_mv"]
             + values["step_error_mv"] + 3 * values["noise_mv"])
+
+
+def check_track_phase(phase, vdd):
+    """Fail unless TRACK sits near vdd and CMP near 0, as in the track phase."""
+    if not (phase["track"] > PHASE_HIGH * vdd and phase["cmp"] < (1 - PHASE_HIGH) * vdd):
+        raise MeasurementError(f"the noise operating point is not in the track phase (TRACK {phase['track']:.3f} V, "
+                               f"CMP {phase['cmp']:.3f} V at vdd {vdd:.3f} V)")
 
 
 def rss(*values):
@@ -282,7 +290,7 @@ def code_sources(codes):
     return "\n".join(lines)
 
 
-def fixture_deck(title, setup, sources, control):
+def fixture_deck(title, setup, sources, control, extra=""):
     """Slice fixture driven as in the decision bench, with the given code and input sources."""
     return f"""{title}
 .include {setup['header']}
@@ -308,7 +316,7 @@ VCK CLKSRC 0 PULSE(0 {{vdd}} 5n 100p 100p 2.4n 5n)
 {sources}
 
 XF SRC CMSRC REFPSRC REFNSRC CLKSRC C0 C1 C2 C3 C4 Q VDD VDDL 0 slice_fixture
-
+{extra}
 .control
 set num_threads=1
 {control}
@@ -407,7 +415,11 @@ noise v(xf.xs.TOPP) vsrc dec 20 {NOISE_START:g} {TRACK_NOISE_STOP:g}
 echo "topp $&onoise_total" > track_noise.txt
 noise v(xf.xs.TOPN) vcms dec 20 {NOISE_START:g} {TRACK_NOISE_STOP:g}
 echo "topn $&onoise_total" >> track_noise.txt"""
-    return fixture_deck("sampled noise of both top plates", setup, sources, control)
+    # Guide the operating point into the track phase, because the clock generator's latches
+    # let the solver settle on a point between the rails
+    nodes = ("v(xf.xclk.done)=0 v(xf.xclk.done_b)={vdd} v(xf.TRACK)={vdd} v(xf.TRACKB)=0 "
+             "v(xf.CMP)=0 v(xf.DAC)=0 v(xf.xclk.div0)=0 v(xf.xclk.div1)=0")
+    return fixture_deck("sampled noise of both top plates", setup, sources, control, f".nodeset {nodes}\n")
 
 
 def comparator_noise_deck(setup):
@@ -637,8 +649,7 @@ def measure_noise(setup, folder):
     simulate("track_noise", track_noise_deck(setup), folder, ["track_noise.txt", "track_noise_op.txt"], noise=True)
     vdd = levels(folder, "track_noise")["vdd"]
     phase = read_values(folder / "track_noise_op.txt", ["track", "cmp"])
-    if not (phase["track"] > vdd / 2 and phase["cmp"] < vdd / 2):
-        raise MeasurementError("the noise operating point is not in the track phase (TRACK high, CMP low)")
+    check_track_phase(phase, vdd)
     plates = read_values(folder / "track_noise.txt", ["topp", "topn"])
     sampled = rss(plates["topp"], plates["topn"])
 

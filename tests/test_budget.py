@@ -319,3 +319,11 @@ def test_bisection_deck_searches_with_the_figures_grid():
     assert f".csparam window={2 * figures.SEARCH_HALF_WIDTH}" in deck
     assert f".csparam steps={figures.SEARCH_STEPS}" in deck
     assert deck.rstrip().endswith(".end") and ".include /root/benches/lib/bisection.spice" in deck
+
+
+def test_track_phase_check_takes_only_a_settled_track_phase():
+    print("checking the noise operating point")
+    budget.check_track_phase({"track": 1.71, "cmp": 1e-6}, 1.71)
+    for track, cmp in ((0.94, 0.62), (1.71, 0.62), (0.94, 0.0), (0.0, 1.71)):
+        with pytest.raises(MeasurementError):
+            budget.check_track_phase({"track": track, "cmp": cmp}, 1.71)
