@@ -1,7 +1,8 @@
 * Bench supplies, references and clock
-* The reference half-span sits above 400 mV to cancel the attenuation by the
-* top-plate parasitic at typical (schematic, from the end-code thresholds of the budget bench).
-.param vr=0.488
+* The reference half-span sits above 400 mV to cancel the attenuation by the top-plate
+* parasitic. It centres the gain between ss_hot (cap high) and ff_cold (cap low), from the
+* end-code thresholds of the codes bench on the schematic.
+.param vr=0.479
 
 * supplies, the code buffers on their own
 VDD VDD 0 {vdd}

@@ -104,7 +104,7 @@ whole sign-off.
 |---|---|---|
 | VIN | in | column voltage, about VCM +- 0.4 V, through the column buffer |
 | VCM | in | common mode, 0.9 V |
-| VREFP, VREFN | in | references, VCM +- 453 mV at the typical corner (schematic) |
+| VREFP, VREFN | in | references, VCM +- 479 mV (schematic) |
 | CLK | in | 200 MHz clock, low for tracking, high for conversion |
 | T1_0 .. T7_4 | in | threshold codes, bit 4 the most significant |
 | D2 D1 D0 | out | output code |
