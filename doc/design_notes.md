@@ -155,8 +155,8 @@ The StrongARM's regeneration is not held by ngspice's truncation-error control, 
 step ceiling acts as a comparator offset that depends on the code and on the conversions
 before. At ss_hot the first release's 200 ps ceiling moved bisected thresholds by up to
 12.5 mV, and its 500 ps quantizer decks gave a ramp bubble every fourth conversion. Every
-transient deck now states a 100 ps ceiling, and the quarter-step reruns are in the table of
-the note on step convergence below. The first release's threshold scatter (steps of 1.1 to
+transient deck now states its ceiling (10 ps in the decision bench, 100 ps elsewhere), and
+the quarter-step reruns are in the note on step convergence below. The first release's threshold scatter (steps of 1.1 to
 48.3 mV at ss_hot) is gone: the codes bench at 100 ps gives steps of 25.2 to 27.2 mV at
 ss_hot (schematic, `signoff sim ... codes --corner ss_hot --samples 0`), and the offset sigma
 fell from 10.9 mV to 7.4 mV over the same 30 samples (offset bench, schematic), because the
@@ -204,10 +204,10 @@ each plate. The dummy side now samples VCMS, which reaches VCM through a 100 ohm
 (a replica of the column buffer) shared by the seven dummy switches, so both switches open
 into the same source. The top-plate difference at CMP then lies within 2.0 mV of its value
 before TRACK fell at every corner (hand run of the decision deck at code 16, with the dummy
-array held as the note on power says), and the decision bench passes at all four corners
+array held as the note on power with the wider switches says), and the decision bench passes at all four corners
 (schematic).
 
-## Power
+## Power with the wider switches
 
 The power bench gave 1.89 mW at tt with the wider switches and return gates, 1.63 mW of it
 from the supply (schematic). A run with the supply split by block put 0.44 mW in the 14 arrays
@@ -217,3 +217,66 @@ reference charge and removes the dummy's drivers from DAC, and the rail clamps a
 bench then gave 1.42 mW net and 1.50 mW with absorbed power counted as zero (schematic).
 Holding the dummy gave no offset at code 16: the decision bench still passes at all four
 corners, within 40 ps of the same time for both polarities.
+
+## Step convergence
+
+A ceiling holds only if a rerun with a quarter of it moves no threshold by more than 0.5 mV
+and no count, at ss_hot. `scripts/step_check.py` makes that rerun from a finished run folder.
+
+| Bench | Ceiling, rerun | Result at ss_hot (schematic) |
+|---|---|---|
+| decision | 10 ps, 2.5 ps | holds: time_ns 0.503 ns and 0.507 ns, every phase time within 3 ps |
+| codes (bisection) | 100 ps, 25 ps | does not hold: codes 18 and 19 moved by 1.9 mV, step_min 25.0 and 23.1 mV |
+| codes (bisection) | 25 ps, 6.25 ps | does not hold: code 8 moved by 1.9 mV, six codes by 1.25 mV |
+| codes (bisection) | 100 ps, device bypass off | does not hold: codes 14 and 18 moved by 1.9 mV |
+| budget | decks at 10 and 20 ps | bisection thresholds unmoved at tt, settling_mv 5.19 and 3.87 mV |
+
+The bisection moves do not shrink with the step or without device bypass. Each search ends
+with inputs within 0.6 mV of the threshold, where the StrongARM decides from microvolts, and
+the last steps of a search land on either side of the threshold by numerical noise of about
+2 mV. The ceiling is therefore kept at 100 ps, which the finer steps did not improve, and the
+0.5 mV criterion is not met for the searches. The ramp, loop, power and equalize decks were
+not rerun at 25 ps, because each rerun takes one to three hours. Both stand in
+`signoff/pending`.
+
+## Crossed corners
+
+Beside the four locked corners, the decision bench (the slice's shortest bench) ran once at
+three crossings of the specification's ranges, through `scripts/crossed_corners.py` on the
+decision run at tt (schematic).
+
+| Crossing | Decision time | CMP rise | Q valid | TRACK rise |
+|---|---|---|---|---|
+| ff, 1.71 V, 85 C, passives typical | 0.298 ns | 1.42 ns | 1.71 ns | 2.19 ns |
+| ss, 1.71 V, 85 C, passives low | 0.481 ns | 1.77 ns | 2.19 ns | 2.74 ns |
+| ff, 1.89 V, -20 C, passives high | 0.264 ns | 1.04 ns | 1.31 ns | 1.64 ns |
+
+The slice decided right in every conversion at every crossing. Nothing failed there.
+
+## Error budget at the slow corners
+
+The error budget (at most 25 mV) is missed at ss_hot and ss_cold. Each attempt below ran the
+budget command, or its settling deck, on the schematic by hand.
+
+1. End the conversion once the decision is latched, and step the input as CLK falls, with the
+   first release's switch (n 4 um, p 8 um). Track settling fell from 81.7 to 31.3 mV at
+   ss_cold and from 65.1 to 26.5 mV at ss_hot.
+2. Widen the sample switch to n 6 um and p 14 um. Track settling fell to 14.6 mV at ss_cold and
+   11.7 mV at ss_hot, but the gain error rose to 23 mV at ss_hot, and the totals were 46.8 mV
+   and 54.4 mV.
+3. Size the switch for equal n and p channel charge (n 12 um, p 8 um, both 0.35 um long, and
+   n 18 um with p 12 um). Track settling was 34.1 and 29.3 mV, and 23.0 and 19.5 mV, at ss_cold
+   and ss_hot, and the extra 20 fF on each plate put the end codes outside their search windows.
+4. Keep the n 6 um and p 14 um switch, hold the dummy array at VCM and widen the return gates
+   to 0.75 um (n) and 0.5 um (p) for each unit. Track settling fell to 11.5 mV at ss_cold and
+   9.6 mV at ss_hot, and the total at ss_hot was 37.5 mV (1.5 mV kickback, 10.4 mV settling,
+   18.4 mV gain error, 5.4 mV step error, 3 x 0.6 mV noise).
+
+The two largest terms trade against each other. The top-plate parasitic is about 22 % of the
+plate (from the gain at tt before the references were trimmed), and the MIM corners move the
+unit by -19.5 % and +22.6 % (area and width terms of the kit's model at 1.8 um), so the end
+codes move by 14 to 17 mV whatever the references. Settling a full-scale step to 5 mV through
+the shared 100 ohm in the 2.5 ns track phase at ss needs about 1 kohm of switch, whose
+parasitic raises the gain term again. A bootstrapped switch, or sampling onto the bottom
+plates, would break the trade, and the specification rules out both. The row stands in
+`signoff/pending` with these attempts and its best figures.
