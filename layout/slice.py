@@ -21,13 +21,13 @@ SIZES = {
         "XL4N": (0.42, 0.15), "XL4P": (0.42, 0.15),
     },
     "sample_switch": {
-        "XMN1": (4.0, 0.15), "XMP1": (8.0, 0.35),
-        "XMN2": (2.0, 0.15), "XMP2": (4.0, 0.35),
+        "XMN1": (6.0, 0.15), "XMP1": (14.0, 0.35),
+        "XMN2": (3.0, 0.15), "XMP2": (7.0, 0.35),
     },
     "threshold_array": {
         "XMD1": (3.0, 0.15), "XMD2": (1.5, 0.15), "XMD3": (1.0, 0.15), "XMD4": (0.5, 0.15),
         "XMRP": (20.0, 0.15), "XMRN": (6.0, 0.15),
-        "XMCPR": (8.0, 0.35), "XMCNR": (2.0, 0.15),
+        "XMCPR": (2.0, 0.35), "XMCNR": (2.0, 0.15),
         "XMBI4P": (0.84, 0.15), "XMBI4N": (0.42, 0.15), "XMBO4P": (2.0, 0.15), "XMBO4N": (1.0, 0.15),
         "XMBI3P": (0.84, 0.15), "XMBI3N": (0.42, 0.15), "XMBO3P": (1.0, 0.15), "XMBO3N": (0.5, 0.15),
         "XMBI2P": (0.84, 0.15), "XMBI2N": (0.42, 0.15), "XMBO2P": (0.84, 0.15), "XMBO2N": (0.42, 0.15),
@@ -39,12 +39,12 @@ SIZES = {
         "XMP1": (2.4, 0.15), "XMN1": (0.5, 0.15),
         "XMP0": (1.2, 0.15), "XMN0": (0.42, 0.15),
         "XMPT": (1.2, 0.15),
-        "XMC4": (8.0, 0.15), "XMCP4": (8.0, 0.35),
-        "XMC3": (4.0, 0.15), "XMCP3": (4.0, 0.35),
-        "XMC2": (2.0, 0.15), "XMCP2": (2.0, 0.35),
-        "XMC1": (1.0, 0.15), "XMCP1": (1.0, 0.35),
-        "XMC0": (1.0, 0.15), "XMCP0": (1.0, 0.35),
-        "XMCT": (1.0, 0.15), "XMCPT": (1.0, 0.35),
+        "XMC4": (12.0, 0.15), "XMCP4": (8.0, 0.35),
+        "XMC3": (6.0, 0.15), "XMCP3": (4.0, 0.35),
+        "XMC2": (3.0, 0.15), "XMCP2": (2.0, 0.35),
+        "XMC1": (1.5, 0.15), "XMCP1": (1.0, 0.35),
+        "XMC0": (1.5, 0.15), "XMCP0": (1.0, 0.35),
+        "XMCT": (1.5, 0.15), "XMCPT": (1.0, 0.35),
     },
     "strongarm": {
         "XMT": (3.0, 0.15),
@@ -76,7 +76,7 @@ L = {
 LABEL = {"met1": (68, 5), "met2": (69, 5), "met4": (71, 5)}
 PIN = {"met1": (68, 16), "met2": (69, 16), "met4": (71, 16)}
 
-PORTS = "VIN VCM VREFP VREFN TRACK TRACKB DAC CMP B0 B1 B2 B3 B4 Q QB VDD VSS".split()
+PORTS = "VIN VCM VCMS VREFP VREFN TRACK TRACKB DAC CMP B0 B1 B2 B3 B4 Q QB VDD VSS".split()
 
 # Grid of vertical met2 wires (nm): n row on even slots, p row and matrix on odd ones
 SLOT = 800
@@ -654,7 +654,7 @@ FRONT_P = [name.lstrip("*") for names in (SWITCHES[1], COMPARATOR[1], LATCH_INPU
 # Lanes from the bottom. Switch and latch nets share lanes, as they lie on either side of
 # the StrongARM. Each top plate has a supply or VCM on both sides, and the sampling phases
 # lie far from both.
-FRONT_TRACKS = ["VSS", ["TOPP", "XSR.SBI"], ["VCM", "XSR.RBI"], ["TOPN", "XSR.SBD"], "VDD",
+FRONT_TRACKS = ["VSS", ["TOPP", "XSR.SBI"], ["VCMS", "XSR.RBI"], ["TOPN", "XSR.SBD"], "VDD",
                 ["VIN", "XSR.RBD"], "XSR.NS", "XSR.NR", "Q", "QB", "OUTN", "OUTP", "TRACK", "TRACKB"]
 # StrongARM lanes: the top plates next to the n row, then a symmetric stack about TAIL
 # between empty lanes, and CMP last.
