@@ -63,7 +63,7 @@ SIZES = {
 # Widest finger (um) in the array rows and in the front end; wider devices are split
 FINGER_N = 2.0
 FINGER_P = 4.0
-FINGER_FRONT = 1.0
+FINGER_FRONT = 2.0
 
 # Layers (GDS layer, datatype)
 L = {
@@ -518,7 +518,7 @@ def column_slots(column):
 
 def draw_matrix(lay, wires, front, x0, y0, bus_y):
     """Units, their bottom-plate wires down to the channel and the two top-plate buses."""
-    top_bus = {"TOPN": (bus_y + 1200, bus_y + 1800), "TOPP": (bus_y, bus_y + 600)}
+    top_bus = {"TOPN": (bus_y + 2400, bus_y + 3000), "TOPP": (bus_y, bus_y + 600)}
     strap_x = {}
     for column in range(10):
         cx = x0 + column * COLUMN_PITCH
@@ -656,9 +656,9 @@ FRONT_P = [name.lstrip("*") for names in (SWITCHES[1], COMPARATOR[1], LATCH_INPU
 # lie far from both.
 FRONT_TRACKS = ["VSS", ["TOPP", "XSR.SBI"], ["VCMS", "XSR.RBI"], ["TOPN", "XSR.SBD"], "VDD",
                 ["VIN", "XSR.RBD"], "XSR.NS", "XSR.NR", "Q", "QB", "OUTN", "OUTP", "TRACK", "TRACKB"]
-# StrongARM lanes: the top plates next to the n row, then a symmetric stack about TAIL
-# between empty lanes, and CMP last.
-COMPARATOR_TRACKS = ["TOPP", "TOPN", [], "OUTN", "XCMP.XP", "XCMP.TAIL", "XCMP.XN", "OUTP", [], "CMP"]
+# StrongARM lanes: the top plates next to the n row, then a symmetric stack about CMP,
+# which couples equally into both outputs, and TAIL last.
+COMPARATOR_TRACKS = ["TOPP", "TOPN", [], "OUTN", "XCMP.XP", "CMP", "XCMP.XN", "OUTP", [], "XCMP.TAIL"]
 FRONT_PITCH = 500
 COMPARATOR_PITCH = 450
 
@@ -893,7 +893,7 @@ def main():
     # draw the matrix above the main channel
     print("slice: drawing the matrix")
     bus_y = wires.top + 600
-    draw_matrix(lay, wires, front, matrix_x, bus_y + 3200, bus_y)
+    draw_matrix(lay, wires, front, matrix_x, bus_y + 4400, bus_y)
 
     # wire the device pins to their lanes or rails, mirror pairs first
     print("slice: wiring")
