@@ -618,6 +618,235 @@ def draw_matrix(lay, wires, front, x0, y0, bus_y):
         lay.label("met4", net, x, (y_lo + y_hi) // 2)
 
 
+# StrongARM, drawn about its own axis with explicit wires. Every strip of diffusion has its
+# source and drain contacts on one column pitch, so that a net which shares a column in
+# several strips (TAIL, OUTP, OUTN) runs straight through them on metal 1. From the bottom:
+# the tail device in two fingers, the input quad in two strips (XM1 bottom left and top
+# right), the cross-coupled n pair, the cross-coupled p pair and the precharge devices.
+# Only the quad's crossings are not mirror images: XP crosses on metal 2 below XN, and the
+# gate of INP sits one pad higher than that of INN.
+COLUMN = 480
+CLOCK_X = 2200
+INPUT_X = 1440
+HALF_WIDTH = 2600
+
+
+def contact_poly(lay, x, y):
+    """Poly pad with licon, li, mcon and metal 1, centred on (x, y)."""
+    lay.box("poly", x - 135, y - 165, x + 135, y + 165)
+    lay.square("licon", x, y, 170)
+    lay.box("npc", x - 185, y - 185, x + 185, y + 185)
+    lay.box("li", x - 85, y - 165, x + 85, y + 165)
+    lay.square("mcon", x, y, 170)
+    lay.box("met1", x - 130, y - 165, x + 130, y + 165)
+
+
+def via1(lay, x, y):
+    lay.square("via", x, y, 150)
+    lay.box("met1", x - 130, y - 160, x + 130, y + 160)
+    lay.box("met2", x - 130, y - 160, x + 130, y + 160)
+
+
+def via2(lay, x, y):
+    lay.square("via2", x, y, 200)
+    lay.box("met2", x - 185, y - 185, x + 185, y + 185)
+    lay.box("met3", x - 185, y - 185, x + 185, y + 185)
+
+
+def via3(lay, x, y):
+    lay.square("via3", x, y, 200)
+    lay.box("met3", x - 200, y - 310, x + 200, y + 310)
+    lay.box("met4", x - 185, y - 185, x + 185, y + 185)
+
+
+def strip(lay, axis, y0, width, columns, gates):
+    """Diffusion over the columns (x from the axis), contacted up to metal 1, and the gate
+    poly between them: gates are (x, length, bottom, top)."""
+    lay.box("diff", axis + columns[0] - 125, y0, axis + columns[-1] + 125, y0 + width)
+    licons = (width - 290) // 340 + 1
+    ly0 = y0 + snap((width - 170 - (licons - 1) * 340) / 2)
+    mcons = (width - 290) // 360 + 1
+    my0 = y0 + snap((width - 170 - (mcons - 1) * 360) / 2)
+    for column in columns:
+        x = axis + column
+        for index in range(licons):
+            lay.square("licon", x, ly0 + 85 + index * 340, 170)
+        lay.box("li", x - 85, ly0 - 80, x + 85, ly0 + 170 + (licons - 1) * 340 + 80)
+        for index in range(mcons):
+            lay.square("mcon", x, my0 + 85 + index * 360, 170)
+        lay.box("met1", x - 130, min(y0, my0 - 60), x + 130, max(y0 + width, my0 + 170 + (mcons - 1) * 360 + 60))
+    for x, length, bottom, top in gates:
+        lay.box("poly", axis + x - length // 2, bottom, axis + x + length // 2, top)
+
+
+def supply_rail(lay, kind, x0, x1, y):
+    """Metal-1 rail 0.48 um high from y, on a tap of its own."""
+    lay.box("met1", x0, y, x1, y + 480)
+    lay.box("tap", x0 + 100, y + 60, x1 - 100, y + 420)
+    lay.box("psdm" if kind == "n" else "nsdm", x0 - 25, y - 65, x1 + 25, y + 545)
+    lay.box("li", x0 + 100, y + 65, x1 - 100, y + 395)
+    x = x0 + 220
+    while x + 170 <= x1 - 220:
+        lay.box("licon", x, y + 145, x + 170, y + 315)
+        lay.box("mcon", x, y + 145, x + 170, y + 315)
+        x += 400
+
+
+def draw_strongarm(lay, axis, base, lanes):
+    """The comparator between axis - HALF_WIDTH and axis + HALF_WIDTH, its VSS rail at base;
+    lanes gives the y of the top-plate wires that come in from the left. Returns the y of
+    its VDD rail centre and of the two output wires, which leave to the right."""
+    sizes = SIZES["strongarm"]
+    width = {name: snap(nm(w)) for name, (w, _) in sizes.items()}
+    length = {name: nm(l) for name, (_, l) in sizes.items()}
+    tail_w, tail_l = width["XMT"] // 2, length["XMT"]
+    pair_w, pair_l = snap(width["XM1"] / 2), length["XM1"]
+    cross_w, cross_l = width["XM3"], length["XM3"]
+    load_w, load_l = width["XM5"], length["XM5"]
+    reset_w, reset_l = width["XM7"], length["XM7"]
+    x = lambda offset: axis + offset
+
+    # place the VSS rail and the tail clock bar
+    supply_rail(lay, "n", x(-HALF_WIDTH), x(HALF_WIDTH), base)
+    tail_bar = base + 865
+    lay.box("poly", x(-315), tail_bar - 165, x(315), tail_bar + 165)
+    contact_poly(lay, x(0), tail_bar)
+
+    # draw the tail device, two fingers about TAIL
+    tail_y = base + 1330
+    strip(lay, axis, tail_y, tail_w, [-COLUMN, 0, COLUMN],
+          [(side * COLUMN // 2, tail_l, tail_bar, tail_y + tail_w + 130) for side in (-1, 1)])
+    for side in (-1, 1):
+        lay.box("met1", x(side * COLUMN - 130), base + 240, x(side * COLUMN + 130), tail_y + 200)
+
+    # draw the lower quad strip, XM1 left of TAIL, and its gate pads below it on the outer columns
+    pad_y = tail_y + tail_w + 130 + 210 + 165
+    lower_y = pad_y + 165 + 200
+    strip(lay, axis, lower_y, pair_w, [-COLUMN, 0, COLUMN], [])
+    for side in (-1, 1):
+        gate = side * COLUMN // 2
+        lay.box("poly", x(gate - pair_l // 2), pad_y - 165, x(gate + pair_l // 2), lower_y + pair_w + 130)
+        lay.box("poly", x(min(gate - pair_l // 2, side * COLUMN)), pad_y - 165,
+                x(max(gate + pair_l // 2, side * COLUMN)), pad_y + 165)
+        contact_poly(lay, x(side * COLUMN), pad_y)
+        via1(lay, x(side * COLUMN), pad_y)
+        lay.box("met2", x(min(side * COLUMN, side * INPUT_X)), pad_y - 130, x(max(side * COLUMN, side * INPUT_X)), pad_y + 130)
+        via2(lay, x(side * INPUT_X), pad_y)
+
+    # join TAIL through the tail and the quad, and each quad drain to its outer line
+    lay.box("met1", x(-130), tail_y, x(130), lower_y + pair_w)
+    for side in (-1, 1):
+        lay.box("met1", x(side * 2 * COLUMN - 130 * side), lower_y, x(side * COLUMN), lower_y + 260)
+
+    # draw the upper quad strip, XN left of TAIL, with the gate pads above it
+    upper_y = lower_y + pair_w + 130 + 210 + 130
+    strip(lay, axis, upper_y, pair_w, [-COLUMN, 0, COLUMN], [])
+    lay.box("met1", x(-130), lower_y, x(130), upper_y + pair_w)
+    inn_y = upper_y + pair_w + 360
+    inp_y = inn_y + 700
+    for gate, top in ((-COLUMN // 2, inn_y), (COLUMN // 2, inp_y)):
+        lay.box("poly", x(gate - pair_l // 2), upper_y - 130, x(gate + pair_l // 2), top)
+        contact_poly(lay, x(gate), top)
+        via1(lay, x(gate), top)
+        via2(lay, x(gate), top)
+    lay.box("met3", x(-INPUT_X - 150), inp_y - 150, x(COLUMN // 2), inp_y + 150)
+    lay.box("met3", x(-COLUMN // 2), inn_y - 150, x(INPUT_X + 150), inn_y + 150)
+
+    # cross the quad drains on metal 2, XP lower, to the outer lines
+    cross = {"XP": (upper_y + pair_w // 4, COLUMN, -2 * COLUMN), "XN": (upper_y + 3 * pair_w // 4, -COLUMN, 2 * COLUMN)}
+    for y, start, end in cross.values():
+        via1(lay, x(start), y)
+        via1(lay, x(end), y)
+        lay.box("met2", x(min(start, end) - 130), y - 130, x(max(start, end) + 130), y + 130)
+
+    # draw the cross-coupled n pair: XP, OUTN | OUTP, XN
+    cross_y = inp_y + 165 + 140 + 130
+    gate_top = {-1: cross_y + cross_w + 400, 1: cross_y + cross_w + 800}
+    for side in (-1, 1):
+        strip(lay, axis, cross_y, cross_w, sorted([side * COLUMN, side * 2 * COLUMN]),
+              [(side * 3 * COLUMN // 2, cross_l, cross_y - 130, gate_top[side] + 165)])
+
+    # draw the outer lines of XP and XN from the lower quad strip up past the n pair
+    load_y = cross_y + cross_w + 1240
+    jog_y = load_y
+    for side in (-1, 1):
+        lay.box("met1", x(side * 2 * COLUMN - 130), lower_y, x(side * 2 * COLUMN + 130), jog_y + 260)
+
+    # tie each cross-coupled gate pair on a poly strap with a li wire to the far output
+    for side, output in ((-1, COLUMN), (1, -COLUMN)):
+        y = gate_top[side]
+        low, high = sorted([side * 3 * COLUMN // 2, side * COLUMN // 2])
+        lay.box("poly", x(low - 135), y - 165, x(high + 135), y + 165)
+        lay.box("poly", x(side * COLUMN // 2 - load_l // 2), y - 165, x(side * COLUMN // 2 + load_l // 2),
+                load_y + load_w + 130)
+        for gate in (side * 3 * COLUMN // 2, side * COLUMN // 2):
+            lay.square("licon", x(gate), y, 170)
+        low, high = sorted([side * 3 * COLUMN // 2, output])
+        lay.box("li", x(low - 165), y - 85, x(high + 165), y + 85)
+        lay.square("mcon", x(output), y, 170)
+
+    lay.box("npc", x(-3 * COLUMN // 2 - 185), gate_top[-1] - 185, x(3 * COLUMN // 2 + 185), gate_top[1] + 185)
+
+    # draw the p load pair, OUTN | VDD | OUTP
+    strip(lay, axis, load_y, load_w, [-COLUMN, 0, COLUMN], [])
+
+    # draw the precharge devices, XP VDD OUTN | OUTP VDD XN, and their clock bar above
+    reset_y = load_y + load_w + 300
+    bar_y = reset_y + reset_w + 300 + 165
+    for side in (-1, 1):
+        columns = sorted([side * COLUMN, side * 2 * COLUMN, side * 3 * COLUMN])
+        strip(lay, axis, reset_y, reset_w, columns,
+              [(side * gate * COLUMN // 2, reset_l, reset_y - 130, bar_y) for gate in (3, 5)])
+        low, high = sorted([side * 2 * COLUMN, side * 3 * COLUMN])
+        lay.box("met1", x(low - 130), jog_y, x(high + 130), jog_y + 260)
+        lay.box("met1", x(side * 3 * COLUMN - 130), jog_y, x(side * 3 * COLUMN + 130), reset_y + reset_w)
+    lay.box("poly", x(-5 * COLUMN // 2 - reset_l // 2), bar_y - 165, x(5 * COLUMN // 2 + reset_l // 2), bar_y + 165)
+    for side in (-1, 1):
+        contact_poly(lay, x(side * COLUMN), bar_y)
+
+    # run OUTN and OUTP straight up their columns, and VDD up the middle and beside them
+    for side in (-1, 1):
+        lay.box("met1", x(side * COLUMN - 130), cross_y, x(side * COLUMN + 130), reset_y + reset_w)
+
+    # place the VDD rail and its well
+    rail_y = bar_y + 165 + 140
+    supply_rail(lay, "p", x(-HALF_WIDTH), x(HALF_WIDTH), rail_y)
+    lay.box("met1", x(-130), load_y, x(130), rail_y + 240)
+    for side in (-1, 1):
+        lay.box("met1", x(side * 2 * COLUMN - 130), reset_y, x(side * 2 * COLUMN + 130), rail_y + 240)
+    lay.box("nwell", x(-HALF_WIDTH - 100), load_y - 400, x(HALF_WIDTH + 100), rail_y + 780)
+    lay.box("psdm", x(-3 * COLUMN - 250), load_y - 125, x(3 * COLUMN + 250), reset_y + reset_w + 125)
+    lay.box("nsdm", x(-2 * COLUMN - 250), tail_y - 125, x(2 * COLUMN + 250), cross_y + cross_w + 125)
+
+    # run the clock from the tail bar up both sides to the precharge bar
+    for y in (tail_bar, bar_y):
+        lay.box("met2", x(-CLOCK_X - 185), y - 130, x(CLOCK_X + 185), y + 130)
+        for side in (-1, 1):
+            via2(lay, x(side * CLOCK_X), y)
+    via1(lay, x(0), tail_bar)
+    for side in (-1, 1):
+        via1(lay, x(side * COLUMN), bar_y)
+        lay.box("met3", x(side * CLOCK_X - 150), tail_bar, x(side * CLOCK_X + 150), bar_y)
+    lay.label("met2", "CMP", x(0), tail_bar)
+
+    # run the input lines up both sides, and bring the top plates in on metal 4 to them;
+    # both top-plate wires cross to the far line, so that each sees the other line once
+    for side, top in ((-1, inp_y), (1, inn_y)):
+        lay.box("met3", x(side * INPUT_X - 150), pad_y, x(side * INPUT_X + 150), top)
+    for net, side in (("TOPP", -1), ("TOPN", 1)):
+        y = lanes[net]
+        via3(lay, x(side * INPUT_X), y)
+        lay.box("met4", x(-HALF_WIDTH), y - 150, x(INPUT_X + 185), y + 150)
+
+    # bring OUTN and OUTP out to the right on metal 2, both across the whole block
+    exits = {"OUTN": load_y + load_w // 4, "OUTP": load_y + 3 * load_w // 4}
+    for net, side in (("OUTN", -1), ("OUTP", 1)):
+        y = exits[net]
+        via1(lay, x(side * COLUMN), y)
+        lay.box("met2", x(-COLUMN - 130), y - 130, x(HALF_WIDTH), y + 130)
+    return rail_y + 240, exits
+
+
 def array_order(prefix, kind, reverse=False):
     """Devices of one array, the smallest groups last; reversed for the array right of the matrix."""
     if kind == "p":
@@ -633,46 +862,39 @@ def array_order(prefix, kind, reverse=False):
     return [prefix + name for name in (names[::-1] if reverse else names)]
 
 
-# Front end above the dummy array's p devices, in four sections: the two sample switches,
-# the StrongARM, the first latch inverters and the rest of the latch. The first three are
+# Front end above the dummy array's p devices: the two sample switches, the StrongARM, the
+# first latch inverters and the rest of the latch. The switches and the latch inputs are
 # mirror images about their axis (*), which keeps the coupling into both top plates and
-# both comparator outputs equal. The StrongARM has a channel of its own, so that its n and
-# p devices are close; its p devices are stacked two high, and its tail device is split in
-# halves at either end.
-QUAD = "XCMP.XM1a+~XCMP.XM2a/XCMP.XM2b+~XCMP.XM1b@5"
+# both comparator outputs equal.
 SWITCHES = (["XSP.XMN1", "XSP.XMN2", "*GAP800", "~XSN.XMN2", "~XSN.XMN1"],
             ["XSP.XMP1", "XSP.XMP2", "*GAP0", "~XSN.XMP2", "~XSN.XMP1"])
-COMPARATOR = (["XCMP.XMTa", "XCMP.XM3@3", "*" + QUAD, "~XCMP.XM4@3", "~XCMP.XMTb"],
-              ["XCMP.XM9/XCMP.XM7+XCMP.XM5@4", "*GAP800", "~XCMP.XM10/~XCMP.XM6+~XCMP.XM8@4"])
 LATCH_INPUT = (["XSR.XMB2", "*GAP800", "~XSR.XMB6"],
                ["XSR.XMB1", "*GAP0", "~XSR.XMB5"])
 LATCH = (["XSR.XMB4", "XSR.XMB8", "XSR.XMN1", "XSR.XMN2", "XSR.XMN3", "XSR.XMN4"],
          ["XSR.XMB3", "XSR.XMB7", "XSR.XMP1", "XSR.XMP2", "XSR.XMP3", "XSR.XMP4"])
-FRONT_N = [name.lstrip("*") for names in (SWITCHES[0], COMPARATOR[0], LATCH_INPUT[0], LATCH[0]) for name in names]
-FRONT_P = [name.lstrip("*") for names in (SWITCHES[1], COMPARATOR[1], LATCH_INPUT[1], LATCH[1]) for name in names]
+FRONT_N = [name.lstrip("*") for names in (SWITCHES[0], LATCH_INPUT[0], LATCH[0]) for name in names]
+FRONT_P = [name.lstrip("*") for names in (SWITCHES[1], LATCH_INPUT[1], LATCH[1]) for name in names]
 
 # Lanes from the bottom. Switch and latch nets share lanes, as they lie on either side of
 # the StrongARM. Each top plate has a supply or VCM on both sides, and the sampling phases
 # lie far from both.
 FRONT_TRACKS = ["VSS", ["TOPP", "XSR.SBI"], ["VCMS", "XSR.RBI"], ["TOPN", "XSR.SBD"], "VDD",
                 ["VIN", "XSR.RBD"], "XSR.NS", "XSR.NR", "Q", "QB", "OUTN", "OUTP", "TRACK", "TRACKB"]
-# StrongARM lanes: the top plates next to the n row, then a symmetric stack about CMP,
-# which couples equally into both outputs, and TAIL last.
-COMPARATOR_TRACKS = ["TOPP", "TOPN", [], "OUTN", "XCMP.XP", "CMP", "XCMP.XN", "OUTP", [], "XCMP.TAIL"]
 FRONT_PITCH = 500
-COMPARATOR_PITCH = 450
+
+# StrongARM devices as the block draws them: drain, gate, source and body
+STRONGARM = {
+    "XMT": ("XCMP.TAIL", "CMP", "VSS", "VSS"),
+    "XM1": ("XCMP.XP", "TOPP", "XCMP.TAIL", "VSS"), "XM2": ("XCMP.XN", "TOPN", "XCMP.TAIL", "VSS"),
+    "XM3": ("OUTN", "OUTP", "XCMP.XP", "VSS"), "XM4": ("OUTP", "OUTN", "XCMP.XN", "VSS"),
+    "XM5": ("OUTN", "OUTP", "VDD", "VDD"), "XM6": ("OUTP", "OUTN", "VDD", "VDD"),
+    "XM7": ("OUTN", "CMP", "VDD", "VDD"), "XM8": ("OUTP", "CMP", "VDD", "VDD"),
+    "XM9": ("XCMP.XP", "CMP", "VDD", "VDD"), "XM10": ("XCMP.XN", "CMP", "VDD", "VDD"),
+}
 
 # Code latches, beside the main array's code inverters
 CODE_N = ["XL%dN" % i for i in range(5)]
 CODE_P = ["XL%dP" % i for i in range(5)]
-
-
-def split_pair(mos):
-    """Input pair and tail device in halves: the pair as the quad, XM1 at bottom left and top right."""
-    for name in ("XCMP.XM1", "XCMP.XM2", "XCMP.XMT"):
-        dev = mos.pop(name)
-        for part in "ab":
-            mos[name + part] = dict(dev, name=name + part, w=dev["w"] / 2)
 
 
 def entry(name, mos):
@@ -737,20 +959,6 @@ def place_section(rows, section, start, mos):
         row.mirrored.append((axis, first, len(row.pins)))
 
 
-def bridge(lay, lower, upper, net, x):
-    """The lanes of one net in two channels joined in the gap between their banks, on metal 1
-    where they nearly meet, else on metal 2."""
-    y0, y1 = sorted((lower.track_y[net], upper.track_y[net]))
-    if y1 - y0 < 400:
-        lay.box("met1", x - 130, y0 - 130, x + 130, y1 + 130)
-    else:
-        lay.box("met2", x - 130, y0 - 160, x + 130, y1 + 160)
-        for y in (y0, y1):
-            lay.square("via", x, y, 150)
-    lower.reach(net, x)
-    upper.reach(net, x)
-
-
 def link(wires, front, net, x_range):
     """Met2 from a front-end track down to its main track, on the first free slot."""
     y0, y1 = wires.track_y[net], front.track_y[net]
@@ -786,7 +994,9 @@ def main():
     for _, top, bottom in caps:
         wanted[bottom] = wanted.get(bottom, 0) + 1
     assert drawn == wanted, (drawn, wanted)
-    split_pair(mos)
+    for name, nets in STRONGARM.items():
+        dev = mos["XCMP." + name]
+        assert (dev["d"], dev["g"], dev["s"], dev["b"]) == nets, (name, dev)
     lay = Layout()
 
     # list the rows left to right: the code latches, the main array's devices, the matrix,
@@ -796,6 +1006,7 @@ def main():
     p_left = ["TIE"] + CODE_P + array_order("XAP.", "p") + ["TIE"]
     p_right = ["TIE"] + array_order("XAN.", "p", True) + ["TIE"]
     placed = [dev["name"] for dev in devices_of(n_left + n_right + p_left + p_right + FRONT_N + FRONT_P, mos)]
+    placed += ["XCMP." + name for name in STRONGARM]
     assert sorted(placed) == sorted(mos), set(mos) ^ set(placed)
 
     # order the main lanes, p-row nets at the top; nets inside one array's devices share
@@ -803,7 +1014,7 @@ def main():
     main_n = pin_nets(n_left + n_right, mos, "VSS")
     main_p = pin_nets(p_left + p_right, mos, "VDD")
     front_nets = set(pin_nets(FRONT_N, mos, "VSS") + pin_nets(FRONT_P, mos, "VDD"))
-    missing = front_nets - {net for lane in FRONT_TRACKS + COMPARATOR_TRACKS
+    missing = front_nets - {net for lane in FRONT_TRACKS
                             for net in ([lane] if isinstance(lane, str) else lane)}
     assert not missing, missing
     links = sorted((front_nets & set(main_n + main_p)) | {"VDD", "VSS"},
@@ -859,18 +1070,12 @@ def main():
     for row in (front_n, front_p):
         row.gap(gaps[0] - row.x)
 
-    comp_x = gaps[0] + 4 * SLOT
-    comp_heights = [row_height([name.lstrip("*") for name in names], mos, FINGER_FRONT) for names in COMPARATOR]
-    comp_n = Row(lay, "n", front_base, False, comp_x, 0, comp_heights[0], FINGER_FRONT, 4)
-    comp = Wires(lay, COMPARATOR_TRACKS, snap(comp_n.y(640 + comp_n.height + 400), 10), COMPARATOR_PITCH,
-                 wires.used)
-    comp_p = Row(lay, "p", comp.top + 940 + comp_heights[1], True, comp_x, SLOT // 2,
-                 comp_heights[1], FINGER_FRONT, 4)
-    place_section((comp_n, comp_p), COMPARATOR, comp_x, mos)
-    gaps.append(max(comp_n.x, comp_p.x))
-    for row in (comp_n, comp_p):
-        row.gap(gaps[1] - row.x)
-        row.close()
+    # draw the StrongARM between the switches and the latch
+    comparator_axis = gaps[0] + 4 * SLOT + HALF_WIDTH
+    lanes = {net: front.track_y[net] for net in ("TOPP", "TOPN")}
+    comparator_vdd, exits = draw_strongarm(lay, comparator_axis, front_base, lanes)
+    print("slice: StrongARM about x = %.2f um from y = %.2f um" % (comparator_axis / 1000, front_base / 1000))
+    gaps.append(comparator_axis + HALF_WIDTH)
 
     latch_x = gaps[1] + 4 * SLOT
     for row in (front_n, front_p):
@@ -898,8 +1103,7 @@ def main():
     # wire the device pins to their lanes or rails, mirror pairs first
     print("slice: wiring")
     for row, rail, channel in ((n_row, "VSS", wires), (p_row, "VDD", wires),
-                               (front_n, "VSS", front), (front_p, "VDD", front),
-                               (comp_n, "VSS", comp), (comp_p, "VDD", comp)):
+                               (front_n, "VSS", front), (front_p, "VDD", front)):
         paired = set()
         for axis, first, last in row.mirrored:
             section = row.pins[first:last]
@@ -931,37 +1135,43 @@ def main():
                     max(rail_y, front.track_y[net]) + 160)
             lay.square("via", x, rail_y, 150)
 
-    # Draw mirror pairs of StrongARM lanes equally long, to balance their load.
-    for pair in (("OUTP", "OUTN"), ("XCMP.XP", "XCMP.XN")):
-        spans = [comp.track_x[net] for net in pair]
-        union = [min(span[0] for span in spans), max(span[1] for span in spans)]
-        for net in pair:
-            comp.track_x[net] = list(union)
-
-    # bridge rails and lanes across the gaps on either side of the StrongARM
-    for gap_x, left, right, nets in ((gaps[0], front_p, comp_p, ("TOPP", "TOPN")),
-                                     (gaps[1], comp_p, front_p, ("OUTN", "OUTP"))):
+    # join the rails across the gaps on either side of the StrongARM
+    for gap_x, left_y, right_y in ((gaps[0], front_p.y(240), comparator_vdd),
+                                   (gaps[1], comparator_vdd, front_p.y(240))):
         end = gap_x + 4 * SLOT
         lay.box("met1", gap_x - 100, front_n.y(0), end + 100, front_n.y(480))
-        for index, net in enumerate(nets):
-            bridge(lay, front, comp, net, gap_x + 1000 + index * 600)
         x = gap_x + 2400
-        left_y, right_y = left.y(240), right.y(240)
         lay.box("met1", gap_x - 100, left_y - 240, x + 300, left_y + 240)
         lay.box("met1", x - 300, right_y - 240, end + 100, right_y + 240)
         lay.box("met2", x - 130, min(left_y, right_y) - 160, x + 130, max(left_y, right_y) + 160)
         for y in (left_y, right_y):
             lay.square("via", x, y, 150)
 
+    # bring the top plates from their lanes up to metal 4 and into the StrongARM
+    for net, x in (("TOPP", gaps[0] + 800), ("TOPN", gaps[0] + 1600)):
+        y = front.track_y[net]
+        front.reach(net, x)
+        via1(lay, x, y)
+        via2(lay, x, y)
+        via3(lay, x, y)
+        lay.box("met4", x - 185, y - 150, comparator_axis - HALF_WIDTH, y + 150)
+
+    # take the outputs down from their metal-2 exits to their lanes
+    for net, x in (("OUTN", gaps[1] + 800), ("OUTP", gaps[1] + 1600)):
+        y = front.track_y[net]
+        front.reach(net, x)
+        lay.box("met2", comparator_axis + HALF_WIDTH - 100, exits[net] - 130, x + 130, exits[net] + 130)
+        lay.box("met2", x - 130, min(y, exits[net]) - 160, x + 130, max(y, exits[net]) + 130)
+        via1(lay, x, y)
+
     wires.draw_tracks()
     front.draw_tracks()
-    comp.draw_tracks()
 
     # label the ports
     for net in PORTS:
-        if net in ("VDD", "VSS"):
+        if net in ("VDD", "VSS", "CMP"):
             continue
-        channel = next(c for c in (wires, front, comp) if net in c.track_x)
+        channel = next(c for c in (wires, front) if net in c.track_x)
         x0, _ = channel.track_x[net]
         lay.label("met1", net, x0, channel.track_y[net])
     lay.label("met1", "VSS", 400, n_row.y(240))
