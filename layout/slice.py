@@ -623,12 +623,15 @@ def draw_matrix(lay, wires, front, x0, y0, bus_y):
 # several strips (TAIL, OUTP, OUTN) runs straight through them on metal 1. From the bottom:
 # the tail device in two fingers, the input quad in two strips (XM1 bottom left and top
 # right), the cross-coupled n pair, the cross-coupled p pair and the precharge devices.
+# The latch's input inverters sit on both outer sides, so that OUTP and OUTN never leave
+# the block and see the same wiring.
 # Only the quad's crossings are not mirror images: XP crosses on metal 2 below XN, and the
 # gate of INP sits one pad higher than that of INN.
 COLUMN = 480
 CLOCK_X = 2200
 INPUT_X = 1440
-HALF_WIDTH = 2600
+LATCH_X = 1920
+HALF_WIDTH = 2800
 
 
 def contact_poly(lay, x, y):
@@ -704,6 +707,9 @@ def draw_strongarm(lay, axis, base, lanes):
     cross_w, cross_l = width["XM3"], length["XM3"]
     load_w, load_l = width["XM5"], length["XM5"]
     reset_w, reset_l = width["XM7"], length["XM7"]
+    latch = SIZES["sr_latch"]
+    inverter_p, inverter_n = snap(nm(latch["XMB1"][0])), snap(nm(latch["XMB2"][0]))
+    inverter_l = nm(latch["XMB1"][1])
     x = lambda offset: axis + offset
 
     # place the VSS rail and the tail clock bar
@@ -838,12 +844,33 @@ def draw_strongarm(lay, axis, base, lanes):
         via3(lay, x(side * INPUT_X), y)
         lay.box("met4", x(-HALF_WIDTH), y - 150, x(INPUT_X + 185), y + 150)
 
-    # bring OUTN and OUTP out to the right on metal 2, both across the whole block
-    exits = {"OUTN": load_y + load_w // 4, "OUTP": load_y + 3 * load_w // 4}
-    for net, side in (("OUTN", -1), ("OUTP", 1)):
+    # draw the latch input inverters on the outer sides, OUTN to SBI left and OUTP to RBI right
+    input_y = cross_y + cross_w + 620
+    for side, output in ((-1, -COLUMN), (1, COLUMN)):
+        outer, inner, gate = side * (LATCH_X + COLUMN), side * LATCH_X, side * (LATCH_X + COLUMN // 2)
+        columns = sorted([outer, inner])
+        strip(lay, axis, cross_y + cross_w - inverter_n, inverter_n, columns, [])
+        strip(lay, axis, load_y, inverter_p, columns, [])
+        lay.box("poly", x(gate - inverter_l // 2), cross_y + cross_w - inverter_n - 130,
+                x(gate + inverter_l // 2), load_y + inverter_p + 130)
+        lay.box("poly", x(min(gate, outer)), input_y - 165, x(max(gate, outer)), input_y + 165)
+        contact_poly(lay, x(outer), input_y)
+        via1(lay, x(outer), input_y)
+        via1(lay, x(output), input_y)
+        lay.box("met2", x(min(outer, output) - 130), input_y - 130, x(max(outer, output) + 130), input_y + 130)
+        lay.box("met1", x(inner - 130), cross_y + cross_w - inverter_n, x(inner + 130), load_y + inverter_p)
+        lay.box("met1", x(outer - 130), base + 240, x(outer + 130), cross_y + cross_w)
+        lay.box("met1", x(outer - 130), load_y, x(outer + 130), rail_y + 240)
+        lay.box("nsdm", x(columns[0] - 250), cross_y + cross_w - inverter_n - 125, x(columns[1] + 250),
+                cross_y + cross_w + 125)
+        lay.box("psdm", x(columns[0] - 250), load_y - 125, x(columns[1] + 250), load_y + inverter_p + 125)
+
+    # bring SBI and RBI out to the right on metal 2, both across the whole block
+    exits = {"XSR.SBI": load_y + load_w // 4, "XSR.RBI": load_y + 3 * load_w // 4}
+    for net, side in (("XSR.SBI", -1), ("XSR.RBI", 1)):
         y = exits[net]
-        via1(lay, x(side * COLUMN), y)
-        lay.box("met2", x(-COLUMN - 130), y - 130, x(HALF_WIDTH), y + 130)
+        via1(lay, x(side * LATCH_X), y)
+        lay.box("met2", x(-LATCH_X - 130), y - 130, x(HALF_WIDTH), y + 130)
     return rail_y + 240, exits
 
 
@@ -868,18 +895,16 @@ def array_order(prefix, kind, reverse=False):
 # both comparator outputs equal.
 SWITCHES = (["XSP.XMN1", "XSP.XMN2", "*GAP800", "~XSN.XMN2", "~XSN.XMN1"],
             ["XSP.XMP1", "XSP.XMP2", "*GAP0", "~XSN.XMP2", "~XSN.XMP1"])
-LATCH_INPUT = (["XSR.XMB2", "*GAP800", "~XSR.XMB6"],
-               ["XSR.XMB1", "*GAP0", "~XSR.XMB5"])
 LATCH = (["XSR.XMB4", "XSR.XMB8", "XSR.XMN1", "XSR.XMN2", "XSR.XMN3", "XSR.XMN4"],
          ["XSR.XMB3", "XSR.XMB7", "XSR.XMP1", "XSR.XMP2", "XSR.XMP3", "XSR.XMP4"])
-FRONT_N = [name.lstrip("*") for names in (SWITCHES[0], LATCH_INPUT[0], LATCH[0]) for name in names]
-FRONT_P = [name.lstrip("*") for names in (SWITCHES[1], LATCH_INPUT[1], LATCH[1]) for name in names]
+FRONT_N = [name.lstrip("*") for names in (SWITCHES[0], LATCH[0]) for name in names]
+FRONT_P = [name.lstrip("*") for names in (SWITCHES[1], LATCH[1]) for name in names]
 
 # Lanes from the bottom. Switch and latch nets share lanes, as they lie on either side of
 # the StrongARM. Each top plate has a supply or VCM on both sides, and the sampling phases
 # lie far from both.
 FRONT_TRACKS = ["VSS", ["TOPP", "XSR.SBI"], ["VCMS", "XSR.RBI"], ["TOPN", "XSR.SBD"], "VDD",
-                ["VIN", "XSR.RBD"], "XSR.NS", "XSR.NR", "Q", "QB", "OUTN", "OUTP", "TRACK", "TRACKB"]
+                ["VIN", "XSR.RBD"], "XSR.NS", "XSR.NR", "Q", "QB", "TRACK", "TRACKB"]
 FRONT_PITCH = 500
 
 # StrongARM devices as the block draws them: drain, gate, source and body
@@ -890,6 +915,10 @@ STRONGARM = {
     "XM5": ("OUTN", "OUTP", "VDD", "VDD"), "XM6": ("OUTP", "OUTN", "VDD", "VDD"),
     "XM7": ("OUTN", "CMP", "VDD", "VDD"), "XM8": ("OUTP", "CMP", "VDD", "VDD"),
     "XM9": ("XCMP.XP", "CMP", "VDD", "VDD"), "XM10": ("XCMP.XN", "CMP", "VDD", "VDD"),
+}
+LATCH_INPUTS = {
+    "XMB1": ("XSR.SBI", "OUTN", "VDD", "VDD"), "XMB2": ("XSR.SBI", "OUTN", "VSS", "VSS"),
+    "XMB5": ("XSR.RBI", "OUTP", "VDD", "VDD"), "XMB6": ("XSR.RBI", "OUTP", "VSS", "VSS"),
 }
 
 # Code latches, beside the main array's code inverters
@@ -994,8 +1023,10 @@ def main():
     for _, top, bottom in caps:
         wanted[bottom] = wanted.get(bottom, 0) + 1
     assert drawn == wanted, (drawn, wanted)
-    for name, nets in STRONGARM.items():
-        dev = mos["XCMP." + name]
+    by_hand = [("XCMP." + name, nets) for name, nets in STRONGARM.items()]
+    by_hand += [("XSR." + name, nets) for name, nets in LATCH_INPUTS.items()]
+    for name, nets in by_hand:
+        dev = mos[name]
         assert (dev["d"], dev["g"], dev["s"], dev["b"]) == nets, (name, dev)
     lay = Layout()
 
@@ -1006,7 +1037,7 @@ def main():
     p_left = ["TIE"] + CODE_P + array_order("XAP.", "p") + ["TIE"]
     p_right = ["TIE"] + array_order("XAN.", "p", True) + ["TIE"]
     placed = [dev["name"] for dev in devices_of(n_left + n_right + p_left + p_right + FRONT_N + FRONT_P, mos)]
-    placed += ["XCMP." + name for name in STRONGARM]
+    placed += [name for name, _ in by_hand]
     assert sorted(placed) == sorted(mos), set(mos) ^ set(placed)
 
     # order the main lanes, p-row nets at the top; nets inside one array's devices share
@@ -1059,7 +1090,7 @@ def main():
 
     # place the front-end banks above the dummy array's p devices
     front_base = p_base + 1200
-    outer = [names for section in (SWITCHES, LATCH_INPUT, LATCH) for names in section]
+    outer = [names for section in (SWITCHES, LATCH) for names in section]
     heights = [row_height([name.lstrip("*") for name in names], mos, FINGER_FRONT) for names in outer]
     front_n = Row(lay, "n", front_base, False, right_x, 0, max(heights[0::2]), FINGER_FRONT, 4)
     front = Wires(lay, FRONT_TRACKS, snap(front_n.y(640 + front_n.height + 400), 10), FRONT_PITCH, wires.used)
@@ -1080,8 +1111,7 @@ def main():
     latch_x = gaps[1] + 4 * SLOT
     for row in (front_n, front_p):
         row.start_segment(latch_x)
-    place_section((front_n, front_p), LATCH_INPUT, latch_x, mos)
-    place_section((front_n, front_p), LATCH, max(front_n.x, front_p.x) + 2 * SLOT, mos)
+    place_section((front_n, front_p), LATCH, latch_x, mos)
     front_n.close()
     front_p.close()
 
@@ -1143,6 +1173,9 @@ def main():
         x = gap_x + 2400
         lay.box("met1", gap_x - 100, left_y - 240, x + 300, left_y + 240)
         lay.box("met1", x - 300, right_y - 240, end + 100, right_y + 240)
+        if abs(left_y - right_y) < 1000:
+            lay.box("met1", x - 300, min(left_y, right_y) - 240, x + 300, max(left_y, right_y) + 240)
+            continue
         lay.box("met2", x - 130, min(left_y, right_y) - 160, x + 130, max(left_y, right_y) + 160)
         for y in (left_y, right_y):
             lay.square("via", x, y, 150)
@@ -1156,8 +1189,8 @@ def main():
         via3(lay, x, y)
         lay.box("met4", x - 185, y - 150, comparator_axis - HALF_WIDTH, y + 150)
 
-    # take the outputs down from their metal-2 exits to their lanes
-    for net, x in (("OUTN", gaps[1] + 800), ("OUTP", gaps[1] + 1600)):
+    # take the latch inputs down from their metal-2 exits to their lanes
+    for net, x in (("XSR.SBI", gaps[1] + 800), ("XSR.RBI", gaps[1] + 1600)):
         y = front.track_y[net]
         front.reach(net, x)
         lay.box("met2", comparator_axis + HALF_WIDTH - 100, exits[net] - 130, x + 130, exits[net] + 130)
