@@ -511,9 +511,15 @@ def column_slots(column):
         net = unit[1] if unit else "VSS"
         if net not in nets:
             nets.append(net)
-    order = sorted(nets, key=lambda n: (n != "VSS", n))
-    free = [0, 1, 2, 4, 5, 6]
-    return dict(zip(order, free))
+    # Keep bit 4 between VSS and the smallest group, or an empty slot. At mid-scale it moves
+    # against every other group, so a neighbour doubles its coupling; the shield vias need
+    # VSS on slot 0.
+    slots = {"VSS": 0}
+    others = [2, 4, 5, 6]
+    for net in sorted(nets, key=lambda n: "3210T".find(n[-1])):
+        if net != "VSS":
+            slots[net] = 1 if net.endswith("BOT4") else others.pop()
+    return slots
 
 
 def draw_matrix(lay, wires, front, x0, y0, bus_y):
@@ -921,6 +927,21 @@ LATCH_INPUTS = {
     "XMB5": ("XSR.RBI", "OUTP", "VDD", "VDD"), "XMB6": ("XSR.RBI", "OUTP", "VSS", "VSS"),
 }
 
+# Lanes of the main channel from the bottom, n-row nets low and p-row nets high. Nets
+# inside one array's devices share a lane with their twin in the other array. The main
+# array's bit-4 plates move against all its other plates at mid-scale, so their lane
+# lies between VCM and the dummy array's, which stand still.
+MAIN_TRACKS = [
+    "VREFN", ("XAP.NR", "XAN.NR"), "TRACK", ("XAP.DACB", "XAN.DACB"), "XAN.DAC2", "XAP.DAC2",
+    "B0", "B1", "B2", "B3", "B4", "BL0", "BL1", "BL2", "BL3", "BL4",
+    ("XAP.BN0", "XAN.BN0"), ("XAP.BN1", "XAN.BN1"), ("XAP.BN2", "XAN.BN2"), ("XAP.BN3", "XAN.BN3"),
+    ("XAP.BN4", "XAN.BN4"), ("XAP.G0", "XAN.G0"), ("XAP.G1", "XAN.G1"), ("XAP.G2", "XAN.G2"),
+    ("XAP.G3", "XAN.G3"), ("XAP.G4", "XAN.G4"),
+    "XAN.BOT0", "XAP.BOT0", "XAN.BOT1", "XAN.BOT2", "XAP.BOT1", "XAP.BOT2", "XAN.BOT3", "XAP.BOT3",
+    "XAN.BOTT", "XAP.BOTT", "VCM", "XAP.BOT4", "XAN.BOT4",
+    "DAC", "TRACKB", "VREFP", ("XAP.PR", "XAN.PR"), "VDD", "VSS",
+]
+
 # Code latches, beside the main array's code inverters
 CODE_N = ["XL%dN" % i for i in range(5)]
 CODE_P = ["XL%dP" % i for i in range(5)]
@@ -1040,8 +1061,7 @@ def main():
     placed += [name for name, _ in by_hand]
     assert sorted(placed) == sorted(mos), set(mos) ^ set(placed)
 
-    # order the main lanes, p-row nets at the top; nets inside one array's devices share
-    # a lane with their twin in the other array
+    # check that the main lanes hold every net of the array rows, the matrix and the links
     main_n = pin_nets(n_left + n_right, mos, "VSS")
     main_p = pin_nets(p_left + p_right, mos, "VDD")
     front_nets = set(pin_nets(FRONT_N, mos, "VSS") + pin_nets(FRONT_P, mos, "VDD"))
@@ -1050,25 +1070,10 @@ def main():
     assert not missing, missing
     links = sorted((front_nets & set(main_n + main_p)) | {"VDD", "VSS"},
                    key=lambda net: (net not in ("VDD", "VSS"), net))
-    uses = {}
-    for net in main_n:
-        uses.setdefault(net, []).append(False)
-    for net in main_p:
-        uses.setdefault(net, []).append(True)
-    for column in range(10):
-        for net in column_slots(column):
-            uses.setdefault(net, []).append(True)
-    for net in links:
-        uses.setdefault(net, []).append(True)
-    local = ("BN", "G", "PR", "NR", "DACB", "DAC2")
-    lanes = []
-    for net in sorted(uses, key=lambda net: (net in ("VDD", "VSS"), net == "VSS", sum(uses[net]) / len(uses[net]), net)):
-        if net.startswith("XAN.") and net[4:].rstrip("01234") in local:
-            continue
-        if net.startswith("XAP.") and net[4:].rstrip("01234") in local:
-            lanes.append([net, "XAN." + net[4:]])
-        else:
-            lanes.append(net)
+    needed = set(main_n + main_p + links) | {net for column in range(10) for net in column_slots(column)}
+    lanes = [lane if isinstance(lane, str) else list(lane) for lane in MAIN_TRACKS]
+    laned = {net for lane in lanes for net in ([lane] if isinstance(lane, str) else lane)}
+    assert laned == needed, laned ^ needed
 
     # size the rows and the channel
     n_height = row_height(n_left + n_right, mos, FINGER_N)
