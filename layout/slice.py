@@ -895,10 +895,9 @@ def array_order(prefix, kind, reverse=False):
     return [prefix + name for name in (names[::-1] if reverse else names)]
 
 
-# Front end above the dummy array's p devices: the two sample switches, the StrongARM, the
-# first latch inverters and the rest of the latch. The switches and the latch inputs are
-# mirror images about their axis (*), which keeps the coupling into both top plates and
-# both comparator outputs equal.
+# Front end above the dummy array's p devices: the two sample switches, the StrongARM with
+# the latch's input inverters, and the rest of the latch. The switches are mirror images
+# about their axis (*), which keeps the coupling into both top plates equal.
 SWITCHES = (["XSP.XMN1", "XSP.XMN2", "*GAP800", "~XSN.XMN2", "~XSN.XMN1"],
             ["XSP.XMP1", "XSP.XMP2", "*GAP0", "~XSN.XMP2", "~XSN.XMP1"])
 LATCH = (["XSR.XMB4", "XSR.XMB8", "XSR.XMN1", "XSR.XMN2", "XSR.XMN3", "XSR.XMN4"],

@@ -187,22 +187,51 @@ channels grow by themselves. The StrongARM input width takes `make layout INPUT_
 Both threshold arrays share one 8 x 8 common-centroid matrix of MIM units in alternate
 columns, inside a ring of dummy units whose plates are tied to VSS. The array devices lie in
 two rows below the matrix, the main array's on the left and the dummy array's in mirror order
-on the right, wired through one channel between the rows. The sample switches, the StrongARM
-and the SR latch sit above the dummy array's devices as mirror images about the quad of the
-input pair, and the StrongARM has a channel of its own. The top plates leave the matrix on
-metal 4 over a shield tied to VSS.
+on the right, wired through one channel between the rows. The channel's lanes are listed in
+the script in a fixed order, and the main array's bit-4 plates run between VCM and the dummy
+array's bit-4 plates, because at mid-scale they move against every other group. The top
+plates leave the matrix on metal 4 over a shield tied to VSS.
+
+The front end sits above the dummy array's devices, at the right of the picture: the two
+sample switches as mirror images, then the StrongARM, then the rest of the SR latch. The
+StrongARM is drawn by hand about its own axis, 5.6 um wide. Its input pair is a cross quad
+(XM1 bottom left and top right), every strip shares its diffusion, and OUTP and OUTN run
+straight up their own columns. The latch input inverters sit on both outer sides of the
+StrongARM, so the comparator outputs never leave it. The top plates come in on metal 4.
 
 | Command | What it does |
 |---|---|
 | `make layout` | draws the slice |
 | `make picture` | redraws `doc/slice_layout.png` with KLayout's LayoutView |
-| `signoff extract signoff/slice.toml slice` | matches the layout against the schematic in seconds |
-| `signoff run signoff/slice.toml` | DRC in both decks, LVS, extraction and the decision row at every corner |
+| `signoff extract signoff/slice.toml slice` | matches the layout against the schematic and writes `build/extracted/slice.spice` in seconds |
+| `signoff run signoff/slice.toml` | DRC in both decks, LVS, extraction, the decision row at every corner and the planted layout fault |
 
-The slice measures 227.8 um x 63.4 um (14,448 um2), and its extracted wiring adds 1,163 fF.
-It is clean in both DRC decks, and netgen matches it with the schematic. The sign-off LVS
-still fails, because the schematics hold ideal wire-estimate capacitors. The decision row is
-missed at every corner on the extracted slice, as `signoff/pending` explains.
+The figures below come from `signoff run signoff/slice.toml` (size, area, DRC, LVS, decision
+times) and `signoff extract signoff/slice.toml slice` (wiring), both on the extracted layout
+of this version. The slice measures 216.6 um x 64.6 um (13,998 um2). It is
+clean in the KLayout deck and in Magic's full rules, and LVS matches it with the schematic.
+
+| Extracted net | Wiring (fF) |
+|---|---|
+| TOPP | 55.0 |
+| TOPN | 49.7 |
+| OUTP, OUTN | 2.7, 2.7 |
+| XP, XN (StrongARM) | 3.5, 3.5 |
+| whole slice | 1,098 |
+
+| Corner | Decision time (ns) |
+|---|---|
+| tt | 0.68 |
+| ss_hot | 0.91 |
+| ss_cold | no decision (5) |
+| ff_cold | 0.52 |
+
+At ss_cold the main array's plates have not settled when CMP rises. In the decision deck of
+`signoff sim signoff/slice.toml decision --corner ss_cold`, rerun with the top plates
+probed, they are 3.6 mV apart the wrong way with 5 mV of overdrive, where the same deck with
+`--schematic` has 4.1 mV the right way. The extracted bottom-plate wiring (17 to 73 fF a
+group) and the 35 fF on PR slow the groups that go up to VREFP. `signoff/pending` keeps this
+open.
 
 ## Layout of the repository
 
