@@ -39,7 +39,9 @@ not built yet and stands in ``signoff/pending``.
      - medium
      - The circuit faults are the dummy-side input device at four times its width and the dummy
        array tied to code 15 in the slice.
-     - later: the faults come with the model and the layout
+     - ``fault_layout_wrong_bit`` in ``signoff/slice.toml``; later: the StrongARM fault with the
+       model. The dummy array is now held at VCM, so a dummy tied to code 15 would change
+       nothing, and ``fault_dummy_switch_vcm`` is the circuit fault aimed at the decision row
    * - R4
      - D0 passes two mux levels, so a capture clock late in the period takes a stale D0, and a new
        code could reach the bottom-plate drivers after the next DAC edge.

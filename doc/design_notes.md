@@ -280,3 +280,31 @@ the shared 100 ohm in the 2.5 ns track phase at ss needs about 1 kohm of switch,
 parasitic raises the gain term again. A bootstrapped switch, or sampling onto the bottom
 plates, would break the trade, and the specification rules out both. The row stands in
 `signoff/pending` with these attempts and its best figures.
+
+## Planted faults
+
+The plan's circuit fault for the decision row tied the dummy array to code 15. With the dummy
+array held at VCM its code ties drive nothing, so that fault would change no figure. The
+planted fault is instead the slip that the replica prevents: the dummy switch fed from VCM
+directly (`tests/faults/dummy_switch_vcm.patch`). On the schematic it left the decision row
+met at tt, ss_hot and ss_cold (0.42, 0.54 and 0.52 ns) and missed at ff_cold, where the slice
+decided high 5 mV below code 16 (`signoff sim signoff/kilhist.toml decision` on a patched
+copy). The patch touches the schematic alone, because the quantizer's rows still simulate the
+slice's schematic. Once they move to the extracted slice, the patch must also take the VCMS
+lane and port out of the layout script, since LVS wants every schematic port labelled.
+
+## Slice layout
+
+The first drawing of the slice was DRC clean and matched by netgen, but it did not decide at
+any corner after extraction. Its StrongARM outputs carried about 11 fF and its internal nodes
+about 8 fF of wiring, and TRACKB coupled 0.3 fF more into TOPP than into TOPN. The StrongARM is
+now drawn by hand about its axis, with the input pair as a cross quad and the latch input
+inverters beside it, which brought OUTP and OUTN to 2.7 fF and XP and XN to 3.5 fF. The
+extracted slice then decides in 0.68 ns at tt, 0.91 ns at ss_hot and 0.52 ns at ff_cold, and
+not at ss_cold, where the main array's plates are 3.6 mV apart the wrong way when CMP rises
+(`signoff run signoff/slice.toml`, extracted). The bottom-plate wiring of 17 to 73 fF a group
+and 35 fF on PR slows the groups that go to VREFP. The top plates carry 55 and 50 fF, of
+which about 15 fF each is MIM fringe to their own bottom plates and 9.3 fF lies between them,
+because the front end sits at the end of a long channel. A floorplan with the switches and
+the input pair at the edge of the matrix is the next step, and the quantizer's rows stay on
+the schematic until then.
