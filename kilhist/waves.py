@@ -14,9 +14,10 @@ BAD_WORD = re.compile(r"(?<!\S)(?!" + NUMBER.pattern + r"(?!\S))\S+")
 THRESHOLD_NAMES = tuple(f"t{k}" for k in range(1, 8))
 CODE_NAMES = ("d2", "d1", "d0")
 CODE_READ_LEAD = 0.1e-9
-# Input and thresholds are read just before TRACK falls, because the falling edge kicks both
-# through the sample switch and the code latches.
-SAMPLE_LEAD = 0.1e-9
+# Input and thresholds are read 0.4 ns before TRACK falls, ahead of the CLK edge at every corner.
+# The sampling phases of seven slices kick VIN, VCMS and the code bits by some 30 mV from
+# 0.15 ns before TRACK crosses half the supply, and a read there took the kick for the input.
+SAMPLE_LEAD = 0.4e-9
 SETTLED_TOLERANCE = 0.25
 
 

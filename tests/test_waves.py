@@ -26,7 +26,7 @@ def run_columns(codes, thresholds, inputs, vcm=0.9, period=5e-9, start=5e-9):
     """Columns of a run with one conversion per period, sampled 0.15 ns after each clock edge."""
     count = len(codes)
     # Place rows around every edge of the period only
-    corners = np.array([0, 0.05, 0.1, 0.15, 0.2, 1.95, 2.0, 2.45, 2.5, 2.55, 2.6, 2.95, 3.0, 4.95]) * 1e-9
+    corners = np.array([0, 0.05, 0.1, 0.15, 0.2, 1.95, 2.0, 2.45, 2.5, 2.55, 2.6, 2.95, 3.0, 3.05, 4.5, 4.95]) * 1e-9
     rows = np.concatenate([[0.0], (start + period * np.arange(count + 1)[:, None] + corners[None, :]).ravel()])
     rows = rows[rows <= start + count * period + 1e-9]
     phase = (rows - start) % period
@@ -219,3 +219,21 @@ def test_real_wrdata_gives_conversions(ngspice_waves):
     assert run.inputs == pytest.approx([0.05, -0.1], abs=1e-9)
     assert run.codes.tolist() == [5, 2]
     assert run.thresholds.tolist() == [[4, 8, 12, 16, 20, 24, 28]] * 2
+
+
+def test_input_and_thresholds_are_read_before_the_sampling_kick():
+    print("checking a kick on the input and code bits just before TRACK falls")
+    codes = [1, 2, 3]
+    thresholds = [[4, 8, 12, 16, 20, 24, 28]] * 3
+    inputs = [0.010, 0.020, 0.030]
+    columns = run_columns(codes, thresholds, inputs)
+
+    # Kick VIN by 30 mV and bit 0 of T7 by half a step in the 0.15 ns before each TRACK fall
+    rows = columns["time"]
+    phase = (rows - 5e-9) % 5e-9
+    kicked = (rows >= 5e-9) & (phase >= 0.05e-9) & (phase < 0.2e-9)
+    columns["vin"] = np.where(kicked, columns["vin"] + 0.030, columns["vin"])
+    columns["t7"] = np.where(kicked, columns["t7"] + 0.5, columns["t7"])
+    run = conversions(columns, VDD)
+    assert run.inputs == pytest.approx(inputs[:len(run.inputs)], abs=1e-9)
+    assert run.thresholds[:, 6].tolist() == [28] * len(run.thresholds)
