@@ -251,7 +251,20 @@ decision run at tt (schematic).
 | ss, 1.71 V, 85 C, passives low | 0.481 ns | 1.77 ns | 2.19 ns | 2.74 ns |
 | ff, 1.89 V, -20 C, passives high | 0.264 ns | 1.04 ns | 1.31 ns | 1.64 ns |
 
-The slice decided right in every conversion at every crossing. Nothing failed there.
+The slice decided right in every conversion at every crossing. The quantizer's shortest
+benches ran at the same crossings through the same script, on the power and loop runs at tt of
+a full sign-off run of these circuits (schematic):
+
+| Crossing | Power | Closed-loop code errors |
+|---|---|---|
+| ff, 1.71 V, 85 C, passives typical | 1.58 mW | 5 of 68 checked |
+| ss, 1.71 V, 85 C, passives low | 1.44 mW | 0 of 63 checked |
+| ff, 1.89 V, -20 C, passives high | 1.71 mW | 0 of 63 checked |
+
+The closed loop fails at ff with 1.71 V and 85 C: five conversions lay 25 to 37 mV outside
+the threshold that the tree put them under (for example an input at -37.8 mV against T4 at
+-75 mV came out below it). The cause is not found yet, and the case stands in
+`signoff/pending`.
 
 ## Error budget at the slow corners
 
@@ -308,3 +321,27 @@ which about 15 fF each is MIM fringe to their own bottom plates and 9.3 fF lies 
 because the front end sits at the end of a long channel. A floorplan with the switches and
 the input pair at the edge of the matrix is the next step, and the quantizer's rows stay on
 the schematic until then.
+
+## Input read in the quantizer posts
+
+The first ramp of the whole quantizer at tt put every transition 14 to 21 mV above its
+threshold, where the codes bench put the slice within 5 mV, and the ramps at ss_hot and ss_cold
+stopped in the post with a threshold code read between two values. The posts read the input
+and the threshold bits 0.1 ns before TRACK fell. With seven slices of the wider switches, the
+sampling phases kick VIN, VCMS and the code bits by about 30 mV from 0.15 ns before TRACK
+crosses half the supply (a 60 ns run of the quantizer at tt with a DC input 8 mV above VCM
+read 24.8 mV on VIN and 16.9 mV on VCMS there, and 7.5 mV and 0 mV 0.2 ns earlier). The posts
+now read both 0.4 ns before TRACK falls, ahead of the CLK edge at every corner. Run again on
+the same waveforms, the ramp transitions lie within 12.5 mV at tt, 8.1 mV at ss_hot, 17.8 mV at
+ss_cold and 18.6 mV at ff_cold of their thresholds, and the loop bench finds no code error at
+any corner, where the early read had found two at ss_hot and one at ss_cold.
+
+## Ramp bubbles every fourth conversion
+
+With the read fixed, the ramp at tt still shows 7 bubbles and at ff_cold 1. Near T2 the code
+falls back on every fourth conversion (conversions 81, 85 and 89 read code 1 between
+conversions that read code 2), which is the period of CLK_EQ. The CLK_EQ gate loads delay1,
+which is also the second stage of the CMP delay chain, and its input capacitance follows the
+state of the divider, so CMP moves in every fourth period and catches the bottom plates at a
+different point of their settling. A buffer of its own for the CLK_EQ gate is the next step.
+The row stands in `signoff/pending`.
