@@ -340,8 +340,9 @@ any corner, where the early read had found two at ss_hot and one at ss_cold.
 
 With the read fixed, the ramp at tt still shows 7 bubbles and at ff_cold 1. Near T2 the code
 falls back on every fourth conversion (conversions 81, 85 and 89 read code 1 between
-conversions that read code 2), which is the period of CLK_EQ. The CLK_EQ gate loads delay1,
-which is also the second stage of the CMP delay chain, and its input capacitance follows the
-state of the divider, so CMP moves in every fourth period and catches the bottom plates at a
-different point of their settling. A buffer of its own for the CLK_EQ gate is the next step.
+conversions that read code 2), which is the period of CLK_EQ. The likely cause, which no run has
+confirmed yet, is the CLK_EQ gate on delay1, the second stage of the CMP delay chain: its
+input capacitance follows the state of the divider, so CMP would move in every fourth period
+and catch the bottom plates at another point of their settling. A buffer of its own for the
+CLK_EQ gate is the next step.
 The row stands in `signoff/pending`.
