@@ -340,9 +340,7 @@ any corner, where the early read had found two at ss_hot and one at ss_cold.
 
 With the read fixed, the ramp at tt still shows 7 bubbles and at ff_cold 1. Near T2 the code
 falls back on every fourth conversion (conversions 81, 85 and 89 read code 1 between
-conversions that read code 2), which is the period of CLK_EQ. The likely cause, which no run has
-confirmed yet, is the CLK_EQ gate on delay1, the second stage of the CMP delay chain: its
-input capacitance follows the state of the divider, so CMP would move in every fourth period
-and catch the bottom plates at another point of their settling. A buffer of its own for the
-CLK_EQ gate is the next step.
-The row stands in `signoff/pending`.
+conversions that read code 2), which is the period of CLK_EQ. In those conversions slice 2
+came out low for inputs up to 27 mV above its threshold. A 60 ns run of the quantizer at tt
+moved CMP by up to 20 ps from one period to the next, which is too little to explain that, so
+the cause is not found yet. The row stands in `signoff/pending`.
