@@ -341,6 +341,10 @@ any corner, where the early read had found two at ss_hot and one at ss_cold.
 With the read fixed, the ramp at tt still shows 7 bubbles and at ff_cold 1. Near T2 the code
 falls back on every fourth conversion (conversions 81, 85 and 89 read code 1 between
 conversions that read code 2), which is the period of CLK_EQ. In those conversions slice 2
-came out low for inputs up to 27 mV above its threshold. A 60 ns run of the quantizer at tt
-moved CMP by up to 20 ps from one period to the next, which is too little to explain that, so
-the cause is not found yet. The row stands in `signoff/pending`.
+came out low for inputs up to 27 mV above its threshold. An 85 ns run of the quantizer at tt
+with the input 15 mV above T2 (a copy of the ramp deck with a DC source, slice 2 probed) showed
+it plainly: in each conversion where CLK_EQ rose, CMP rose 27 ps later than in the others
+(1.360 ns against 1.334 ns after CLK) and the StrongARM decided low with +8.1 mV between its
+inputs, while it decided high with +8.2 to +8.8 mV in every other conversion. The CLK_EQ gate
+loads delay1, a stage of the CMP delay chain, and the comparator's response to the later or
+slower CMP edge is the thread to follow. The cause is not found yet. The row stands in `signoff/pending`.
