@@ -345,6 +345,8 @@ came out low for inputs up to 27 mV above its threshold. An 85 ns run of the qua
 with the input 15 mV above T2 (a copy of the ramp deck with a DC source, slice 2 probed) showed
 it plainly: in each conversion where CLK_EQ rose, CMP rose 27 ps later than in the others
 (1.360 ns against 1.334 ns after CLK) and the StrongARM decided low with +8.1 mV between its
-inputs, while it decided high with +8.2 to +8.8 mV in every other conversion. The CLK_EQ gate
-loads delay1, a stage of the CMP delay chain, and the comparator's response to the later or
-slower CMP edge is the thread to follow. The cause is not found yet. The row stands in `signoff/pending`.
+inputs, while it decided high with +8.2 to +8.8 mV in every other conversion. With the CLK_EQ gate
+fed from a buffer of its own instead of delay1 (same run, clock generator edited in the copy),
+CMP came within 15 ps of the other conversions, and slice 2 still decided low in three of the
+four conversions where CLK_EQ rose. The CMP delay alone is therefore not the cause, and the
+cause is not found yet. The row stands in `signoff/pending`.
