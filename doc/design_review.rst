@@ -139,3 +139,19 @@ not built yet and stands in ``signoff/pending``.
      - The dummy side samples VCMS, which reaches VCM through a 100 ohm poly replica of the
        column buffer, so both switches open into the same source.
      - ``decision`` at ``ff_cold``
+   * - X2
+     - The quantizer posts read the input and the code bits 0.1 ns before TRACK fell, where the
+       sampling phases of seven slices kick VIN, VCMS and the bits by about 30 mV. The ramp put
+       every transition 14 to 21 mV high at tt, and the ramps at ss_hot and ss_cold stopped on a
+       code read between two values.
+     - high
+     - The posts read 0.4 ns before TRACK falls, ahead of the CLK edge at every corner.
+     - ``ramp`` and ``loop`` at four corners; ``tests/test_waves.py`` with a kick planted before
+       TRACK falls
+   * - X3
+     - In every conversion where CLK_EQ rises, slice 2 decided low with +8 mV between its inputs
+       at tt, so the ramp shows bubbles at T1 and T2.
+     - high
+     - None yet: CMP moves by 27 ps in those conversions, and feeding the CLK_EQ gate from its
+       own buffer did not remove the wrong decisions. The cause is open.
+     - ``ramp_bubbles`` at tt and ff_cold, in ``signoff/pending``
