@@ -348,5 +348,8 @@ it plainly: in each conversion where CLK_EQ rose, CMP rose 27 ps later than in t
 inputs, while it decided high with +8.2 to +8.8 mV in every other conversion. With the CLK_EQ gate
 fed from a buffer of its own instead of delay1 (same run, clock generator edited in the copy),
 CMP came within 15 ps of the other conversions, and slice 2 still decided low in three of the
-four conversions where CLK_EQ rose. The CMP delay alone is therefore not the cause, and the
-cause is not found yet. The row stands in `signoff/pending`.
+four conversions where CLK_EQ rose. The CMP delay alone is therefore not the cause. With the
+StrongARM's nodes probed in the same run, CMP rose more steeply in those conversions, the two
+internal nodes were only 10 mV apart when CMP crossed half the supply (31 mV in the other
+conversions), and the outputs were already 3 to 5 mV apart the wrong way when they began to
+fall. The cause is not found yet. The row stands in `signoff/pending`.
