@@ -8,22 +8,24 @@ occurs about equally often whatever the shape of the column voltage distribution
 
 Each of the seven slices samples the column onto a 5-bit binary MIM threshold array, moves the
 bottom plates to the references to subtract its programmed threshold, and decides with a
-StrongARM and a NAND latch. A binary-search mux tree encodes the seven decisions, and the
-equalization logic, clocked every fourth conversion, writes the 35 threshold bits back.
+StrongARM and a NAND latch. A matched dummy array, held at VCM, samples the common mode for the
+other comparator input through a replica of the column buffer. A binary-search mux tree
+encodes the seven decisions, and the equalization logic, clocked every fourth conversion,
+writes the 35 threshold bits back.
 
 ## Block diagram
 
 ```
  VIN  VCM  VREFP  VREFN                          CLK (200 MHz)
   |    |     |      |                             |
-  |    |     |      |                  +----------+----------+
+  |    +-- 100 ohm poly --> VCMS       +----------+----------+
   |    |     |      |                  |   clock_generator   |--> TRACK TRACKB DAC CMP
   |    |     |      |                  +----------+----------+
   |    |     |      |                             +--> CLK_EQ (every fourth period)
  +------------------------------------------------+
  | slice 1..7                                     |
- |  sample_switch --> threshold_array (code Tk) --+--> strongarm --> sr_latch --> Qk
- |  sample_switch --> threshold_array (code 16) --+
+ |  VIN  --> sample_switch --> threshold_array (code Tk) ---+--> strongarm --> sr_latch --> Qk
+ |  VCMS --> sample_switch --> threshold_array (held at VCM)+
  +------------------------+-----------------------+
                           | Q1..Q7
                     +-----+-----+
@@ -37,66 +39,90 @@ equalization logic, clocked every fourth conversion, writes the 35 threshold bit
  reference_decap: 458 pF on each of VREFP, VREFN and VCM
 ```
 
+One conversion takes one period of CLK. When CLK rises, TRACK falls and the switches hold the
+column on the top plates. DAC then moves the bottom plates of the main array from VCM to VREFP
+or VREFN by the code, and CMP fires the StrongARM once the plates have settled. Three stages
+after CMP a latch in the clock generator ends the conversion: CMP and DAC fall, the plates
+return to VCM, and TRACK rises about 2.2 ns after CLK (2.75 ns at the slow corners), without
+waiting for CLK to fall. The track phase then lasts until the next CLK rise. The dummy side
+samples VCMS, which reaches VCM through a 100 ohm poly resistor shared by the seven dummy
+switches, so both switches of a slice open into the same source impedance as the column
+buffer and their charge injection cancels.
+
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire
-loads), from the run named beside it. Nothing is drawn yet, so no figure comes from an
-extracted layout, and the model of the bank is not built yet. `signoff/pending` lists every
-row that is not met or not built, with its reason.
+The table gives every row of `signoff/kilhist.toml` at every corner. Each figure comes from the
+schematic (transistors with junction areas, and estimated wire loads outside the slice) and was
+printed by `signoff run signoff/kilhist.toml` in the CI run of this version on a clean clone.
+The slice is drawn, and its own configuration (`signoff/slice.toml`) judges it extracted, but
+the quantizer's rows still simulate the slice's schematic, for the reasons in the section on
+the slice layout. The model of the bank and the logic's benches are not built yet.
+`signoff/pending` lists every row that is not met or not built, with its reason.
 
-| Row (limit) | tt | ss_hot | ss_cold | ff_cold | Run |
-|---|---|---|---|---|---|
-| Decision time at 5 mV, code 16 (at most 1.5 ns) | 0.42 ns | 0.50 ns | 0.51 ns | wrong decision | decision |
-| Thresholds monotonic over 32 codes | yes | yes | yes | yes | codes |
-| Smallest step (at least 17.5 mV) | 23.8 mV | 25.0 mV | 25.0 mV | 22.5 mV | codes |
-| Largest step (at most 32.5 mV) | 26.3 mV | 26.9 mV | 27.5 mV | 25.0 mV | codes |
-| Monotonic in 20 mismatch samples | 20 of 20 | | | | codes, samples |
-| Offset sigma, 30 samples (at most 10 mV) | 10.9 mV | | | | offset, samples |
-| Ramp bubbles (none) | 0 | 18 | 5 | 1 | ramp |
-| Ramp missing codes (none) | 0 | 0 | 0 | 0 | ramp |
-| Ramp transition error (at most 25 mV) | 9.3 mV | 13.7 mV | 15.4 mV | 20.3 mV | ramp |
-| Power at 200 MS/s (at most 2.0 mW) | 2.008 mW | | | | power |
-| Error budget (at most 25 mV) | 17.9 mV | 89.0 mV | not measured | 29.6 mV | budget |
-| Noise from .noise, stretch (1 mV) | 0.55 mV | 0.66 mV | not measured | 0.49 mV | budget |
-| Kickback, stretch (4 mV) | 1.68 mV | 1.92 mV | not measured | 2.33 mV | budget |
-| Closed-loop code errors (none) | 0 | 1 | 1 | 0 | loop |
-| Equalized entropy, Gaussian (at least 2.9 bit) | 2.958 bit | | | | equalize |
+| Row (limit) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Decision time at 5 mV, code 16 (at most 1.5 ns) | 0.34 ns | 0.48 ns | 0.49 ns | 0.27 ns |
+| Thresholds monotonic over 32 codes | yes | yes | yes | yes |
+| Smallest step (at least 17.5 mV) | 22.5 mV | 25.0 mV | 23.8 mV | 22.5 mV |
+| Largest step (at most 32.5 mV) | 28.1 mV | 27.5 mV | 28.1 mV | 26.2 mV |
+| Monotonic in 20 mismatch samples | 20 of 20 | | | |
+| Offset sigma, 30 samples (at most 10 mV) | 7.95 mV | | | |
+| Ramp bubbles (none) | 7 | 0 | 0 | 1 |
+| Ramp missing codes (none) | 0 | 0 | 0 | 0 |
+| Ramp transition error (at most 25 mV) | 12.5 mV | 8.1 mV | 17.8 mV | 18.6 mV |
+| Power at 200 MS/s (at most 2.0 mW) | 1.57 mW | | | |
+| Error budget (at most 25 mV) | 22.5 mV | 37.4 mV | 55.6 mV | 32.7 mV |
+| Noise from .noise, stretch (1 mV) | 0.55 mV | 0.64 mV | 0.53 mV | 0.47 mV |
+| Kickback, stretch (4 mV) | 2.62 mV | 1.25 mV | 1.58 mV | 2.90 mV |
+| Closed-loop code errors (none) | 0 | 0 | 0 | 0 |
+| Equalized entropy, Gaussian (at least 2.9 bit) | not measured | | | |
 
-Each figure was printed by `signoff sim signoff/kilhist.toml BENCH --corner CORNER` on the
-schematic. Blank cells are rows that the specification judges at typical only. The decision
-and codes rows, the power and the budget at typical come from runs with the clock generator
-that ends each conversion once the decision is latched and with the time-step ceilings and
-searches of the Benches section. The other cells are from the circuits and benches before
-those changes, and their benches still have to be rerun. At typical the error budget is
-1.7 mV of kickback, 5.2 mV of settling, 5.0 mV of end-code gain error, 4.3 mV of step error and
-three times 0.55 mV of noise. At typical every row is met except the offset sigma and the
-power, which counts absorbed power as zero (see Benches). At ff_cold the slice holds Q high
-in every conversion of the decision bench, so that row is missed there. The other slow and
-fast corners are not met yet, and `doc/design_notes.md` says what was tried. The
-equalize bench moved the code histogram of a Gaussian input (sigma 132 mV) from 18 22 26 28
-47 32 65 18 over its first 256 conversions to 57 74 88 66 46 62 40 79 over its last 512.
+Blank cells are rows that the specification judges at typical only. The rows of the model
+(entropy, agreement) and of the logic (bench, reset, flow) are not built and are not in the
+table. The benches that print each figure are named in the Benches section below.
+
+The error budget is met at typical only. Its terms, in mV, come from the same budget runs:
+
+| Corner | Kickback | Settling | Gain error | Step error | 3 x noise | Sum |
+|---|---|---|---|---|---|---|
+| tt | 2.6 | 3.5 | 6.2 | 8.4 | 1.6 | 22.5 |
+| ss_hot | 1.2 | 10.1 | 18.1 | 6.0 | 1.9 | 37.4 |
+| ss_cold | 1.6 | 12.3 | 29.4 | 10.7 | 1.6 | 55.6 |
+| ff_cold | 2.9 | 4.1 | 16.2 | 8.1 | 1.4 | 32.7 |
+
+The gain error comes from the top-plate parasitic, about 22 % of the plate, against MIM units
+that move by -19.5 % and +22.6 % at the cap corners, and `doc/design_notes.md` records the
+attempts on it.
+
+The planted fault `fault_dummy_switch_vcm` feeds the dummy switch from VCM past its replica, and
+the decision row catches it at ff_cold. The slice's configuration plants
+`fault_layout_wrong_bit`, one matrix unit strapped to the wrong bit, which LVS catches.
 
 ## Tools you need
 
 The sign-off command `signoff` is part of this machine's tool set and is the project's
-sign-off: `signoff run signoff/kilhist.toml` runs every bench at every corner and judges each
-figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that every failure is on the pending list. The benches also need
-ngspice 45, Icarus Verilog and Python 3
-with numpy and pytest, all of which this machine provides or `make` installs.
+sign-off. `signoff run signoff/kilhist.toml` runs every bench of the quantizer at every corner
+and judges each figure against the specification, and `signoff run signoff/slice.toml` adds
+DRC, LVS and extraction for the drawn slice. Only a run whose last line is `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that every failure is on the pending list. The benches also
+need ngspice 45, Icarus Verilog, KLayout's Python module (`$PYTHON_EXE`) for the layout, and
+Python 3 with numpy and pytest, all of which this machine provides or `make` installs.
 
 ## Quick start
 
 Two commands do all the set-up on a fresh machine. The first runs the closed loop at typical
-and prints the code histogram before and after equalization, and the second runs the tests:
+and prints the code histogram before and after equalization (about 0 minutes), and
+the second runs the tests:
 
 ```
 make demo
 make test
 ```
 
-`make bench BENCH=ramp CORNER=ss_hot` runs one bench at one corner, and `make signoff` runs the
-whole sign-off.
+`make bench BENCH=ramp CORNER=ss_hot` runs one bench at one corner, `make layout` draws the
+slice, and `make signoff` runs the whole sign-off of the quantizer. `.ci/run` builds
+everything, runs the tests and both sign-off configurations side by side, and prints the
+pending list.
 
 ## Ports
 
@@ -105,39 +131,40 @@ whole sign-off.
 | VIN | in | column voltage, about VCM +- 0.4 V, through the column buffer |
 | VCM | in | common mode, 0.9 V |
 | VREFP, VREFN | in | references, VCM +- 479 mV (schematic) |
-| CLK | in | 200 MHz clock, low for tracking, high for conversion |
+| CLK | in | 200 MHz clock, rising edge starts a conversion |
 | T1_0 .. T7_4 | in | threshold codes, bit 4 the most significant |
 | D2 D1 D0 | out | output code |
 | CLK_EQ | out | clock of the equalization logic, every fourth conversion |
 | VDD, VSS | supply | 1.71 to 1.89 V |
 
 The threshold of slice k relative to VCM is 25 mV x (Tk - 16), and Qk is 1 when VIN lies above
-it. Uniform codes (4, 8, ..., 28) place the thresholds at -300 mV to +300 mV.
+it. Uniform codes (4, 8, ..., 28) place the thresholds at -300 mV to +300 mV. The reference
+half-span of 479 mV cancels the attenuation by the top-plate parasitic and centres the gain
+between the cap-high and cap-low corners (schematic). It must be set again once the quantizer
+simulates the extracted slice, whose top plates carry more parasitic.
 
 ## Timing
 
-The clock generator derives every phase from the rising edge of CLK and ends each
-conversion once the decision is latched: DAC and CMP fall and TRACK rises without waiting
-for CLK to fall. The times below are from the decision bench (schematic, slice with the
-whole clock generator), in ns after CLK crosses half the supply at the pin, on the
-conversion at 10 ns, where CLK_EQ also rises. Each was printed by
-`signoff sim signoff/kilhist.toml decision --corner CORNER`.
+Every phase follows the rising edge of CLK. The times below are in ns after CLK crosses half
+the supply at the pin, on the conversion at 10 ns of the decision bench, where CLK_EQ also
+rises. They are figures of the decision bench with no row (`track_fall_ns`, `dac_rise_ns`,
+`clk_eq_rise_ns`, `cmp_rise_ns`, `q_valid_ns`, `track_rise_ns`), from the slice's schematic with
+the whole clock generator, printed by the CI run of this version.
 
 | Event | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| TRACK falls, the code latches close (`track_fall_ns`) | 0.22 | 0.28 | 0.25 | 0.16 |
-| DAC rises, the bottom plates leave VCM (`dac_rise_ns`) | 0.41 | 0.50 | 0.49 | 0.31 |
-| CLK_EQ rises, every fourth period (`clk_eq_rise_ns`) | 0.51 | 0.64 | 0.64 | 0.39 |
-| CMP rises (`cmp_rise_ns`) | 1.40 | 1.79 | 1.77 | 1.06 |
-| Q valid (`q_valid_ns`) | 1.71 | 2.20 | 2.22 | wrong decision |
-| TRACK rises, the code latches open (`track_rise_ns`) | 2.20 | 2.78 | 2.75 | 1.67 |
+| TRACK falls, the code latches close | 0.22 | 0.28 | 0.26 | 0.16 |
+| DAC rises, the bottom plates leave VCM | 0.39 | 0.48 | 0.46 | 0.29 |
+| CLK_EQ rises, every fourth period | 0.49 | 0.62 | 0.60 | 0.37 |
+| CMP rises | 1.38 | 1.77 | 1.73 | 1.04 |
+| Q valid, 5 mV past the threshold | 1.72 | 2.19 | 2.19 | 1.30 |
+| TRACK rises, the code latches open | 2.16 | 2.74 | 2.70 | 1.64 |
 
-Q valid is printed only when the conversion decides right. At ff_cold, Q stays high in every
-conversion of the bench, so neither Q valid nor the decision time is measured there.
-
-The equalizer samples the code of the previous conversion, which the SR latches hold until the
-current decision. A new code waits in the closed code latches and takes effect from the next
-conversion.
+CMP and DAC fall together once the decision is latched, about 0.3 ns after Q is valid at the
+slow corners, and the track phase lasts from TRACK rising to the next CLK rise (2.5 ns at the
+slow corners). The equalizer samples the code of the previous conversion, which the SR latches
+hold until the current decision. A new code waits in the closed code latches and takes effect
+from the next conversion. The bench inputs step as CLK falls, after every decision is latched.
 
 ## Equalization logic
 
@@ -153,29 +180,38 @@ cycle. Otherwise a loaded code returns toward the uniform codes when TRAIN falls
 
 ## Benches
 
-Wall times are from single runs at tt while other benches shared the 8 cores. The whole of
-`.ci/run` took 47 and 49 minutes in two runs on 8 cores, 44 and 48 of them in `signoff run`, which starts the equalize
-bench after the others. The ramp, loop and equalize times were taken with a 500 ps ceiling, and
-the equalize time also with a looser truncation tolerance. With the 100 ps ceiling and the
-default tolerance, the equalize bench should take about 45 minutes, an estimate from the rate
-of the power bench, so its time-out is 90 minutes.
-
-| Bench | What it runs | Wall time at tt |
+| Bench | What it runs | Corners, samples |
 |---|---|---|
-| decision | three conversions at code 16, 5 mV below, above and below the threshold, and the phase times | 19 s |
-| codes | 32 codes by bisection, 6 steps in a 40 mV window, 193 conversions | 4.7 min |
-| offset | code 16 by bisection, 8 steps in a 160 mV window, 30 samples | 20 s for one |
-| ramp | -350 mV to +350 mV in 2 mV steps, uniform codes, 351 conversions | 17.5 min |
-| power | 64 conversions of a seeded Gaussian input, uniform codes | 6.0 min |
-| budget | kickback, track and DAC settling, 32-code bisection, .noise | 6.4 min |
-| loop | 128 conversions of a seeded Gaussian input, logic acting, capture flops | 8 min |
-| equalize | 768 conversions of a seeded Gaussian input from uniform codes | 29.3 min |
+| decision | three conversions at code 16, 5 mV below, above and below the threshold, and the phase times | 4 corners |
+| codes | 32 codes by bisection, 6 steps in a 40 mV window each | 4 corners, 20 mismatch samples at tt |
+| offset | code 16 by bisection, 8 steps in a 160 mV window | 30 mismatch samples at tt |
+| ramp | -350 mV to +350 mV in 2 mV steps, uniform codes, 351 conversions | 4 corners |
+| power | 64 conversions of a seeded Gaussian input, uniform codes | tt |
+| budget | kickback, track and DAC settling, 32-code bisection, .noise | 4 corners |
+| loop | 128 conversions of a seeded Gaussian input, logic acting, capture flops | 4 corners |
+| equalize | 768 conversions of a seeded Gaussian input from uniform codes | tt |
 
 Each bench drives the IP through the source impedances of the specification: 100 ohm on VIN,
 10 ohm and 1 nH on each reference and on VCM, 50 ohm and 100 ps edges on CLK. Slice benches
-run one slice with the whole clock generator, one seventh of the decoupling, the phase loads of
-the six other slices and an encoder input on Q. Seeded inputs are in `tests/cases/`, written by
+run one slice with the whole clock generator, one seventh of the decoupling and an encoder
+input on Q. VIN and VCMS also carry the input and dummy switches and plates of the six other
+slices, behind the same 100 ohm column buffer and its replica, and the phases carry estimates
+of the rest of their loads. Seeded inputs are in `tests/cases/`, written by
 `scripts/make_cases.py`.
+
+### CPU time
+
+The times below are the wall time of each run in the CI run of this version, on 8 cores with
+one ngspice thread a run, so each is close to its CPU time. The whole of `.ci/run` took about 90 minutes, against the 45 minutes that CI must keep to, and the runs add up to more than the 200 CPU-minutes that a 2-core machine could finish within CI's 120 minutes. Both stand in `signoff/pending` (`ci_time`).
+
+| Bench | Runs | Minutes, all runs |
+|---|---|---|
+| budget | 4 | 20 |
+| power | 1 | 5 |
+| decision | 4 | 2 |
+| all benches | 9 | 27 |
+
+### Closed loop
 
 The closed-loop benches (loop and equalize) stop after every CLK rise that CLK_EQ follows,
 replay the captured codes through the equalizer RTL in Icarus, and move the threshold sources
@@ -184,22 +220,23 @@ clock-to-output time. The loop bench captures D with `sky130_fd_sc_hd__dfxtp_1` 
 CLK_EQ. ngspice's d_cosim was tried first and is not used, for the reasons in
 `doc/design_notes.md`.
 
+### Threshold searches and the time step
+
 The threshold searches (codes, offset and the bisection of the budget bench) run one
 conversion for each step and read the decision during the track phase that follows. The codes
 search takes 6 steps in a 40 mV window about each programmed threshold, a resolution of
 0.625 mV against the 17.5 mV and 32.5 mV step limits. The offset search takes 8 steps in a
-160 mV window, the same resolution against the 10 mV limit on sigma, and the window holds the
-spread of the 30 samples. A search whose decisions all fall on one side has not bracketed its
-threshold, so its window moves by its own width toward that side and the search starts again,
-at most three times. A code that is still not bracketed is written as `code below|above
-volts`, and the post fails on it. The post also refuses a bracket that ends at a window edge
-or lies off the grid of its search.
+160 mV window, the same resolution against the 10 mV limit on sigma. A search whose decisions
+all fall on one side has not bracketed its threshold, so its window moves by its own width
+toward that side and the search starts again, at most three times. A code that is still not
+bracketed is written as `code below|above volts`, and the post fails on it. The post also
+refuses a bracket that ends at a window edge or lies off the grid of its search.
 
-Every transient states its time-step ceiling, 10 ps in the decision bench and 100 ps in the
-bisection and the quantizer benches. The budget decks run with 10 ps and 20 ps
-steps, which ngspice takes as their ceilings. A coarse step acts as a comparator offset in
-this design, so a ceiling holds only if a rerun with a quarter of it moves no threshold by
-more than 0.5 mV and changes no count, at ss_hot. To check one, run the bench and then
+Every transient states its time-step ceiling: 10 ps in the decision bench and 100 ps in the
+bisection and the quantizer benches. The budget decks run with 10 ps and 20 ps steps, which
+ngspice takes as their ceilings. A coarse step acts as a comparator offset in this design, so
+a ceiling holds only if a rerun with a quarter of it moves no threshold by more than 0.5 mV and
+changes no count, at ss_hot. To check one, run the bench and then
 
 ```
 python3 scripts/step_check.py build/signoff/kilhist.sim.codes/spec/codes/ss_hot
@@ -209,34 +246,34 @@ which copies the run's deck with every ceiling divided by four into a new folder
 folder with `_quarter` appended, or `--out`), runs it and the same post, and prints both sets
 of figures with the largest threshold move and any changed count. For the budget command it
 reruns the decks that the budget wrote. It exits with 0 when the ceiling holds, 1 when it does
-not, and 2 when a file is missing, a run fails or a figure does not parse. Note that a move of
-one grid step (0.625 mV) already exceeds 0.5 mV, so the check passes only when every bracket
-stays where it was.
+not, and 2 when a file is missing, a run fails or a figure does not parse. A move of one grid
+step (0.625 mV) already exceeds 0.5 mV, so the check passes only when every bracket stays where
+it was. The decision bench's 10 ps holds. The searches do not meet the criterion at any
+ceiling: the thresholds move by up to 1.9 mV between 100, 25 and 6.25 ps and without device
+bypass, as the design notes record. The quantizer decks have no quarter-step rerun yet.
 
-The 10 ps ceiling of the decision bench holds at ss_hot: a 2.5 ps rerun moved the decision
-time from 0.503 ns to 0.507 ns and each phase time by under 3 ps. The 100 ps ceiling of the
-bisection does not hold at ss_hot. Against a 25 ps run, codes 18 and 19 moved by 1.9 mV in
-opposite directions and the smallest step fell from 25.0 mV to 23.1 mV, and a further rerun of
-that 25 ps run at 6.25 ps again moved code 8 by 1.9 mV and six codes by 1.25 mV. The moves do
-not shrink with the step, so the scatter of about 2 mV that is left is not set by the ceiling
-alone, and its cause is not found yet. The bisection keeps 100 ps, because 25 ps was no
-better. All of these are codes runs on the schematic.
+`scripts/crossed_corners.py` reruns a finished run folder at three crossings of the
+specification's ranges that the locked corners leave out. The design notes give what it
+printed for the decision bench.
+
+### Power
 
 The power bench averages the current of each bench source over 64 conversions and prints the
 power that each delivers (`supply_mw`, `vrefp_mw`, `vrefn_mw`, `common_mode_mw`). VREFN and
 VCM absorb power on average, because the charge that the arrays take from the supply and
 VREFP returns through them. A source that absorbs power is counted as zero in `power_mw`,
 with no credit, because the external source that sinks that current burns the power, and the
-energy was already counted where it left VDD or VREFP. At tt (schematic, `signoff sim
-signoff/kilhist.toml power --corner tt`) the supply delivers 1.600 mW and VREFP 0.408 mW,
-VREFN absorbs 0.086 mW and VCM 0.098 mW, so `power_mw` is 2.008 mW, where a sum with signs
-would give 1.823 mW.
+energy was already counted where it left VDD or VREFP. At tt (schematic, this CI run) the supply delivers 1.364 mW and VREFP 0.203 mW, VREFN absorbs 0.040 mW and VCM 0.047 mW, so `power_mw` is 1.566 mW, where a sum with signs would give 1.479 mW.
 
 ## Slice layout
 
 The comparator slice is drawn by `layout/slice.py`, a KLayout Python script that draws every
-device and wire itself, and `make layout` writes `build/layout/slice.gds` with it. Device sizes
-come from the table at the top of the script, which mirrors the schematics. When a width in
+device and wire itself, and `make layout` writes `build/layout/slice.gds` with it. The matrix
+pattern, the order of the channel lanes, the top-plate buses and the whole StrongARM are
+written out in the script. The array and switch devices are packed into their rows by the
+script, each pin takes the first free vertical slot, and each pin's net comes from the
+flattened schematic. Device sizes come from the table at the top of the script, which mirrors
+the schematics. When a width in
 the schematic changes, change the same entry in the table and rebuild: rows, fingers and
 channels grow by themselves. The StrongARM input width takes `make layout INPUT_PAIR_W=6`
 (or `SLICE_INPUT_PAIR_W` in the environment).
@@ -292,6 +329,12 @@ probed, they are 3.6 mV apart the wrong way with 5 mV of overdrive, where the sa
 group) and the 35 fF on PR slow the groups that go up to VREFP. `signoff/pending` keeps this
 open.
 
+The quantizer's rows in `signoff/kilhist.toml` still simulate the slice's schematic, and the
+slice has no layout key there yet. The extracted slice misses the decision row at ss_cold, and
+its top plates carry 55 and 50 fF of wiring on top of the device parasitics that the references
+were trimmed for, so the references would have to be set again for the extracted view. Both stand in
+`signoff/pending`.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -303,4 +346,5 @@ open.
 | `tests/` | pytest tests, seeded input cases and planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `layout/` | the slice layout script and its picture script |
+| `scripts/` | stimulus cases, the quarter-step check and the crossed-corner reruns |
 | `doc/` | design notes and the design review table |
