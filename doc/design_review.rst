@@ -152,6 +152,7 @@ not built yet and stands in ``signoff/pending``.
      - In every conversion where CLK_EQ rises, slice 2 decided low with +8 mV between its inputs
        at tt, so the ramp shows bubbles at T1 and T2.
      - high
-     - None yet: CMP moves by 27 ps in those conversions, and feeding the CLK_EQ gate from its
-       own buffer did not remove the wrong decisions. The cause is open.
+     - None yet. The wrong decisions are a time-step artifact: a 20 ps ceiling removed them in
+       a probe of the quantizer at tt. The quantizer decks need that ceiling and a quarter-step
+       check.
      - ``ramp_bubbles`` at tt and ff_cold, in ``signoff/pending``

@@ -345,11 +345,12 @@ came out low for inputs up to 27 mV above its threshold. An 85 ns run of the qua
 with the input 15 mV above T2 (a copy of the ramp deck with a DC source, slice 2 probed) showed
 it plainly: in each conversion where CLK_EQ rose, CMP rose 27 ps later than in the others
 (1.360 ns against 1.334 ns after CLK) and the StrongARM decided low with +8.1 mV between its
-inputs, while it decided high with +8.2 to +8.8 mV in every other conversion. With the CLK_EQ gate
-fed from a buffer of its own instead of delay1 (same run, clock generator edited in the copy),
-CMP came within 15 ps of the other conversions, and slice 2 still decided low in three of the
-four conversions where CLK_EQ rose. The CMP delay alone is therefore not the cause. With the
-StrongARM's nodes probed in the same run, CMP rose more steeply in those conversions, the two
-internal nodes were only 10 mV apart when CMP crossed half the supply (31 mV in the other
-conversions), and the outputs were already 3 to 5 mV apart the wrong way when they began to
-fall. The cause is not found yet. The row stands in `signoff/pending`.
+inputs, while it decided high with +8.2 to +8.8 mV in every other conversion. With the CLK_EQ
+gate tied off, no conversion decided wrong, and with it fed from a buffer of its own the wrong
+decisions stayed. The same run with a 20 ps ceiling in place of 100 ps moved CMP by no more
+than 5 ps between conversions and decided high in every conversion. The fast CLK_EQ edge
+changes the step sequence of the simulator before CMP, and at 100 ps the StrongARM's
+regeneration then lands differently: the bubbles are the time-step offset of the first release
+again, in the quantizer decks. Their ceiling must come down (about 20 ps, which doubled the run
+time of that probe), and the ramp, loop, power and equalize benches must be rerun with it and
+with a quarter-step check. Until then the row stands in `signoff/pending`.
