@@ -230,13 +230,15 @@ and no count, at ss_hot. `scripts/step_check.py` makes that rerun from a finishe
 | codes (bisection) | 25 ps, 6.25 ps | does not hold: code 8 moved by 1.9 mV, six codes by 1.25 mV |
 | codes (bisection) | 100 ps, device bypass off | does not hold: codes 14 and 18 moved by 1.9 mV |
 | budget | decks at 10 and 20 ps | bisection thresholds unmoved at tt, settling_mv 5.19 and 3.87 mV |
+| ramp deck, 85 ns with a DC input at tt | 100 ps, 20 ps | does not hold: slice 2 decided wrong in 4 of 15 conversions at 100 ps and in none at 20 ps |
 
 The bisection moves do not shrink with the step or without device bypass. Each search ends
 with inputs within 0.6 mV of the threshold, where the StrongARM decides from microvolts, and
 the last steps of a search land on either side of the threshold by numerical noise of about
 2 mV. The ceiling is therefore kept at 100 ps, which the finer steps did not improve, and the
 0.5 mV criterion is not met for the searches. The ramp, loop, power and equalize decks were
-not rerun at 25 ps, because each rerun takes one to three hours. Both stand in
+not rerun whole at 25 ps, because each rerun takes one to three hours, but the probe of the
+ramp deck in the table shows that 100 ps is too coarse for them. Both stand in
 `signoff/pending`.
 
 ## Crossed corners
