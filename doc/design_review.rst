@@ -81,8 +81,10 @@ not built yet and stands in ``signoff/pending``.
        depend on the conversions before, because the StrongARM's regeneration escapes the
        truncation-error control. A 500 ps ramp gave a bubble every fourth conversion.
      - high
-     - Every transient bench states a 100 ps ceiling, and a rerun with a quarter of it is kept
-       in ``doc/design_notes.md``.
+     - Every transient bench states its ceiling (10 ps in the decision bench, 100 ps elsewhere),
+       and the quarter-step reruns are kept in ``doc/design_notes.md``. The decision bench
+       converges. The searches keep about 2 mV of numerical scatter at any step, and the
+       quantizer decks need about 20 ps, so both stand in ``signoff/pending``.
      - ``codes``, ``ramp`` and ``loop`` at ``ss_hot``; the quarter-step reruns of
        ``scripts/step_check.py``
    * - C2
