@@ -355,4 +355,6 @@ changes the step sequence of the simulator before CMP, and at 100 ps the StrongA
 regeneration then lands differently: the bubbles are the time-step offset of the first release
 again, in the quantizer decks. Their ceiling must come down (about 20 ps, which doubled the run
 time of that probe), and the ramp, loop, power and equalize benches must be rerun with it and
-with a quarter-step check. Until then the row stands in `signoff/pending`.
+with a quarter-step check. Because CI has no room for twice the run time, the fine step may
+have to be confined to the comparator's evaluation in each period, for example by breakpoints
+at the CMP edges, and that must be shown to converge in the same way. Until then the row stands in `signoff/pending`.
