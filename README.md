@@ -75,9 +75,11 @@ the slice layout. The model of the bank and the logic's benches are not built ye
 | Noise from .noise, stretch (1 mV) | 0.55 mV | 0.64 mV | 0.53 mV | 0.47 mV |
 | Kickback, stretch (4 mV) | 2.62 mV | 1.25 mV | 1.58 mV | 2.90 mV |
 | Closed-loop code errors (none) | 0 | 0 | 0 | 0 |
-| Equalized entropy, Gaussian (at least 2.9 bit) | not measured | | | |
+| Equalized entropy, Gaussian (at least 2.9 bit) | not yet printed (see below) | | | |
 
-Blank cells are rows that the specification judges at typical only. The rows of the model
+Blank cells are rows that the specification judges at typical only. The equalize bench ran
+last and alone in this CI run and had not printed its entropy when this README was written.
+The first release gave 2.958 bit at tt. The rows of the model
 (entropy, agreement) and of the logic (bench, reset, flow) are not built and are not in the
 table. The benches that print each figure are named in the Benches section below.
 
@@ -111,7 +113,7 @@ Python 3 with numpy and pytest, all of which this machine provides or `make` ins
 ## Quick start
 
 Two commands do all the set-up on a fresh machine. The first runs the closed loop at typical
-and prints the code histogram before and after equalization (about 0 minutes), and
+and prints the code histogram before and after equalization (about an hour), and
 the second runs the tests:
 
 ```
@@ -202,14 +204,26 @@ of the rest of their loads. Seeded inputs are in `tests/cases/`, written by
 ### CPU time
 
 The times below are the wall time of each run in the CI run of this version, on 8 cores with
-one ngspice thread a run, so each is close to its CPU time. The whole of `.ci/run` took about 90 minutes, against the 45 minutes that CI must keep to, and the runs add up to more than the 200 CPU-minutes that a 2-core machine could finish within CI's 120 minutes. Both stand in `signoff/pending` (`ci_time`).
+one ngspice thread a run. Both configurations ran side by side, so at times more runs than
+cores were active, and a run's wall time is then somewhat longer than its CPU time.
+
+In this CI run the equalize bench started after 30 minutes and then ran alone for about an
+hour, so `.ci/run` takes about 95 minutes, against the 45 minutes that CI must keep to. Its runs
+add up to about 360 minutes, against the 200 CPU-minutes that a 2-core machine could finish
+within CI's 120 minutes. Both stand in `signoff/pending` (`ci_time`). The ramp and the
+20 mismatch samples of the codes search are the largest parts.
 
 | Bench | Runs | Minutes, all runs |
 |---|---|---|
-| budget | 4 | 20 |
+| ramp | 4 | 110 |
+| codes | 24 | 103 |
+| loop | 4 | 50 |
+| equalize | 1 | about 65, estimated from its rate, still running |
+| budget | 4 | 21 |
+| offset | 30 | 7 |
 | power | 1 | 5 |
-| decision | 4 | 2 |
-| all benches | 9 | 27 |
+| decision | 4 | 3 |
+| all benches | 72 | about 363 |
 
 ### Closed loop
 
@@ -250,7 +264,9 @@ not, and 2 when a file is missing, a run fails or a figure does not parse. A mov
 step (0.625 mV) already exceeds 0.5 mV, so the check passes only when every bracket stays where
 it was. The decision bench's 10 ps holds. The searches do not meet the criterion at any
 ceiling: the thresholds move by up to 1.9 mV between 100, 25 and 6.25 ps and without device
-bypass, as the design notes record. The quantizer decks have no quarter-step rerun yet.
+bypass, as the design notes record. The quantizer decks have no quarter-step rerun yet, and a
+probe of the ramp deck shows that their 100 ps is too coarse: at tt it flipped slice 2 in the
+conversions where CLK_EQ rises, which a 20 ps ceiling did not.
 
 `scripts/crossed_corners.py` reruns a finished run folder at three crossings of the
 specification's ranges that the locked corners leave out. The design notes give what it
@@ -319,7 +335,7 @@ clean in the KLayout deck and in Magic's full rules, and LVS matches it with the
 |---|---|
 | tt | 0.68 |
 | ss_hot | 0.91 |
-| ss_cold | no decision (5) |
+| ss_cold | no decision, so no value |
 | ff_cold | 0.52 |
 
 At ss_cold the main array's plates have not settled when CMP rises. In the decision deck of
