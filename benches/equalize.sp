@@ -72,8 +72,8 @@ let edges = 192
 let edge = 0
 let tbreak = 11e-9
 stop when time > $&tbreak
-* 100 ps step ceiling
-tran 100p 3846n 0 100p
+* 50 ps step ceiling
+tran 50p 3846n 0 50p
 while edge < edges
   * update the thresholds from the codes captured before this edge
   shell vvp -n $ROOT/build/equalizer_replay.vvp +codes=codes.txt +raw=replay.raw > replay.log

@@ -20,8 +20,8 @@ XQ VIN VCM VREFP VREFN CLK
 .control
 set num_threads=1
 save v(VDD) v(CMSRC) v(REFPSRC) v(REFNSRC) i(VDD) i(VCMS) i(VRPS) i(VRNS)
-* 100 ps step ceiling
-tran 100p 330n 0 100p
+* 50 ps step ceiling
+tran 50p 330n 0 50p
 
 .include $ROOT/benches/lib/power_sum.control
 .endc

@@ -21,8 +21,8 @@ XQ VIN VCM VREFP VREFN CLK
 set num_threads=1
 save v(CLK) v(xq.TRACK) v(VIN) v(VCM) v(D2) v(D1) v(D0) v(VDD)
 + v(T1_0) v(T1_1) v(T1_2) v(T1_3) v(T1_4) v(T2_0) v(T2_1) v(T2_2) v(T2_3) v(T2_4) v(T3_0) v(T3_1) v(T3_2) v(T3_3) v(T3_4) v(T4_0) v(T4_1) v(T4_2) v(T4_3) v(T4_4) v(T5_0) v(T5_1) v(T5_2) v(T5_3) v(T5_4) v(T6_0) v(T6_1) v(T6_2) v(T6_3) v(T6_4) v(T7_0) v(T7_1) v(T7_2) v(T7_3) v(T7_4)
-* 100 ps step ceiling
-tran 100p 1761n 0 100p
+* 50 ps step ceiling
+tran 50p 1761n 0 50p
 .include $ROOT/benches/lib/waves.spice
 .endc
 .end

@@ -27,10 +27,10 @@ XSN VCMS TOPN TRACK TRACKB VDD VSS sample_switch
 XAP TOPP VCM VREFP VREFN DAC BL0 BL1 BL2 BL3 BL4 VDD VSS threshold_array
 
 * dummy array, held at VCM
-* Its DAC input is tied low, so its plates stay at VCM and only its top plate samples.
-* Switching it in the net-zero pattern of code 16 doubled the reference charge and cost
-* about 0.6 mW in seven slices, for no gain in the decision at code 16.
-XAN TOPN VCM VREFP VREFN VSS VSS VSS VSS VSS VDD VDD VSS threshold_array
+* Only its top plate samples. Switching it in the net-zero pattern of code 16 doubled the
+* reference charge and cost about 0.6 mW in seven slices, for no gain in the decision at
+* code 16.
+XAN TOPN VCM VDD VSS dummy_array
 
 * comparator and latch
 XCMP TOPP TOPN CMP OUTP OUTN VDD VSS strongarm

@@ -218,6 +218,22 @@ bench then gave 1.42 mW net and 1.50 mW with absorbed power counted as zero (sch
 Holding the dummy gave no offset at code 16: the decision bench still passes at all four
 corners, within 40 ps of the same time for both polarities.
 
+## Dummy array without drivers
+
+The held dummy array kept a full copy of the main array's code buffers, group drivers,
+shared switches and clamps, 51 devices a slice with their inputs tied. None of them moves,
+yet they took more than half of the simulator's load time: a 60 ns run of the quantizer at
+tt spent 32.3 s loading the matrix with them and 13.4 s without them, for the same number
+of iterations (ngspice `rusage`). The dummy array is now its 32 units with one always-on
+low-threshold transmission gate from the bottom plates to VCM, as wide as the main array's
+common-mode switches together (n 25.5 um, p 17 um). With the bottom plates strapped to VCM
+directly, the top plate kept 2.2 mV more of the sampling kick than the main array's, and
+the decision bench decided low at 5 mV overdrive at tt. With the gate, TOPN lies within
+0.2 mV of its value with the full dummy at CMP, and the decision bench passes at every corner
+(0.34, 0.46, 0.48 and 0.27 ns at tt, ss_hot, ss_cold and ff_cold, schematic,
+`signoff sim signoff/kilhist.toml decision`). The codes search at tt now takes 2.0 minutes in
+place of 4.3.
+
 ## Step convergence
 
 A ceiling holds only if a rerun with a quarter of it moves no threshold by more than 0.5 mV
