@@ -8,8 +8,9 @@ occurs about equally often whatever the shape of the column voltage distribution
 
 Each of the seven slices samples the column onto a 5-bit binary MIM threshold array, moves the
 bottom plates to the references to subtract its programmed threshold, and decides with a
-StrongARM and a NAND latch. A matched dummy array, held at VCM, samples the common mode for the
-other comparator input through a replica of the column buffer. A binary-search mux tree
+StrongARM and a NAND latch. A matched dummy array, 32 units whose bottom plates an always-on
+gate holds at VCM, samples the common mode for the other comparator input through a replica of
+the column buffer. A binary-search mux tree
 encodes the seven decisions, and the equalization logic, clocked every fourth conversion,
 writes the 35 threshold bits back.
 
@@ -25,7 +26,7 @@ writes the 35 threshold bits back.
  +------------------------------------------------+
  | slice 1..7                                     |
  |  VIN  --> sample_switch --> threshold_array (code Tk) ---+--> strongarm --> sr_latch --> Qk
- |  VCMS --> sample_switch --> threshold_array (held at VCM)+
+ |  VCMS --> sample_switch --> dummy_array (held at VCM) ----+
  +------------------------+-----------------------+
                           | Q1..Q7
                     +-----+-----+
