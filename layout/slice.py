@@ -78,7 +78,7 @@ PIN = {"met1": (68, 16), "met2": (69, 16), "met4": (71, 16)}
 
 PORTS = "VIN VCM VCMS VREFP VREFN TRACK TRACKB DAC CMP B0 B1 B2 B3 B4 Q QB VDD VSS".split()
 
-# Grid of vertical met2 wires (nm): n row on even slots, p row and matrix on odd ones
+# Grid of vertical met2 wires (nm): n rows on even slots, p rows and the matrix on odd ones
 SLOT = 800
 TRACK = 400
 
@@ -204,8 +204,13 @@ def device_height(dev, widest):
     return width + 1380
 
 
+def cell_widths(levels, widest, min_slots):
+    return [[SLOT * math.ceil(max(diff_width(dev, widest) + 2 * (400 if dev["lvt"] else 160),
+                                  min_slots * SLOT) / SLOT) for dev, _ in level] for level in levels]
+
+
 class Row:
-    """Devices side by side; flip puts the rail on top (p row)."""
+    """Devices side by side; flip puts the rail on top."""
 
     def __init__(self, lay, kind, base, flip, x0, grid_offset, height, widest, min_slots=3):
         self.lay, self.kind, self.base, self.flip = lay, kind, base, flip
@@ -219,6 +224,7 @@ class Row:
         self.height = height
         self.segments = []
         self.mirrored = []
+        self.reserved = {}
 
     def y(self, local):
         return self.base - local if self.flip else self.base + local
@@ -243,13 +249,17 @@ class Row:
         self.ties.append(slot)
         self.x = slot + 400
 
+    def reserve(self, net):
+        """One free slot through the row, for a wire that crosses it."""
+        self.x = self.next_slot(self.x + SLOT // 2) - SLOT // 2
+        self.reserved[net] = self.x + SLOT // 2
+        self.x += SLOT
+
     def next_slot(self, x):
         return self.grid_offset + math.ceil((x - self.grid_offset) / SLOT) * SLOT
 
     def widths(self, levels, min_slots=None):
-        min_slots = min_slots or self.min_slots
-        return [[SLOT * math.ceil(max(diff_width(dev, self.widest) + 2 * (400 if dev["lvt"] else 160),
-                                      min_slots * SLOT) / SLOT) for dev, _ in level] for level in levels]
+        return cell_widths(levels, self.widest, min_slots or self.min_slots)
 
     def column(self, levels, min_slots=None):
         """levels: lists of (device, mirror) side by side, from the rail towards the channel."""
@@ -294,15 +304,12 @@ class Row:
         self.ybox("poly", bar0, origin, bar1, origin + 330)
         self.ybox("npc", bar0 - 100, origin - 100, bar1 + 100, origin + 430)
         self.ybox("li", bar0, origin, bar1, origin + 330)
-        x = bar0 + 50
-        while x + 170 <= bar1 - 50:
-            self.ybox("licon", x, origin + 80, x + 170, origin + 250)
-            x += 340
-        x = bar0 + 50
-        while x + 170 <= bar1 - 50:
-            self.ybox("mcon", x, origin + 80, x + 170, origin + 250)
-            gate_end = x + 230
-            x += 360
+        for layer, step in (("licon", 340), ("mcon", 360)):
+            contacts = (bar1 - bar0 - 270) // step + 1
+            x = snap((bar0 + bar1 - 170 - (contacts - 1) * step) / 2)
+            for index in range(contacts):
+                self.ybox(layer, x + index * step, origin + 80, x + index * step + 170, origin + 250)
+        gate_start, gate_end = x - 60, x + (contacts - 1) * step + 230
         drain_bar = (dy0 + width + 150, dy0 + width + 440)
 
         # contact the sources and drains
@@ -312,6 +319,9 @@ class Row:
         mcons = (width - 290) // 360 + 1
         mspan = 170 + (mcons - 1) * 360
         my0 = dy0 + snap((width - mspan) / 2)
+        # A mirrored device with an odd finger count has its drain strips where the source
+        # strips would be, so that it is the mirror image of its twin.
+        source = 1 if mirror and count % 2 else 0
         for column in range(count + 1):
             cx = dx0 + 40 + column * pitch
             for index in range(licons):
@@ -321,7 +331,7 @@ class Row:
             for index in range(mcons):
                 y = my0 + index * 360
                 self.ybox("mcon", cx, y, cx + 170, y + 170)
-            if column % 2 == 0:
+            if column % 2 == source:
                 self.ybox("met1", cx - 30, origin + SOURCE_BAR[0], cx + 200, my0 + mspan + 60)
             else:
                 self.ybox("met1", cx - 30, my0 - 60, cx + 200, drain_bar[1])
@@ -330,10 +340,11 @@ class Row:
         # contacts and its chosen slot need.
         cell_range = (x0 + 70, x0 + cell - 70)
         strips = [dx0 + 40 + column * pitch for column in range(count + 1)]
+        sources, drains = strips[source::2], strips[1 - source::2]
         cores = {
-            "g": ((bar0 - 10, gate_end), (origin + GATE_BAR[0], origin + GATE_BAR[1])),
-            "s": ((strips[0] - 30, strips[-1 - (count % 2)] + 200), (origin + SOURCE_BAR[0], origin + SOURCE_BAR[1])),
-            "d": ((strips[1] - 30, strips[-1 - (1 - count % 2)] + 200), drain_bar),
+            "g": ((gate_start, gate_end), (origin + GATE_BAR[0], origin + GATE_BAR[1])),
+            "s": ((sources[0] - 30, sources[-1] + 200), (origin + SOURCE_BAR[0], origin + SOURCE_BAR[1])),
+            "d": ((drains[0] - 30, drains[-1] + 200), drain_bar),
         }
         for terminal, (core, (y0, y1)) in cores.items():
             ys = sorted((self.y(y0), self.y(y1)))
@@ -349,11 +360,11 @@ class Row:
             self.ybox("tap", x0 + 100, 60, x1 - 100, 420)
             self.ybox(tap_implant, x0 - 25, -65, x1 + 25, 545)
             self.ybox(device_implant, x0, 1455, x1, top)
-            self.ybox("li", x0 + 100, 65, x1 - 100, 395)
+            self.ybox("li", x0 + 100, 75, x1 - 100, 405)
             x = x0 + 220
             while x + 170 <= x1 - 220:
-                self.ybox("licon", x, 145, x + 170, 315)
-                self.ybox("mcon", x, 145, x + 170, 315)
+                self.ybox("licon", x, 155, x + 170, 325)
+                self.ybox("mcon", x, 155, x + 170, 325)
                 x += 400
             if self.kind == "p":
                 self.ybox("nwell", x0 - 300, -300, x1 + 300, top + 300)
@@ -430,19 +441,21 @@ class Wires:
                 return
         raise SystemExit("no free slot for %s at x=%d y=%d" % (pin[0], pin[1][0], pin[2]))
 
-    def pair(self, row, left, right, axis, rail_net):
-        """Slots for a pin and its mirror image about the axis."""
+    def pair(self, row, left, right, axis, rail_net, other=None):
+        """Slots for a pin and its mirror image about the axis, which goes to the other
+        channel if one is given."""
+        other = other or self
         right_slots = self.slots(row, right)
         for x in self.slots(row, left):
             mirror = 2 * axis - x
             if mirror not in right_slots or not self.free(x, *self.span(row, left, rail_net), left[0]):
                 continue
             self.claim(x, *self.span(row, left, rail_net), left[0])
-            fits = self.free(mirror, *self.span(row, right, rail_net), right[0])
+            fits = other.free(mirror, *other.span(row, right, rail_net), right[0])
             self.used[x].pop()
             if fits:
                 self.commit(row, left, x, rail_net)
-                self.commit(row, right, mirror, rail_net)
+                other.commit(row, right, mirror, rail_net)
                 return
         raise SystemExit("no mirrored slots for %s at x=%d y=%d" % (left[0], left[1][0], left[2]))
 
@@ -457,10 +470,13 @@ class Wires:
             self.lay.box("met1", x0 - 160, y - 130, x1 + 160, y + 130)
 
 
-# Common-centroid matrix: 8 x 8 units of both arrays in alternate columns, dummy ring around
+# Common-centroid matrix: 8 x 8 units of both arrays in alternate columns, dummy ring around.
+# The bottom plates leave the matrix downwards to the drivers below it, and the top plates
+# upwards to the front end above it.
 UNIT = 1800
 COLUMN_PITCH = 7 * SLOT
-ROW_PITCH = 3800
+# the least row pitch that keeps neighbouring bottom plates 1.2 um apart (capm.2b)
+ROW_PITCH = 3400
 MAIN_COLUMNS = (1, 3, 6, 8)
 DUMMY_COLUMNS = (2, 4, 5, 7)
 
@@ -476,6 +492,11 @@ PATTERN = [
     "4334",
     "4444",
 ]
+
+# Slot of each group's wire in its column. Slot 1 holds the unit tabs, slot 3 lies under the
+# top-plate strap and is left empty, and slots 2 and 4 run under the unit plates. Bit 4
+# moves against every other group at mid-scale, so it keeps slot 0, away from them.
+GROUP_SLOTS = {"4": 0, "3": 5, "2": 2, "1": 4, "0": 6, "T": 6}
 
 
 def check_pattern():
@@ -493,7 +514,7 @@ def unit_nets(column, row):
     """(array prefix, bottom net) of a unit, or None for a dummy."""
     if column in (0, 9) or row in (0, 9):
         return None
-    # mirror the pattern for the dummy array, whose devices lie on the other side
+    # mirror the pattern for the dummy array
     if column in MAIN_COLUMNS:
         bit = PATTERN[row - 1][MAIN_COLUMNS.index(column)]
         prefix = "XAP."
@@ -503,53 +524,55 @@ def unit_nets(column, row):
     return prefix, prefix + ("BOTT" if bit == "T" else "BOT" + bit)
 
 
+# The top bit-4 unit of each inner column joins the bit-4 wire of the outer column of its own
+# array at this offset from its tab, above it for the main array and below for the dummy one,
+# so that bit 4 runs up the inner columns no further than row 1.
+CROSSINGS = {3: (1, 500), 6: (8, 500), 4: (2, -500), 5: (7, -500)}
+
+
 def column_slots(column):
-    """Slot index of each bottom net in a column; slot 3 lies under the top-plate strap."""
-    nets = []
-    for row in range(10):
-        unit = unit_nets(column, row)
-        net = unit[1] if unit else "VSS"
-        if net not in nets:
-            nets.append(net)
-    # Keep bit 4 between VSS and the smallest group, or an empty slot. At mid-scale it moves
-    # against every other group, so a neighbour doubles its coupling; the shield vias need
-    # VSS on slot 0.
-    slots = {"VSS": 0}
-    others = [2, 4, 5, 6]
-    for net in sorted(nets, key=lambda n: "3210T".find(n[-1])):
-        if net != "VSS":
-            slots[net] = 1 if net.endswith("BOT4") else others.pop()
-    return slots
+    """Slot of each bottom-plate wire of a column; the ring columns carry VSS on slot 0."""
+    if column in (0, 9):
+        return {"VSS": 0}
+    nets = {unit_nets(column, row)[1] for row in range(1, 9)}
+    return {net: GROUP_SLOTS[net[-1]] for net in nets}
 
 
-def draw_matrix(lay, wires, front, x0, y0, bus_y):
-    """Units, their bottom-plate wires down to the channel and the two top-plate buses."""
-    top_bus = {"TOPN": (bus_y + 2400, bus_y + 3000), "TOPP": (bus_y, bus_y + 600)}
-    strap_x = {}
+def draw_matrix(lay, lanes, x0, y0, rail_y):
+    """Units and their bottom-plate wires, each down to its lane below the matrix. The ring
+    is tied to VSS along rows 0 and 9 and down its outer columns to the rail at rail_y."""
+    reach = {}
+    runs = []
     for column in range(10):
         cx = x0 + column * COLUMN_PITCH
         slots = column_slots(column)
-        lowest = {}
+        highest = {}
         for row in range(10):
-            ry = y0 + row * ROW_PITCH
-            ux, uy = cx + 1900, ry + 1000
+            ux, uy = cx + 1900, y0 + row * ROW_PITCH + 1000
             unit = unit_nets(column, row)
             net = unit[1] if unit else "VSS"
 
-            # draw the capm on its met3 plate, with a tab below for the bottom contact
+            # draw the capm on its met3 plate, with a tab on slot 1 for the bottom contact
             lay.box("capm", ux, uy, ux + UNIT, uy + UNIT)
             lay.box("met3", ux - 140, uy - 140, ux + UNIT + 140, uy + UNIT + 140)
-            # Keep the via2 cut 0.2 um from the capm, because Magic sees it with its landing.
-            centre = cx + 2800
-            tab = uy - 300
-            lay.box("met3", centre - 185, tab - 185, centre + 185, uy - 140)
-            lay.square("via2", centre, tab, 200)
-            lay.box("met2", centre - 185, tab - 185, centre + 185, tab + 185)
-            wires.via1(centre, tab)
-            slot_x = cx + 400 + slots[net] * SLOT
-            lay.box("met1", min(centre, slot_x) - 160, tab - 130, max(centre, slot_x) + 160, tab + 130)
-            wires.via1(slot_x, tab)
-            lowest[net] = max(lowest.get(net, 0), tab)
+            tab_x, tab = cx + 400 + SLOT, uy + UNIT // 2
+            lay.box("met3", tab_x - 185, tab - 185, ux - 140, tab + 185)
+            lay.square("via2", tab_x, tab, 200)
+            lay.box("met2", tab_x - 185, tab - 185, tab_x + 185, tab + 185)
+            lanes.via1(tab_x, tab)
+            if row == 8 and column in CROSSINGS:
+                outer, offset = CROSSINGS[column]
+                slot_x = x0 + outer * COLUMN_PITCH + 400 + GROUP_SLOTS["4"] * SLOT
+                y = tab + offset
+                lay.box("met1", tab_x - 160, min(tab, y) - 130, tab_x + 160, max(tab, y) + 130)
+                lay.box("met1", min(tab_x, slot_x) - 160, y - 130, max(tab_x, slot_x) + 160, y + 130)
+                lanes.via1(slot_x, y)
+                reach[outer] = y
+            elif net in slots:
+                slot_x = cx + 400 + slots[net] * SLOT
+                lay.box("met1", min(tab_x, slot_x) - 160, tab - 130, max(tab_x, slot_x) + 160, tab + 130)
+                lanes.via1(slot_x, tab)
+                highest[net] = max(highest.get(net, tab), tab)
 
             # contact the top plate with via3, or short a dummy to its own bottom plate
             if unit:
@@ -564,64 +587,76 @@ def draw_matrix(lay, wires, front, x0, y0, bus_y):
                 lay.square("via3", ux - 240, uy + 750, 200)
                 lay.box("met4", ux - 405, uy, ux + 425, uy + UNIT)
 
-        # run the bottom-plate wires of the column down to their lanes
-        for net, slot in slots.items():
-            x = cx + 400 + slot * SLOT
-            wires.claim(x, wires.track_y[net], lowest[net], net)
-            wires.lay.box("met2", x - 130, wires.track_y[net] - 160, x + 130, lowest[net] + 160)
-            wires.via1(x, wires.track_y[net])
-            wires.reach(net, x)
+        runs += [(column, cx + 400 + slot * SLOT, net, highest[net]) for net, slot in slots.items()]
 
-        # run the top-plate strap down the column centre
-        if 1 <= column <= 8:
-            net = "TOPP" if column in MAIN_COLUMNS else "TOPN"
-            x = cx + 2800
-            strap_x.setdefault(net, []).append(x)
-            strap_top = y0 + 8 * ROW_PITCH + 1000 + UNIT
-            if net == "TOPN":
-                lay.box("met4", x - 150, top_bus["TOPN"][0], x + 150, strap_top)
-            else:
-                # cross the TOPN bus on metal 3
-                upper, lower = top_bus["TOPN"][1] + 500, top_bus["TOPN"][0] - 500
-                lay.box("met4", x - 150, upper - 200, x + 150, strap_top)
-                lay.box("met4", x - 200, upper - 200, x + 200, upper + 200)
-                lay.square("via3", x, upper, 200)
-                lay.box("met3", x - 200, lower - 200, x + 200, upper + 200)
-                lay.square("via3", x, lower, 200)
-                lay.box("met4", x - 200, lower - 200, x + 200, lower + 200)
-                lay.box("met4", x - 150, top_bus["TOPP"][0], x + 150, lower)
+    # run the columns' wires down to their lanes, and the ring's down to the rail
+    for column, x, net, top in runs:
+        if net.endswith("BOT4"):
+            top = max(top, reach.get(column, top))
+        bottom = rail_y if net == "VSS" else lanes.track_y[net]
+        lanes.claim(x, bottom, top, net)
+        lay.box("met2", x - 130, bottom - 160, x + 130, top + 160)
+        lanes.via1(x, bottom)
+        if net != "VSS":
+            lanes.reach(net, x)
 
-    # shield the buses on metal 3: a strip under the lower bus and pieces under the upper
-    # bus, open around the jumpers, tied to the supply wire of every column
-    right = x0 + 10 * COLUMN_PITCH
-    jumpers = [x0 + column * COLUMN_PITCH + 2800 for column in MAIN_COLUMNS]
-    edges = [x0] + [x for jumper in jumpers for x in (jumper - 500, jumper + 500)] + [right]
-    strips = [(x0, right + 2000, top_bus["TOPP"][0] - 500, top_bus["TOPP"][0] + 200)]
-    strips += [(start, end, top_bus["TOPN"][0] - 100, top_bus["TOPN"][1] + 100)
-               for start, end in zip(edges[::2], edges[1::2])]
-    for start, end, y_lo, y_hi in strips:
-        lay.box("met3", start, y_lo, end, y_hi)
-        for column in range(10):
-            x = x0 + column * COLUMN_PITCH + 400
-            if start + 200 < x < end - 200:
-                yc = (y_lo + y_hi) // 2
-                lay.square("via2", x, yc, 200)
-                lay.box("met2", x - 140, yc - 185, x + 140, yc + 185)
+    # tie the ring units of rows 0 and 9 along their tabs
+    for row in (0, 9):
+        y = y0 + row * ROW_PITCH + 1000 + UNIT // 2
+        lay.box("met1", x0 + 400 - 160, y - 130, x0 + 9 * COLUMN_PITCH + 400 + 160, y + 130)
 
-    # draw the buses, and the risers beside the matrix up to the front-end lanes
-    for net, offset in (("TOPN", 600), ("TOPP", 1600)):
-        x = right + offset
-        y_lo, y_hi = top_bus[net]
-        lay.box("met4", min(strap_x[net]) - 150, y_lo, x + 200, y_hi)
-        track = front.track_y[net]
-        lay.box("met4", x - 200, y_lo, x + 200, track + 1000)
-        lay.square("via3", x, track + 800, 200)
-        lay.box("met3", x - 190, track + 215, x + 190, track + 990)
-        lay.square("via2", x, track + 400, 200)
-        lay.box("met2", x - 140, track - 160, x + 140, track + 585)
-        front.via1(x, track)
-        front.reach(net, x)
-        lay.label("met4", net, x, (y_lo + y_hi) // 2)
+    # Run a VSS strap on metal 4 between columns 4 and 5, tied to the ring at both ends. The
+    # main array's outer columns face the ring, and the strap gives the dummy array's two
+    # inner columns the same, so that both top plates see VSS on two column sides.
+    x = x0 + 5 * COLUMN_PITCH
+    ring_x = x + 1900 - 405
+    for row in (0, 9):
+        uy = y0 + row * ROW_PITCH + 1000
+        lay.box("met4", x - 150, uy, ring_x + 100, uy + UNIT)
+    lay.box("met4", x - 150, y0 + 1000, x + 150, y0 + 9 * ROW_PITCH + 1000 + UNIT)
+
+
+def jumper(lay, x, low, high):
+    """Metal-3 crossing for a metal-4 wire at x under a metal-4 bus from low to high."""
+    for y in (low - 500, high + 500):
+        lay.square("via3", x, y, 200)
+        lay.box("met4", x - 200, y - 200, x + 200, y + 200)
+    lay.box("met3", x - 200, low - 700, x + 200, high + 700)
+
+
+def draw_top_plates(lay, x0, y0, bus_y, risers, top_y):
+    """Straps up the columns to a bus for each plate above the matrix, and a riser from each
+    bus at risers[net] up to top_y. TOPP's bus lies lower and spans the whole matrix, TOPN's
+    bus spans its own columns, and the TOPN straps and the TOPP riser cross the other bus on
+    metal 3. With the VSS strap between columns 4 and 5, this keeps the loads of the two
+    plates equal."""
+    buses = {"TOPP": (bus_y, bus_y + 600), "TOPN": (bus_y + 1800, bus_y + 2400)}
+    straps = {"TOPP": [], "TOPN": []}
+    for column in range(1, 9):
+        straps["TOPP" if column in MAIN_COLUMNS else "TOPN"].append(x0 + column * COLUMN_PITCH + 2800)
+    spans = {net: (min(xs + [risers[net]]) - 150, max(xs + [risers[net]]) + 150) for net, xs in straps.items()}
+    bottom = y0 + ROW_PITCH + 1000
+
+    # draw the straps and the buses
+    low, high = buses["TOPP"]
+    for x in straps["TOPP"]:
+        lay.box("met4", x - 150, bottom, x + 150, high)
+    for x in straps["TOPN"]:
+        jumper(lay, x, low, high)
+        lay.box("met4", x - 150, bottom, x + 150, low - 500)
+        lay.box("met4", x - 150, high + 500, x + 150, buses["TOPN"][1])
+    for net, (y_low, y_high) in buses.items():
+        lay.box("met4", spans[net][0], y_low, spans[net][1], y_high)
+        lay.label("met4", net, risers[net], (y_low + y_high) // 2)
+
+    # draw the risers, TOPP's crossing the TOPN bus
+    x = risers["TOPN"]
+    lay.box("met4", x - 200, buses["TOPN"][0], x + 200, top_y + 185)
+    x = risers["TOPP"]
+    low, high = buses["TOPN"]
+    jumper(lay, x, low, high)
+    lay.box("met4", x - 200, buses["TOPP"][0], x + 200, low - 500)
+    lay.box("met4", x - 200, high + 500, x + 200, top_y + 185)
 
 
 # StrongARM, drawn about its own axis with explicit wires. Every strip of diffusion has its
@@ -693,18 +728,19 @@ def supply_rail(lay, kind, x0, x1, y):
     lay.box("met1", x0, y, x1, y + 480)
     lay.box("tap", x0 + 100, y + 60, x1 - 100, y + 420)
     lay.box("psdm" if kind == "n" else "nsdm", x0 - 25, y - 65, x1 + 25, y + 545)
-    lay.box("li", x0 + 100, y + 65, x1 - 100, y + 395)
+    lay.box("li", x0 + 100, y + 75, x1 - 100, y + 405)
     x = x0 + 220
     while x + 170 <= x1 - 220:
-        lay.box("licon", x, y + 145, x + 170, y + 315)
-        lay.box("mcon", x, y + 145, x + 170, y + 315)
+        lay.box("licon", x, y + 155, x + 170, y + 325)
+        lay.box("mcon", x, y + 155, x + 170, y + 325)
         x += 400
 
 
-def draw_strongarm(lay, axis, base, lanes):
-    """The comparator between axis - HALF_WIDTH and axis + HALF_WIDTH, its VSS rail at base;
-    lanes gives the y of the top-plate wires that come in from the left. Returns the y of
-    its VDD rail centre and of the two output wires, which leave to the right."""
+def draw_strongarm(lay, axis, base, top_y, entry):
+    """The comparator between axis - HALF_WIDTH and axis + HALF_WIDTH, its VSS rail at base.
+    TOPP comes in on metal 4 from the left and TOPN from the right, both at top_y from entry
+    off the axis. Returns the top of its VDD rail and the y of the latch inputs, which leave
+    on metal 2 to HALF_WIDTH + SLOT // 2 on their own sides."""
     sizes = SIZES["strongarm"]
     width = {name: snap(nm(w)) for name, (w, _) in sizes.items()}
     length = {name: nm(l) for name, (_, l) in sizes.items()}
@@ -765,7 +801,7 @@ def draw_strongarm(lay, axis, base, lanes):
     lay.box("met3", x(-COLUMN // 2), inn_y - 150, x(INPUT_X + 150), inn_y + 150)
 
     # cross the quad drains on metal 2, XP lower, to the outer lines
-    cross = {"XP": (upper_y + pair_w // 4, COLUMN, -2 * COLUMN), "XN": (upper_y + 3 * pair_w // 4, -COLUMN, 2 * COLUMN)}
+    cross = {"XP": (upper_y + snap(pair_w / 4), COLUMN, -2 * COLUMN), "XN": (upper_y + snap(3 * pair_w / 4), -COLUMN, 2 * COLUMN)}
     for y, start, end in cross.values():
         via1(lay, x(start), y)
         via1(lay, x(end), y)
@@ -841,14 +877,13 @@ def draw_strongarm(lay, axis, base, lanes):
         lay.box("met3", x(side * CLOCK_X - 150), tail_bar, x(side * CLOCK_X + 150), bar_y)
     lay.label("met2", "CMP", x(0), tail_bar)
 
-    # run the input lines up both sides, and bring the top plates in on metal 4 to them;
-    # both top-plate wires cross to the far line, so that each sees the other line once
-    for side, top in ((-1, inp_y), (1, inn_y)):
-        lay.box("met3", x(side * INPUT_X - 150), pad_y, x(side * INPUT_X + 150), top)
-    for net, side in (("TOPP", -1), ("TOPN", 1)):
-        y = lanes[net]
-        via3(lay, x(side * INPUT_X), y)
-        lay.box("met4", x(-HALF_WIDTH), y - 150, x(INPUT_X + 185), y + 150)
+    # run the input lines up both sides, and bring each top plate in on metal 4 from its side
+    for side in (-1, 1):
+        lay.box("met3", x(side * INPUT_X - 150), pad_y, x(side * INPUT_X + 150), inp_y)
+    for side in (-1, 1):
+        via3(lay, x(side * INPUT_X), top_y)
+        low, high = sorted([side * (INPUT_X - 185), side * (entry + 185)])
+        lay.box("met4", x(low), top_y - 150, x(high), top_y + 150)
 
     # draw the latch input inverters on the outer sides, OUTN to SBI left and OUTP to RBI right
     input_y = cross_y + cross_w + 620
@@ -871,46 +906,189 @@ def draw_strongarm(lay, axis, base, lanes):
                 cross_y + cross_w + 125)
         lay.box("psdm", x(columns[0] - 250), load_y - 125, x(columns[1] + 250), load_y + inverter_p + 125)
 
-    # bring SBI and RBI out to the right on metal 2, both across the whole block
-    exits = {"XSR.SBI": load_y + load_w // 4, "XSR.RBI": load_y + 3 * load_w // 4}
-    for net, side in (("XSR.SBI", -1), ("XSR.RBI", 1)):
-        y = exits[net]
-        via1(lay, x(side * LATCH_X), y)
-        lay.box("met2", x(-LATCH_X - 130), y - 130, x(HALF_WIDTH), y + 130)
-    return rail_y + 240, exits
+    # bring SBI out to the left and RBI to the right on metal 2
+    exit_y = load_y + inverter_p // 2
+    for side in (-1, 1):
+        via1(lay, x(side * LATCH_X), exit_y)
+        low, high = sorted([side * (LATCH_X - 130), side * (HALF_WIDTH + SLOT // 2 + 130)])
+        lay.box("met2", x(low), exit_y - 130, x(high), exit_y + 130)
+    return rail_y + 480, exit_y
 
 
-def array_order(prefix, kind, reverse=False):
-    """Devices of one array, the smallest groups last; reversed for the array right of the matrix."""
-    if kind == "p":
-        names = ["XMD1", "XMD3", "XMRP", "XMCPR"]
-        for bit in "43210":
-            names += ["XMBI%sP" % bit, "XMBO%sP" % bit, "XMP" + bit, "XMCP" + bit]
-        names += ["XMPT", "XMCPT"]
+def entry(name, mos):
+    """Levels of (device, mirror) of a placement entry: NAME, ~NAME (mirrored), A+B side by
+    side, A/B stacked from the rail, and @N for the fewest slots of each device."""
+    name, _, slots = name.partition("@")
+    levels = [[(mos[part.lstrip("~")], part.startswith("~")) for part in level.split("+")]
+              for level in name.split("/")]
+    return levels, int(slots) if slots else None
+
+
+def is_device(name):
+    return name != "TIE" and not name.startswith(("GAP", "SLOT:", "*"))
+
+
+def place(row, names, mos):
+    for name in names:
+        if name == "TIE":
+            row.tie()
+        elif name.startswith("GAP"):
+            row.gap(int(name[3:]))
+        elif name.startswith("SLOT:"):
+            row.reserve(name[5:])
+        else:
+            row.column(*entry(name, mos))
+
+
+def devices_of(names, mos):
+    return [dev for name in names if is_device(name) for level in entry(name, mos)[0] for dev, _ in level]
+
+
+def row_height(names, mos, widest):
+    height = 0
+    for name in names:
+        if not is_device(name):
+            continue
+        levels, _ = entry(name, mos)
+        stack = sum(max(device_height(dev, widest) for dev, _ in level) + 150 for level in levels) - 150
+        height = max(height, stack)
+    return height
+
+
+def pin_nets(names, mos, rail):
+    return [net for dev in devices_of(names, mos) for net in (dev["g"], dev["s"], dev["d"]) if net != rail]
+
+
+def place_pairs(rows, pairs, mos):
+    """Both rows entry by entry, each pair of entries from the same x."""
+    for names in pairs:
+        start = max(row.x for row in rows)
+        for row, part in zip(rows, names):
+            row.gap(start - row.x)
+            place(row, part, mos)
+
+
+def place_mirrored(row, names, axis, mos, split=False):
+    """A row about the axis, which lies in the middle of its *GAP entry, with the entries
+    right of it wired as mirror images of those on the left; split leaves the gap out of
+    the row's rails."""
+    middle = next(i for i, name in enumerate(names) if name.startswith("*"))
+    half = int(names[middle][4:]) // 2
+    left = sum(max(map(sum, row.widths(*entry(name, mos)))) for name in names[:middle])
+    start = axis - half - left
+    if row.next_slot(start + SLOT // 2) - SLOT // 2 != start:
+        raise SystemExit("a row is off the slot grid about its axis; change its axis gap")
+    row.x = row.x0 = start
+    first = len(row.pins)
+    place(row, names[:middle], mos)
+    if split:
+        row.start_segment(axis + half)
     else:
-        names = ["XMD2", "XMD4", "XMRN", "XMCNR"]
-        for bit in "43210":
-            names += ["XMBI%sN" % bit, "XMBO%sN" % bit, "XMN" + bit, "XMC" + bit]
-        names += ["XMCT"]
-    return [prefix + name for name in (names[::-1] if reverse else names)]
+        row.gap(axis + half - row.x)
+    place(row, names[middle + 1:], mos)
+    row.close()
+    row.mirrored.append((axis, first, len(row.pins)))
 
 
-# Front end above the dummy array's p devices: the two sample switches, the StrongARM with
-# the latch's input inverters, and the rest of the latch. The switches are mirror images
-# about their axis (*), which keeps the coupling into both top plates equal.
-SWITCHES = (["XSP.XMN1", "XSP.XMN2", "*GAP800", "~XSN.XMN2", "~XSN.XMN1"],
-            ["XSP.XMP1", "XSP.XMP2", "*GAP0", "~XSN.XMP2", "~XSN.XMP1"])
-LATCH = (["XSR.XMB4", "XSR.XMB8", "XSR.XMN1", "XSR.XMN2", "XSR.XMN3", "XSR.XMN4"],
-         ["XSR.XMB3", "XSR.XMB7", "XSR.XMP1", "XSR.XMP2", "XSR.XMP3", "XSR.XMP4"])
-FRONT_N = [name.lstrip("*") for names in (SWITCHES[0], LATCH[0]) for name in names]
-FRONT_P = [name.lstrip("*") for names in (SWITCHES[1], LATCH[1]) for name in names]
+def route(row, rail, channel, right=None, axis=None):
+    """Pins of a row to their lanes or its rail, mirror pairs first; with right given, pins
+    right of the axis go to that channel."""
+    pick = (lambda pin: right if right and pin[1][0] > axis else channel)
+    paired = set()
+    for centre, first, last in row.mirrored:
+        section = row.pins[first:last]
+        for index, left in enumerate(section):
+            if left[3]:
+                continue
+            cell = (2 * centre - left[1][1], 2 * centre - left[1][0])
+            match = next(i for i, pin in enumerate(section)
+                         if pin[3] and pin[1] == cell and pin[5] == left[5] and pin[6] == left[6])
+            pick(left).pair(row, left, section[match], centre, rail, pick(section[match]))
+            paired.update((first + index, first + match))
+    for index, pin in enumerate(row.pins):
+        if index not in paired:
+            pick(pin).pin(row, pin, rail)
+    rail_y = row.finish(rail)
+    for x in row.ties:
+        channel.to_track(x, rail_y, rail)
+    return rail_y
 
-# Lanes from the bottom. Switch and latch nets share lanes, as they lie on either side of
-# the StrongARM. Each top plate has a supply or VCM on both sides, and the sampling phases
-# lie far from both.
-FRONT_TRACKS = ["VSS", ["TOPP", "XSR.SBI"], ["VCMS", "XSR.RBI"], ["TOPN", "XSR.SBD"], "VDD",
-                ["VIN", "XSR.RBD"], "XSR.NS", "XSR.NR", "Q", "QB", "TRACK", "TRACKB"]
+
+# Array rows below the matrix. Each group's drivers and return switches stand together,
+# with the slot where its bottom-plate wire comes down through the n row. The main array's
+# groups sit under the matrix, with its DAC inverters beside the reference switches. Its
+# code buffers and code latches lie to the left, with the slots where the supplies and
+# phases rise to the front end, and the dummy array's devices lie to the right.
+def buffers(prefix, bits="43210"):
+    return [([prefix + "XMBI%sN" % bit, prefix + "XMBO%sN" % bit], [prefix + "XMBI%sP" % bit, prefix + "XMBO%sP" % bit])
+            for bit in bits]
+
+
+def group(prefix, bit):
+    if bit == "T":
+        return [prefix + "XMCT", "SLOT:" + prefix + "BOTT"], [prefix + "XMPT", prefix + "XMCPT"]
+    return ([prefix + "XMN" + bit, prefix + "XMC" + bit, "SLOT:%sBOT%s" % (prefix, bit)],
+            [prefix + "XMP" + bit, prefix + "XMCP" + bit])
+
+
+def references(prefix):
+    return [prefix + "XMRN", prefix + "XMCNR"], [prefix + "XMRP", prefix + "XMCPR"]
+
+
+def inverters(prefix):
+    return [prefix + "XMD2", prefix + "XMD4"], [prefix + "XMD1", prefix + "XMD3"]
+
+
+MAIN_LEFT = ([(["TIE"], ["TIE"])] + buffers("XAP.")
+             + [(["XL%dN" % bit], ["XL%dP" % bit]) for bit in (4, 3, 2, 1, 0)]
+             + [(["SLOT:VSS", "SLOT:VDD", "SLOT:TRACKB", "SLOT:TRACK", "TIE"], ["TIE"])])
+MAIN_GROUPS = [group("XAP.", "4"), group("XAP.", "3"), inverters("XAP."), references("XAP."),
+               group("XAP.", "0"), group("XAP.", "1"), group("XAP.", "2"), group("XAP.", "T")]
+DUMMY = ([group("XAN.", bit) for bit in "T210"] + [references("XAN."), inverters("XAN.")]
+         + [group("XAN.", bit) for bit in "34"] + buffers("XAN.", "01234") + [(["TIE"], ["TIE"])])
+
+# Lanes below the matrix, from the bottom: one for each bottom-plate wire. The main array's
+# lanes lie on top, so that its column wires stay short, and its bit-4 lane, which moves
+# against the others at mid-scale, has an empty lane between it and them.
+MATRIX_TRACKS = ["XAN.BOT0", "XAN.BOTT", "XAN.BOT1", "XAN.BOT2", "XAN.BOT3", "XAN.BOT4", ("XAP.BOT0", "XAP.BOTT"),
+                 "XAP.BOT1", "XAP.BOT2", "XAP.BOT3", (), "XAP.BOT4"]
+MATRIX_PITCH = 600
+
+# Lanes of the array channel from the bottom, p-row nets low and n-row nets high. Nets of
+# one array share a lane with their twin in the other. Nets that lie in the code side alone
+# share lanes with nets of the groups, so that the channel is low and the pins and wires
+# that cross it are short. Every lane that moves when DAC rises has neighbours that hold
+# still or move its own way (PR with DAC, DACB with NR), and the code side's phase lanes,
+# which hold nothing under the groups, lie beside PR and the group lanes.
+BOTTOM_NETS = tuple(prefix + "BOT" + bit for prefix in ("XAP.", "XAN.") for bit in "43210T")
+ARRAY_TRACKS = [
+    ("VREFP", "BL0"), "VDD", "TRACKB", ("XAP.PR", "XAN.PR", "BL1"), ("DAC", "BL2"),
+    ("XAP.G4", "XAN.G4"), ("XAP.G3", "XAN.G3"), ("XAP.G2", "XAN.G2"), ("XAP.G1", "XAN.G1"),
+    ("XAP.G0", "XAN.G0"), ("VCM", "BL3"), "VSS", ("XAP.DAC2", "XAN.DAC2", "B0", "B1", "B2", "B3", "B4"),
+    ("VREFN",) + tuple(prefix + "BN" + bit for prefix in ("XAP.", "XAN.") for bit in "43210"),
+    ("XAP.DACB", "XAN.DACB", "BL4"), ("XAP.NR", "XAN.NR"), "TRACK", BOTTOM_NETS,
+]
+
+# Front end above the matrix: the sample switches as mirror images about the StrongARM,
+# and the rest of the SR latch above it, set side left and reset side right. The axis gaps
+# hold the StrongARM with the top-plate risers beside it, and in the latch the wires that
+# bring SBI and RBI up.
+SWITCHES = (["XSP.XMN1", "XSP.XMN2", "*GAP12000", "~XSN.XMN2", "~XSN.XMN1"],
+            ["XSP.XMP1", "XSP.XMP2", "*GAP12800", "~XSN.XMP2", "~XSN.XMP1"])
+LATCH = (["XSR.XMP2", "XSR.XMP1", "XSR.XMB3", "*GAP8000", "~XSR.XMB7", "~XSR.XMP3", "~XSR.XMP4"],
+         ["XSR.XMN2", "XSR.XMN1", "XSR.XMB4", "*GAP8800", "~XSR.XMB8", "~XSR.XMN3", "~XSR.XMN4"])
+
+# Lanes of each half of the front end from the bottom. The top plates lie nearest their
+# switches' n devices, away from the sampling phases.
+FRONT_TRACKS = (["TOPP", "VIN", "TRACK", "TRACKB"], ["TOPN", "VCMS", "TRACK", "TRACKB"])
 FRONT_PITCH = 500
+LATCH_TRACKS = [("XSR.SBI", "XSR.RBI"), ("XSR.SBD", "XSR.RBD"), ("XSR.NS", "XSR.NR"), "Q", "QB"]
+
+# Offsets from the axis in the gaps beside the StrongARM: the top-plate risers, the wires
+# that bring SBI and RBI up, and the sampling phases, which cross over the StrongARM on metal 4
+RISER_X = HALF_WIDTH + SLOT
+EXIT_X = HALF_WIDTH + SLOT // 2
+PHASE_X = {"TRACK": HALF_WIDTH + 2 * SLOT, "TRACKB": HALF_WIDTH + 3 * SLOT}
 
 # StrongARM devices as the block draws them: drain, gate, source and body
 STRONGARM = {
@@ -926,100 +1104,30 @@ LATCH_INPUTS = {
     "XMB5": ("XSR.RBI", "OUTP", "VDD", "VDD"), "XMB6": ("XSR.RBI", "OUTP", "VSS", "VSS"),
 }
 
-# Lanes of the main channel from the bottom, n-row nets low and p-row nets high. Nets
-# inside one array's devices share a lane with their twin in the other array. The main
-# array's bit-4 plates move against all its other plates at mid-scale, so their lane
-# lies between VCM and the dummy array's, which stand still.
-MAIN_TRACKS = [
-    "VREFN", ("XAP.NR", "XAN.NR"), "TRACK", ("XAP.DACB", "XAN.DACB"), "XAN.DAC2", "XAP.DAC2",
-    "B0", "B1", "B2", "B3", "B4", "BL0", "BL1", "BL2", "BL3", "BL4",
-    ("XAP.BN0", "XAN.BN0"), ("XAP.BN1", "XAN.BN1"), ("XAP.BN2", "XAN.BN2"), ("XAP.BN3", "XAN.BN3"),
-    ("XAP.BN4", "XAN.BN4"), ("XAP.G0", "XAN.G0"), ("XAP.G1", "XAN.G1"), ("XAP.G2", "XAN.G2"),
-    ("XAP.G3", "XAN.G3"), ("XAP.G4", "XAN.G4"),
-    "XAN.BOT0", "XAP.BOT0", "XAN.BOT1", "XAN.BOT2", "XAP.BOT1", "XAP.BOT2", "XAN.BOT3", "XAP.BOT3",
-    "XAN.BOTT", "XAP.BOTT", "VCM", "XAP.BOT4", "XAN.BOT4",
-    "DAC", "TRACKB", "VREFP", ("XAP.PR", "XAN.PR"), "VDD", "VSS",
-]
 
-# Code latches, beside the main array's code inverters
-CODE_N = ["XL%dN" % i for i in range(5)]
-CODE_P = ["XL%dP" % i for i in range(5)]
+def lane_nets(channel):
+    return {net for lane in channel.lanes for net in lane}
 
 
-def entry(name, mos):
-    """Levels of (device, mirror) of a placement entry: NAME, ~NAME (mirrored), A+B side by
-    side, A/B stacked from the rail, and @N for the fewest slots of each device."""
-    name, _, slots = name.partition("@")
-    levels = [[(mos[part.lstrip("~")], part.startswith("~")) for part in level.split("+")]
-              for level in name.split("/")]
-    return levels, int(slots) if slots else None
+def check_lanes(name, channel, needed):
+    if lane_nets(channel) != set(needed):
+        raise SystemExit("%s lanes differ from their nets: %s" % (name, sorted(lane_nets(channel) ^ set(needed))))
 
 
-def place(row, names, mos):
-    for name in names:
-        if name == "TIE":
-            row.tie()
-        elif name.startswith("GAP"):
-            row.gap(int(name[3:]))
-        else:
-            row.column(*entry(name, mos))
+def riser(channel, x, y, top, net):
+    """Metal 2 from a lane at y to top, with a via at the lane only."""
+    low, high = sorted((y, top))
+    channel.claim(x, low, high, net)
+    channel.lay.box("met2", x - 130, low - 160, x + 130, high + 160)
+    channel.via1(x, y)
+    channel.reach(net, x)
 
 
-def devices_of(names, mos):
-    return [dev for name in names if name != "TIE" and not name.startswith("GAP")
-            for level in entry(name, mos)[0] for dev, _ in level]
-
-
-def row_height(names, mos, widest):
-    height = 0
-    for name in names:
-        if name == "TIE" or name.startswith("GAP"):
-            continue
-        levels, _ = entry(name, mos)
-        stack = sum(max(device_height(dev, widest) for dev, _ in level) + 150 for level in levels) - 150
-        height = max(height, stack)
-    return height
-
-
-def pin_nets(names, mos, rail):
-    return [net for dev in devices_of(names, mos) for net in (dev["g"], dev["s"], dev["d"]) if net != rail]
-
-
-def place_section(rows, section, start, mos):
-    """Both rows of a section from start; one with an axis entry (*) gets the same axis in
-    both rows, and its pins are wired in mirror pairs."""
-    if not any(name.startswith("*") for name in section[0]):
-        for row, names in zip(rows, section):
-            row.gap(start - row.x)
-            place(row, names, mos)
-        return
-    left = {}
-    for row, names in zip(rows, section):
-        mid = next(i for i, name in enumerate(names) if name.startswith("*"))
-        width = lambda name: int(name[3:]) if name.startswith("GAP") else max(map(sum, row.widths(*entry(name, mos))))
-        left[row] = sum(width(name) for name in names[:mid]) + width(names[mid][1:]) // 2
-    axis = max(row.next_slot(max(start, row.x) + SLOT // 2) - SLOT // 2 + left[row] for row in rows)
-    for row, names in zip(rows, section):
-        if row.next_slot(axis - left[row] + SLOT // 2) - SLOT // 2 != axis - left[row]:
-            raise SystemExit("a section is off the slot grid about its axis; change its axis gap")
-        row.gap(axis - left[row] - row.x)
-        first = len(row.pins)
-        place(row, [name.lstrip("*") for name in names], mos)
-        row.mirrored.append((axis, first, len(row.pins)))
-
-
-def link(wires, front, net, x_range):
-    """Met2 from a front-end track down to its main track, on the first free slot."""
-    y0, y1 = wires.track_y[net], front.track_y[net]
-    x = SLOT // 2 + math.ceil((x_range[0] - SLOT // 2) / SLOT) * SLOT
-    while x <= x_range[1]:
-        if wires.free(x, y0, y1, net):
-            wires.vertical(x, y0, y1, net)
-            wires.reach(net, x)
-            front.reach(net, x)
-            return x
-        x += SLOT
-    raise SystemExit("no free slot to link %s" % net)
+def stack(lay, x, y):
+    """Vias from a metal-1 lane up to metal 4."""
+    via1(lay, x, y)
+    via2(lay, x, y)
+    via3(lay, x, y)
 
 
 def main():
@@ -1048,171 +1156,156 @@ def main():
     for name, nets in by_hand:
         dev = mos[name]
         assert (dev["d"], dev["g"], dev["s"], dev["b"]) == nets, (name, dev)
+    pairs = MAIN_LEFT + MAIN_GROUPS + DUMMY
+    array_n = [name for n_names, _ in pairs for name in n_names]
+    array_p = [name for _, p_names in pairs for name in p_names]
+    front = [name for names in SWITCHES + LATCH for name in names]
+    placed = [dev["name"] for dev in devices_of(array_n + array_p + front, mos)] + [name for name, _ in by_hand]
+    assert sorted(placed) == sorted(mos), set(mos) ^ set(placed)
     lay = Layout()
 
-    # list the rows left to right: the code latches, the main array's devices, the matrix,
-    # then the dummy array's devices in mirror order, with the front end above them
-    n_left = ["TIE"] + CODE_N + array_order("XAP.", "n") + ["TIE"]
-    n_right = ["TIE"] + array_order("XAN.", "n", True) + ["TIE"]
-    p_left = ["TIE"] + CODE_P + array_order("XAP.", "p") + ["TIE"]
-    p_right = ["TIE"] + array_order("XAN.", "p", True) + ["TIE"]
-    placed = [dev["name"] for dev in devices_of(n_left + n_right + p_left + p_right + FRONT_N + FRONT_P, mos)]
-    placed += [name for name, _ in by_hand]
-    assert sorted(placed) == sorted(mos), set(mos) ^ set(placed)
+    # size the array rows: p row at the bottom, channel, n row upside down above it
+    p_height = row_height(array_p, mos, FINGER_P)
+    n_height = row_height(array_n, mos, FINGER_N)
+    used = {}
+    array = Wires(lay, ARRAY_TRACKS, snap(640 + p_height + 400, 10), used=used)
+    n_base = array.top + 940 + n_height
+    p_row = Row(lay, "p", 0, False, 0, SLOT // 2, p_height, FINGER_P)
+    n_row = Row(lay, "n", n_base, True, 0, 0, n_height, FINGER_N)
 
-    # check that the main lanes hold every net of the array rows, the matrix and the links
-    main_n = pin_nets(n_left + n_right, mos, "VSS")
-    main_p = pin_nets(p_left + p_right, mos, "VDD")
-    front_nets = set(pin_nets(FRONT_N, mos, "VSS") + pin_nets(FRONT_P, mos, "VDD"))
-    missing = front_nets - {net for lane in FRONT_TRACKS
-                            for net in ([lane] if isinstance(lane, str) else lane)}
-    assert not missing, missing
-    links = sorted((front_nets & set(main_n + main_p)) | {"VDD", "VSS"},
-                   key=lambda net: (net not in ("VDD", "VSS"), net))
-    needed = set(main_n + main_p + links) | {net for column in range(10) for net in column_slots(column)}
-    lanes = [lane if isinstance(lane, str) else list(lane) for lane in MAIN_TRACKS]
-    laned = {net for lane in lanes for net in ([lane] if isinstance(lane, str) else lane)}
-    assert laned == needed, laned ^ needed
+    # place the main array's code side, then its groups from the matrix's left edge
+    print("slice: placing the array rows")
+    place_pairs((n_row, p_row), MAIN_LEFT, mos)
+    x0 = SLOT * math.ceil(max(n_row.x, p_row.x) / SLOT)
+    for row in (n_row, p_row):
+        row.gap(x0 - row.x)
+    place_pairs((n_row, p_row), MAIN_GROUPS + DUMMY, mos)
+    for row in (n_row, p_row):
+        row.close()
+    axis = x0 + 5 * COLUMN_PITCH
+    print("slice: matrix from x = %.1f um, axis at %.1f um" % (x0 / 1000, axis / 1000))
 
-    # size the rows and the channel
-    n_height = row_height(n_left + n_right, mos, FINGER_N)
-    p_height = row_height(p_left + p_right, mos, FINGER_P)
-    channel_y = snap(640 + n_height + 400, 10)
-    wires = Wires(lay, lanes, channel_y)
-    print("slice: %d main lanes, channel %.1f um" % (len(lanes), len(lanes) * TRACK / 1000))
+    # lanes under the matrix, then the matrix
+    matrix_lanes = Wires(lay, MATRIX_TRACKS, n_base + 300, MATRIX_PITCH, used)
+    y0 = matrix_lanes.top - 200
+    bottoms = {net for column in range(1, 9) for net in column_slots(column)}
+    check_lanes("matrix", matrix_lanes, bottoms)
+    print("slice: drawing the matrix from y = %.1f um" % (y0 / 1000))
+    draw_matrix(lay, matrix_lanes, x0, y0, n_row.y(240))
 
-    # place the p row left of the matrix; the gaps on both sides of the matrix are equal,
-    # and the right one holds the top-plate risers and the front-end links
-    print("slice: placing the rows")
-    p_base = wires.top + 300 + 640 + p_height
-    p_row = Row(lay, "p", p_base, True, 0, SLOT // 2, p_height, FINGER_P)
-    place(p_row, p_left, mos)
-    gap = (len(links) + 6) * SLOT
-    matrix_x = (p_row.x // SLOT + 1) * SLOT + gap
-    matrix_right = matrix_x + 10 * COLUMN_PITCH
-    right_x = matrix_right + gap
+    # bring each bottom-plate wire down through the n row to its group
+    for net in sorted(bottoms):
+        x = n_row.reserved[net]
+        y_low, y_high = array.track_y[net], matrix_lanes.track_y[net]
+        if not matrix_lanes.free(x, y_low, y_high, net):
+            raise SystemExit("no room for the %s wire at x=%d" % (net, x))
+        matrix_lanes.vertical(x, y_low, y_high, net)
+        matrix_lanes.reach(net, x)
+        array.reach(net, x)
 
-    # place the front-end banks above the dummy array's p devices
-    front_base = p_base + 1200
-    outer = [names for section in (SWITCHES, LATCH) for names in section]
-    heights = [row_height([name.lstrip("*") for name in names], mos, FINGER_FRONT) for names in outer]
-    front_n = Row(lay, "n", front_base, False, right_x, 0, max(heights[0::2]), FINGER_FRONT, 4)
-    front = Wires(lay, FRONT_TRACKS, snap(front_n.y(640 + front_n.height + 400), 10), FRONT_PITCH, wires.used)
-    front_p = Row(lay, "p", front.top + 940 + max(heights[1::2]), True, right_x, SLOT // 2,
-                  max(heights[1::2]), FINGER_FRONT, 4)
-    place_section((front_n, front_p), SWITCHES, right_x, mos)
-    gaps = [max(front_n.x, front_p.x)]
-    for row in (front_n, front_p):
-        row.gap(gaps[0] - row.x)
+    # front end: switch rows about the axis, the StrongARM between them, the latch above.
+    # Keep the metal-3 crossings under the lower bus 1.2 um from the ring's bottom plates
+    # (capm.2b).
+    bus_y = y0 + 9 * ROW_PITCH + 1000 + UNIT + 140 + 1200 + 700
+    front_base = snap(bus_y + 2400 + 1000, 10)
+    switch_n = Row(lay, "n", front_base, False, 0, 0, row_height(SWITCHES[0], mos, FINGER_FRONT), FINGER_FRONT, 4)
+    channel_y = snap(front_base + 640 + switch_n.height + 400, 10)
+    left = Wires(lay, FRONT_TRACKS[0], channel_y, FRONT_PITCH, used)
+    right = Wires(lay, FRONT_TRACKS[1], channel_y, FRONT_PITCH, used)
+    top_y = left.track_y["TOPP"]
+    vdd_top, exit_y = draw_strongarm(lay, axis, front_base, top_y, RISER_X)
+    print("slice: StrongARM about x = %.2f um from y = %.2f um" % (axis / 1000, front_base / 1000))
+    p_height = row_height(SWITCHES[1], mos, FINGER_FRONT)
+    p_base = vdd_top
+    if left.top + 940 + p_height > p_base:
+        raise SystemExit("the switch p row does not fit below the StrongARM's VDD rail")
+    switch_p = Row(lay, "p", p_base, True, 0, SLOT // 2, p_base - left.top - 940, FINGER_FRONT, 4)
+    place_mirrored(switch_n, SWITCHES[0], axis, mos, split=True)
+    place_mirrored(switch_p, SWITCHES[1], axis, mos, split=True)
+    latch_p = Row(lay, "p", p_base - 480, False, 0, SLOT // 2, row_height(LATCH[0], mos, FINGER_FRONT),
+                  FINGER_FRONT, 4)
+    latch = Wires(lay, LATCH_TRACKS, snap(latch_p.y(640 + latch_p.height + 400), 10), used=used)
+    n_height = row_height(LATCH[1], mos, FINGER_FRONT)
+    latch_n = Row(lay, "n", latch.top + 940 + n_height, True, 0, 0, n_height, FINGER_FRONT, 4)
+    place_mirrored(latch_p, LATCH[0], axis, mos)
+    place_mirrored(latch_n, LATCH[1], axis, mos)
+    check_lanes("left front", left, pin_nets(SWITCHES[0][:2] + SWITCHES[1][:2], mos, None))
+    check_lanes("right front", right, pin_nets(SWITCHES[0][3:] + SWITCHES[1][3:], mos, None))
+    check_lanes("latch", latch, pin_nets(LATCH[0], mos, "VDD") + pin_nets(LATCH[1], mos, "VSS"))
 
-    # draw the StrongARM between the switches and the latch
-    comparator_axis = gaps[0] + 4 * SLOT + HALF_WIDTH
-    lanes = {net: front.track_y[net] for net in ("TOPP", "TOPN")}
-    comparator_vdd, exits = draw_strongarm(lay, comparator_axis, front_base, lanes)
-    print("slice: StrongARM about x = %.2f um from y = %.2f um" % (comparator_axis / 1000, front_base / 1000))
-    gaps.append(comparator_axis + HALF_WIDTH)
+    # take SBI and RBI from the StrongARM up to the latch
+    for net, side in (("XSR.SBI", -1), ("XSR.RBI", 1)):
+        riser(latch, axis + side * EXIT_X, latch.track_y[net], exit_y, net)
 
-    latch_x = gaps[1] + 4 * SLOT
-    for row in (front_n, front_p):
-        row.start_segment(latch_x)
-    place_section((front_n, front_p), LATCH, latch_x, mos)
-    front_n.close()
-    front_p.close()
+    # cross each sampling phase over the StrongARM on metal 4, above its inputs
+    for index, (net, offset) in enumerate(PHASE_X.items()):
+        y = top_y + 5000 + index * 800
+        for channel, side in ((left, -1), (right, 1)):
+            x = axis + side * offset
+            riser(channel, x, channel.track_y[net], y, net)
+            via2(lay, x, y)
+            via3(lay, x, y)
+        lay.box("met4", axis - offset - 185, y - 150, axis + offset + 185, y + 150)
 
-    # place the p row right of the matrix, and the n row below both, aligned with it
-    p_row.start_segment(right_x)
-    place(p_row, p_right, mos)
-    p_row.close()
-    n_row = Row(lay, "n", 0, False, 0, 0, n_height, FINGER_N)
-    place(n_row, n_left, mos)
-    n_row.gap(max(0, right_x - n_row.x))
-    place(n_row, n_right, mos)
-    n_row.close()
-
-    # draw the matrix above the main channel
-    print("slice: drawing the matrix")
-    bus_y = wires.top + 600
-    draw_matrix(lay, wires, front, matrix_x, bus_y + 4400, bus_y)
+    # draw the top plates up to the StrongARM's inputs, with the switch lanes joined there
+    print("slice: drawing the matrix top plates")
+    draw_top_plates(lay, x0, y0, bus_y, {"TOPP": axis - RISER_X, "TOPN": axis + RISER_X}, top_y)
+    for channel, net, side in ((left, "TOPP", -1), (right, "TOPN", 1)):
+        channel.reach(net, axis + side * RISER_X)
+        stack(lay, axis + side * RISER_X, top_y)
 
     # wire the device pins to their lanes or rails, mirror pairs first
     print("slice: wiring")
-    for row, rail, channel in ((n_row, "VSS", wires), (p_row, "VDD", wires),
-                               (front_n, "VSS", front), (front_p, "VDD", front)):
-        paired = set()
-        for axis, first, last in row.mirrored:
-            section = row.pins[first:last]
-            for index, left in enumerate(section):
-                if left[3]:
-                    continue
-                cell = (2 * axis - left[1][1], 2 * axis - left[1][0])
-                right = next(i for i, pin in enumerate(section)
-                             if pin[3] and pin[1] == cell and pin[5] == left[5] and pin[6] == left[6])
-                channel.pair(row, left, section[right], axis, rail)
-                paired.update((first + index, first + right))
-        for index, pin in enumerate(row.pins):
-            if index not in paired:
-                channel.pin(row, pin, rail)
-        rail_y = row.finish(rail)
-        for x in row.ties:
-            channel.to_track(x, rail_y, rail)
+    tops = {"VSS": latch_n.y(240), "VDD": p_base - 240, "TRACKB": left.track_y["TRACKB"],
+            "TRACK": left.track_y["TRACK"]}
+    check_lanes("array", array, pin_nets(array_n, mos, "VSS") + pin_nets(array_p, mos, "VDD")
+                + list(bottoms) + list(tops))
+    for net, top in tops.items():
+        array.claim(n_row.reserved[net], array.track_y[net], top, net)
+        array.reach(net, n_row.reserved[net])
+    route(p_row, "VDD", array)
+    route(n_row, "VSS", array)
+    route(switch_n, "VSS", left, right, axis)
+    route(switch_p, "VDD", left, right, axis)
+    route(latch_p, "VDD", latch)
+    latch_vss = route(latch_n, "VSS", latch)
+    for net in PHASE_X:
+        right.reach(net, right.track_x["TOPN"][1])
 
-    # link the front-end nets to the main channel beside the risers, supplies first; these
-    # also take the front-end rails, drawn out to them
-    for index, net in enumerate(links):
-        x = matrix_right + 4 * SLOT + SLOT // 2 + index * SLOT
-        link(wires, front, net, (x, x))
-        if net in ("VDD", "VSS"):
-            row = front_p if net == "VDD" else front_n
-            rail_y = row.y(240)
-            lay.box("met1", x - 300, rail_y - 240, right_x, rail_y + 240)
-            lay.box("met2", x - 130, min(rail_y, front.track_y[net]) - 160, x + 130,
-                    max(rail_y, front.track_y[net]) + 160)
-            lay.square("via", x, rail_y, 150)
+    # join the switch rows' VSS rails to the StrongARM's across the gaps
+    gap = int(SWITCHES[0][2][4:]) // 2
+    for side in (-1, 1):
+        low, high = sorted([axis + side * (HALF_WIDTH - 100), axis + side * (gap + 100)])
+        lay.box("met1", low, front_base, high, front_base + 480)
 
-    # join the rails across the gaps on either side of the StrongARM
-    for gap_x, left_y, right_y in ((gaps[0], front_p.y(240), comparator_vdd),
-                                   (gaps[1], comparator_vdd, front_p.y(240))):
-        end = gap_x + 4 * SLOT
-        lay.box("met1", gap_x - 100, front_n.y(0), end + 100, front_n.y(480))
-        x = gap_x + 2400
-        lay.box("met1", gap_x - 100, left_y - 240, x + 300, left_y + 240)
-        lay.box("met1", x - 300, right_y - 240, end + 100, right_y + 240)
-        if abs(left_y - right_y) < 1000:
-            lay.box("met1", x - 300, min(left_y, right_y) - 240, x + 300, max(left_y, right_y) + 240)
-            continue
-        lay.box("met2", x - 130, min(left_y, right_y) - 160, x + 130, max(left_y, right_y) + 160)
-        for y in (left_y, right_y):
-            lay.square("via", x, y, 150)
+    # run the supplies and phases up left of the matrix: the phases to the switch lanes, the
+    # supplies to the front end's rails, drawn out to them
+    for net in tops:
+        x = n_row.reserved[net]
+        lay.box("met2", x - 130, array.track_y[net] - 160, x + 130, tops[net] + 160)
+        array.via1(x, array.track_y[net])
+        array.via1(x, tops[net])
+        if net.startswith("TRACK"):
+            left.reach(net, x)
+    starts = {"VDD": [(p_base - 240, min(switch_p.segments[0][0], latch_p.segments[0][0]))],
+              "VSS": [(front_base + 240, switch_n.segments[0][0]), (latch_vss, latch_n.segments[0][0])]}
+    for net, rails in starts.items():
+        x = n_row.reserved[net]
+        for y, end in rails:
+            lay.box("met1", x - 130, y - 240, end + 100, y + 240)
+            array.via1(x, y)
 
-    # bring the top plates from their lanes up to metal 4 and into the StrongARM
-    for net, x in (("TOPP", gaps[0] + 800), ("TOPN", gaps[0] + 1600)):
-        y = front.track_y[net]
-        front.reach(net, x)
-        via1(lay, x, y)
-        via2(lay, x, y)
-        via3(lay, x, y)
-        lay.box("met4", x - 185, y - 150, comparator_axis - HALF_WIDTH, y + 150)
-
-    # take the latch inputs down from their metal-2 exits to their lanes
-    for net, x in (("XSR.SBI", gaps[1] + 800), ("XSR.RBI", gaps[1] + 1600)):
-        y = front.track_y[net]
-        front.reach(net, x)
-        lay.box("met2", comparator_axis + HALF_WIDTH - 100, exits[net] - 130, x + 130, exits[net] + 130)
-        lay.box("met2", x - 130, min(y, exits[net]) - 160, x + 130, max(y, exits[net]) + 130)
-        via1(lay, x, y)
-
-    wires.draw_tracks()
-    front.draw_tracks()
+    for channel in (array, matrix_lanes, left, right, latch):
+        channel.draw_tracks()
 
     # label the ports
     for net in PORTS:
         if net in ("VDD", "VSS", "CMP"):
             continue
-        channel = next(c for c in (wires, front) if net in c.track_x)
-        x0, _ = channel.track_x[net]
-        lay.label("met1", net, x0, channel.track_y[net])
-    lay.label("met1", "VSS", 400, n_row.y(240))
+        channel = next(c for c in (array, left, right, latch) if net in c.track_x)
+        lay.label("met1", net, channel.track_x[net][0], channel.track_y[net])
     lay.label("met1", "VDD", 400, p_row.y(240))
+    lay.label("met1", "VSS", 400, n_row.y(240))
 
     os.makedirs(os.path.dirname(os.path.abspath(args.output)), exist_ok=True)
     lay.write(args.output)
