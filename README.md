@@ -284,32 +284,37 @@ energy was already counted where it left VDD or VREFP. At tt (schematic, this CI
 ## Slice layout
 
 The comparator slice is drawn by `layout/slice.py`, a KLayout Python script that draws every
-device and wire itself, and `make layout` writes `build/layout/slice.gds` with it. The matrix
-pattern, the order of the channel lanes, the top-plate buses and the whole StrongARM are
-written out in the script. The array and switch devices are packed into their rows by the
-script, each pin takes the first free vertical slot, and each pin's net comes from the
-flattened schematic. Device sizes come from the table at the top of the script, which mirrors
-the schematics. When a width in
-the schematic changes, change the same entry in the table and rebuild: rows, fingers and
-channels grow by themselves. The StrongARM input width takes `make layout INPUT_PAIR_W=6`
-(or `SLICE_INPUT_PAIR_W` in the environment).
+device and wire itself, and `make layout` writes `build/layout/slice.gds` with it. The
+floorplan is written out in the script: the matrix pattern, the order in which the device
+groups stand in their rows, the lanes of each channel, the top-plate buses and the whole
+StrongARM. Each pin takes the nearest free vertical slot to its lane, and each pin's net comes
+from the flattened schematic. Device sizes come from the table at the top of the script, which
+mirrors the schematics. When a width in the schematic changes, change the same entry in the
+table and rebuild: rows, fingers and channels grow by themselves. The StrongARM input width
+takes `make layout INPUT_PAIR_W=6` (or `SLICE_INPUT_PAIR_W` in the environment).
 
 ![Slice layout](doc/slice_layout.png)
 
 Both threshold arrays share one 8 x 8 common-centroid matrix of MIM units in alternate
-columns, inside a ring of dummy units whose plates are tied to VSS. The array devices lie in
-two rows below the matrix, the main array's on the left and the dummy array's in mirror order
-on the right, wired through one channel between the rows. The channel's lanes are listed in
-the script in a fixed order, and the main array's bit-4 plates run between VCM and the dummy
-array's bit-4 plates, because at mid-scale they move against every other group. The top
-plates leave the matrix on metal 4 over a shield tied to VSS.
+columns, inside a ring of dummy units whose plates are tied to VSS. The bottom plates leave
+the matrix downwards and the top plates upwards, so the two never run side by side outside
+it.
 
-The front end sits above the dummy array's devices, at the right of the picture: the two
-sample switches as mirror images, then the StrongARM, then the rest of the SR latch. The
-StrongARM is drawn by hand about its own axis, 5.6 um wide. Its input pair is a cross quad
-(XM1 bottom left and top right), every strip shares its diffusion, and OUTP and OUTN run
-straight up their own columns. The latch input inverters sit on both outer sides of the
-StrongARM, so the comparator outputs never leave it. The top plates come in on metal 4.
+Below the matrix, each group's driver and return switches stand together in an n row and a
+p row, the main array's directly under the matrix and the dummy array's to their right. Each
+bottom-plate net comes down its columns to a lane of its own under the matrix, and then down
+through one reserved slot of the n row to its group. The main array's reference switches and
+DAC inverters stand among its groups, and its code buffers and code latches lie to the left,
+where the supplies and the sampling phases rise to the front end.
+
+Above the matrix, the two top-plate buses feed the front end. The StrongARM sits on the
+matrix's centre line with TOPP entering from the left and TOPN from the right, and the two
+sample switches stand on either side of it as mirror images. The rest of the SR latch sits
+above the StrongARM, set side left and reset side right. The StrongARM is drawn by hand about
+its own axis, 5.6 um wide. Its input pair is a cross quad (XM1 bottom left and top right),
+every strip shares its diffusion, and OUTP and OUTN run straight up their own columns. The
+latch input inverters sit on both outer sides of the StrongARM, so the comparator outputs never
+leave it.
 
 | Command | What it does |
 |---|---|
@@ -318,38 +323,34 @@ StrongARM, so the comparator outputs never leave it. The top plates come in on m
 | `signoff extract signoff/slice.toml slice` | matches the layout against the schematic and writes `build/extracted/slice.spice` in seconds |
 | `signoff run signoff/slice.toml` | DRC in both decks, LVS, extraction, the decision row at every corner and the planted layout fault |
 
-The figures below come from `signoff run signoff/slice.toml` (size, area, DRC, LVS, decision
-times) and `signoff extract signoff/slice.toml slice` (wiring), both on the extracted layout
-of this version. The slice measures 216.6 um x 64.6 um (13,998 um2). It is
-clean in the KLayout deck and in Magic's full rules, and LVS matches it with the schematic.
+The figures below come from `signoff run signoff/slice.toml` on the extracted layout of this
+version. The slice measures 165.5 um x 87.3 um (14,458 um2). It is clean in the KLayout deck
+and in Magic's full rules, and LVS matches it with the schematic. The design notes (Slice
+layout) compare these figures with the earlier floorplan.
 
 | Extracted net | Wiring (fF) |
 |---|---|
-| TOPP | 55.0 |
-| TOPN | 49.7 |
-| OUTP, OUTN | 2.7, 2.7 |
-| XP, XN (StrongARM) | 3.5, 3.5 |
-| whole slice | 1,098 |
+| TOPP, TOPN | 43.0, 43.1 |
+| main array bottom plates, bits 4 to 0 and termination | 43.9, 37.9, 22.8, 18.9, 12.4, 10.8 |
+| PR, NR (main array) | 28.9, 14.9 |
+| OUTP, OUTN | 2.6, 2.6 |
+| XP, XN (StrongARM) | 3.4, 3.4 |
+| whole slice | 906 |
 
 | Corner | Decision time (ns) |
 |---|---|
-| tt | 0.68 |
+| tt | 0.69 |
 | ss_hot | 0.91 |
-| ss_cold | no decision, so no value |
-| ff_cold | 0.52 |
+| ss_cold | 0.96 |
+| ff_cold | 0.54 |
 
-At ss_cold the main array's plates have not settled when CMP rises. In the decision deck of
-`signoff sim signoff/slice.toml decision --corner ss_cold`, rerun with the top plates
-probed, they are 3.6 mV apart the wrong way with 5 mV of overdrive, where the same deck with
-`--schematic` has 4.1 mV the right way. The extracted bottom-plate wiring (17 to 73 fF a
-group) and the 35 fF on PR slow the groups that go up to VREFP. `signoff/pending` keeps this
-open.
+At ss_cold the slice decides with little margin: when CMP rises, the main array's plates are
+still settling, and the top plates reach the right order only while the StrongARM regenerates.
 
 The quantizer's rows in `signoff/kilhist.toml` still simulate the slice's schematic, and the
-slice has no layout key there yet. The extracted slice misses the decision row at ss_cold, and
-its top plates carry 55 and 50 fF of wiring on top of the device parasitics that the references
-were trimmed for, so the references would have to be set again for the extracted view. Both stand in
-`signoff/pending`.
+slice has no layout key there yet. Its top plates carry 43 fF of wiring on top of the device
+parasitics that the references were trimmed for, so the references would have to be set again
+for the extracted view. `signoff/pending` keeps this open.
 
 ## Layout of the repository
 

@@ -314,15 +314,67 @@ The first drawing of the slice was DRC clean and matched by netgen, but it did n
 any corner after extraction. Its StrongARM outputs carried about 11 fF and its internal nodes
 about 8 fF of wiring, and TRACKB coupled 0.3 fF more into TOPP than into TOPN. The StrongARM is
 now drawn by hand about its axis, with the input pair as a cross quad and the latch input
-inverters beside it, which brought OUTP and OUTN to 2.7 fF and XP and XN to 3.5 fF. The
-extracted slice then decides in 0.68 ns at tt, 0.91 ns at ss_hot and 0.52 ns at ff_cold, and
-not at ss_cold, where the main array's plates are 3.6 mV apart the wrong way when CMP rises
-(`signoff run signoff/slice.toml`, extracted). The bottom-plate wiring of 17 to 73 fF a group
-and 35 fF on PR slows the groups that go to VREFP. The top plates carry 55 and 50 fF, of
-which about 15 fF each is MIM fringe to their own bottom plates and 9.3 fF lies between them,
-because the front end sits at the end of a long channel. A floorplan with the switches and
-the input pair at the edge of the matrix is the next step, and the quantizer's rows stay on
-the schematic until then.
+inverters beside it, which brought OUTP and OUTN to 2.7 fF and XP and XN to 3.5 fF.
+
+That drawing still gave no decision at ss_cold, because of its floorplan. The array drivers
+stood in long rows far left and right of the matrix, and the front end sat at the end of a
+long channel. The groups that go to VREFP had not settled when CMP rose, with the top plates
+3.6 mV apart the wrong way against 5 mV of overdrive.
+
+In the present floorplan the bottom plates leave the matrix downwards and the top plates
+upwards. Each group's driver and return switches stand together directly under the matrix,
+so a bottom-plate net runs down its columns, along one lane under the matrix and through one
+reserved slot of the n row to its group. The main array's reference switches and DAC
+inverters stand among its groups. The StrongARM sits on the centre line above the matrix, with
+TOPP entering from the left and TOPN from the right, and the sample switches stand on either
+side as mirror images. Three further changes came out of the extracted runs:
+
+- The DAC-phase nets mattered too. In the first draft of this floorplan DACB fell 115 ps and
+  DAC2 230 ps later than in the schematic, which delayed XMRP and XMRN, and the DAC lane
+  beside DACB doubled part of its load. Every lane that moves when DAC rises now lies between
+  lanes that stand still or move its own way, and lanes of the code side share tracks with
+  the groups' lanes, which took the array channel from 29 to 18 tracks.
+- TOPP saw about 3 fF more VSS than TOPN, because the main array's outer columns face the
+  dummy ring. A VSS strap on metal 4 between columns 4 and 5 gives the dummy array's inner
+  columns the same, and TOPP's bus lies below TOPN's. Mirrored devices in the switch and latch
+  rows are now drawn as true mirror images, not only wired as such.
+- The unit tabs moved from below each unit to its side, which allows a row pitch of 3.4 um
+  instead of 3.8 um. In the inner main columns the top bit-4 unit joins the outer column's
+  bit-4 wire, so bit 4 no longer runs up past the tabs of the groups that move against it.
+
+The figures below are extracted wiring from `signoff run signoff/slice.toml` on this version,
+against `signoff extract signoff/slice.toml slice` on the earlier floorplan. The slice is DRC
+clean in both decks, LVS matches it, and LVS catches the planted layout fault. For each main
+array group, the MIM fringe to TOPP and the metal inside the group's own driver and switches
+(from a single-device extraction of the script's device template) are part of the total.
+
+| Net | Earlier (fF) | Now (fF) | MIM fringe (fF) | Device metal (fF) |
+|---|---|---|---|---|
+| TOPP, TOPN | 55.0, 49.7 | 43.0, 43.1 | | |
+| TOPP to TOPN | 9.3 | 6.3 | | |
+| bit 4 bottom plate | 75.8 | 43.9 | 6.6 | 10.5 |
+| bit 3 bottom plate | 57.3 | 37.9 | 3.5 | 6.8 |
+| bit 2 bottom plate | 40.1 | 22.8 | 1.8 | 3.9 |
+| bit 1 bottom plate | 32.1 | 18.9 | 0.9 | 3.0 |
+| bit 0 bottom plate | 17.1 | 12.4 | 0.4 | 2.6 |
+| termination unit | 21.1 | 10.8 | 0.4 | 2.1 |
+| PR, NR | 34.8, 21.3 | 28.9, 14.9 | | |
+| DACB, DAC2 | 34.8, 5.7 | 28.0, 4.9 | | |
+
+TRACK, TRACKB, DAC and CMP couple into the two top plates within 0.05 fF of each other. The
+decision times are 0.69 ns at tt, 0.91 ns at ss_hot, 0.96 ns at ss_cold and 0.54 ns at
+ff_cold (`signoff run signoff/slice.toml`, extracted).
+
+The margin at ss_cold is thin. In a copy of that run's ss_cold deck with the top plates
+probed, they are still 0.95 mV apart the wrong way when CMP rises in the conversion with
++5 mV (3.4 mV the right way once settled), where the schematic has 2.7 mV the right way. The
+slice decides right because the plates keep settling while the StrongARM regenerates. In the
+same deck on an intermediate version of this floorplan, halving the wiring of the groups that
+go to VREFP moved the top plates by 2.7 mV at CMP, halving DACB and DAC2 by 0.9 mV, and halving
+PR by 0.35 mV. Most of what remains on those groups is the column wires in the matrix and
+their lane under it, so a further gain needs a denser matrix rather than another placement.
+The quantizer's rows stay on the schematic until the references are set again for the
+extracted top plates.
 
 ## Input read in the quantizer posts
 
