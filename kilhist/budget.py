@@ -35,7 +35,6 @@ SAMPLE_DELAY = 20e-12
 OVERDRIVE = 0.005
 SWING = 0.380
 UNIT_COUNT = 32
-DUMMY_CODE = 16
 GROUPS = {"bot4": (16, 4), "bot3": (8, 3), "bot2": (4, 2), "bot1": (2, 1), "bot0": (1, 0), "bott": (1, None)}
 DAC_CODES = (0, 16, 31)
 GAIN_CODES = (0, 16, 31)
@@ -131,10 +130,9 @@ def bottom_plate_error(levels, code, vcm, vr):
     return sum(units * (levels[group] - ideal[group]) for group, (units, bit) in GROUPS.items()) / UNIT_COUNT
 
 
-def dac_error(main_levels, dummy_levels, code, vcm, vr):
-    """Bottom-plate error of the main array less that of the dummy at code 16."""
-    return (bottom_plate_error(main_levels, code, vcm, vr)
-            - bottom_plate_error(dummy_levels, DUMMY_CODE, vcm, vr))
+def dac_error(main_levels, dummy_level, code, vcm, vr):
+    """Bottom-plate error of the main array less that of the dummy, whose plates stay at VCM."""
+    return bottom_plate_error(main_levels, code, vcm, vr) - (dummy_level - vcm)
 
 
 def endpoint_residual(codes, estimates):
@@ -319,6 +317,8 @@ XF SRC CMSRC REFPSRC REFNSRC CLKSRC C0 C1 C2 C3 C4 Q VDD VDDL 0 slice_fixture
 {extra}
 .control
 set num_threads=1
+* The floating top plates drift by a few mV under the default reltol of 1e-3.
+option reltol=1e-4
 {control}
 .endc
 .end
@@ -373,13 +373,9 @@ def step_deck(setup):
     codes = (0,) + DAC_CODES
     sources = code_sources(codes) + "\nVSRC SRC 0 DC {vcm}"
     stop = FIRST_RISE + (len(codes) - 1) * PERIOD + 2e-9
-    nets = []
-    lets = []
-    for array, prefix in (("xap", "m"), ("xan", "d")):
-        for group in GROUPS:
-            nets.append(f"v(xf.xs.{array}.{group})")
-            lets.append(f"let {prefix}{group} = v(xf.xs.{array}.{group})")
-    columns = " ".join(f"{prefix}{group}" for prefix in "md" for group in GROUPS)
+    nets = [f"v(xf.xs.xap.{group})" for group in GROUPS] + ["v(xf.xs.xan.bot)"]
+    lets = [f"let m{group} = v(xf.xs.xap.{group})" for group in GROUPS] + ["let dbot = v(xf.xs.xan.bot)"]
+    columns = " ".join(f"m{group}" for group in GROUPS) + " dbot"
     return fixture_deck("DAC settling at the input common mode", setup, sources,
                         transient_control("steps", stop, 20e-12, " ".join(nets), "\n".join(lets), columns))
 
@@ -607,7 +603,7 @@ def measure_dac(setup, folder):
     vdd, vcm, vr = bench["vdd"], bench["vcm"], bench["vr"]
     if abs(vr - VR) > 1e-9:
         raise MeasurementError(f"the steps deck ran with vr = {vr}, not {VR}")
-    waves.require(data, ["diff", "cmp"] + [prefix + group for prefix in "md" for group in GROUPS])
+    waves.require(data, ["diff", "cmp", "dbot"] + ["m" + group for group in GROUPS])
     codes = (0,) + DAC_CODES
     rises = instants(rising_crossings(data["time"], data["cmp"], vdd / 2), len(codes), "CMP rising")[1:]
     check_codes(codes_at(data, rises, vdd), DAC_CODES, "steps")
@@ -616,7 +612,7 @@ def measure_dac(setup, folder):
     errors = []
     for code, moment in zip(DAC_CODES, rises):
         main = {group: float(np.interp(moment, data["time"], data["m" + group])) for group in GROUPS}
-        dummy = {group: float(np.interp(moment, data["time"], data["d" + group])) for group in GROUPS}
+        dummy = float(np.interp(moment, data["time"], data["dbot"]))
         errors.append(dac_error(main, dummy, code, vcm, vr))
     progress("DAC error " + ", ".join(f"{value * 1e3:.3f} mV at code {code}" for code, value in zip(DAC_CODES, errors)))
     return worst(errors) * 1e3

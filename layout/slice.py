@@ -46,6 +46,9 @@ SIZES = {
         "XMC0": (1.5, 0.15), "XMCP0": (1.0, 0.35),
         "XMCT": (1.5, 0.15), "XMCPT": (1.0, 0.35),
     },
+    "dummy_array": {
+        "XMC": (25.5, 0.15), "XMCP": (17.0, 0.35),
+    },
     "strongarm": {
         "XMT": (3.0, 0.15),
         "XM1": (INPUT_PAIR_W, 0.2), "XM2": (INPUT_PAIR_W, 0.2),
@@ -137,7 +140,7 @@ def flatten(subckts, cell, prefix="", netmap=None, devices=None):
 
 def build_devices():
     paths = [os.path.join(ROOT, "circuits", name + ".spice")
-             for name in ("slice", "sample_switch", "threshold_array", "strongarm", "sr_latch")]
+             for name in ("slice", "sample_switch", "threshold_array", "dummy_array", "strongarm", "sr_latch")]
     mos, caps = {}, []
     for path, cell, inst, model, nets in flatten(read_subckts(paths), "slice"):
         if "cap_mim" in model:
@@ -497,6 +500,7 @@ PATTERN = [
 # top-plate strap and is left empty, and slots 2 and 4 run under the unit plates. Bit 4
 # moves against every other group at mid-scale, so it keeps slot 0, away from them.
 GROUP_SLOTS = {"4": 0, "3": 5, "2": 2, "1": 4, "0": 6, "T": 6}
+DUMMY_SLOT = 0
 
 
 def check_pattern():
@@ -514,20 +518,15 @@ def unit_nets(column, row):
     """(array prefix, bottom net) of a unit, or None for a dummy."""
     if column in (0, 9) or row in (0, 9):
         return None
-    # mirror the pattern for the dummy array
-    if column in MAIN_COLUMNS:
-        bit = PATTERN[row - 1][MAIN_COLUMNS.index(column)]
-        prefix = "XAP."
-    else:
-        bit = PATTERN[row - 1][3 - DUMMY_COLUMNS.index(column)]
-        prefix = "XAN."
-    return prefix, prefix + ("BOTT" if bit == "T" else "BOT" + bit)
+    if column in DUMMY_COLUMNS:
+        return "XAN.", "XAN.BOT"
+    bit = PATTERN[row - 1][MAIN_COLUMNS.index(column)]
+    return "XAP.", "XAP." + ("BOTT" if bit == "T" else "BOT" + bit)
 
 
-# The top bit-4 unit of each inner column joins the bit-4 wire of the outer column of its own
-# array at this offset from its tab, above it for the main array and below for the dummy one,
-# so that bit 4 runs up the inner columns no further than row 1.
-CROSSINGS = {3: (1, 500), 6: (8, 500), 4: (2, -500), 5: (7, -500)}
+# The top bit-4 unit of each inner main column joins the bit-4 wire of the outer main column
+# at this offset above its tab, so that bit 4 runs up the inner columns no further than row 1.
+CROSSINGS = {3: (1, 500), 6: (8, 500)}
 
 
 def column_slots(column):
@@ -535,7 +534,7 @@ def column_slots(column):
     if column in (0, 9):
         return {"VSS": 0}
     nets = {unit_nets(column, row)[1] for row in range(1, 9)}
-    return {net: GROUP_SLOTS[net[-1]] for net in nets}
+    return {net: DUMMY_SLOT if net == "XAN.BOT" else GROUP_SLOTS[net[-1]] for net in nets}
 
 
 def draw_matrix(lay, lanes, x0, y0, rail_y):
@@ -1044,13 +1043,12 @@ MAIN_LEFT = ([(["TIE"], ["TIE"])] + buffers("XAP.")
              + [(["SLOT:VSS", "SLOT:VDD", "SLOT:TRACKB", "SLOT:TRACK", "TIE"], ["TIE"])])
 MAIN_GROUPS = [group("XAP.", "4"), group("XAP.", "3"), inverters("XAP."), references("XAP."),
                group("XAP.", "0"), group("XAP.", "1"), group("XAP.", "2"), group("XAP.", "T")]
-DUMMY = ([group("XAN.", bit) for bit in "T210"] + [references("XAN."), inverters("XAN.")]
-         + [group("XAN.", bit) for bit in "34"] + buffers("XAN.", "01234") + [(["TIE"], ["TIE"])])
+DUMMY = [(["XAN.XMC", "SLOT:XAN.BOT"], ["XAN.XMCP"]), (["TIE"], ["TIE"])]
 
 # Lanes below the matrix, from the bottom: one for each bottom-plate wire. The main array's
 # lanes lie on top, so that its column wires stay short, and its bit-4 lane, which moves
 # against the others at mid-scale, has an empty lane between it and them.
-MATRIX_TRACKS = ["XAN.BOT0", "XAN.BOTT", "XAN.BOT1", "XAN.BOT2", "XAN.BOT3", "XAN.BOT4", ("XAP.BOT0", "XAP.BOTT"),
+MATRIX_TRACKS = ["XAN.BOT", ("XAP.BOT0", "XAP.BOTT"),
                  "XAP.BOT1", "XAP.BOT2", "XAP.BOT3", (), "XAP.BOT4"]
 MATRIX_PITCH = 600
 
@@ -1060,13 +1058,13 @@ MATRIX_PITCH = 600
 # that cross it are short. Every lane that moves when DAC rises has neighbours that hold
 # still or move its own way (PR with DAC, DACB with NR), and the code side's phase lanes,
 # which hold nothing under the groups, lie beside PR and the group lanes.
-BOTTOM_NETS = tuple(prefix + "BOT" + bit for prefix in ("XAP.", "XAN.") for bit in "43210T")
+BOTTOM_NETS = tuple("XAP.BOT" + bit for bit in "43210T") + ("XAN.BOT",)
 ARRAY_TRACKS = [
-    ("VREFP", "BL0"), "VDD", "TRACKB", ("XAP.PR", "XAN.PR", "BL1"), ("DAC", "BL2"),
-    ("XAP.G4", "XAN.G4"), ("XAP.G3", "XAN.G3"), ("XAP.G2", "XAN.G2"), ("XAP.G1", "XAN.G1"),
-    ("XAP.G0", "XAN.G0"), ("VCM", "BL3"), "VSS", ("XAP.DAC2", "XAN.DAC2", "B0", "B1", "B2", "B3", "B4"),
-    ("VREFN",) + tuple(prefix + "BN" + bit for prefix in ("XAP.", "XAN.") for bit in "43210"),
-    ("XAP.DACB", "XAN.DACB", "BL4"), ("XAP.NR", "XAN.NR"), "TRACK", BOTTOM_NETS,
+    ("VREFP", "BL0"), "VDD", "TRACKB", ("XAP.PR", "BL1"), ("DAC", "BL2"),
+    "XAP.G4", "XAP.G3", "XAP.G2", "XAP.G1", "XAP.G0", ("VCM", "BL3"), "VSS",
+    ("XAP.DAC2", "B0", "B1", "B2", "B3", "B4"),
+    ("VREFN",) + tuple("XAP.BN" + bit for bit in "43210"),
+    ("XAP.DACB", "BL4"), "XAP.NR", "TRACK", BOTTOM_NETS,
 ]
 
 # Front end above the matrix: the sample switches as mirror images about the StrongARM,

@@ -41,10 +41,9 @@ def test_dac_error_subtracts_the_dummy():
     print("checking main less dummy")
     main = ideal(31)
     main["bot3"] += 0.004
-    dummy = ideal(16)
-    dummy["bot4"] += 0.008
-    assert budget.dac_error(main, dummy, 31, VCM, VR) == pytest.approx(8 * 0.004 / 32 - 16 * 0.008 / 32)
-    assert budget.dac_error(ideal(16), ideal(16), 16, VCM, VR) == pytest.approx(0)
+    assert budget.dac_error(main, VCM + 0.003, 31, VCM, VR) == pytest.approx(8 * 0.004 / 32 - 0.003)
+    assert budget.dac_error(main, VCM - 0.003, 31, VCM, VR) == pytest.approx(8 * 0.004 / 32 + 0.003)
+    assert budget.dac_error(ideal(16), VCM, 16, VCM, VR) == pytest.approx(0)
 
 
 def test_bottom_plate_error_needs_every_group():
