@@ -40,8 +40,8 @@ not built yet and stands in ``signoff/pending``.
      - The circuit faults are the dummy-side input device at four times its width and the dummy
        array tied to code 15 in the slice.
      - ``fault_layout_wrong_bit`` in ``signoff/slice.toml``; later: the StrongARM fault with the
-       model. The dummy array is now held at VCM, so a dummy tied to code 15 would change
-       nothing, and ``fault_dummy_switch_vcm`` is the circuit fault aimed at the decision row
+       model. The dummy array is now held at VCM and has no code input, so it cannot be tied
+       to code 15, and ``fault_dummy_switch_vcm`` is the circuit fault aimed at the decision row
    * - R4
      - D0 passes two mux levels, so a capture clock late in the period takes a stale D0, and a new
        code could reach the bottom-plate drivers after the next DAC edge.
@@ -81,10 +81,11 @@ not built yet and stands in ``signoff/pending``.
        depend on the conversions before, because the StrongARM's regeneration escapes the
        truncation-error control. A 500 ps ramp gave a bubble every fourth conversion.
      - high
-     - Every transient bench states its ceiling (10 ps in the decision bench, 100 ps elsewhere),
-       and the quarter-step reruns are kept in ``doc/design_notes.md``. The decision bench
-       converges. The searches keep about 2 mV of numerical scatter at any step, and the
-       quantizer decks need about 20 ps, so both stand in ``signoff/pending``.
+     - Every transient bench states its ceiling (10 ps in the decision bench, 50 ps in the
+       quantizer decks, 100 ps in the searches), and the quarter-step reruns are kept in
+       ``doc/design_notes.md``. The decision bench and the budget's decks also run at
+       reltol=1e-4 and converge. The searches keep about 2 mV of scatter at reltol=1e-3, which
+       stands in ``signoff/pending``.
      - ``codes``, ``ramp`` and ``loop`` at ``ss_hot``; the quarter-step reruns of
        ``scripts/step_check.py``
    * - C2
@@ -154,7 +155,23 @@ not built yet and stands in ``signoff/pending``.
      - In every conversion where CLK_EQ rises, slice 2 decided low with +8 mV between its inputs
        at tt, so the ramp shows bubbles at T1 and T2.
      - high
-     - None yet. The wrong decisions are a time-step artifact: a 20 ps ceiling removed them in
-       a probe of the quantizer at tt. The quantizer decks need that ceiling and a quarter-step
-       check.
-     - ``ramp_bubbles`` at tt and ff_cold, in ``signoff/pending``
+     - The wrong decisions were a time-step artifact. The quantizer decks run at 50 ps, which
+       removed them in a probe of the quantizer at tt, and the ramp shows no bubble at any corner.
+     - ``ramp_bubbles`` at four corners; the quarter-step rerun of the ramp at ss_hot
+   * - X4
+     - The held dummy array kept a copy of the main array's 51 drivers and switches with tied
+       inputs, which did nothing but took more than half of the simulator's load time. With its
+       bottom plates strapped to VCM directly, TOPN sat 2.2 mV higher at CMP, and the slice
+       decided wrong at 5 mV overdrive at tt.
+     - medium
+     - The dummy array is its 32 units with one always-on transmission gate to VCM, as wide as
+       the main array's common-mode switches together.
+     - ``decision`` at four corners; the slice's LVS
+   * - X5
+     - With the default reltol of 1e-3 the floating top plates drift by a few millivolts over a
+       conversion, as much as the decision bench's overdrive: the budget's kickback deck at tt
+       put +2.0 mV on the plates at 10 ps and +7.3 mV at 2.5 ps for a +5 mV input.
+     - high
+     - The decision bench and the budget's transient decks run at reltol=1e-4 (+5.0 and +4.8 mV
+       in the same deck). The searches stay at 1e-3 for run time.
+     - ``decision`` and ``budget`` at four corners; ``step_convergence`` in ``signoff/pending``

@@ -247,11 +247,13 @@ toward that side and the search starts again, at most three times. A code that i
 bracketed is written as `code below|above volts`, and the post fails on it. The post also
 refuses a bracket that ends at a window edge or lies off the grid of its search.
 
-Every transient states its time-step ceiling: 10 ps in the decision bench and 100 ps in the
-bisection and the quantizer benches. The budget decks run with 10 ps and 20 ps steps, which
-ngspice takes as their ceilings. A coarse step acts as a comparator offset in this design, so
-a ceiling holds only if a rerun with a quarter of it moves no threshold by more than 0.5 mV and
-changes no count, at ss_hot. To check one, run the bench and then
+Every transient states its time-step ceiling: 10 ps in the decision bench, 50 ps in the
+quantizer benches and 100 ps in the bisection. The budget decks run with 10 ps and 20 ps
+steps, which ngspice takes as their ceilings. The decision bench and the budget's transient
+decks also tighten ngspice's reltol to 1e-4, because the floating top plates drift by a few
+millivolts over a conversion at the default 1e-3. A coarse step acts as a comparator offset in
+this design, so a ceiling holds only if a rerun with a quarter of it moves no threshold by more
+than 0.5 mV and changes no count, at ss_hot. To check one, run the bench and then
 
 ```
 python3 scripts/step_check.py build/signoff/kilhist.sim.codes/spec/codes/ss_hot
@@ -263,11 +265,11 @@ of figures with the largest threshold move and any changed count. For the budget
 reruns the decks that the budget wrote. It exits with 0 when the ceiling holds, 1 when it does
 not, and 2 when a file is missing, a run fails or a figure does not parse. A move of one grid
 step (0.625 mV) already exceeds 0.5 mV, so the check passes only when every bracket stays where
-it was. The decision bench's 10 ps holds. The searches do not meet the criterion at any
-ceiling: the thresholds move by up to 1.9 mV between 100, 25 and 6.25 ps and without device
-bypass, as the design notes record. The quantizer decks have no quarter-step rerun yet, and a
-probe of the ramp deck shows that their 100 ps is too coarse: at tt it flipped slice 2 in the
-conversions where CLK_EQ rises, which a 20 ps ceiling did not.
+it was. The decision bench's 10 ps holds. The searches, at the default reltol, do not meet
+the criterion: their thresholds move by up to 1.9 mV between 100 ps and 25 ps, and at
+reltol=1e-4 by one grid step on four codes of 32, as the design notes record. The quantizer
+benches' 50 ps was checked by a rerun of the ramp at ss_hot at 12.5 ps, which kept every
+count and moved one transition by one 2 mV step of the ramp (design notes, step convergence).
 
 `scripts/crossed_corners.py` reruns a finished run folder at three crossings of the
 specification's ranges that the locked corners leave out. The design notes give what it
@@ -302,8 +304,8 @@ the matrix downwards and the top plates upwards, so the two never run side by si
 it.
 
 Below the matrix, each group's driver and return switches stand together in an n row and a
-p row, the main array's directly under the matrix and the dummy array's to their right. Each
-bottom-plate net comes down its columns to a lane of its own under the matrix, and then down
+p row, directly under the matrix, with the dummy array's one common-mode gate to their right.
+Each bottom-plate net comes down its columns to a lane of its own under the matrix, and then down
 through one reserved slot of the n row to its group. The main array's reference switches and
 DAC inverters stand among its groups, and its code buffers and code latches lie to the left,
 where the supplies and the sampling phases rise to the front end.
@@ -325,18 +327,19 @@ leave it.
 | `signoff run signoff/slice.toml` | DRC in both decks, LVS, extraction, the decision row at every corner and the planted layout fault |
 
 The figures below come from `signoff run signoff/slice.toml` on the extracted layout of this
-version. The slice measures 165.5 um x 87.3 um (14,458 um2). It is clean in the KLayout deck
+version. The slice measures 102.2 um x 84.3 um (8,620 um2). It is clean in the KLayout deck
 and in Magic's full rules, and LVS matches it with the schematic. The design notes (Slice
 layout) compare these figures with the earlier floorplan.
 
 | Extracted net | Wiring (fF) |
 |---|---|
-| TOPP, TOPN | 43.0, 43.1 |
-| main array bottom plates, bits 4 to 0 and termination | 43.9, 37.9, 22.8, 18.9, 12.4, 10.8 |
-| PR, NR (main array) | 28.9, 14.9 |
+| TOPP, TOPN | 43.0, 42.7 |
+| main array bottom plates, bits 4 to 0 and termination | 42.6, 37.3, 21.9, 18.0, 11.8, 9.9 |
+| dummy array bottom plates | 56.8 |
+| PR, NR (main array) | 28.7, 14.9 |
 | OUTP, OUTN | 2.6, 2.6 |
 | XP, XN (StrongARM) | 3.4, 3.4 |
-| whole slice | 906 |
+| whole slice | 622 |
 
 | Corner | Decision time (ns) |
 |---|---|

@@ -155,8 +155,9 @@ The StrongARM's regeneration is not held by ngspice's truncation-error control, 
 step ceiling acts as a comparator offset that depends on the code and on the conversions
 before. At ss_hot the first release's 200 ps ceiling moved bisected thresholds by up to
 12.5 mV, and its 500 ps quantizer decks gave a ramp bubble every fourth conversion. Every
-transient deck now states its ceiling (10 ps in the decision bench, 100 ps elsewhere), and
-the quarter-step reruns are in the note on step convergence below. The first release's threshold scatter (steps of 1.1 to
+transient deck now states its ceiling (10 ps in the decision bench, 10 and 20 ps in the budget's decks,
+50 ps in the quantizer decks, 100 ps in the threshold searches), and the quarter-step reruns
+are in the note on step convergence below. The first release's threshold scatter (steps of 1.1 to
 48.3 mV at ss_hot) is gone: the codes bench at 100 ps gives steps of 25.2 to 27.2 mV at
 ss_hot (schematic, `signoff sim ... codes --corner ss_hot --samples 0`), and the offset sigma
 fell from 10.9 mV to 7.4 mV over the same 30 samples (offset bench, schematic), because the
@@ -227,8 +228,8 @@ tt spent 32.3 s loading the matrix with them and 13.4 s without them, for the sa
 of iterations (ngspice `rusage`). The dummy array is now its 32 units with one always-on
 low-threshold transmission gate from the bottom plates to VCM, as wide as the main array's
 common-mode switches together (n 25.5 um, p 17 um). With the bottom plates strapped to VCM
-directly, the top plate kept 2.2 mV more of the sampling kick than the main array's, and
-the decision bench decided low at 5 mV overdrive at tt. With the gate, TOPN lies within
+directly, TOPN sat 2.2 mV higher when CMP rose, and the decision bench decided low at 5 mV
+overdrive at tt. With the gate, TOPN lies within
 0.2 mV of its value with the full dummy at CMP, and the decision bench passes at every corner
 (0.34, 0.46, 0.48 and 0.27 ns at tt, ss_hot, ss_cold and ff_cold, schematic,
 `signoff sim signoff/kilhist.toml decision`). The codes search at tt now takes 2.0 minutes in
@@ -245,17 +246,43 @@ and no count, at ss_hot. `scripts/step_check.py` makes that rerun from a finishe
 | codes (bisection) | 100 ps, 25 ps | does not hold: codes 18 and 19 moved by 1.9 mV, step_min 25.0 and 23.1 mV |
 | codes (bisection) | 25 ps, 6.25 ps | does not hold: code 8 moved by 1.9 mV, six codes by 1.25 mV |
 | codes (bisection) | 100 ps, device bypass off | does not hold: codes 14 and 18 moved by 1.9 mV |
+| codes, dummy without drivers | 100 ps, 25 ps | does not hold: code 8 moved by 1.875 mV, codes 1 to 10 all 0.6 to 1.9 mV higher at 25 ps |
+| codes, dummy without drivers, reltol=1e-4 | 100 ps, 25 ps | 28 of 32 codes unmoved, codes 3, 9, 14 and 28 by one step (0.625 mV) |
 | budget | decks at 10 and 20 ps | bisection thresholds unmoved at tt, settling_mv 5.19 and 3.87 mV |
+| budget kickback deck at tt | 10 ps, 2.5 ps | at reltol=1e-3 the top plates lay +1.99 and +7.26 mV apart at CMP for +5 mV; at reltol=1e-4, +4.98 and +4.81 mV |
 | ramp deck, 85 ns with a DC input at tt | 100 ps, 20 ps | does not hold: slice 2 decided wrong in 4 of 15 conversions at 100 ps and in none at 20 ps |
+| the same probe, dummy without drivers | 100 ps, 50 ps, 20 ps | 4 of 16 conversions wrong at 100 ps, none at 50 ps or 20 ps |
+| ramp | 50 ps, 12.5 ps | counts hold (no bubble, no missing code at both); the largest transition move is one ramp step, 2.0 mV at transition 7 (308.1 to 310.1 mV); transition_error_mv 8.07 and 10.13 mV; the rerun took 50 minutes |
 
-The bisection moves do not shrink with the step or without device bypass. Each search ends
-with inputs within 0.6 mV of the threshold, where the StrongARM decides from microvolts, and
-the last steps of a search land on either side of the threshold by numerical noise of about
-2 mV. The ceiling is therefore kept at 100 ps, which the finer steps did not improve, and the
-0.5 mV criterion is not met for the searches. The ramp, loop, power and equalize decks were
-not rerun whole at 25 ps, because each rerun takes one to three hours, but the probe of the
-ramp deck in the table shows that 100 ps is too coarse for them. Both stand in
-`signoff/pending`.
+The bisection moves did not shrink with the step or without device bypass, and the first
+explanation was numerical noise at the last steps of each search. They come instead from the
+solver's tolerance, as the note below shows: at reltol=1e-3 the floating top plates carry a
+few millivolts of error that depends on the time points taken. The searches keep 100 ps and
+reltol=1e-3 for their run time, and stand in `signoff/pending`. The quantizer decks run at
+50 ps. Their counts hold at a quarter of it, but a ramp transition can move by one 2 mV step of
+the ramp, which the 0.5 mV criterion does not allow, so the ramp stands in `signoff/pending`
+with the searches. Their loop, power and equalize decks were not rerun at 12.5 ps, because each rerun
+takes one to three hours; the ramp rerun above stands for them, since all four share the
+quantizer and its ceiling.
+
+## Solver tolerance and the floating top plates
+
+The top plates float from the sampling edge until the plates return to VCM, so every error
+that ngspice accepts at one time point stays in their charge for the rest of the conversion.
+With the default reltol of 1e-3, a time point may stand with node errors near 1 mV at the
+plates' 0.9 V, and these add up over the DAC phase. In the budget's kickback deck at tt (code
+16, inputs -5, +5 and -5 mV) the top-plate difference at CMP in the +5 mV conversion was
++1.99 mV with a 10 ps step and +7.26 mV with 2.5 ps, so the slice decided low at 10 ps. With
+reltol=1e-4 the same deck gave +4.98 mV and +4.81 mV, and the slice decided right at both.
+The codes search at ss_hot agreed the same way: with reltol=1e-3 its 25 ps rerun moved
+thresholds by up to 1.9 mV (codes 1 to 10 all higher), and with reltol=1e-4 the rerun left 28
+of the 32 thresholds where they were and moved four by one search step (0.625 mV). The decision
+bench and the budget's transient decks, which judge decisions at 5 mV of overdrive, now run with
+reltol=1e-4, which cost little there (a decision run takes about 20 s). The threshold searches,
+the offset search and the quantizer decks keep 1e-3, because reltol=1e-4 took the codes search
+from 2.4 to 6.3 minutes at ss_hot, and CI has no room for that on 24 searches. Their margins
+are wide against errors of 2 mV (steps within 22.5 to 28.1 mV against 17.5 and 32.5 mV), and
+the shortfall stands in `signoff/pending` (`step_convergence`).
 
 ## Crossed corners
 
@@ -314,13 +341,15 @@ plates, would break the trade, and the specification rules out both. The row sta
 
 ## Planted faults
 
-The plan's circuit fault for the decision row tied the dummy array to code 15. With the dummy
-array held at VCM its code ties drive nothing, so that fault would change no figure. The
+The plan's circuit fault for the decision row tied the dummy array to code 15. The dummy
+array is held at VCM and, since the note on the dummy array above, has no code input at all,
+so that fault cannot be planted. The
 planted fault is instead the slip that the replica prevents: the dummy switch fed from VCM
 directly (`tests/faults/dummy_switch_vcm.patch`). On the schematic it left the decision row
 met at tt, ss_hot and ss_cold (0.42, 0.54 and 0.52 ns) and missed at ff_cold, where the slice
 decided high 5 mV below code 16 (`signoff sim signoff/kilhist.toml decision` on a patched
-copy). The patch touches the schematic alone, because the quantizer's rows still simulate the
+copy). With the dummy array's one gate and the decision bench at reltol=1e-4, the patched copy
+misses the row at tt and at ff_cold. The patch touches the schematic alone, because the quantizer's rows still simulate the
 slice's schematic. Once they move to the extracted slice, the patch must also take the VCMS
 lane and port out of the layout script, since LVS wants every schematic port labelled.
 
@@ -389,8 +418,30 @@ same deck on an intermediate version of this floorplan, halving the wiring of th
 go to VREFP moved the top plates by 2.7 mV at CMP, halving DACB and DAC2 by 0.9 mV, and halving
 PR by 0.35 mV. Most of what remains on those groups is the column wires in the matrix and
 their lane under it, so a further gain needs a denser matrix rather than another placement.
-The quantizer's rows stay on the schematic until the references are set again for the
-extracted top plates.
+
+Once the dummy array lost its drivers, its 32 units share one bottom-plate wire down to a
+single transmission gate right of the main array's groups. The slice shrank from 165.5 um x
+87.3 um to 102.2 um x 84.3 um (8,620 um2), and the top plates carry 43.0 and 42.7 fF
+(`signoff extract signoff/slice.toml slice`, extracted).
+
+## Extracted slice in the quantizer benches
+
+With the slice's layout key in `signoff/kilhist.toml`, every slice bench and quantizer bench
+simulates the extracted slice. Tried once on this layout, at tt:
+
+- The decision bench gave 0.69 ns, as in the slice's own configuration.
+- The codes search gave steps of 20.9 to 25.0 mV, 22.3 mV on average, because the top plates
+  carry about 37 fF more than the schematic's estimate. The references would have to be set
+  about 12 % wider (vr near 0.537 V in place of 0.479 V) to restore 25 mV steps.
+- The codes search took 5.3 minutes in place of 2.0. An 85 ns run of the quantizer with seven
+  extracted slices took 79.7 s of analysis against 37.9 s, with the same number of time points
+  (2,059 and 2,100) and 6,950 equations against about 4,600. Each extracted slice holds 164
+  transistor fingers where the schematic has 98 devices, and the matrix load time per
+  iteration doubles.
+
+At that rate the ramp would take about 36 minutes a corner and the equalize bench about
+80 minutes, so CI would pass its 120-minute limit. The quantizer's rows therefore stay on the
+slice's schematic, and the layout key stands in `signoff/pending` (`slice_layout_key`).
 
 ## Input read in the quantizer posts
 
@@ -425,4 +476,14 @@ again, in the quantizer decks. Their ceiling must come down (about 20 ps, which 
 time of that probe), and the ramp, loop, power and equalize benches must be rerun with it and
 with a quarter-step check. Because CI has no room for twice the run time, the fine step may
 have to be confined to the comparator's evaluation in each period, for example by breakpoints
-at the CMP edges, and that must be shown to converge in the same way. Until then the row stands in `signoff/pending`.
+at the CMP edges, and that must be shown to converge in the same way.
+
+Breakpoints did not pay. A comb of bench-only breakpoints every 40 ps from 0.9 to 2.4 ns after
+each CLK rise removed the wrong decisions from the probe, but ngspice cuts its step to a tenth
+after every breakpoint, and the probe ran 1.37 times as long as with 100 ps, against 1.43 times
+with a plain 20 ps ceiling. With the dummy array's drivers gone (see the note on the dummy
+array), the same probe decided wrong in 4 of 16 conversions at 100 ps and in none at 50 ps or
+20 ps, and 50 ps took 6% longer than 100 ps. The quantizer decks now run at 50 ps. The ramp
+then shows no bubble and no missing code at any corner, with transitions within 6.5 mV at tt,
+8.1 mV at ss_hot, 17.8 mV at ss_cold and 16.6 mV at ff_cold of their thresholds (schematic,
+`signoff sim signoff/kilhist.toml ramp`), in about 17 minutes a corner.
