@@ -56,31 +56,29 @@ The table gives every row of `signoff/kilhist.toml` at every corner. Each figure
 schematic (transistors with junction areas, and estimated wire loads outside the slice) and was
 printed by `signoff run signoff/kilhist.toml` in the CI run of this version on a clean clone.
 The slice is drawn, and its own configuration (`signoff/slice.toml`) judges it extracted, but
-the quantizer's rows still simulate the slice's schematic, for the reasons in the section on
-the slice layout. The model of the bank and the logic's benches are not built yet.
+the quantizer's rows still simulate the slice's schematic, for the reasons at the end of the
+section on the slice layout. The model of the bank and the logic's benches are not built yet.
 `signoff/pending` lists every row that is not met or not built, with its reason.
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Decision time at 5 mV, code 16 (at most 1.5 ns) | 0.34 ns | 0.48 ns | 0.49 ns | 0.27 ns |
+| Decision time at 5 mV, code 16 (at most 1.5 ns) | 0.35 ns | 0.46 ns | 0.50 ns | 0.27 ns |
 | Thresholds monotonic over 32 codes | yes | yes | yes | yes |
-| Smallest step (at least 17.5 mV) | 22.5 mV | 25.0 mV | 23.8 mV | 22.5 mV |
-| Largest step (at most 32.5 mV) | 28.1 mV | 27.5 mV | 28.1 mV | 26.2 mV |
+| Smallest step (at least 17.5 mV) | 23.1 mV | 24.4 mV | 24.4 mV | 22.5 mV |
+| Largest step (at most 32.5 mV) | 26.9 mV | 27.5 mV | 29.1 mV | 26.9 mV |
 | Monotonic in 20 mismatch samples | 20 of 20 | | | |
-| Offset sigma, 30 samples (at most 10 mV) | 7.95 mV | | | |
-| Ramp bubbles (none) | 7 | 0 | 0 | 1 |
+| Offset sigma, 30 samples (at most 10 mV) | 6.69 mV | | | |
+| Ramp bubbles (none) | 0 | 0 | 0 | 0 |
 | Ramp missing codes (none) | 0 | 0 | 0 | 0 |
-| Ramp transition error (at most 25 mV) | 12.5 mV | 8.1 mV | 17.8 mV | 18.6 mV |
+| Ramp transition error (at most 25 mV) | 6.5 mV | 8.1 mV | 17.8 mV | 16.6 mV |
 | Power at 200 MS/s (at most 2.0 mW) | 1.57 mW | | | |
-| Error budget (at most 25 mV) | 22.5 mV | 37.4 mV | 55.6 mV | 32.7 mV |
-| Noise from .noise, stretch (1 mV) | 0.55 mV | 0.64 mV | 0.53 mV | 0.47 mV |
-| Kickback, stretch (4 mV) | 2.62 mV | 1.25 mV | 1.58 mV | 2.90 mV |
+| Error budget (at most 25 mV) | 21.3 mV | 37.7 mV | 53.8 mV | 32.4 mV |
+| Noise from .noise, stretch (1 mV) | 0.55 mV | 0.65 mV | 0.53 mV | 0.48 mV |
+| Kickback, stretch (4 mV) | 2.68 mV | 1.39 mV | 1.42 mV | 2.82 mV |
 | Closed-loop code errors (none) | 0 | 0 | 0 | 0 |
-| Equalized entropy, Gaussian (at least 2.9 bit) | not yet printed (see below) | | | |
+| Equalized entropy, Gaussian (at least 2.9 bit) | 2.96 bit | | | |
 
-Blank cells are rows that the specification judges at typical only. The equalize bench ran
-last and alone in this CI run and had not printed its entropy when this README was written.
-The first release gave 2.958 bit at tt. The rows of the model
+Blank cells are rows that the specification judges at typical only. The rows of the model
 (entropy, agreement) and of the logic (bench, reset, flow) are not built and are not in the
 table. The benches that print each figure are named in the Benches section below.
 
@@ -88,17 +86,18 @@ The error budget is met at typical only. Its terms, in mV, come from the same bu
 
 | Corner | Kickback | Settling | Gain error | Step error | 3 x noise | Sum |
 |---|---|---|---|---|---|---|
-| tt | 2.6 | 3.5 | 6.2 | 8.4 | 1.6 | 22.5 |
-| ss_hot | 1.2 | 10.1 | 18.1 | 6.0 | 1.9 | 37.4 |
-| ss_cold | 1.6 | 12.3 | 29.4 | 10.7 | 1.6 | 55.6 |
-| ff_cold | 2.9 | 4.1 | 16.2 | 8.1 | 1.4 | 32.7 |
+| tt | 2.7 | 2.8 | 6.2 | 7.9 | 1.7 | 21.3 |
+| ss_hot | 1.4 | 9.9 | 18.8 | 5.6 | 1.9 | 37.7 |
+| ss_cold | 1.4 | 12.0 | 29.4 | 9.4 | 1.6 | 53.8 |
+| ff_cold | 2.8 | 2.3 | 16.2 | 9.6 | 1.4 | 32.4 |
 
 The gain error comes from the top-plate parasitic, about 22 % of the plate, against MIM units
 that move by -19.5 % and +22.6 % at the cap corners, and `doc/design_notes.md` records the
 attempts on it.
 
 The planted fault `fault_dummy_switch_vcm` feeds the dummy switch from VCM past its replica, and
-the decision row catches it at ff_cold. The slice's configuration plants
+the decision row catches it (a patched copy misses the row at tt and at ff_cold, the two
+corners that were run by hand). The slice's configuration plants
 `fault_layout_wrong_bit`, one matrix unit strapped to the wrong bit, which LVS catches.
 
 ## Tools you need
@@ -160,7 +159,7 @@ the whole clock generator, printed by the CI run of this version.
 | DAC rises, the bottom plates leave VCM | 0.39 | 0.48 | 0.46 | 0.29 |
 | CLK_EQ rises, every fourth period | 0.49 | 0.62 | 0.60 | 0.37 |
 | CMP rises | 1.38 | 1.77 | 1.73 | 1.04 |
-| Q valid, 5 mV past the threshold | 1.72 | 2.19 | 2.19 | 1.30 |
+| Q valid, 5 mV past the threshold | 1.72 | 2.19 | 2.18 | 1.30 |
 | TRACK rises, the code latches open | 2.16 | 2.74 | 2.70 | 1.64 |
 
 CMP and DAC fall together once the decision is latched, about 0.3 ns after Q is valid at the
@@ -204,27 +203,30 @@ of the rest of their loads. Seeded inputs are in `tests/cases/`, written by
 
 ### CPU time
 
-The times below are the wall time of each run in the CI run of this version, on 8 cores with
-one ngspice thread a run. Both configurations ran side by side, so at times more runs than
-cores were active, and a run's wall time is then somewhat longer than its CPU time.
+The CI run of this version on a clean clone took 85 minutes on 8 cores and 280 CPU-minutes
+(user time of the whole `.ci/run`, from `time`). Both configurations ran side by side, so in
+the first half hour up to 16 runs shared the 8 cores, and other simulations of the same work
+ran on the machine for about its first 40 minutes. The wall time of each run below is
+therefore longer than its CPU time, and the column on the right gives the CPU time of single
+runs of the same benches measured with `time` while the machine was less loaded.
 
-In this CI run the equalize bench started after 30 minutes and then ran alone for about an
-hour, so `.ci/run` takes about 95 minutes, against the 45 minutes that CI must keep to. Its runs
-add up to about 360 minutes, against the 200 CPU-minutes that a 2-core machine could finish
-within CI's 120 minutes. Both stand in `signoff/pending` (`ci_time`). The ramp and the
-20 mismatch samples of the codes search are the largest parts.
+The equalize bench comes last in the specification's row order, so it started after 30
+minutes and then ran alone for 54 minutes. It sets the length of CI, which is 85 minutes
+against the 45 minutes that CI must keep to, and the 280 CPU-minutes are over the 200 that a
+2-core machine could finish within CI's 120 minutes. Both stand in `signoff/pending`
+(`ci_time`).
 
-| Bench | Runs | Minutes, all runs |
-|---|---|---|
-| ramp | 4 | 110 |
-| codes | 24 | 103 |
-| loop | 4 | 50 |
-| equalize | 1 | about 65, estimated from its rate, still running |
-| budget | 4 | 21 |
-| offset | 30 | 7 |
-| power | 1 | 5 |
-| decision | 4 | 3 |
-| all benches | 72 | about 363 |
+| Bench | Runs | Wall minutes in CI, all runs | CPU minutes of single runs |
+|---|---|---|---|
+| ramp | 4 | 93 | 16.6, 16.0, 17.0, 19.9 at tt, ss_hot, ss_cold, ff_cold |
+| codes | 24 | 105 | 2.0, 2.4, 3.7, 4.1 at tt, ss_hot, ss_cold, ff_cold |
+| equalize | 1 | 54 | 54 (with other work on the machine) |
+| loop | 4 | 48 | 8.6, 8.3 at tt, ss_hot |
+| budget | 4 | 21 | 3.4 at tt |
+| offset | 30 | 8 | 5.2 for all 30 |
+| power | 1 | 5 | 3.3 |
+| decision | 4 | 3 | 0.3 each |
+| all benches | 72 | 335 | |
 
 ### Closed loop
 
@@ -282,7 +284,9 @@ power that each delivers (`supply_mw`, `vrefp_mw`, `vrefn_mw`, `common_mode_mw`)
 VCM absorb power on average, because the charge that the arrays take from the supply and
 VREFP returns through them. A source that absorbs power is counted as zero in `power_mw`,
 with no credit, because the external source that sinks that current burns the power, and the
-energy was already counted where it left VDD or VREFP. At tt (schematic, this CI run) the supply delivers 1.364 mW and VREFP 0.203 mW, VREFN absorbs 0.040 mW and VCM 0.047 mW, so `power_mw` is 1.566 mW, where a sum with signs would give 1.479 mW.
+energy was already counted where it left VDD or VREFP. At tt (schematic, this CI run) the
+supply delivers 1.362 mW and VREFP 0.203 mW, VREFN absorbs 0.040 mW and VCM 0.048 mW, so
+`power_mw` is 1.565 mW, where a sum with signs would give 1.477 mW.
 
 ## Slice layout
 
@@ -344,17 +348,20 @@ layout) compare these figures with the earlier floorplan.
 | Corner | Decision time (ns) |
 |---|---|
 | tt | 0.69 |
-| ss_hot | 0.91 |
-| ss_cold | 0.96 |
+| ss_hot | 0.92 |
+| ss_cold | 0.97 |
 | ff_cold | 0.54 |
 
 At ss_cold the slice decides with little margin: when CMP rises, the main array's plates are
 still settling, and the top plates reach the right order only while the StrongARM regenerates.
 
 The quantizer's rows in `signoff/kilhist.toml` still simulate the slice's schematic, and the
-slice has no layout key there yet. Its top plates carry 43 fF of wiring on top of the device
-parasitics that the references were trimmed for, so the references would have to be set again
-for the extracted view. `signoff/pending` keeps this open.
+slice has no layout key there yet. With the key, an 85 ns run of the quantizer at tt took
+twice as long (each extracted slice holds 164 transistor fingers where the schematic has 98
+devices) and the codes search 2.6 times as long, which CI cannot absorb. The extracted top
+plates also carry about 37 fF more than the schematic's estimate, so the references would have
+to be set about 12 % wider for that view. `signoff/pending` keeps this open
+(`slice_layout_key`), and the design notes give the figures.
 
 ## Layout of the repository
 

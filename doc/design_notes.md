@@ -232,7 +232,7 @@ directly, TOPN sat 2.2 mV higher when CMP rose, and the decision bench decided l
 overdrive at tt. With the gate, TOPN lies within
 0.2 mV of its value with the full dummy at CMP, and the decision bench passes at every corner
 (0.34, 0.46, 0.48 and 0.27 ns at tt, ss_hot, ss_cold and ff_cold, schematic,
-`signoff sim signoff/kilhist.toml decision`). The codes search at tt now takes 2.0 minutes in
+`signoff sim signoff/kilhist.toml decision`, before the bench moved to reltol=1e-4). The codes search at tt now takes 2.0 minutes in
 place of 4.3.
 
 ## Step convergence
@@ -286,30 +286,23 @@ the shortfall stands in `signoff/pending` (`step_convergence`).
 
 ## Crossed corners
 
-Beside the four locked corners, the decision bench (the slice's shortest bench) ran once at
-three crossings of the specification's ranges, through `scripts/crossed_corners.py` on the
-decision run at tt (schematic).
+Beside the four locked corners, the shortest bench of each block ran once at three crossings
+of the specification's ranges, through `scripts/crossed_corners.py` on runs at tt of the
+present circuits: the decision bench for the slice, and the power and loop benches for the
+quantizer (schematic, decision at reltol=1e-4, quantizer decks at 50 ps).
 
-| Crossing | Decision time | CMP rise | Q valid | TRACK rise |
-|---|---|---|---|---|
-| ff, 1.71 V, 85 C, passives typical | 0.298 ns | 1.42 ns | 1.71 ns | 2.19 ns |
-| ss, 1.71 V, 85 C, passives low | 0.481 ns | 1.77 ns | 2.19 ns | 2.74 ns |
-| ff, 1.89 V, -20 C, passives high | 0.264 ns | 1.04 ns | 1.31 ns | 1.64 ns |
+| Crossing | Decision time | CMP rise | Q valid | TRACK rise | Power | Closed-loop code errors |
+|---|---|---|---|---|---|---|
+| ff, 1.71 V, 85 C, passives typical | 0.301 ns | 1.42 ns | 1.71 ns | 2.19 ns | 1.57 mW | 0 of 66 checked |
+| ss, 1.71 V, 85 C, passives low | 0.471 ns | 1.77 ns | 2.19 ns | 2.74 ns | 1.44 mW | 0 of 63 checked |
+| ff, 1.89 V, -20 C, passives high | 0.266 ns | 1.04 ns | 1.31 ns | 1.64 ns | 1.71 mW | 0 of 66 checked |
 
-The slice decided right in every conversion at every crossing. The quantizer's shortest
-benches ran at the same crossings through the same script, on the power and loop runs at tt of
-a full sign-off run of these circuits (schematic):
-
-| Crossing | Power | Closed-loop code errors |
-|---|---|---|
-| ff, 1.71 V, 85 C, passives typical | 1.58 mW | 5 of 68 checked |
-| ss, 1.71 V, 85 C, passives low | 1.44 mW | 0 of 63 checked |
-| ff, 1.89 V, -20 C, passives high | 1.71 mW | 0 of 63 checked |
-
-The closed loop fails at ff with 1.71 V and 85 C: five conversions lay 25 to 37 mV outside
-the threshold that the tree put them under (for example an input at -37.8 mV against T4 at
--75 mV came out below it). The cause is not found yet, and the case stands in
-`signoff/pending`.
+The slice decided right in every conversion at every crossing. An earlier run of the loop
+bench at ff, 1.71 V and 85 C, with the dummy array's drivers and a 100 ps ceiling, put five
+conversions of 68 checked 25 to 37 mV on the wrong side of their thresholds. The same crossing
+gives none with the present circuits at 50 ps. Those errors look like the time-step artifact
+of the note on ramp bubbles, but this run changed the dummy array as well, so it does not
+separate the two.
 
 ## Error budget at the slow corners
 
@@ -337,7 +330,10 @@ codes move by 14 to 17 mV whatever the references. Settling a full-scale step to
 the shared 100 ohm in the 2.5 ns track phase at ss needs about 1 kohm of switch, whose
 parasitic raises the gain term again. A bootstrapped switch, or sampling onto the bottom
 plates, would break the trade, and the specification rules out both. The row stands in
-`signoff/pending` with these attempts and its best figures.
+`signoff/pending` with these attempts and its best figures. With the dummy array's one gate and
+the budget's decks at reltol=1e-4 the sums are 21.3, 37.7, 53.8 and 32.4 mV at tt, ss_hot,
+ss_cold and ff_cold (`signoff run signoff/kilhist.toml` in the CI run of this version,
+schematic), within 2 mV of the figures above.
 
 ## Planted faults
 
@@ -422,7 +418,9 @@ their lane under it, so a further gain needs a denser matrix rather than another
 Once the dummy array lost its drivers, its 32 units share one bottom-plate wire down to a
 single transmission gate right of the main array's groups. The slice shrank from 165.5 um x
 87.3 um to 102.2 um x 84.3 um (8,620 um2), and the top plates carry 43.0 and 42.7 fF
-(`signoff extract signoff/slice.toml slice`, extracted).
+(`signoff extract signoff/slice.toml slice`, extracted). With the decision bench at
+reltol=1e-4 the extracted slice decides in 0.69 ns at tt, 0.92 ns at ss_hot, 0.97 ns at ss_cold
+and 0.54 ns at ff_cold (`signoff run signoff/slice.toml` in the CI run of this version).
 
 ## Extracted slice in the quantizer benches
 
@@ -440,7 +438,12 @@ simulates the extracted slice. Tried once on this layout, at tt:
   iteration doubles.
 
 At that rate the ramp would take about 36 minutes a corner and the equalize bench about
-80 minutes, so CI would pass its 120-minute limit. The quantizer's rows therefore stay on the
+80 minutes, so CI would pass its 120-minute limit. A copy of the extracted slice with each
+device's parallel fingers written as one instance with `m` (98 instances, every capacitor
+kept) ran the same 85 ns probe in 54.2 s against 84.3 s for the plain extraction, both at the
+same time on a loaded machine, with the same 2,059 time points and the same decisions. That
+copy would enter sign-off as the project's own extraction (`extracted` in the cell's entry),
+and still leaves the quantizer about 1.4 times as slow as on the schematic. The quantizer's rows therefore stay on the
 slice's schematic, and the layout key stands in `signoff/pending` (`slice_layout_key`).
 
 ## Input read in the quantizer posts
