@@ -443,7 +443,15 @@ device's parallel fingers written as one instance with `m` (98 instances, every 
 kept) ran the same 85 ns probe in 54.2 s against 84.3 s for the plain extraction, both at the
 same time on a loaded machine, with the same 2,059 time points and the same decisions. That
 copy would enter sign-off as the project's own extraction (`extracted` in the cell's entry),
-and still leaves the quantizer about 1.4 times as slow as on the schematic. The quantizer's rows therefore stay on the
+and still leaves the quantizer about 1.4 times as slow as on the schematic.
+
+The references for that view were tried in a copy with the layout key and vr = 0.537 V
+(codes search, `--samples 0`, extracted). The average step is 25.1 mV at tt, 26.3 mV at
+ss_hot, 26.5 mV at ss_cold and 23.7 mV at ff_cold. At codes 4 and 28, the outer thresholds of
+the uniform codes, the thresholds lie 2.2 and -0.9 mV from their programmed values at tt,
+-14.1 and +11.6 mV at ss_hot, -20.9 and +12.2 mV at ss_cold, and +20.9 and -15.9 mV at ff_cold,
+so a ramp on the extracted slice would keep only a few millivolts of its 25 mV limit at the
+cold corners. The quantizer's rows therefore stay on the
 slice's schematic, and the layout key stands in `signoff/pending` (`slice_layout_key`).
 
 ## Input read in the quantizer posts
