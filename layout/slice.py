@@ -406,12 +406,13 @@ class Wires:
     def via1(self, x, y):
         self.lay.square("via", x, y, 150)
 
-    def vertical(self, x, y0, y1, net):
-        y0, y1 = sorted((y0, y1))
-        self.claim(x, y0, y1, net)
-        self.lay.box("met2", x - 130, y0 - 160, x + 130, y1 + 160)
+    def vertical(self, x, y0, y1, net, far_via=True):
+        low, high = sorted((y0, y1))
+        self.claim(x, low, high, net)
+        self.lay.box("met2", x - 130, low - 160, x + 130, high + 160)
         self.via1(x, y0)
-        self.via1(x, y1)
+        if far_via:
+            self.via1(x, y1)
 
     def to_track(self, x, y, net):
         track = self.track_y[net]
@@ -1114,10 +1115,7 @@ def check_lanes(name, channel, needed):
 
 def riser(channel, x, y, top, net):
     """Metal 2 from a lane at y to top, with a via at the lane only."""
-    low, high = sorted((y, top))
-    channel.claim(x, low, high, net)
-    channel.lay.box("met2", x - 130, low - 160, x + 130, high + 160)
-    channel.via1(x, y)
+    channel.vertical(x, y, top, net, far_via=False)
     channel.reach(net, x)
 
 
