@@ -4,8 +4,8 @@
 * common-mode switch, always on
 * The dummy side only samples, so its plates need no drivers. One transmission gate with
 * the width of all the main array's common-mode switches together gives the bottom plates
-* the same path to VCM when the sample switch opens. Strapped to VCM directly, the top
-* plate took 2.2 mV more of the sampling kick than the main array's (decision bench, tt).
+* the same path to VCM when the sample switch opens. With the bottom plates strapped to VCM
+* directly, TOPN sat 2.2 mV higher at CMP (decision bench, tt).
 XMC BOT VDD VCM VSS sky130_fd_pr__nfet_01v8_lvt w=25.5 l=0.15 ad=7.395 as=7.395 pd=51.58 ps=51.58
 XMCP BOT VSS VCM VDD sky130_fd_pr__pfet_01v8_lvt w=17 l=0.35 ad=4.93 as=4.93 pd=34.58 ps=34.58
 
