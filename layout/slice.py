@@ -8,61 +8,6 @@ import klayout.db as db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# StrongARM input device width, each of XM1 and XM2 (um)
-INPUT_PAIR_W = float(os.environ.get("SLICE_INPUT_PAIR_W", "4.0"))
-
-# Device sizes, w and l in um, as in the schematic
-SIZES = {
-    "slice": {
-        "XL0N": (0.42, 0.15), "XL0P": (0.42, 0.15),
-        "XL1N": (0.42, 0.15), "XL1P": (0.42, 0.15),
-        "XL2N": (0.42, 0.15), "XL2P": (0.42, 0.15),
-        "XL3N": (0.42, 0.15), "XL3P": (0.42, 0.15),
-        "XL4N": (0.42, 0.15), "XL4P": (0.42, 0.15),
-    },
-    "sample_switch": {
-        "XMN1": (6.0, 0.15), "XMP1": (14.0, 0.35),
-        "XMN2": (3.0, 0.15), "XMP2": (7.0, 0.35),
-    },
-    "threshold_array": {
-        "XMD1": (3.0, 0.15), "XMD2": (1.5, 0.15), "XMD3": (1.0, 0.15), "XMD4": (0.5, 0.15),
-        "XMRP": (20.0, 0.15), "XMRN": (6.0, 0.15),
-        "XMCPR": (2.0, 0.35), "XMCNR": (2.0, 0.15),
-        "XMBI4P": (0.84, 0.15), "XMBI4N": (0.42, 0.15), "XMBO4P": (2.0, 0.15), "XMBO4N": (1.0, 0.15),
-        "XMBI3P": (0.84, 0.15), "XMBI3N": (0.42, 0.15), "XMBO3P": (1.0, 0.15), "XMBO3N": (0.5, 0.15),
-        "XMBI2P": (0.84, 0.15), "XMBI2N": (0.42, 0.15), "XMBO2P": (0.84, 0.15), "XMBO2N": (0.42, 0.15),
-        "XMBI1P": (0.84, 0.15), "XMBI1N": (0.42, 0.15), "XMBO1P": (0.84, 0.15), "XMBO1N": (0.42, 0.15),
-        "XMBI0P": (0.84, 0.15), "XMBI0N": (0.42, 0.15), "XMBO0P": (0.84, 0.15), "XMBO0N": (0.42, 0.15),
-        "XMP4": (19.2, 0.15), "XMN4": (4.0, 0.15),
-        "XMP3": (9.6, 0.15), "XMN3": (2.0, 0.15),
-        "XMP2": (4.8, 0.15), "XMN2": (1.0, 0.15),
-        "XMP1": (2.4, 0.15), "XMN1": (0.5, 0.15),
-        "XMP0": (1.2, 0.15), "XMN0": (0.42, 0.15),
-        "XMPT": (1.2, 0.15),
-        "XMC4": (12.0, 0.15), "XMCP4": (8.0, 0.35),
-        "XMC3": (6.0, 0.15), "XMCP3": (4.0, 0.35),
-        "XMC2": (3.0, 0.15), "XMCP2": (2.0, 0.35),
-        "XMC1": (1.5, 0.15), "XMCP1": (1.0, 0.35),
-        "XMC0": (1.5, 0.15), "XMCP0": (1.0, 0.35),
-        "XMCT": (1.5, 0.15), "XMCPT": (1.0, 0.35),
-    },
-    "dummy_array": {
-        "XMC": (25.5, 0.15), "XMCP": (17.0, 0.35),
-    },
-    "strongarm": {
-        "XMT": (3.0, 0.15),
-        "XM1": (INPUT_PAIR_W, 0.2), "XM2": (INPUT_PAIR_W, 0.2),
-        "XM3": (1.0, 0.2), "XM4": (1.0, 0.2), "XM5": (1.0, 0.2), "XM6": (1.0, 0.2),
-        "XM7": (0.5, 0.15), "XM8": (0.5, 0.15), "XM9": (0.5, 0.15), "XM10": (0.5, 0.15),
-    },
-    "sr_latch": {
-        "XMB1": (0.84, 0.15), "XMB2": (0.42, 0.15), "XMB3": (0.84, 0.15), "XMB4": (0.42, 0.15),
-        "XMB5": (0.84, 0.15), "XMB6": (0.42, 0.15), "XMB7": (0.84, 0.15), "XMB8": (0.42, 0.15),
-        "XMP1": (0.84, 0.15), "XMP2": (0.84, 0.15), "XMN1": (0.84, 0.15), "XMN2": (0.84, 0.15),
-        "XMP3": (0.84, 0.15), "XMP4": (0.84, 0.15), "XMN3": (0.84, 0.15), "XMN4": (0.84, 0.15),
-    },
-}
-
 # Widest finger (um) in the array rows and in the front end; wider devices are split
 FINGER_N = 2.0
 FINGER_P = 4.0
@@ -138,11 +83,29 @@ def flatten(subckts, cell, prefix="", netmap=None, devices=None):
     return devices
 
 
+def device_sizes(subckts):
+    """{cell: {instance: (w, l)}} in um, for every transistor of the schematics."""
+    sizes = {}
+    for cell, (_, lines) in subckts.items():
+        for words in lines:
+            values = dict(word.split("=", 1) for word in words if "=" in word)
+            if any("fet" in word for word in words) and "w" in values:
+                sizes.setdefault(cell, {})[words[0]] = (float(values["w"]), float(values["l"]))
+    return sizes
+
+
+SCHEMATICS = [os.path.join(ROOT, "circuits", name + ".spice")
+              for name in ("slice", "sample_switch", "threshold_array", "dummy_array", "strongarm", "sr_latch")]
+SIZES = device_sizes(read_subckts(SCHEMATICS))
+
+# StrongARM input device width, each of XM1 and XM2 (um), redrawn from the environment
+if os.environ.get("SLICE_INPUT_PAIR_W"):
+    SIZES["strongarm"]["XM1"] = SIZES["strongarm"]["XM2"] = (float(os.environ["SLICE_INPUT_PAIR_W"]), 0.2)
+
+
 def build_devices():
-    paths = [os.path.join(ROOT, "circuits", name + ".spice")
-             for name in ("slice", "sample_switch", "threshold_array", "dummy_array", "strongarm", "sr_latch")]
     mos, caps = {}, []
-    for path, cell, inst, model, nets in flatten(read_subckts(paths), "slice"):
+    for path, cell, inst, model, nets in flatten(read_subckts(SCHEMATICS), "slice"):
         if "cap_mim" in model:
             caps.append((path, nets[0], nets[1]))
             continue

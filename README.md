@@ -295,9 +295,8 @@ device and wire itself, and `make layout` writes `build/layout/slice.gds` with i
 floorplan is written out in the script: the matrix pattern, the order in which the device
 groups stand in their rows, the lanes of each channel, the top-plate buses and the whole
 StrongARM. Each pin takes the nearest free vertical slot to its lane, and each pin's net comes
-from the flattened schematic. Device sizes come from the table at the top of the script, which
-mirrors the schematics. When a width in the schematic changes, change the same entry in the
-table and rebuild: rows, fingers and channels grow by themselves. The StrongARM input width
+from the flattened schematic, and so does each device's width and length. When a width in the
+schematic changes, rebuild: rows, fingers and channels grow by themselves. The StrongARM input width
 takes `make layout INPUT_PAIR_W=6` (or `SLICE_INPUT_PAIR_W` in the environment).
 
 ![Slice layout](doc/slice_layout.png)
