@@ -41,7 +41,7 @@ not built yet and stands in ``signoff/pending``.
        array tied to code 15 in the slice.
      - ``fault_layout_wrong_bit`` in ``signoff/slice.toml``; later: the StrongARM fault with the
        model. The dummy array is now held at VCM and has no code input, so it cannot be tied
-       to code 15, and ``fault_dummy_switch_vcm`` is the circuit fault aimed at the decision row
+       to code 15, and ``fault_dummy_gate_narrow`` is the circuit fault aimed at the decision row
    * - R4
      - D0 passes two mux levels, so a capture clock late in the period takes a stale D0, and a new
        code could reach the bottom-plate drivers after the next DAC edge.

@@ -95,9 +95,9 @@ The gain error comes from the top-plate parasitic, about 22 % of the plate, agai
 that move by -19.5 % and +22.6 % at the cap corners, and `doc/design_notes.md` records the
 attempts on it.
 
-The planted fault `fault_dummy_switch_vcm` feeds the dummy switch from VCM past its replica, and
-the decision row catches it (a patched copy misses the row at tt and at ff_cold, the two
-corners that were run by hand). The slice's configuration plants
+The planted fault `fault_dummy_gate_narrow` writes the dummy array's n common-mode device at a
+tenth of its width in the schematic, which the layout script follows, and the decision row on
+the schematic catches it at every corner. The slice's configuration plants
 `fault_layout_wrong_bit`, one matrix unit strapped to the wrong bit, which LVS catches.
 
 ## Tools you need

@@ -339,15 +339,23 @@ schematic), within 2 mV of the figures above.
 
 The plan's circuit fault for the decision row tied the dummy array to code 15. The dummy
 array is held at VCM and, since the note on the dummy array above, has no code input at all,
-so that fault cannot be planted. The
-planted fault is instead the slip that the replica prevents: the dummy switch fed from VCM
-directly (`tests/faults/dummy_switch_vcm.patch`). On the schematic it left the decision row
-met at tt, ss_hot and ss_cold (0.42, 0.54 and 0.52 ns) and missed at ff_cold, where the slice
-decided high 5 mV below code 16 (`signoff sim signoff/kilhist.toml decision` on a patched
-copy). With the dummy array's one gate and the decision bench at reltol=1e-4, the patched copy
-misses the row at tt and at ff_cold. The patch touches the schematic alone, because the quantizer's rows still simulate the
-slice's schematic. Once they move to the extracted slice, the patch must also take the VCMS
-lane and port out of the layout script, since LVS wants every schematic port labelled.
+so that fault cannot be planted.
+
+The first stand-in was the slip that the replica prevents, the dummy switch fed from VCM
+directly. It patched the schematic alone, and drawn into the layout it would leave the slice's
+VCMS port without a device and split VCM between the array channel and the front end, so it
+is no longer used. The planted fault is now a decimal slip in the dummy array's n
+common-mode device, 2.55 um in place of 25.5 um (`tests/faults/dummy_gate_narrow.patch`). The
+layout script reads its device sizes from the schematic, so the rebuilt layout carries the
+slip too, and LVS matches the faulted copy (`make layout` and `signoff run signoff/slice.toml`
+on a patched clone). On the schematic the patched copy misses the decision row at every
+corner: the slice decides wrong 5 mV past code 16 at tt, ss_hot, ss_cold and ff_cold
+(`signoff sim signoff/kilhist.toml decision`, and `fault_dummy_gate_narrow` in the sign-off of
+`signoff/kilhist.toml`). On the extracted slice the same slip only slows the decision, to
+0.76, 0.97, 0.99 and 0.61 ns at the four corners against 0.69, 0.92, 0.97 and 0.54 ns
+(`signoff run signoff/slice.toml` on the patched clone), so `signoff/slice.toml` does not
+plant it. The extracted dummy bottom plates carry 57 fF of wiring that the schematic lacks,
+which changes how the sampling kick divides between the plates.
 
 ## Slice layout
 
