@@ -44,7 +44,8 @@ One conversion takes one period of CLK. When CLK rises, TRACK falls and the swit
 column on the top plates. DAC then moves the bottom plates of the main array from VCM to VREFP
 or VREFN by the code, and CMP fires the StrongARM once the plates have settled. Three stages
 after CMP a latch in the clock generator ends the conversion: CMP and DAC fall, the plates
-return to VCM, and TRACK rises about 2.2 ns after CLK (2.75 ns at the slow corners), without
+return to VCM, and TRACK rises about 2.2 ns after CLK (2.75 ns at the slow corners, from the
+timing table below), without
 waiting for CLK to fall. The track phase then lasts until the next CLK rise. The dummy side
 samples VCMS, which reaches VCM through a 100 ohm poly resistor shared by the seven dummy
 switches, so both switches of a slice open into the same source impedance as the column
@@ -207,8 +208,9 @@ The CI run of this version on a clean clone took 85 minutes on 8 cores and 280 C
 (user time of the whole `.ci/run`, from `time`). Both configurations ran side by side, so in
 the first half hour up to 16 runs shared the 8 cores, and other simulations of the same work
 ran on the machine for about its first 40 minutes. The wall time of each run below is
-therefore longer than its CPU time, and the column on the right gives the CPU time of single
-runs of the same benches measured with `time` while the machine was less loaded.
+therefore longer than its CPU time, and the column on the right gives the user time that
+`time` measured for single `signoff sim signoff/kilhist.toml BENCH --corner C` runs of this
+version's circuits (schematic), made while the machine was less loaded.
 
 The equalize bench comes last in the specification's row order, so it started after 30
 minutes and then ran alone for 54 minutes. It sets the length of CI, which is 85 minutes
@@ -269,7 +271,8 @@ not, and 2 when a file is missing, a run fails or a figure does not parse. A mov
 step (0.625 mV) already exceeds 0.5 mV, so the check passes only when every bracket stays where
 it was. The decision bench's 10 ps holds. The searches, at the default reltol, do not meet
 the criterion: their thresholds move by up to 1.9 mV between 100 ps and 25 ps, and at
-reltol=1e-4 by one grid step on four codes of 32, as the design notes record. The quantizer
+reltol=1e-4 by one grid step on four codes of 32 (schematic, `scripts/step_check.py` on the codes
+run at ss_hot), as the design notes record. The quantizer
 benches' 50 ps was checked by a rerun of the ramp at ss_hot at 12.5 ps, which kept every
 count and moved one transition by one 2 mV step of the ramp (design notes, step convergence).
 
@@ -329,10 +332,12 @@ leave it.
 | `signoff extract signoff/slice.toml slice` | matches the layout against the schematic and writes `build/extracted/slice.spice` in seconds |
 | `signoff run signoff/slice.toml` | DRC in both decks, LVS, extraction, the decision row at every corner and the planted layout fault |
 
-The figures below come from `signoff run signoff/slice.toml` on the extracted layout of this
-version. The slice measures 102.2 um x 84.3 um (8,620 um2). It is clean in the KLayout deck
-and in Magic's full rules, and LVS matches it with the schematic. The design notes (Slice
-layout) compare these figures with the earlier floorplan.
+The figures below come from the extracted layout of this version: the wiring from the netlist
+that `signoff extract signoff/slice.toml slice` writes, which `signoff run` simulates, and the
+decision times from `signoff run signoff/slice.toml` in the CI run. The slice measures
+102.2 um x 84.3 um (8,620 um2). It is clean in the KLayout deck and in Magic's full rules, and
+LVS matches it with the schematic. The design notes (Slice layout) compare these figures with
+the earlier floorplan.
 
 | Extracted net | Wiring (fF) |
 |---|---|
@@ -355,7 +360,8 @@ At ss_cold the slice decides with little margin: when CMP rises, the main array'
 still settling, and the top plates reach the right order only while the StrongARM regenerates.
 
 The quantizer's rows in `signoff/kilhist.toml` still simulate the slice's schematic, and the
-slice has no layout key there yet. With the key, an 85 ns run of the quantizer at tt took
+slice has no layout key there yet. With the key (hand runs, extracted slice), an 85 ns run of
+the quantizer at tt took
 twice as long (each extracted slice holds 164 transistor fingers where the schematic has 98
 devices) and the codes search 2.6 times as long, which CI cannot absorb. The extracted top
 plates also carry about 37 fF more than the schematic's estimate, so the references would have
