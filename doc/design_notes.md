@@ -265,6 +265,15 @@ with the searches. Their loop, power and equalize decks were not rerun at 12.5 p
 takes one to three hours; the ramp rerun above stands for them, since all four share the
 quantizer and its ceiling.
 
+## Six slices as one instance
+
+To shorten the slice benches, the fixture's six other input switches and plates were written
+as one `sample_switch` instance with `m=6` and one plate of 192 units, which is exact while
+they switch together (checked on an RC subcircuit, where `m=6` and six copies gave the same
+waveform). In the fixture ngspice then stopped with "unknown subckt" for the slice's own
+`threshold_array`, because the multiplier on a subcircuit instance upset the lookup of the
+subcircuits nested below it. The fixture keeps its six instances.
+
 ## Solver tolerance and the floating top plates
 
 The top plates float from the sampling edge until the plates return to VCM, so every error
@@ -449,7 +458,9 @@ At that rate the ramp would take about 36 minutes a corner and the equalize benc
 80 minutes, so CI would pass its 120-minute limit. A copy of the extracted slice with each
 device's parallel fingers written as one instance with `m` (98 instances, every capacitor
 kept) ran the same 85 ns probe in 54.2 s against 84.3 s for the plain extraction, both at the
-same time on a loaded machine, with the same 2,059 time points and the same decisions. That
+same time on a loaded machine, with the same 2,059 time points and the same decisions. Writing the fingers as one device with `nf` in place of `m` stopped
+ngspice before the run, because it chose the model bin by the total width (a bin whose mobility
+goes negative), so `m` it is. That
 copy would enter sign-off as the project's own extraction (`extracted` in the cell's entry),
 and still leaves the quantizer about 1.4 times as slow as on the schematic.
 
