@@ -271,8 +271,8 @@ To shorten the slice benches, the fixture's six other input switches and plates 
 as one `sample_switch` instance with `m=6` and one plate of 192 units, which is exact while
 they switch together (checked on an RC subcircuit, where `m=6` and six copies gave the same
 waveform). In the fixture ngspice then stopped with "unknown subckt" for the slice's own
-`threshold_array`, because the multiplier on a subcircuit instance upset the lookup of the
-subcircuits nested below it. The fixture keeps its six instances.
+`threshold_array`, although nothing but the fixture had changed. The cause was not looked
+into, and the fixture keeps its six instances.
 
 ## Solver tolerance and the floating top plates
 
