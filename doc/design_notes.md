@@ -255,6 +255,8 @@ and no count, at ss_hot. `scripts/step_check.py` makes that rerun from a finishe
 | decision, dummy without drivers, reltol=1e-4 | 10 ps, 2.5 ps | holds: time_ns 0.465 and 0.467 ns, every phase time within 5 ps |
 | offset, sample 1 at tt | 100 ps, 25 ps | does not hold: 12.81 and 7.19 mV; with reltol=1e-4, 6.56 mV at both |
 | budget at ss_hot, reltol=1e-4 in its transient decks | 10 and 20 ps, 2.5 and 5 ps; bisection 100 ps, 25 ps | holds: no threshold moved, total_mv 37.65 and 37.48 mV, settling_mv 9.92 and 9.66 mV |
+| power at tt (the bench runs at tt only) | 50 ps, 12.5 ps | holds: power_mw 1.565 and 1.563 mW, every source within 0.003 mW |
+| equalize | 50 ps | not rerun: at 12.5 ps its 768 conversions would take about three and a half hours |
 | ramp | 50 ps, 12.5 ps | counts hold (no bubble, no missing code at both); the largest transition move is one ramp step, 2.0 mV at transition 7 (308.1 to 310.1 mV); transition_error_mv 8.07 and 10.13 mV; the rerun took 50 minutes |
 
 The bisection moves did not shrink with the step or without device bypass, and the first
@@ -265,12 +267,13 @@ reltol=1e-3 for their run time, and stand in `signoff/pending`. The offset searc
 one sample moved by 5.6 mV at a quarter of the step. Run whole at reltol=1e-4 (a copy with the
 option in the bisection deck, `signoff sim signoff/kilhist.toml offset`, schematic), its 30
 samples give a sigma of 6.13 mV against 6.69 mV at 1e-3, and the run takes about 24
-CPU-minutes against 5, so the offset bench is the first to move to 1e-4. The quantizer decks run at
-50 ps. Their counts hold at a quarter of it, but a ramp transition can move by one 2 mV step of
-the ramp, which the 0.5 mV criterion does not allow, so the ramp stands in `signoff/pending`
-with the searches. Their loop, power and equalize decks were not rerun at 12.5 ps, because each rerun
-takes one to three hours; the ramp rerun above stands for them, since all four share the
-quantizer and its ceiling.
+CPU-minutes against 5, so the offset bench is the first to move to 1e-4.
+
+The quantizer decks run at 50 ps. The ramp's counts hold at a quarter of it, but a ramp
+transition can move by one 2 mV step of the ramp, which the 0.5 mV criterion does not allow,
+so the ramp stands in `signoff/pending` with the searches. The power and loop reruns are in the
+table. The equalize deck was not rerun at 12.5 ps, because the rerun would take about three and
+a half hours, so no figure of its own was checked at a quarter of its step.
 
 ## Six slices as one instance
 
