@@ -273,8 +273,11 @@ it was. The decision bench's 10 ps holds. The searches, at the default reltol, d
 the criterion: their thresholds move by up to 1.9 mV between 100 ps and 25 ps, and at
 reltol=1e-4 by one grid step on four codes of 32 (schematic, `scripts/step_check.py` on the codes
 run at ss_hot), as the design notes record. The quantizer
-benches' 50 ps was checked by a rerun of the ramp at ss_hot at 12.5 ps, which kept every
-count and moved one transition by one 2 mV step of the ramp (design notes, step convergence).
+benches' 50 ps was checked by reruns at 12.5 ps: the ramp at ss_hot kept every count and moved
+one transition by one 2 mV step of the ramp, the loop at ss_hot and the power bench at tt held,
+and the equalize bench was not rerun, because that would take about three and a half hours
+(design notes, step convergence). The decision bench's 10 ps and the budget's decks hold at
+ss_hot, and one offset sample moved by 5.6 mV, which reltol=1e-4 removes.
 
 `scripts/crossed_corners.py` reruns a finished run folder at three crossings of the
 specification's ranges that the locked corners leave out. The design notes give what it

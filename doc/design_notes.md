@@ -256,6 +256,7 @@ and no count, at ss_hot. `scripts/step_check.py` makes that rerun from a finishe
 | offset, sample 1 at tt | 100 ps, 25 ps | does not hold: 12.81 and 7.19 mV; with reltol=1e-4, 6.56 mV at both |
 | budget at ss_hot, reltol=1e-4 in its transient decks | 10 and 20 ps, 2.5 and 5 ps; bisection 100 ps, 25 ps | holds: no threshold moved, total_mv 37.65 and 37.48 mV, settling_mv 9.92 and 9.66 mV |
 | power at tt (the bench runs at tt only) | 50 ps, 12.5 ps | holds: power_mw 1.565 and 1.563 mW, every source within 0.003 mW |
+| loop at ss_hot | 50 ps, 12.5 ps | holds: no code error of 71 checked at both |
 | equalize | 50 ps | not rerun: at 12.5 ps its 768 conversions would take about three and a half hours |
 | ramp | 50 ps, 12.5 ps | counts hold (no bubble, no missing code at both); the largest transition move is one ramp step, 2.0 mV at transition 7 (308.1 to 310.1 mV); transition_error_mv 8.07 and 10.13 mV; the rerun took 50 minutes |
 
