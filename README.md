@@ -269,15 +269,18 @@ of figures with the largest threshold move and any changed count. For the budget
 reruns the decks that the budget wrote. It exits with 0 when the ceiling holds, 1 when it does
 not, and 2 when a file is missing, a run fails or a figure does not parse. A move of one grid
 step (0.625 mV) already exceeds 0.5 mV, so the check passes only when every bracket stays where
-it was. The decision bench's 10 ps holds. The searches, at the default reltol, do not meet
-the criterion: their thresholds move by up to 1.9 mV between 100 ps and 25 ps, and at
-reltol=1e-4 by one grid step on four codes of 32 (schematic, `scripts/step_check.py` on the codes
-run at ss_hot), as the design notes record. The quantizer
-benches' 50 ps was checked by reruns at 12.5 ps: the ramp at ss_hot kept every count and moved
-one transition by one 2 mV step of the ramp, the loop at ss_hot and the power bench at tt held,
-and the equalize bench was not rerun, because that would take about three and a half hours
-(design notes, step convergence). The decision bench's 10 ps and the budget's decks hold at
-ss_hot, and one offset sample moved by 5.6 mV, which reltol=1e-4 removes.
+it was. All reruns below are on the schematic, at ss_hot unless another corner is named.
+
+- The decision bench's 10 ps holds, and so do the budget's decks.
+- The threshold searches, at the default reltol, do not meet the criterion: the codes search
+  moved thresholds by up to 1.9 mV between 100 ps and 25 ps, and by one grid step on four codes
+  of 32 at reltol=1e-4. One offset sample at tt moved by 5.6 mV, and not at all at
+  reltol=1e-4.
+- The quantizer benches' 50 ps: the ramp kept every count and moved one transition by one 2 mV
+  step of the ramp, and the loop and the power bench (at tt) held. The equalize bench was not
+  rerun, because that would take about three and a half hours.
+
+The design notes (step convergence) give every figure.
 
 `scripts/crossed_corners.py` reruns a finished run folder at three crossings of the
 specification's ranges that the locked corners leave out. The design notes give what it
