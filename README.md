@@ -284,7 +284,7 @@ The design notes (step convergence) give every figure.
 
 `scripts/crossed_corners.py` reruns a finished run folder at three crossings of the
 specification's ranges that the locked corners leave out. The design notes give what it
-printed for the decision bench.
+printed for the decision, power and loop benches.
 
 ### Power
 
