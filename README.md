@@ -204,7 +204,7 @@ of the rest of their loads. Seeded inputs are in `tests/cases/`, written by
 
 ### CPU time
 
-The CI run of this version on a clean clone took 85 minutes on 8 cores and 280 CPU-minutes
+The CI run of this version on a clean clone took 87 minutes on 8 cores and 291 CPU-minutes
 (user time of the whole `.ci/run`, from `time`). Both configurations ran side by side, so in
 the first half hour up to 16 runs shared the 8 cores, and other simulations of the same work
 ran on the machine for about its first 40 minutes. The wall time of each run below is
@@ -213,8 +213,8 @@ therefore longer than its CPU time, and the column on the right gives the user t
 version's circuits (schematic), made while the machine was less loaded.
 
 The equalize bench comes last in the specification's row order, so it started after 30
-minutes and then ran alone for 54 minutes. It sets the length of CI, which is 85 minutes
-against the 45 minutes that CI must keep to, and the 280 CPU-minutes are over the 200 that a
+minutes and then ran alone for about 54 minutes. It sets the length of CI, which is 87 minutes
+against the 45 minutes that CI must keep to, and the 291 CPU-minutes are over the 200 that a
 2-core machine could finish within CI's 120 minutes. Both stand in `signoff/pending`
 (`ci_time`).
 
