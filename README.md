@@ -207,28 +207,28 @@ of the rest of their loads. Seeded inputs are in `tests/cases/`, written by
 The CI run of this version on a clean clone took 87 minutes on 8 cores and 291 CPU-minutes
 (user time of the whole `.ci/run`, from `time`). Both configurations ran side by side, so in
 the first half hour up to 16 runs shared the 8 cores, and other simulations of the same work
-ran on the machine for about its first 40 minutes. The wall time of each run below is
+ran on the machine for about its first 45 minutes. The wall time of each run below is
 therefore longer than its CPU time, and the column on the right gives the user time that
 `time` measured for single `signoff sim signoff/kilhist.toml BENCH --corner C` runs of this
 version's circuits (schematic), made while the machine was less loaded.
 
 The equalize bench comes last in the specification's row order, so it started after 30
-minutes and then ran alone for about 54 minutes. It sets the length of CI, which is 87 minutes
+minutes and then ran alone for about 51 minutes. It sets the length of CI, which is 87 minutes
 against the 45 minutes that CI must keep to, and the 291 CPU-minutes are over the 200 that a
 2-core machine could finish within CI's 120 minutes. Both stand in `signoff/pending`
 (`ci_time`).
 
 | Bench | Runs | Wall minutes in CI, all runs | CPU minutes of single runs |
 |---|---|---|---|
-| ramp | 4 | 93 | 16.6, 16.0, 17.0, 19.9 at tt, ss_hot, ss_cold, ff_cold |
-| codes | 24 | 105 | 2.0, 2.4, 3.7, 4.1 at tt, ss_hot, ss_cold, ff_cold |
-| equalize | 1 | 54 | 54 (with other work on the machine) |
+| ramp | 4 | 99 | 16.6, 16.0, 17.0, 19.9 at tt, ss_hot, ss_cold, ff_cold |
+| codes | 24 | 131 | 2.0, 2.4, 3.7, 4.1 at tt, ss_hot, ss_cold, ff_cold |
+| equalize | 1 | 51 | 54 (with other work on the machine) |
 | loop | 4 | 48 | 8.6, 8.3 at tt, ss_hot |
-| budget | 4 | 21 | 3.4 at tt |
+| budget | 4 | 24 | 3.4 at tt |
 | offset | 30 | 8 | 5.2 for all 30 |
 | power | 1 | 5 | 3.3 |
 | decision | 4 | 3 | 0.3 each |
-| all benches | 72 | 335 | |
+| all benches | 72 | 369 | |
 
 ### Closed loop
 
