@@ -3,7 +3,7 @@ threshold codes by bisection
 .csparam first_code=0
 .csparam last_code=31
 .csparam window=0.04
-.csparam steps=6
+.csparam steps=7
 .csparam vdd_level={vdd}
 .csparam vcm_level={vcm}
 

@@ -23,9 +23,6 @@ XF SRC CMSRC REFPSRC REFNSRC CLKSRC C0 C1 C2 C3 C4 Q VDD VDDL 0 slice_fixture
 
 .control
 set num_threads=1
-* The floating top plates drift by a few mV under the default reltol of 1e-3, as much
-* as the overdrive.
-option reltol=1e-4
 * 10 ps step ceiling
 tran 10p 19n 0 10p
 let half = v(VDD)[0]/2

@@ -3,7 +3,7 @@ offset at code 16 by bisection
 .csparam first_code=16
 .csparam last_code=16
 .csparam window=0.16
-.csparam steps=8
+.csparam steps=9
 .csparam vdd_level={vdd}
 .csparam vcm_level={vcm}
 

@@ -317,8 +317,6 @@ XF SRC CMSRC REFPSRC REFNSRC CLKSRC C0 C1 C2 C3 C4 Q VDD VDDL 0 slice_fixture
 {extra}
 .control
 set num_threads=1
-* The floating top plates drift by a few mV under the default reltol of 1e-3.
-option reltol=1e-4
 {control}
 .endc
 .end

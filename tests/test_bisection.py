@@ -71,23 +71,23 @@ def test_brackets_hold_their_thresholds(searched):
 
 def test_search_shifts_its_window_once_for_50_mv(searched):
     rows, _ = searched
-    assert list(map(float, rows[3])) == pytest.approx([-0.275625, -0.275], abs=1e-6)
+    assert list(map(float, rows[3])) == pytest.approx([-0.2753125, -0.275], abs=1e-6)
 
 
 def test_search_closes_across_the_edge_of_two_windows(searched):
     rows, _ = searched
-    assert list(map(float, rows[16])) == pytest.approx([-0.020625, -0.019375], abs=1e-6)
+    assert list(map(float, rows[16])) == pytest.approx([-0.0203125, -0.0196875], abs=1e-6)
     low, high = map(float, rows[16])
     assert figures.bracket_thresholds(np.array([16]), np.array([low]), np.array([high])) == pytest.approx([-0.020])
 
 
 def test_search_gives_up_after_three_shifts(searched):
     rows, _ = searched
-    assert rows[1][0] == "below" and float(rows[1][1]) == pytest.approx(-0.514375, abs=1e-6)
-    assert rows[30][0] == "above" and float(rows[30][1]) == pytest.approx(0.489375, abs=1e-6)
+    assert rows[1][0] == "below" and float(rows[1][1]) == pytest.approx(-0.5146875, abs=1e-6)
+    assert rows[30][0] == "above" and float(rows[30][1]) == pytest.approx(0.4896875, abs=1e-6)
 
 
 def test_post_refuses_the_codes_never_bracketed(searched):
     _, text = searched
-    with pytest.raises(MeasurementError, match="code 1 decided high .* down to -514.4 mV; code 30 decided low .* up to 489.4 mV"):
+    with pytest.raises(MeasurementError, match="code 1 decided high .* down to -514.7 mV; code 30 decided low .* up to 489.7 mV"):
         parse_bisection(text)

@@ -228,7 +228,7 @@ def test_bracket_threshold_is_its_middle():
     print("checking bracket middles")
     lows, highs = np.array([bracket(16, 0.0021), bracket(20, -0.0152)]).T
     thresholds = bracket_thresholds(np.array([16, 20]), lows, highs)
-    assert thresholds == pytest.approx([0.0021875, 0.1 - 0.0153125], abs=1e-12)
+    assert thresholds == pytest.approx([0.00203125, 0.1 - 0.01515625], abs=1e-12)
 
 
 @pytest.mark.parametrize("low, high", [(-0.020, -0.020 + STEP), (0.020 - STEP, 0.020),
@@ -247,9 +247,9 @@ def test_bracket_across_the_edge_of_two_windows_is_accepted():
 def test_bracket_in_a_shifted_window():
     print("checking shifted windows")
     low, high = bracket(0, -0.0437)
-    assert bracket_thresholds(np.array([0]), np.array([low]), np.array([high])) == pytest.approx([-0.4434375], abs=1e-12)
+    assert bracket_thresholds(np.array([0]), np.array([low]), np.array([high])) == pytest.approx([-0.44359375], abs=1e-12)
     low, high = bracket(31, 0.1391)
-    assert bracket_thresholds(np.array([31]), np.array([low]), np.array([high])) == pytest.approx([0.5140625], abs=1e-12)
+    assert bracket_thresholds(np.array([31]), np.array([low]), np.array([high])) == pytest.approx([0.51421875], abs=1e-12)
 
 
 def test_bracket_beyond_three_shifts_raises():
@@ -330,12 +330,12 @@ def offset_bracket(offset):
 
 def test_offset_keeps_its_sign():
     print("checking the offset sign")
-    assert offset_figures(*offset_bracket(0.0031))["offset_mv"] == pytest.approx(2.8125, abs=1e-9)
-    assert offset_figures(*offset_bracket(-0.0047))["offset_mv"] == pytest.approx(-4.6875, abs=1e-9)
+    assert offset_figures(*offset_bracket(0.0031))["offset_mv"] == pytest.approx(2.96875, abs=1e-9)
+    assert offset_figures(*offset_bracket(-0.0047))["offset_mv"] == pytest.approx(-4.84375, abs=1e-9)
 
 
 def test_offset_window_is_wider_than_the_code_window():
-    for offset, expected in ((0.0431, 42.8125), (-0.0617, -61.5625)):
+    for offset, expected in ((0.0431, 42.96875), (-0.0617, -61.71875)):
         result = offset_figures(*offset_bracket(offset))
         assert result["offset_mv"] == pytest.approx(expected, abs=1e-9)
         assert not result["shifted"]
@@ -343,7 +343,7 @@ def test_offset_window_is_wider_than_the_code_window():
 
 def test_offset_beyond_80_mv_comes_from_a_shifted_window():
     result = offset_figures(*offset_bracket(-0.0952))
-    assert result["offset_mv"] == pytest.approx(-95.3125, abs=1e-9)
+    assert result["offset_mv"] == pytest.approx(-95.15625, abs=1e-9)
     assert result["shifted"]
 
 

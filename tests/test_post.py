@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kilhist import MeasurementError
+from kilhist import MeasurementError, figures
 from kilhist.figures import tree_codes
 from kilhist.post import main, parse_bisection, parse_decision
 from test_stimulus import read_case
@@ -19,7 +19,7 @@ from test_waves import run_columns, wrdata_text
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 UNIFORM = np.array([4, 8, 12, 16, 20, 24, 28])
-STEP = 40e-3 / 2**6
+STEP = 2 * figures.SEARCH_HALF_WIDTH / 2**figures.SEARCH_STEPS
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)(.*)$")
 
 
@@ -184,12 +184,12 @@ def test_codes_name_a_code_found_in_a_shifted_window(run_folder, capsys):
     offsets[0] = -0.0432
     (run_folder / "bisection.txt").write_text(bisection_text(offsets))
     output = post("codes", capsys)
-    assert "code 0 was found outside its first search window, at -443.4 mV" in output
-    assert figures_of(output)["step_max_mv"] == pytest.approx(68.75, abs=1e-3)
+    assert "code 0 was found outside its first search window, at -443.3 mV" in output
+    assert figures_of(output)["step_max_mv"] == pytest.approx(68.4375, abs=1e-3)
 
 
 def test_offset_keeps_its_sign(run_folder, capsys):
-    for offset, expected in ((0.0042, 4.0625), (-0.0042, -4.0625)):
+    for offset, expected in ((0.0042, 4.21875), (-0.0042, -4.21875)):
         (run_folder / "bisection.txt").write_text(bisection_text({16: offset}))
         assert figures_of(post("offset", capsys))["offset_mv"] == pytest.approx(expected, abs=1e-3)
 

@@ -56,8 +56,8 @@ while code <= last_code
   let tbreak = 5e-9 + conversion*5e-9 + 3e-9
   if conversion = 1
     stop when time > $&tbreak
-    * 100 ps step ceiling
-    tran 100p $&tstop 0 100p
+    * 25 ps step ceiling
+    tran 25p $&tstop 0 25p
   else
     delete all
     stop when time > $&tbreak

@@ -186,8 +186,8 @@ cycle. Otherwise a loaded code returns toward the uniform codes when TRAIN falls
 | Bench | What it runs | Corners, samples |
 |---|---|---|
 | decision | three conversions at code 16, 5 mV below, above and below the threshold, and the phase times | 4 corners |
-| codes | 32 codes by bisection, 6 steps in a 40 mV window each | 4 corners, 20 mismatch samples at tt |
-| offset | code 16 by bisection, 8 steps in a 160 mV window | 30 mismatch samples at tt |
+| codes | 32 codes by bisection, 7 steps in a 40 mV window each | 4 corners, 20 mismatch samples at tt |
+| offset | code 16 by bisection, 9 steps in a 160 mV window | 30 mismatch samples at tt |
 | ramp | -350 mV to +350 mV in 2 mV steps, uniform codes, 351 conversions | 4 corners |
 | power | 64 conversions of a seeded Gaussian input, uniform codes | tt |
 | budget | kickback, track and DAC settling, 32-code bisection, .noise | 4 corners |
@@ -243,19 +243,22 @@ CLK_EQ. ngspice's d_cosim was tried first and is not used, for the reasons in
 
 The threshold searches (codes, offset and the bisection of the budget bench) run one
 conversion for each step and read the decision during the track phase that follows. The codes
-search takes 6 steps in a 40 mV window about each programmed threshold, a resolution of
-0.625 mV against the 17.5 mV and 32.5 mV step limits. The offset search takes 8 steps in a
-160 mV window, the same resolution against the 10 mV limit on sigma. A search whose decisions
+search takes 7 steps in a 40 mV window about each programmed threshold, a resolution of
+0.3125 mV against the 17.5 mV and 32.5 mV step limits. The offset search takes 9 steps in a
+160 mV window, the same resolution against the 10 mV limit on sigma. A search reports a
+bracket of its grid, so a figure moves by whole grid steps, and the resolution lies below the
+0.5 mV of the step criterion below, which a move of one step may then meet. A search whose decisions
 all fall on one side has not bracketed its threshold, so its window moves by its own width
 toward that side and the search starts again, at most three times. A code that is still not
 bracketed is written as `code below|above volts`, and the post fails on it. The post also
 refuses a bracket that ends at a window edge or lies off the grid of its search.
 
 Every transient states its time-step ceiling: 10 ps in the decision bench, 50 ps in the
-quantizer benches and 100 ps in the bisection. The budget decks run with 10 ps and 20 ps
-steps, which ngspice takes as their ceilings. The decision bench and the budget's transient
-decks also tighten ngspice's reltol to 1e-4, because the floating top plates drift by a few
-millivolts over a conversion at the default 1e-3. A coarse step acts as a comparator offset in
+quantizer benches and 25 ps in the bisection. The budget decks run with 10 ps and 20 ps
+steps, which ngspice takes as their ceilings. Every bench runs with `reltol=1e-4 trtol=70`
+(`[spice] options` of both configurations): the floating top plates drift by a few
+millivolts over a conversion at the default reltol of 1e-3, and trtol=70 keeps the
+truncation-error test at the default's 7 x 1e-3, which saves half the time points. A coarse step acts as a comparator offset in
 this design, so a ceiling holds only if a rerun with a quarter of it moves no threshold by more
 than 0.5 mV and changes no count, at ss_hot. To check one, run the bench and then
 
@@ -268,8 +271,7 @@ folder with `_quarter` appended, or `--out`), runs it and the same post, and pri
 of figures with the largest threshold move and any changed count. For the budget command it
 reruns the decks that the budget wrote. It exits with 0 when the ceiling holds, 1 when it does
 not, and 2 when a file is missing, a run fails or a figure does not parse. A move of one grid
-step (0.625 mV) already exceeds 0.5 mV, so the check passes only when every bracket stays where
-it was. All reruns below are on the schematic, at ss_hot unless another corner is named.
+step (0.3125 mV) stays within 0.5 mV. All reruns below are on the schematic, at ss_hot unless another corner is named.
 
 - The decision bench's 10 ps holds, and so do the budget's decks.
 - The threshold searches, at the default reltol, do not meet the criterion: the codes search

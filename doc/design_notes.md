@@ -528,3 +528,55 @@ array), the same probe decided wrong in 4 of 16 conversions at 100 ps and in non
 then shows no bubble and no missing code at any corner, with transitions within 6.5 mV at tt,
 8.1 mV at ss_hot, 17.8 mV at ss_cold and 16.6 mV at ff_cold of their thresholds (schematic,
 `signoff sim signoff/kilhist.toml ramp`), in about 17 minutes a corner.
+
+## Newton tolerance, search ceiling and search resolution
+
+Three changes replace the fixes of the notes on step convergence and on the solver tolerance
+above, whose reruns stand in their table.
+
+Newton tolerance. ngspice's reltol sets two things: how closely each time point's Newton
+solution must settle, which is what lets the floating top plates drift, and, multiplied by
+trtol, how large a truncation error a step may leave. reltol=1e-4 alone also made the
+truncation test ten times stricter, which doubled the time points and took the codes search
+from 2.4 to 6.3 minutes. With reltol=1e-4 and trtol=70 the truncation test is the default's
+(70 x 1e-4 = 7 x 1e-3), while every Newton solution is ten times closer. `[spice] options` of
+both configurations now sets this for every bench, and the decision bench and the budget's
+decks no longer set reltol of their own. The runs below were made by hand on copies of the
+decks in their run folders, with signoff's `.spiceinit`, schematic.
+
+| Run | reltol 1e-3, trtol 7 | reltol 1e-4, trtol 7 | reltol 1e-4, trtol 70 |
+|---|---|---|---|
+| budget kickback deck at tt, top-plate difference at CMP for +5 mV, 10 ps | +2.38 mV | +5.16 mV | +5.12 mV |
+| the same at 2.5 ps | +7.20 mV | +4.88 mV | +4.88 mV |
+| power deck at tt cut to 60 ns, CPU time | 41.3 s | 93.1 s | 43.2 s |
+
+Search ceiling. With the Newton error gone, the offset search still moved by 5.6 mV between
+100 ps and 25 ps (sample 2 at tt, 9.69 and 15.31 mV). Probed with the top-plate difference at
+CMP, the input reached the comparator within 0.6 mV at both steps; the StrongARM's decision
+point itself had moved, by about 6 mV, because its evaluation was integrated in 100 ps steps.
+Bisections of four offset samples at tt with 12 steps (0.04 mV) gave, in mV and CPU seconds:
+
+| Sample | 100 ps | 50 ps | 25 ps | 12.5 ps | 6.25 ps | trtol=20 at 100 ps | trtol=7 at 100 ps |
+|---|---|---|---|---|---|---|---|
+| 1 | 7.99 | 6.07 | 6.23 | 6.46 | 6.31 | 6.39 | 6.31 |
+| 2 | 9.98 | 14.71 | 15.02 | 15.18 | 15.10 | 14.98 | 15.02 |
+| 5 | 1.58 | 0.49 | 0.57 | 0.68 | 0.64 | 0.57 | 0.57 |
+| 8 | 1.07 | 2.40 | 2.64 | 2.83 | 2.75 | 2.68 | 2.64 |
+| CPU s, sample 1 | 11.2 | 10.7 | 19.6 | 30.8 | 60.0 | 17.6 | 28.0 |
+
+At 100 ps the decision point lay up to 5.1 mV from the 6.25 ps result, at 50 ps within 0.4 mV
+but up to 0.47 mV from its own quarter step, and at 25 ps within 0.12 mV of 6.25 ps. A tighter
+truncation test (trtol=20 at 100 ps) came as close at the same cost as 25 ps, and
+chgtol=1e-15 at 100 ps (same samples) left 0.35 mV at about 20 s, so the bisection deck now
+runs with a 25 ps ceiling.
+
+Search resolution. A bisection reports a bracket of its grid, so a threshold that moves by a
+hundredth of a millivolt across a grid line moves its figure by a whole grid step, and a step of
+0.625 mV fails the 0.5 mV criterion by itself. The codes search (and the budget's bisection)
+now takes 7 steps in its 40 mV window and the offset search 9 steps in its 160 mV window, both
+0.3125 mV, so a rerun may move a figure by one grid step and no more.
+
+Cost, from `time` around single `signoff sim` runs: the codes search took 5.8 CPU-minutes at
+tt and 5.7 at ss_hot, against 2.0 and 2.4; the 30 offset samples took 9.3 CPU-minutes against
+5.2. The 30 offset samples gave a sigma of 6.16 mV (schematic, `signoff sim
+signoff/kilhist.toml offset`).
