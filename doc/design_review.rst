@@ -82,12 +82,11 @@ not built yet and stands in ``signoff/pending``.
        truncation-error control. A 500 ps ramp gave a bubble every fourth conversion.
      - high
      - Every transient bench states its ceiling (10 ps in the decision bench, 50 ps in the
-       quantizer decks, 100 ps in the searches), and the quarter-step reruns are kept in
-       ``doc/design_notes.md``. The decision bench and the budget's decks also run at
-       reltol=1e-4 and converge. The searches keep about 2 mV of scatter at reltol=1e-3, which
-       stands in ``signoff/pending``.
-     - ``codes``, ``ramp`` and ``loop`` at ``ss_hot``; the quarter-step reruns of
-       ``scripts/step_check.py``
+       quantizer decks, 25 ps in the searches), every bench runs at reltol=1e-4 with trtol=70,
+       and the searches resolve 0.3125 mV, below the 0.5 mV of the criterion. The quarter-step
+       reruns are kept in ``doc/design_notes.md``.
+     - ``codes``, ``offset``, ``budget``, ``ramp``, ``loop`` and ``power``; the quarter-step
+       reruns of ``scripts/step_check.py``
    * - C2
      - The code latches stored the code on the group-driver gates, which the bottom-plate swing
        pulled by up to 0.3 V at ss_cold, so the main array lost drive that the dummy kept and the
@@ -172,6 +171,7 @@ not built yet and stands in ``signoff/pending``.
        conversion, as much as the decision bench's overdrive: the budget's kickback deck at tt
        put +2.0 mV on the plates at 10 ps and +7.3 mV at 2.5 ps for a +5 mV input.
      - high
-     - The decision bench and the budget's transient decks run at reltol=1e-4 (+5.0 and +4.8 mV
-       in the same deck). The searches stay at 1e-3 for run time.
-     - ``decision`` and ``budget`` at four corners; ``step_convergence`` in ``signoff/pending``
+     - Every bench runs at reltol=1e-4 with trtol=70, which keeps the default truncation-error
+       test and costs about 5 % (+5.1 and +4.9 mV in the same deck).
+     - ``decision``, ``budget``, ``codes`` and ``offset``; the kickback deck reruns in
+       ``doc/design_notes.md``

@@ -161,7 +161,8 @@ are in the note on step convergence below. The first release's threshold scatter
 48.3 mV at ss_hot) is gone: the codes bench at 100 ps gives steps of 25.2 to 27.2 mV at
 ss_hot (schematic, `signoff sim ... codes --corner ss_hot --samples 0`), and the offset sigma
 fell from 10.9 mV to 7.4 mV over the same 30 samples (offset bench, schematic), because the
-coarse step had added its own scatter to every sample.
+coarse step had added its own scatter to every sample. The searches now run at 25 ps (see
+the note on Newton tolerance, search ceiling and search resolution).
 
 ## Code storage
 
@@ -274,7 +275,9 @@ The quantizer decks run at 50 ps. The ramp's counts hold at a quarter of it, but
 transition can move by one 2 mV step of the ramp, which the 0.5 mV criterion does not allow,
 so the ramp stands in `signoff/pending` with the searches. The power and loop reruns are in the
 table. The equalize deck was not rerun at 12.5 ps, because the rerun would take about three and
-a half hours, so no figure of its own was checked at a quarter of its step.
+a half hours, so no figure of its own was checked at a quarter of its step. The reruns with
+the present tolerance and search settings are in the note on Newton tolerance, search ceiling
+and search resolution.
 
 ## Six slices as one instance
 
@@ -302,7 +305,9 @@ reltol=1e-4, which cost little there (a decision run takes about 20 s). The thre
 the offset search and the quantizer decks keep 1e-3, because reltol=1e-4 took the codes search
 from 2.4 to 6.3 minutes at ss_hot, and CI has no room for that on 24 searches. Their margins
 are wide against errors of 2 mV (steps within 22.5 to 28.1 mV against 17.5 and 32.5 mV), and
-the shortfall stands in `signoff/pending` (`step_convergence`).
+the shortfall stands in `signoff/pending` (`step_convergence`). The note on Newton
+tolerance, search ceiling and search resolution replaces this fix: every bench now runs at
+reltol=1e-4 with trtol=70.
 
 ## Crossed corners
 
@@ -580,3 +585,20 @@ Cost, from `time` around single `signoff sim` runs: the codes search took 5.8 CP
 tt and 5.7 at ss_hot, against 2.0 and 2.4; the 30 offset samples took 9.3 CPU-minutes against
 5.2. The 30 offset samples gave a sigma of 6.16 mV (schematic, `signoff sim
 signoff/kilhist.toml offset`).
+
+Quarter-step reruns with these settings, from `scripts/step_check.py` on `signoff sim` runs
+(schematic, at ss_hot unless another corner is named):
+
+| Bench | Ceiling, rerun | Result |
+|---|---|---|
+| decision | 10 ps, 2.5 ps | holds: time_ns 0.4653 and 0.4668 ns, every phase time within 4 ps |
+| codes | 25 ps, 6.25 ps | holds: 12 of 32 thresholds moved by one grid step (0.3125 mV) and none by more; step_min_mv 25.0 at both, step_max_mv 27.187 and 27.188 |
+| offset, 30 samples at tt | 25 ps, 6.25 ps | holds: 16 samples unmoved and 14 moved up by one grid step; sigma 6.156 and 6.147 mV |
+| budget | decks at 10 and 20 ps, bisection at 25 ps; a quarter of each | holds: no bisected threshold moved, total_mv 37.12 and 36.91, settling_mv 9.94 and 9.63 |
+| power at tt | 50 ps, 12.5 ps | holds: power_mw 1.5649 and 1.5627 |
+| loop | 50 ps, 12.5 ps | holds: no code error of 71 checked at both |
+| ramp | 50 ps, 12.5 ps | counts hold (no bubble, no missing code at both) and transition_error_mv 8.09 and 8.08; transition 3 moved by one 2 mV step of the ramp (-101.8 to -99.8 mV), which the 0.5 mV criterion does not allow; the rerun took 49 minutes |
+
+The ramp's transitions lie on its 2 mV input steps, so a transition that moves at all moves by
+more than 0.5 mV. The ramp stays in `signoff/pending` (`step_convergence`) with the equalize
+bench, whose quarter-step rerun is not part of this table.
