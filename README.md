@@ -63,19 +63,19 @@ section on the slice layout. The model of the bank and the logic's benches are n
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Decision time at 5 mV, code 16 (at most 1.5 ns) | 0.35 ns | 0.46 ns | 0.50 ns | 0.27 ns |
+| Decision time at 5 mV, code 16 (at most 1.5 ns) | 0.35 ns | 0.47 ns | 0.50 ns | 0.27 ns |
 | Thresholds monotonic over 32 codes | yes | yes | yes | yes |
-| Smallest step (at least 17.5 mV) | 23.1 mV | 24.4 mV | 24.4 mV | 22.5 mV |
-| Largest step (at most 32.5 mV) | 26.9 mV | 27.5 mV | 29.1 mV | 26.9 mV |
+| Smallest step (at least 17.5 mV) | 24.4 mV | 25.0 mV | 25.3 mV | 23.1 mV |
+| Largest step (at most 32.5 mV) | 26.6 mV | 27.2 mV | 27.5 mV | 25.9 mV |
 | Monotonic in 20 mismatch samples | 20 of 20 | | | |
-| Offset sigma, 30 samples (at most 10 mV) | 6.69 mV | | | |
+| Offset sigma, 30 samples (at most 10 mV) | 6.16 mV | | | |
 | Ramp bubbles (none) | 0 | 0 | 0 | 0 |
 | Ramp missing codes (none) | 0 | 0 | 0 | 0 |
-| Ramp transition error (at most 25 mV) | 6.5 mV | 8.1 mV | 17.8 mV | 16.6 mV |
+| Ramp transition error (at most 25 mV) | 6.5 mV | 8.1 mV | 17.8 mV | 18.6 mV |
 | Power at 200 MS/s (at most 2.0 mW) | 1.57 mW | | | |
-| Error budget (at most 25 mV) | 21.3 mV | 37.7 mV | 53.8 mV | 32.4 mV |
+| Error budget (at most 25 mV) | 20.6 mV | 37.1 mV | 53.1 mV | 32.4 mV |
 | Noise from .noise, stretch (1 mV) | 0.55 mV | 0.65 mV | 0.53 mV | 0.48 mV |
-| Kickback, stretch (4 mV) | 2.68 mV | 1.39 mV | 1.42 mV | 2.82 mV |
+| Kickback, stretch (4 mV) | 2.69 mV | 1.37 mV | 1.45 mV | 2.92 mV |
 | Closed-loop code errors (none) | 0 | 0 | 0 | 0 |
 | Equalized entropy, Gaussian (at least 2.9 bit) | 2.96 bit | | | |
 
@@ -87,10 +87,10 @@ The error budget is met at typical only. Its terms, in mV, come from the same bu
 
 | Corner | Kickback | Settling | Gain error | Step error | 3 x noise | Sum |
 |---|---|---|---|---|---|---|
-| tt | 2.7 | 2.8 | 6.2 | 7.9 | 1.7 | 21.3 |
-| ss_hot | 1.4 | 9.9 | 18.8 | 5.6 | 1.9 | 37.7 |
-| ss_cold | 1.4 | 12.0 | 29.4 | 9.4 | 1.6 | 53.8 |
-| ff_cold | 2.8 | 2.3 | 16.2 | 9.6 | 1.4 | 32.4 |
+| tt | 2.7 | 3.3 | 5.6 | 7.4 | 1.7 | 20.6 |
+| ss_hot | 1.4 | 9.9 | 18.4 | 5.4 | 1.9 | 37.1 |
+| ss_cold | 1.4 | 11.6 | 29.7 | 8.8 | 1.6 | 53.1 |
+| ff_cold | 2.9 | 3.6 | 15.9 | 8.5 | 1.4 | 32.4 |
 
 The gain error comes from the top-plate parasitic, about 22 % of the plate, against MIM units
 that move by -19.5 % and +22.6 % at the cap corners, and `doc/design_notes.md` records the
@@ -204,31 +204,34 @@ of the rest of their loads. Seeded inputs are in `tests/cases/`, written by
 
 ### CPU time
 
-The CI run of this version on a clean clone took 87 minutes on 8 cores and 291 CPU-minutes
+The CI run of this version on a clean clone took 91 minutes on 8 cores and 362 CPU-minutes
 (user time of the whole `.ci/run`, from `time`). Both configurations ran side by side, so in
-the first half hour up to 16 runs shared the 8 cores, and other simulations of the same work
-ran on the machine for about its first 45 minutes. The wall time of each run below is
-therefore longer than its CPU time, and the column on the right gives the user time that
-`time` measured for single `signoff sim signoff/kilhist.toml BENCH --corner C` runs of this
-version's circuits (schematic), made while the machine was less loaded.
+the first minutes up to 16 runs shared the 8 cores, and two other simulations of the same work
+ran on the machine beside it: the equalize bench for its first 36 minutes and that bench's
+quarter-step rerun throughout. The wall time of each run below is therefore longer than its CPU
+time, and the column on the right gives the user time that `time` measured for single `signoff
+sim signoff/kilhist.toml BENCH --corner C` runs of this version's circuits (schematic), made
+while the machine was less loaded.
 
-The equalize bench comes last in the specification's row order, so it started after 30
-minutes and then ran alone for about 51 minutes. It sets the length of CI, which is 87 minutes
-against the 45 minutes that CI must keep to, and the 291 CPU-minutes are over the 200 that a
+The equalize bench comes last in the specification's row order, so it started after 45
+minutes and then ran alone for about 46 minutes. It sets the length of CI, which is 91 minutes
+against the 45 minutes that CI must keep to, and the 362 CPU-minutes are over the 200 that a
 2-core machine could finish within CI's 120 minutes. Both stand in `signoff/pending`
-(`ci_time`).
+(`ci_time`). The searches at 25 ps and 0.3125 mV cost about three times the CPU time of the
+earlier 100 ps and 0.625 mV (see the section on threshold searches below), and the 28 searches
+of 32 codes (24 in the codes bench, 4 in the budget bench) are now the largest part.
 
 | Bench | Runs | Wall minutes in CI, all runs | CPU minutes of single runs |
 |---|---|---|---|
-| ramp | 4 | 99 | 16.6, 16.0, 17.0, 19.9 at tt, ss_hot, ss_cold, ff_cold |
-| codes | 24 | 131 | 2.0, 2.4, 3.7, 4.1 at tt, ss_hot, ss_cold, ff_cold |
-| equalize | 1 | 51 | 54 (with other work on the machine) |
-| loop | 4 | 48 | 8.6, 8.3 at tt, ss_hot |
-| budget | 4 | 24 | 3.4 at tt |
-| offset | 30 | 8 | 5.2 for all 30 |
-| power | 1 | 5 | 3.3 |
-| decision | 4 | 3 | 0.3 each |
-| all benches | 72 | 369 | |
+| codes | 24 | 179 | 5.8, 5.7 at tt, ss_hot |
+| ramp | 4 | 103 | not measured singly in this version; 16.0 to 19.9 a corner in the version before, whose solver settings took about 5 % less |
+| loop | 4 | 47 | 8.9 at ss_hot |
+| equalize | 1 | 46 | 53.5 |
+| budget | 4 | 40 | 6.3 at ss_hot |
+| offset | 30 | 12 | 9.3 for all 30 |
+| power | 1 | 6 | 3.5 |
+| decision | 4 | 2 | 0.3 each |
+| all benches | 72 | 434 | |
 
 ### Closed loop
 
@@ -258,8 +261,8 @@ quantizer benches and 25 ps in the bisection. The budget decks run with 10 ps an
 steps, which ngspice takes as their ceilings. Every bench runs with `reltol=1e-4 trtol=70`
 (`[spice] options` of both configurations): the floating top plates drift by a few
 millivolts over a conversion at the default reltol of 1e-3, and trtol=70 keeps the
-truncation-error test at the default's 7 x 1e-3, which saves half the time points. A coarse step acts as a comparator offset in
-this design, so a ceiling holds only if a rerun with a quarter of it moves no threshold by more
+truncation-error test at the default's 7 x 1e-3, which saves half the time points. A coarse
+step acts as a comparator offset in this design, so a ceiling holds only if a rerun with a quarter of it moves no threshold by more
 than 0.5 mV and changes no count, at ss_hot. To check one, run the bench and then
 
 ```
@@ -271,18 +274,21 @@ folder with `_quarter` appended, or `--out`), runs it and the same post, and pri
 of figures with the largest threshold move and any changed count. For the budget command it
 reruns the decks that the budget wrote. It exits with 0 when the ceiling holds, 1 when it does
 not, and 2 when a file is missing, a run fails or a figure does not parse. A move of one grid
-step (0.3125 mV) stays within 0.5 mV. All reruns below are on the schematic, at ss_hot unless another corner is named.
+step (0.3125 mV) stays within 0.5 mV. All reruns below are on the schematic of this version,
+at ss_hot unless another corner is named.
 
-- The decision bench's 10 ps holds, and so do the budget's decks.
-- The threshold searches, at the default reltol, do not meet the criterion: the codes search
-  moved thresholds by up to 1.9 mV between 100 ps and 25 ps, and by one grid step on four codes
-  of 32 at reltol=1e-4. One offset sample at tt moved by 5.6 mV, and not at all at
-  reltol=1e-4.
-- The quantizer benches' 50 ps: the ramp kept every count and moved one transition by one 2 mV
-  step of the ramp, and the loop and the power bench (at tt) held. The equalize bench was not
-  rerun, because that would take about three and a half hours.
+- The decision bench's 10 ps holds, and so do the budget's decks and its bisection.
+- The threshold searches at 25 ps hold: the codes search moved 12 of 32 thresholds by one grid
+  step and none by more, and the 30 offset samples at tt moved by one grid step at most (sigma
+  6.156 and 6.147 mV).
+- The quantizer benches' 50 ps: the loop and the power bench (at tt) held. The ramp kept every
+  count and its transition error (8.09 and 8.08 mV) but moved one transition by one 2 mV step
+  of the ramp, which the 0.5 mV criterion does not allow, because the ramp's transitions lie on
+  its input steps. The equalize bench's rerun at 12.5 ps takes about three hours and is not
+  part of this version's record.
 
-The design notes (step convergence) give every figure.
+The design notes (Newton tolerance, search ceiling and search resolution) give every figure,
+and the ramp stands in `signoff/pending` (`step_convergence`).
 
 `scripts/crossed_corners.py` reruns a finished run folder at three crossings of the
 specification's ranges that the locked corners leave out. The design notes give what it
