@@ -284,11 +284,12 @@ at ss_hot unless another corner is named.
 - The quantizer benches' 50 ps: the loop and the power bench (at tt) held. The ramp kept every
   count and its transition error (8.09 and 8.08 mV) but moved one transition by one 2 mV step
   of the ramp, which the 0.5 mV criterion does not allow, because the ramp's transitions lie on
-  its input steps. The equalize bench's rerun at 12.5 ps takes about three hours and is not
-  part of this version's record.
+  its input steps. The equalize bench at 12.5 ps (tt, 127 minutes) gave 2.9668 bit
+  against 2.9636, with 4 of its 192 captured codes changed and its histogram after adaptation
+  moved by up to 5 conversions in a code.
 
 The design notes (Newton tolerance, search ceiling and search resolution) give every figure,
-and the ramp stands in `signoff/pending` (`step_convergence`).
+and the ramp and the equalize bench stand in `signoff/pending` (`step_convergence`).
 
 `scripts/crossed_corners.py` reruns a finished run folder at three crossings of the
 specification's ranges that the locked corners leave out. The design notes give what it

@@ -598,7 +598,12 @@ Quarter-step reruns with these settings, from `scripts/step_check.py` on `signof
 | power at tt | 50 ps, 12.5 ps | holds: power_mw 1.5649 and 1.5627 |
 | loop | 50 ps, 12.5 ps | holds: no code error of 71 checked at both |
 | ramp | 50 ps, 12.5 ps | counts hold (no bubble, no missing code at both) and transition_error_mv 8.09 and 8.08; transition 3 moved by one 2 mV step of the ramp (-101.8 to -99.8 mV), which the 0.5 mV criterion does not allow; the rerun took 49 minutes |
+| equalize at tt | 50 ps, 12.5 ps | entropy_bits 2.9636 and 2.9668; 4 of the 192 codes that the logic captured differ, the first at its 104th edge, so the later adaptation took another path and the histogram after it differs by up to 5 conversions in a code (76 62 87 69 38 63 50 67 against 74 67 85 68 38 62 51 67); the rerun took 127 minutes with CI on the machine |
 
 The ramp's transitions lie on its 2 mV input steps, so a transition that moves at all moves by
-more than 0.5 mV. The ramp stays in `signoff/pending` (`step_convergence`) with the equalize
-bench, whose quarter-step rerun is not part of this table.
+more than 0.5 mV. The equalize bench's captured codes are decisions of the
+whole bank on a Gaussian input, and a conversion that lands within a fraction of a millivolt
+of a threshold can go either way at either step; once one differs, the closed loop follows
+another path, so its histogram is not expected to repeat exactly. Its figure moved by 0.003
+bit. The ramp and the equalize bench stay in `signoff/pending` (`step_convergence`) with these
+figures.
