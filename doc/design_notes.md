@@ -314,7 +314,9 @@ reltol=1e-4 with trtol=70.
 Beside the four locked corners, the shortest bench of each block ran once at three crossings
 of the specification's ranges, through `scripts/crossed_corners.py` on runs at tt of the
 present circuits: the decision bench for the slice, and the power and loop benches for the
-quantizer (schematic, decision at reltol=1e-4, quantizer decks at 50 ps).
+quantizer (schematic, decision at reltol=1e-4, quantizer decks at 50 ps). Rerun from the CI
+run of the version with reltol=1e-4 and trtol=70 in every bench (the loop's post run by hand
+on the rerun folders), every figure of the table came out the same to the digits shown.
 
 | Crossing | Decision time | CMP rise | Q valid | TRACK rise | Power | Closed-loop code errors |
 |---|---|---|---|---|---|---|
