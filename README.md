@@ -230,7 +230,7 @@ of 32 codes (24 in the codes bench, 4 in the budget bench) are now the largest p
 | budget | 4 | 40 | 6.3 at ss_hot |
 | offset | 30 | 12 | 9.3 for all 30 |
 | power | 1 | 6 | 3.5 |
-| decision | 4 | 2 | 0.3 each |
+| decision | 4 | 2 | 0.2 at ss_cold |
 | all benches | 72 | 434 | |
 
 ### Closed loop
