@@ -604,8 +604,8 @@ Quarter-step reruns with these settings, from `scripts/step_check.py` on `signof
 
 The ramp's transitions lie on its 2 mV input steps, so a transition that moves at all moves by
 more than 0.5 mV. The equalize bench's captured codes are decisions of the
-whole bank on a Gaussian input, and a conversion that lands within a fraction of a millivolt
-of a threshold can go either way at either step; once one differs, the closed loop follows
-another path, so its histogram is not expected to repeat exactly. Its figure moved by 0.003
-bit. The ramp and the equalize bench stay in `signoff/pending` (`step_convergence`) with these
+whole bank on a Gaussian input, and once one of them differs, the closed loop moves its
+thresholds along another path, so every later code may differ too. Which conversion first
+went the other way, and by how much its input cleared the threshold, was not traced. The
+bench's figure moved by 0.003 bit. The ramp and the equalize bench stay in `signoff/pending` (`step_convergence`) with these
 figures.
