@@ -25,7 +25,7 @@ BUDGET_DECKS = ("kickback", "settling", "steps", "bisection", "track_noise", "co
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", re.IGNORECASE)
 TRAN = re.compile(r"^(\s*\.?tran\s+)(.*?)\s*$", re.IGNORECASE | re.MULTILINE)
-INCLUDE = re.compile(r"^\s*\.(?:include|inc)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+INCLUDE = re.compile(r"^\s*\.(?:include|inc)\s+(?:\"([^\"]+)\"|'([^']+)'|(\S+))", re.IGNORECASE | re.MULTILINE)
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)(.*)$")
 INTEGER = re.compile(r"[-+]?\d+")
 TRANSITIONS = re.compile(r"^code transitions \(mV\):(.*)$", re.MULTILINE)
@@ -232,6 +232,11 @@ def run_ngspice(deck, folder, init):
     progress(f"ngspice done in {time.monotonic() - started:.0f} s")
 
 
+def included(text):
+    """Paths of the deck's .include lines, without the quotes that signoff puts round its own."""
+    return [next(word for word in match if word) for match in INCLUDE.findall(text)]
+
+
 def rerun_deck(folder, out):
     deck = folder / "run.sp"
     text, changed = quarter_ceilings(deck.read_text(errors="replace"), str(deck))
@@ -241,7 +246,7 @@ def rerun_deck(folder, out):
     (out / "run.sp").write_text(text)
 
     # Copy the files that the deck includes from its own folder
-    for name in INCLUDE.findall(text):
+    for name in included(text):
         if not os.path.isabs(name):
             source = folder / name
             if not source.is_file():
@@ -281,7 +286,7 @@ def rerun_budget(folder, out):
     for name in BUDGET_DECKS:
         if not (folder / f"{name}.sp").is_file():
             raise MeasurementError(f"{folder / name}.sp does not exist")
-    includes = INCLUDE.findall((folder / "comparator_noise.sp").read_text(errors="replace"))
+    includes = included((folder / "comparator_noise.sp").read_text(errors="replace"))
     if len(includes) < 2:
         raise MeasurementError(f"{folder / 'comparator_noise.sp'} does not include the header and the netlist")
     levels = budget.read_values(folder / "kickback_levels.txt", ["vdd", "vcm", "vr"])

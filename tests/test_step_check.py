@@ -152,6 +152,17 @@ def test_whole_run_of_a_deck(tmp_path, capsys):
     assert "tran 10p 20n 0 25p" in (tmp_path / "quarter" / "run.sp").read_text()
 
 
+def test_whole_run_copies_a_relative_include_and_reads_a_quoted_one(tmp_path, capsys):
+    cells = write(tmp_path / "lib", "load.spice", "C2 b 0 1p\n")
+    deck = DECK.replace("C1 b 0 1p", f'C1 b 0 1p\n.include "{cells}"\n.include part.spice')
+    run = finished_run(tmp_path, deck=deck.replace(".include part.spice", ""))
+    write(run, "part.spice", "R2 b 0 1meg\n")
+    (run / "run.sp").write_text(deck)
+    assert step_check.main([str(run), "--out", str(tmp_path / "quarter")]) == 0
+    assert (tmp_path / "quarter" / "part.spice").read_text() == "R2 b 0 1meg\n"
+    assert "rise_ns" in capsys.readouterr().out
+
+
 def test_whole_run_fails_on_a_missing_folder_or_a_failed_rerun(tmp_path, capsys):
     assert step_check.main([str(tmp_path / "absent")]) == 2
     run = finished_run(tmp_path)

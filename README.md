@@ -277,7 +277,8 @@ not, and 2 when a file is missing, a run fails or a figure does not parse. A mov
 step (0.3125 mV) stays within 0.5 mV. All reruns below are on the schematic of this version,
 at ss_hot unless another corner is named.
 
-- The decision bench's 10 ps holds, and so do the budget's decks and its bisection.
+- The decision bench's 10 ps holds, on the schematic and on the extracted slice of
+  `signoff/slice.toml`, and so do the budget's decks and its bisection.
 - The threshold searches at 25 ps hold: the codes search moved 12 of 32 thresholds by one grid
   step and none by more, and the 30 offset samples at tt moved by one grid step at most (sigma
   6.156 and 6.147 mV).

@@ -594,6 +594,7 @@ Quarter-step reruns with these settings, from `scripts/step_check.py` on `signof
 | Bench | Ceiling, rerun | Result |
 |---|---|---|
 | decision | 10 ps, 2.5 ps | holds: time_ns 0.4653 and 0.4668 ns, every phase time within 4 ps |
+| decision on the extracted slice (`signoff/slice.toml`, run folder of the CI run of this version) | 10 ps, 2.5 ps | holds: time_ns 0.9232 and 0.9225 ns, every phase time within 2 ps; `scripts/step_check.py` first stopped on the quoted `.include` lines of that deck, and now reads them |
 | codes | 25 ps, 6.25 ps | holds: 12 of 32 thresholds moved by one grid step (0.3125 mV) and none by more; step_min_mv 25.0 at both, step_max_mv 27.187 and 27.188 |
 | offset, 30 samples at tt | 25 ps, 6.25 ps | holds: 16 samples unmoved and 14 moved up by one grid step; sigma 6.156 and 6.147 mV |
 | budget | decks at 10 and 20 ps, bisection at 25 ps; a quarter of each | holds: no bisected threshold moved, total_mv 37.12 and 36.91, settling_mv 9.94 and 9.63 |
