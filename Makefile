@@ -8,7 +8,7 @@ CORNER ?= tt
 REPLAY := build/equalizer_replay.vvp
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: setup replay demo test bench signoff layout picture clean
+.PHONY: setup replay demo closed-loop test bench signoff layout picture clean
 
 # Python packages that the measurements and tests import
 setup: replay
@@ -21,8 +21,13 @@ $(REPLAY): rtl/equalizer.sv benches/lib/equalizer_replay.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s equalizer_replay -o $@ $^
 
-# Closed loop at typical, with the code histogram before and after equalization
+# Model of the bank at typical, with the Gaussian input's code histogram before and after equalization
 demo: setup
+	signoff sim $(CONFIG) entropy --corner tt
+	@grep -h "gaussian histogram" build/signoff/kilhist.sim.entropy/spec/entropy/tt/*.log
+
+# Closed loop on transistors at typical, about an hour
+closed-loop: setup
 	signoff sim $(CONFIG) equalize --corner tt
 	@grep -h histogram build/signoff/kilhist.sim.equalize/spec/equalize/tt/post.log
 
