@@ -34,7 +34,6 @@ AGREEMENT_STEPS = 7
 # Model bank
 OFFSET_SIGMA = 0.010
 OFFSET_SEED = 130
-NOISE_SEED = 7
 SHAPES = {"uniform": 11, "gaussian": 12, "exponential": 13}
 ADAPTED = 65536
 JUDGED = 65536
@@ -291,7 +290,7 @@ def write_parameters(setup, name, parameters, offsets, noise, delay):
 
 def run_shape(setup, parameter_path, shape):
     arguments = [f"+parameters={parameter_path}", f"+shape={shape}", f"+seed={SHAPES[shape]}",
-                 f"+noise_seed={NOISE_SEED}", f"+adapt={ADAPTED}", f"+judged={JUDGED}"]
+                 f"+adapt={ADAPTED}", f"+judged={JUDGED}"]
     output = icarus(setup, f"entropy_{shape}", [MODEL, EQUALIZER, ENTROPY_BENCH], arguments)
     counts = parse_histogram(output, "histogram", JUDGED)
     return counts, output

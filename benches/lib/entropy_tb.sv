@@ -27,7 +27,9 @@ module entropy_tb;
     int    state;
     int    adapt = 65536;
     int    judged = 65536;
+    int    unequalized = 4096;
     int    histogram [0:2**LEVELS-1];
+    int    held [0:2**LEVELS-1];
 
     quantizer_model #(.BITS(BITS), .SLICES(SLICES)) model (.vin, .clk, .thresholds, .code);
 
@@ -77,12 +79,13 @@ module entropy_tb;
         void'($value$plusargs("seed=%d", seed));
         void'($value$plusargs("adapt=%d", adapt));
         void'($value$plusargs("judged=%d", judged));
+        void'($value$plusargs("before=%d", unequalized));
         if (shape != "uniform" && shape != "gaussian" && shape != "exponential") begin
             $display("entropy_tb: error: unknown shape %s", shape);
             $fatal(1);
         end
-        if (adapt < 0 || judged < 1) begin
-            $display("entropy_tb: error: needs adapt >= 0 and judged >= 1");
+        if (adapt < 0 || judged < 1 || unequalized < 0) begin
+            $display("entropy_tb: error: needs adapt >= 0, judged >= 1 and before >= 0");
             $fatal(1);
         end
 
@@ -91,8 +94,10 @@ module entropy_tb;
         state = seed ^ 32'h5bd1e995;
         foreach (start[k])
             start[k] = BITS'($rtoi(uniform() * 2 ** BITS));
-        foreach (histogram[i])
+        foreach (histogram[i]) begin
             histogram[i] = 0;
+            held[i] = 0;
+        end
 
         // Reset, then load random start codes
         repeat (2) @(negedge clk_eq);
@@ -105,8 +110,19 @@ module entropy_tb;
         end
         @(negedge clk_eq);
         load = 1'b0;
-        train = 1'b1;
         $display("start_codes%s", codes());
+
+        // Count codes at the start codes, before equalization
+        @(posedge clk);
+        repeat (unequalized) begin
+            @(posedge clk);
+            held[code]++;
+        end
+        text = "histogram_before";
+        foreach (held[i])
+            text = $sformatf("%s %0d", text, held[i]);
+        $display("%s", text);
+        train = 1'b1;
         $display("shape %s, seed %0d, %0d conversions of adaptation and %0d judged", shape, seed, adapt, judged);
 
         // Count each code at the next CLK edge, before the next decision replaces it

@@ -1,1 +1,0 @@
-"""placeholder until the listed search lands"""
