@@ -4,6 +4,7 @@ threshold codes by bisection
 .csparam last_code=31
 .csparam window=0.04
 .csparam steps=7
+.csparam follow_window=0
 .csparam vdd_level={vdd}
 .csparam vcm_level={vcm}
 

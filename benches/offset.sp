@@ -4,6 +4,7 @@ offset at code 16 by bisection
 .csparam last_code=16
 .csparam window=0.16
 .csparam steps=9
+.csparam follow_window=0
 .csparam vdd_level={vdd}
 .csparam vcm_level={vcm}
 

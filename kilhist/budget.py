@@ -386,6 +386,7 @@ def bisection_deck(setup):
 .csparam last_code=31
 .csparam window={2 * figures.SEARCH_HALF_WIDTH}
 .csparam steps={figures.SEARCH_STEPS}
+.csparam follow_window=0
 .include {setup['root']}/{BISECTION}
 .end
 """

@@ -43,14 +43,15 @@ def _number(word, path, number):
     return float(word)
 
 
-def parse_bisection(text, source="bisection"):
+def parse_bisection(text, source="bisection", unbracketed_ok=False):
     """Codes and bracket ends of the lines 'code lo_v hi_v'.
 
-    A line 'code below|above volts' is a code whose search never bracketed its threshold,
-    and fails the file.
+    A line 'code below|above volts' is a code whose search never bracketed its threshold.
+    It fails the file, unless unbracketed_ok is set; then a fourth item, {code: (side, volts)},
+    gives those codes, and the brackets hold only the others.
     """
     rows = {}
-    unbracketed = []
+    unbracketed = {}
     for number, line in enumerate(text.splitlines(), start=1):
         words = line.split()
         if not words:
@@ -58,22 +59,28 @@ def parse_bisection(text, source="bisection"):
         if len(words) != 3 or not words[0].isdigit():
             raise MeasurementError(f"{source} line {number} is not 'code lo_v hi_v': {line.strip()[:60]!r}")
         code = int(words[0])
-        if code in rows:
+        if code in rows or code in unbracketed:
             raise MeasurementError(f"{source} holds code {code} twice")
         if words[1] in ("below", "above"):
-            last = _number(words[2], source, number)
-            decided, way = ("high", "down") if words[1] == "below" else ("low", "up")
-            unbracketed.append(f"code {code} decided {decided} at every input tried, {way} to {last * 1e3:.1f} mV")
-            rows[code] = None
+            unbracketed[code] = (words[1], _number(words[2], source, number))
             continue
         rows[code] = (_number(words[1], source, number), _number(words[2], source, number))
-    if unbracketed:
+
+    # Refuse an unbracketed code unless asked for them
+    if unbracketed and not unbracketed_ok:
+        reasons = []
+        for code, (side, last) in unbracketed.items():
+            decided, way = ("high", "down") if side == "below" else ("low", "up")
+            reasons.append(f"code {code} decided {decided} at every input tried, {way} to {last * 1e3:.1f} mV")
         raise MeasurementError(f"{source}: the search did not bracket every threshold, even with its window shifted: "
-                               + "; ".join(unbracketed))
-    if not rows:
+                               + "; ".join(reasons))
+    if not rows and not unbracketed:
         raise MeasurementError(f"{source} holds no bracket")
-    codes = np.array(list(rows))
-    lows, highs = np.array(list(rows.values())).T
+    codes = np.array(list(rows), dtype=int)
+    lows = np.array([low for low, _ in rows.values()], dtype=float)
+    highs = np.array([high for _, high in rows.values()], dtype=float)
+    if unbracketed_ok:
+        return codes, lows, highs, unbracketed
     return codes, lows, highs
 
 

@@ -1,28 +1,66 @@
 * Threshold bisection
 * One transient, one conversion for each step. The run stops in the track phase of each
 * conversion, reads the decision just made, and moves the input and the code for the next.
-* A search whose decisions all fell on one side has not bracketed its threshold, so its
-* window moves by its own width toward that side and the search starts again, at most
-* three times. A code still not bracketed is written as "code below|above volts", with the
-* last input tried, which the post refuses.
+* A deck either searches first_code to last_code about their programmed thresholds, or sets
+* listed_search and gives the vectors search_codes and search_centres, and each code is then
+* searched once in a window about its own centre (volts from VCM).
+* A window whose decisions all fell on one side has not bracketed its threshold. In a search
+* of first_code to last_code the window then moves by its own width toward that side and the
+* search starts again, at most three times.
+* With follow_window above zero, each code after the first is searched first in a window of
+* follow_window and follow_steps whose low edge lies 20 mV above the low end of the previous
+* bracket, which centres it within half a grid step of 25 mV above the previous threshold. A
+* following window that does not bracket its threshold is dropped with its decisions, and the
+* code is searched about its programmed threshold as without following, so following can
+* never lose a threshold.
+* A code still not bracketed is written as "code below|above volts", with the last input
+* tried.
 .control
 set num_threads=1
-let shifts_allowed = 3
-let code = first_code
-let new_code = 1
-let conversion = 0
 shell rm -f bisection.txt
 
+* codes, the middles of their first windows, and the shifts allowed
+if $?listed_search
+  let shifts_allowed = 0
+  let follow_window = 0
+else
+  let search_codes = first_code + vector(last_code - first_code + 1)
+  let search_centres = 0.025*(search_codes - 16)
+  let shifts_allowed = 3
+end
+let count = length(search_codes)
+
 * stop time for the longest search, every code shifted to its limit
-let total = (last_code - first_code + 1)*steps*(shifts_allowed + 1)
+let total = count*steps*(shifts_allowed + 1)
+if follow_window > 0
+  let total = total + (count - 1)*follow_steps
+end
 let tstop = 5e-9 + (total + 2)*5e-9
 
-while code <= last_code
-  * start a code at its programmed threshold
+let index = 0
+let new_code = 1
+let conversion = 0
+let follow_ready = 0
+let previous_low = 0
+
+while index < count
+  * start a code in its following window or its first window
   if new_code = 1
-    let base = 0.025*(code-16) - window/2
+    let code = search_codes[index]
+    let centre = search_centres[index]
+    if follow_ready = 1
+      let width = follow_window
+      let width_steps = follow_steps
+      let base = previous_low + 0.025 - follow_window/2
+      let following = 1
+    else
+      let width = window
+      let width_steps = steps
+      let base = centre - window/2
+      let following = 0
+    end
     let lo = base
-    let hi = base + window
+    let hi = base + width
     let step = 0
     let shift = 0
     let found_low = 0
@@ -81,31 +119,48 @@ while code <= last_code
   end
   let step = step + 1
 
-  * close the code, or shift its window toward the side not yet seen
-  if step = steps
+  * close the code, fall back from a following window, or shift the window
+  if step = width_steps
     if found_low = 1 and found_high = 1
       echo "$&code $&highest_low $&lowest_high" >> bisection.txt
-      let code = code + 1
+      let previous_low = highest_low
+      if follow_window > 0
+        let follow_ready = 1
+      end
+      let index = index + 1
       let new_code = 1
     else
-      if shift < shifts_allowed
-        if found_low = 0
-          let base = base - window
-        else
-          let base = base + window
-        end
+      if following = 1
+        let width = window
+        let width_steps = steps
+        let base = centre - window/2
         let lo = base
-        let hi = base + window
+        let hi = base + width
         let step = 0
-        let shift = shift + 1
+        let found_low = 0
+        let found_high = 0
+        let following = 0
       else
-        if found_low = 0
-          echo "$&code below $&lowest_high" >> bisection.txt
+        if shift < shifts_allowed
+          if found_low = 0
+            let base = base - window
+          else
+            let base = base + window
+          end
+          let lo = base
+          let hi = base + window
+          let step = 0
+          let shift = shift + 1
         else
-          echo "$&code above $&highest_low" >> bisection.txt
+          if found_low = 0
+            echo "$&code below $&lowest_high" >> bisection.txt
+          else
+            echo "$&code above $&highest_low" >> bisection.txt
+          end
+          let follow_ready = 0
+          let index = index + 1
+          let new_code = 1
         end
-        let code = code + 1
-        let new_code = 1
       end
     end
   end
