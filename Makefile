@@ -24,7 +24,7 @@ $(REPLAY): rtl/equalizer.sv benches/lib/equalizer_replay.sv
 # Model of the bank at typical, with the Gaussian input's code histogram before and after equalization
 demo: setup
 	signoff sim $(CONFIG) entropy --corner tt
-	@grep -h "gaussian histogram" build/signoff/kilhist.sim.entropy/spec/entropy/tt/*.log
+	@grep -h "gaussian histogram" build/signoff/kilhist.sim.entropy/spec/entropy/tt/command.log
 
 # Closed loop on transistors at typical, about an hour
 closed-loop: setup

@@ -199,16 +199,16 @@ def setup_run():
 
 def search_thresholds(setup, name, codes, centres, window, steps):
     """Listed bisection of the slice: {code: threshold} and the codes never bracketed."""
-    deck = budget.fixture_deck(f"{name} threshold search", setup,
-                               budget.code_sources([codes[0]]) + "\nVSRC SRC 0 DC {vcm}", "")
-    deck = deck[:deck.index(".control")] + search.listed_search(setup["root"], codes, centres, window, steps)
+    deck = search.listed_deck(setup, codes, centres, window, steps, f"{name} threshold search")
     budget.simulate(name, deck, setup["folder"], ["bisection.txt"])
-    path = setup["folder"] / "bisection.txt"
-    found, unbracketed = search.parse_listed(path.read_text(errors="replace"), codes, centres, window, steps,
-                                             str(path))
-    renamed = setup["folder"] / f"{name}_bisection.txt"
-    path.replace(renamed)
-    return found, unbracketed
+    path = setup["folder"] / f"{name}_bisection.txt"
+    (setup["folder"] / "bisection.txt").replace(path)
+    found, lows, highs, unbracketed = post.parse_bisection(path.read_text(errors="replace"), str(path),
+                                                           unbracketed_ok=True)
+    if sorted([*found.tolist(), *unbracketed]) != sorted(codes):
+        raise MeasurementError(f"{path} does not hold each searched code once")
+    middles = search.listed_thresholds(found, lows, highs, dict(zip(codes, centres)), window, steps)
+    return dict(zip(found.tolist(), middles.tolist())), sorted(unbracketed)
 
 
 def characterise_slice(setup):

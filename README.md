@@ -113,19 +113,21 @@ Python 3 with numpy and pytest, all of which this machine provides or `make` ins
 
 ## Quick start
 
-Two commands do all the set-up on a fresh machine. The first runs the closed loop at typical
-and prints the code histogram before and after equalization (about an hour), and
-the second runs the tests:
+Two commands do all the set-up on a fresh machine. The first characterises one slice at
+typical on transistors, runs the model of the bank with the equalization logic on a Gaussian
+input, and prints the code histogram at the random start codes and after equalization (about
+5 minutes). The second runs the tests:
 
 ```
 make demo
 make test
 ```
 
-`make bench BENCH=ramp CORNER=ss_hot` runs one bench at one corner, `make layout` draws the
-slice, and `make signoff` runs the whole sign-off of the quantizer. `.ci/run` builds
-everything, runs the tests and both sign-off configurations side by side, and prints the
-pending list.
+`make closed-loop` runs the same equalization closed around the transistors of the whole
+quantizer at typical (about an hour). `make bench BENCH=ramp CORNER=ss_hot` runs one bench at
+one corner, `make layout` draws the slice, and `make signoff` runs the whole sign-off of the
+quantizer. `.ci/run` builds everything, runs the tests and both sign-off configurations side by
+side, and prints the pending list.
 
 ## Ports
 
