@@ -35,10 +35,10 @@ bench: setup
 signoff: setup
 	signoff run $(CONFIG)
 
-# Slice layout; INPUT_PAIR_W=6 redraws it with another StrongARM input width
+# Slice layout
 layout:
 	@mkdir -p build/layout
-	$(LAYOUT_PYTHON) layout/slice.py $(if $(INPUT_PAIR_W),--input-pair-w $(INPUT_PAIR_W)) build/layout/slice.gds
+	$(LAYOUT_PYTHON) layout/slice.py build/layout/slice.gds
 
 # doc/slice_layout.png, drawn by KLayout's LayoutView from the layout
 picture: layout

@@ -33,6 +33,10 @@ TRACK = 400
 # Top plates: no other net on a neighbouring slot
 QUIET = ("TOPP", "TOPN")
 
+# Farthest that a diffusion may lie from a rail's tap (nm) before a second tap is drawn
+# beside it, 2 um inside the 15 um of LU.2 and LU.3
+TAP_REACH = 13000
+
 
 def nm(value):
     return int(round(value * 1000))
@@ -97,10 +101,6 @@ def device_sizes(subckts):
 SCHEMATICS = [os.path.join(ROOT, "circuits", name + ".spice")
               for name in ("slice", "sample_switch", "threshold_array", "dummy_array", "strongarm", "sr_latch")]
 SIZES = device_sizes(read_subckts(SCHEMATICS))
-
-# StrongARM input device width, each of XM1 and XM2 (um), redrawn from the environment
-if os.environ.get("SLICE_INPUT_PAIR_W"):
-    SIZES["strongarm"]["XM1"] = SIZES["strongarm"]["XM2"] = (float(os.environ["SLICE_INPUT_PAIR_W"]), 0.2)
 
 
 def build_devices():
@@ -188,6 +188,7 @@ class Row:
         self.pins = []
         self.ties = []
         self.height = height
+        self.stack = 0
         self.segments = []
         self.mirrored = []
         self.reserved = {}
@@ -236,6 +237,7 @@ class Row:
         # stack against the channel side, so that pins are close to their tracks
         stack = sum(max(device_height(dev, self.widest) for dev, _ in level) + 150 for level in levels) - 150
         local = 640 + self.height - stack
+        self.stack = max(self.stack, stack)
         mirrored = all(mirror for level in levels for _, mirror in level)
         for level, row_widths in zip(levels, widths):
             x = self.x + (width - sum(row_widths) if mirrored else 0)
@@ -321,17 +323,27 @@ class Row:
         lay = self.lay
         tap_implant, device_implant = ("psdm", "nsdm") if self.kind == "n" else ("nsdm", "psdm")
         top = 640 + self.height
+        taps, implant = [0], 1455
+        if top - 420 > TAP_REACH:
+            nearest = top - self.stack
+            taps, implant = [0, nearest - 780], nearest + 815
         for x0, x1 in self.segments:
-            self.ybox("met1", x0, 0, x1, 480)
-            self.ybox("tap", x0 + 100, 60, x1 - 100, 420)
-            self.ybox(tap_implant, x0 - 25, -65, x1 + 25, 545)
-            self.ybox(device_implant, x0, 1455, x1, top)
-            self.ybox("li", x0 + 100, 75, x1 - 100, 405)
-            x = x0 + 220
-            while x + 170 <= x1 - 220:
-                self.ybox("licon", x, 155, x + 170, 325)
-                self.ybox("mcon", x, 155, x + 170, 325)
-                x += 400
+            self.ybox(device_implant, x0, implant, x1, top)
+
+            # draw each tap under its own metal-1 strip, and strap a second tap to the rail at both ends
+            for tap in taps:
+                self.ybox("met1", x0, tap, x1, tap + 480)
+                self.ybox("tap", x0 + 100, tap + 60, x1 - 100, tap + 420)
+                self.ybox(tap_implant, x0 - 25, tap - 65, x1 + 25, tap + 545)
+                self.ybox("li", x0 + 100, tap + 75, x1 - 100, tap + 405)
+                x = x0 + 220
+                while x + 170 <= x1 - 220:
+                    self.ybox("licon", x, tap + 155, x + 170, tap + 325)
+                    self.ybox("mcon", x, tap + 155, x + 170, tap + 325)
+                    x += 400
+            for tap in taps[1:]:
+                self.ybox("met1", x0, 0, x0 + 480, tap)
+                self.ybox("met1", x1 - 480, 0, x1, tap)
             if self.kind == "p":
                 self.ybox("nwell", x0 - 300, -300, x1 + 300, top + 300)
         return self.y(240)
@@ -668,20 +680,33 @@ def via3(lay, x, y):
 
 def strip(lay, axis, y0, width, columns, gates):
     """Diffusion over the columns (x from the axis), contacted up to metal 1, and the gate
-    poly between them: gates are (x, length, bottom, top)."""
-    lay.box("diff", axis + columns[0] - 125, y0, axis + columns[-1] + 125, y0 + width)
-    licons = (width - 290) // 340 + 1
-    ly0 = y0 + snap((width - 170 - (licons - 1) * 340) / 2)
-    mcons = (width - 290) // 360 + 1
-    my0 = y0 + snap((width - 170 - (mcons - 1) * 360) / 2)
-    for column in columns:
+    poly between them: gates are (x, length, bottom, top). The width is one for the whole
+    strip, or a list with one for each column, where a gate crosses the lower of its two."""
+    widths = width if isinstance(width, list) else [width] * len(columns)
+    low = min(widths)
+    lay.box("diff", axis + columns[0] - 125, y0, axis + columns[-1] + 125, y0 + low)
+
+    # raise the taller columns and the gaps between two of them
+    for column, extent in zip(columns, widths):
+        if extent > low:
+            lay.box("diff", axis + column - 125, y0, axis + column + 125, y0 + extent)
+    for left, right, extent in zip(columns, columns[1:], map(min, widths, widths[1:])):
+        if extent > low:
+            lay.box("diff", axis + left, y0, axis + right, y0 + extent)
+
+    # contact each column over its own width
+    for column, extent in zip(columns, widths):
+        licons = (extent - 290) // 340 + 1
+        ly0 = y0 + snap((extent - 170 - (licons - 1) * 340) / 2)
+        mcons = (extent - 290) // 360 + 1
+        my0 = y0 + snap((extent - 170 - (mcons - 1) * 360) / 2)
         x = axis + column
         for index in range(licons):
             lay.square("licon", x, ly0 + 85 + index * 340, 170)
         lay.box("li", x - 85, ly0 - 80, x + 85, ly0 + 170 + (licons - 1) * 340 + 80)
         for index in range(mcons):
             lay.square("mcon", x, my0 + 85 + index * 360, 170)
-        lay.box("met1", x - 130, min(y0, my0 - 60), x + 130, max(y0 + width, my0 + 170 + (mcons - 1) * 360 + 60))
+        lay.box("met1", x - 130, min(y0, my0 - 60), x + 130, max(y0 + extent, my0 + 170 + (mcons - 1) * 360 + 60))
     for x, length, bottom, top in gates:
         lay.box("poly", axis + x - length // 2, bottom, axis + x + length // 2, top)
 
@@ -699,6 +724,19 @@ def supply_rail(lay, kind, x0, x1, y):
         x += 400
 
 
+def side_tap(lay, x, y0, y1):
+    """Vertical p tap 0.36 um wide about x from the top of a rail's tap at y0 up to y1,
+    contacted to a metal-1 line on x."""
+    lay.box("tap", x - 180, y0, x + 180, y1)
+    lay.box("psdm", x - 305, y0 - 125, x + 305, y1 + 125)
+    lay.box("li", x - 165, y0 - 15, x + 165, y1 - 15)
+    y = y0 + 155
+    while y + 170 <= y1 - 155:
+        lay.box("licon", x - 85, y, x + 85, y + 170)
+        lay.box("mcon", x - 85, y, x + 85, y + 170)
+        y += 400
+
+
 def draw_strongarm(lay, axis, base, top_y, entry):
     """The comparator between axis - HALF_WIDTH and axis + HALF_WIDTH, its VSS rail at base.
     TOPP comes in on metal 4 from the left and TOPN from the right, both at top_y from entry
@@ -708,7 +746,8 @@ def draw_strongarm(lay, axis, base, top_y, entry):
     width = {name: snap(nm(w)) for name, (w, _) in sizes.items()}
     length = {name: nm(l) for name, (_, l) in sizes.items()}
     tail_w, tail_l = width["XMT"] // 2, length["XMT"]
-    pair_w, pair_l = snap(width["XM1"] / 2), length["XM1"]
+    inp_w, inn_w, pair_l = snap(width["XM1"] / 2), snap(width["XM2"] / 2), length["XM1"]
+    pair_w = max(inp_w, inn_w)
     cross_w, cross_l = width["XM3"], length["XM3"]
     load_w, load_l = width["XM5"], length["XM5"]
     reset_w, reset_l = width["XM7"], length["XM7"]
@@ -730,13 +769,19 @@ def draw_strongarm(lay, axis, base, top_y, entry):
     for side in (-1, 1):
         lay.box("met1", x(side * COLUMN - 130), base + 240, x(side * COLUMN + 130), tail_y + 200)
 
+    # Move the quad's gates and drains 60 nm out from TAIL when the two inputs differ in
+    # width. The wider device's source then keeps 75 nm from the narrower gate's end cap
+    # (poly.4) and still reaches 250 nm past its own gate (poly.7).
+    spread = 0 if inp_w == inn_w else 60
+    gate_x, drain_x = COLUMN // 2 + spread, COLUMN + spread
+
     # draw the lower quad strip, XM1 left of TAIL, and its gate pads below it on the outer columns
     pad_y = tail_y + tail_w + 130 + 210 + 165
     lower_y = pad_y + 165 + 200
-    strip(lay, axis, lower_y, pair_w, [-COLUMN, 0, COLUMN], [])
-    for side in (-1, 1):
-        gate = side * COLUMN // 2
-        lay.box("poly", x(gate - pair_l // 2), pad_y - 165, x(gate + pair_l // 2), lower_y + pair_w + 130)
+    strip(lay, axis, lower_y, [inp_w, pair_w, inn_w], [-drain_x, 0, drain_x], [])
+    for side, pair in ((-1, inp_w), (1, inn_w)):
+        gate = side * gate_x
+        lay.box("poly", x(gate - pair_l // 2), pad_y - 165, x(gate + pair_l // 2), lower_y + pair + 130)
         lay.box("poly", x(min(gate - pair_l // 2, side * COLUMN)), pad_y - 165,
                 x(max(gate + pair_l // 2, side * COLUMN)), pad_y + 165)
         contact_poly(lay, x(side * COLUMN), pad_y)
@@ -747,24 +792,25 @@ def draw_strongarm(lay, axis, base, top_y, entry):
     # join TAIL through the tail and the quad, and each quad drain to its outer line
     lay.box("met1", x(-130), tail_y, x(130), lower_y + pair_w)
     for side in (-1, 1):
-        lay.box("met1", x(side * 2 * COLUMN - 130 * side), lower_y, x(side * COLUMN), lower_y + 260)
+        lay.box("met1", x(side * 2 * COLUMN - 130 * side), lower_y, x(side * drain_x), lower_y + 260)
 
     # draw the upper quad strip, XN left of TAIL, with the gate pads above it
     upper_y = lower_y + pair_w + 130 + 210 + 130
-    strip(lay, axis, upper_y, pair_w, [-COLUMN, 0, COLUMN], [])
+    strip(lay, axis, upper_y, [inn_w, pair_w, inp_w], [-drain_x, 0, drain_x], [])
     lay.box("met1", x(-130), lower_y, x(130), upper_y + pair_w)
     inn_y = upper_y + pair_w + 360
     inp_y = inn_y + 700
-    for gate, top in ((-COLUMN // 2, inn_y), (COLUMN // 2, inp_y)):
+    for gate, top in ((-gate_x, inn_y), (gate_x, inp_y)):
         lay.box("poly", x(gate - pair_l // 2), upper_y - 130, x(gate + pair_l // 2), top)
         contact_poly(lay, x(gate), top)
         via1(lay, x(gate), top)
         via2(lay, x(gate), top)
-    lay.box("met3", x(-INPUT_X - 150), inp_y - 150, x(COLUMN // 2), inp_y + 150)
-    lay.box("met3", x(-COLUMN // 2), inn_y - 150, x(INPUT_X + 150), inn_y + 150)
+    lay.box("met3", x(-INPUT_X - 150), inp_y - 150, x(gate_x), inp_y + 150)
+    lay.box("met3", x(-gate_x), inn_y - 150, x(INPUT_X + 150), inn_y + 150)
 
     # cross the quad drains on metal 2, XP lower, to the outer lines
-    cross = {"XP": (upper_y + snap(pair_w / 4), COLUMN, -2 * COLUMN), "XN": (upper_y + snap(3 * pair_w / 4), -COLUMN, 2 * COLUMN)}
+    narrow = min(inp_w, inn_w)
+    cross = {"XP": (upper_y + snap(narrow / 4), drain_x, -2 * COLUMN), "XN": (upper_y + snap(3 * narrow / 4), -drain_x, 2 * COLUMN)}
     for y, start, end in cross.values():
         via1(lay, x(start), y)
         via1(lay, x(end), y)
@@ -868,6 +914,12 @@ def draw_strongarm(lay, axis, base, top_y, entry):
         lay.box("nsdm", x(columns[0] - 250), cross_y + cross_w - inverter_n - 125, x(columns[1] + 250),
                 cross_y + cross_w + 125)
         lay.box("psdm", x(columns[0] - 250), load_y - 125, x(columns[1] + 250), load_y + inverter_p + 125)
+
+    # Tap a tall comparator up both outer VSS lines as well. Its VSS rail alone leaves the n
+    # devices above the quad out of reach (LU.2).
+    if cross_y + cross_w - base > TAP_REACH:
+        for side in (-1, 1):
+            side_tap(lay, x(side * (LATCH_X + COLUMN)), base + 420, cross_y + cross_w - inverter_n - 400)
 
     # bring SBI out to the left and RBI to the right on metal 2
     exit_y = load_y + inverter_p // 2
@@ -1092,10 +1144,7 @@ def stack(lay, x, y):
 def main():
     parser = argparse.ArgumentParser(description="Draw the comparator slice")
     parser.add_argument("output", nargs="?", default=os.path.join(ROOT, "build/layout/slice.gds"))
-    parser.add_argument("--input-pair-w", type=float, help="StrongARM input device width (um)")
     args = parser.parse_args()
-    if args.input_pair_w:
-        SIZES["strongarm"]["XM1"] = SIZES["strongarm"]["XM2"] = (args.input_pair_w, 0.2)
 
     # read the netlist and check the matrix pattern against it
     check_pattern()

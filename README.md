@@ -315,8 +315,11 @@ floorplan is written out in the script: the matrix pattern, the order in which t
 groups stand in their rows, the lanes of each channel, the top-plate buses and the whole
 StrongARM. Each pin takes the nearest free vertical slot to its lane, and each pin's net comes
 from the flattened schematic, and so does each device's width and length. When a width in the
-schematic changes, rebuild: rows, fingers and channels grow by themselves. The StrongARM input width
-takes `make layout INPUT_PAIR_W=6` (or `SLICE_INPUT_PAIR_W` in the environment).
+schematic changes, rebuild: rows, fingers and channels grow by themselves. The script has no
+size options of its own, so every size, including the StrongARM's input widths, is changed
+in the schematics under `circuits/`. The two input devices may differ in width, in which case the quad's gates
+and drains move 60 nm out from TAIL. A row or a StrongARM that grows more than 13 um from its
+rail's tap gets a second tap beside its devices, to keep within the 15 um of LU.2 and LU.3.
 
 ![Slice layout](doc/slice_layout.png)
 
