@@ -808,9 +808,13 @@ def draw_strongarm(lay, axis, base, top_y, entry):
     lay.box("met3", x(-INPUT_X - 150), inp_y - 150, x(gate_x), inp_y + 150)
     lay.box("met3", x(-gate_x), inn_y - 150, x(INPUT_X + 150), inn_y + 150)
 
-    # cross the quad drains on metal 2, XP lower, to the outer lines
+    # Cross the quad drains on metal 2, XP lower, to the outer lines. Keep XN at least 0.5 um
+    # above XP, because on a narrow strip the quarter points bring the XN line within the
+    # metal-2 spacing of the XP via.
     narrow = min(inp_w, inn_w)
-    cross = {"XP": (upper_y + snap(narrow / 4), drain_x, -2 * COLUMN), "XN": (upper_y + snap(3 * narrow / 4), -drain_x, 2 * COLUMN)}
+    xp_y = upper_y + snap(narrow / 4)
+    xn_y = xp_y + max(snap(narrow / 2), 500)
+    cross = {"XP": (xp_y, drain_x, -2 * COLUMN), "XN": (xn_y, -drain_x, 2 * COLUMN)}
     for y, start, end in cross.values():
         via1(lay, x(start), y)
         via1(lay, x(end), y)
