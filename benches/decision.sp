@@ -1,7 +1,8 @@
 decision time and phase timing at code 16
 .include $ROOT/benches/lib/slice_fixture.spice
-* input 5 mV past the threshold
+* input 5 mV past the threshold, programmed or found
 .param overdrive=0.005
+.param centre=0
 
 * supplies, references and clock
 .include $ROOT/benches/lib/supplies.spice
@@ -14,7 +15,7 @@ VC3 C3 0 0
 VC4 C4 0 {vdd}
 
 * input below, above, then below the threshold
-VSRC SRC 0 PWL(0 {vcm-overdrive} 8.0n {vcm-overdrive} 8.1n {vcm+overdrive} 13.0n {vcm+overdrive} 13.1n {vcm-overdrive})
+VSRC SRC 0 PWL(0 {vcm+centre-overdrive} 8.0n {vcm+centre-overdrive} 8.1n {vcm+centre+overdrive} 13.0n {vcm+centre+overdrive} 13.1n {vcm+centre-overdrive})
 
 XF SRC CMSRC REFPSRC REFNSRC CLKSRC C0 C1 C2 C3 C4 Q VDD VDDL 0 slice_fixture
 

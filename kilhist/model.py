@@ -227,10 +227,17 @@ def characterise_slice(setup):
     return parameters, found
 
 
-def decision_delay(setup):
-    """Time from the CLK edge to a valid code, worst of both polarities, from the decision deck."""
+def decision_delay(setup, centre):
+    """Time from the CLK edge to a valid code, worst of both polarities, from the decision deck.
+
+    The input steps 5 mV about the threshold found at code 16, so an offset of the slice does
+    not turn the run into a wrong decision.
+    """
     root = setup["root"]
     text = (root / DECISION_DECK).read_text()
+    if text.count(".param centre=0\n") != 1:
+        raise MeasurementError(f"{DECISION_DECK} does not set .param centre=0 once")
+    text = text.replace(".param centre=0\n", f".param centre={centre!r}\n")
     title, body = text.split("\n", 1)
     includes = "".join(f".include {setup[key]}\n" for key in ("header", "netlist", "support"))
     deck = title + "\n" + includes + body.replace("$ROOT", str(root))
@@ -252,7 +259,7 @@ def model_noise(setup):
 def slice_model(setup):
     parameters, found = characterise_slice(setup)
     noise = model_noise(setup)
-    delay = decision_delay(setup)
+    delay = decision_delay(setup, found[MID_CODE])
     progress(f"noise {noise * 1e3:.3f} mV rms, code valid {delay * 1e9:.3f} ns after CLK")
     return parameters, found, noise, delay
 
