@@ -183,6 +183,75 @@ LOAD must write LOAD_CODE into the code and into its average with a zero fractio
 must change codes only on the falling edge of TRAIN and never the code being loaded in that
 cycle. Otherwise a loaded code returns toward the uniform codes when TRAIN falls.
 
+## Model of the bank
+
+`model/quantizer_model.sv` is a real-number SystemVerilog model of the seven slices and the
+encoder. It carries the runs that are too long for transistors, and its parameters come from
+the transistor slice at the same corner. Slice k at code c, with bits b0 to b4, has the
+threshold
+
+```
+x = b0 w0 + b1 w1 + b2 w2 + b3 w3 + b4 w4 - w4
+t = offset + gain x + cubic x^3
+```
+
+in volts about VCM. The DAC word x is taken about code 16, where it is zero, because the
+channel of the sample switch's p dummy makes the top plate's charge nonlinear in the
+threshold, and weights taken low in the range would not hold at the top. On each rising edge
+of CLK every slice compares the input plus a Gaussian noise draw of its own with its
+threshold, and the code of the mux tree appears one decision delay after the edge. The word
+width and the slice count are parameters, and an input beyond the range saturates the code.
+
+The model reads its parameters from a text file named by `+parameters=FILE`, with the lines
+`bits 5`, `slices 7` and one line for each slice:
+
+| Field | Unit |
+|---|---|
+| `slice k` | slice number, 1 to 7 in order |
+| offset | V |
+| w0 to w4 | V |
+| gain | |
+| cubic | 1/V^2 |
+| noise | V rms |
+| delay | s |
+
+A missing, short or garbled file stops the model with a line that starts
+`quantizer_model: error:`.
+
+### Characterisation
+
+The entropy and agreement benches first characterise one slice at their corner, through the
+slice netlist that the other slice benches simulate, with the decks of the slice fixture.
+
+| Parameter | Taken from |
+|---|---|
+| w0 to w3 | mean of the steps t(16 + 2^i) - t(16) and t(15) - t(15 - 2^i) |
+| w4 | t(16) - t(15) + w0 + w1 + w2 + w3 |
+| offset, gain, cubic | least-squares fit of t at codes 0, 8, 15, 16, 24 and 31 |
+| noise | the budget bench's sampled noise of both plates and the StrongARM's input-referred noise, from .noise |
+| delay | CMP rise plus the slower decision, 5 mV either side of the threshold found at code 16, from the decision deck |
+
+The 13 codes (0, 7, 8, 11, 13, 14, 15, 16, 17, 18, 20, 24 and 31) are bisected over +-450 mV in
+12 steps (0.22 mV), one conversion a step. A code whose decisions all fall on one side leaves
+its threshold outside the window, and the bench fails.
+
+### Entropy and agreement
+
+The entropy bench gives the seven model slices the characterised slice plus an offset each,
+drawn with a fixed seed at the specification's 10 mV sigma. It loads random start codes into
+`rtl/equalizer.sv`, raises TRAIN, and runs the model and the logic in Icarus for 65,536
+conversions of adaptation and 65,536 judged, with training on throughout. The three inputs are
+uniform over +-0.4 V, a zero-mean Gaussian with sigma 132 mV, and an exponential with mean
+160 mV starting at -0.4 V. It prints `uniform_bits`, `gaussian_bits` and `exponential_bits`,
+the entropy of each judged histogram, and logs each histogram at the start codes and after
+equalization.
+
+The agreement bench predicts all 32 thresholds with the model
+(`benches/lib/model_thresholds_tb.sv`), then bisects each on the slice in a +-20 mV window
+about its prediction, in 7 steps (0.3125 mV). It prints `max_error_mv`, the largest
+difference over the 32 codes, where a code not bracketed in its window counts as 20 mV, and
+`codes_used`, the 13 codes of the characterisation. The other 19 codes were never fitted.
+
 ## Benches
 
 | Bench | What it runs | Corners, samples |
