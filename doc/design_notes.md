@@ -610,3 +610,84 @@ thresholds along another path, so every later code may differ too. Which convers
 went the other way, and by how much its input cleared the threshold, was not traced. The
 bench's figure moved by 0.003 bit. The ramp and the equalize bench stay in `signoff/pending` (`step_convergence`) with these
 figures.
+
+## Model of the bank
+
+The model takes each slice's threshold as the offset plus the DAC word through a gain and a
+cubic term, with the word summed from bit weights taken about code 16 (README, Model of the
+bank). Hand runs of the two model benches at the four corners (`signoff sim
+signoff/kilhist.toml entropy|agreement --corner C`, schematic, characterisation over +-450 mV
+in 12 steps, before the window was widened for the planted fault below) characterised the
+slice as follows.
+
+| Corner | t(0) | t(16) | t(31) | Offset | Gain | Cubic | Noise | Code valid after CLK |
+|---|---|---|---|---|---|---|---|---|
+| tt | -403.75 mV | 1.87 mV | 375.18 mV | 1.01 mV | 0.9920 | 0.158 /V2 | 0.551 mV | 1.727 ns |
+| ss_hot | -417.59 mV | 0.77 mV | 386.17 mV | -0.42 mV | 0.9927 | 0.112 /V2 | 0.650 mV | 2.236 ns |
+| ss_cold | -429.67 mV | 0.11 mV | 387.05 mV | -3.82 mV | 0.9918 | 0.126 /V2 | 0.532 mV | 2.225 ns |
+| ff_cold | -386.39 mV | 1.43 mV | 360.46 mV | 1.57 mV | 0.9912 | 0.203 /V2 | 0.476 mV | 1.313 ns |
+
+The same runs gave these figures.
+
+| Corner | uniform_bits | gaussian_bits | exponential_bits | max_error_mv |
+|---|---|---|---|---|
+| tt | 2.9997 | 3.0000 | 2.9998 | 2.66 |
+| ss_hot | 2.9997 | 2.9999 | 2.9996 | 2.34 |
+| ss_cold | 2.9997 | 2.9999 | 2.9997 | 3.91 |
+| ff_cold | 2.9998 | 3.0000 | 2.9880 | 2.66 |
+
+The fitted offset differs from t(16) by up to 3.9 mV at ss_cold, because the transfer is not
+odd about code 16: the p dummy's channel forms only in the upper part of the signal range, so
+the plate's nonlinearity has an even part that a cubic term cannot take. The least-squares fit
+then spreads that part over the six codes, and the largest model error at ss_cold (3.9 mV)
+lies at codes 15 to 19. A quadratic term beside the cubic would cut the fit's residual at the
+13 characterised codes from 4.2 to 1.2 mV at ss_cold (computed from the thresholds above, not
+simulated), and stays a way to gain margin on the 6 mV row.
+
+The exponential input loses 0.012 bit at ff_cold, where t(0) lies at -386 mV: the 1/8
+quantile of that input is at -379 mV, so slice 1, with +2.35 mV of drawn offset, can reach
+it only at its lowest codes and saturates part of the time.
+
+Each model run in Icarus (65,536 conversions of adaptation and 65,536 judged) took 28 to
+33 CPU-seconds. A whole entropy bench took 5.1 to 5.4 CPU-minutes and an agreement bench 7.5
+to 8.7 CPU-minutes, of which the two bisections take about 95 %.
+
+## Planted StrongARM fault
+
+The plan's circuit fault for the model was the dummy-side StrongARM input (XM2, gate INN) at
+four times its width, expected to raise every threshold by 60 mV or more. On this StrongARM
+it raises them by only 14 to 23 mV (schematic, codes 16 and 0 bisected in a 320 mV window at
+0.3125 mV, patched copy against the good tree): +18.4 and +19.4 mV at tt, +21.6 and +23.1 mV
+at ss_hot, +14.4 and +15.0 mV at ss_cold, +15.3 and +16.9 mV at ff_cold. The wider device
+carries four times the current into XN, but its drain junction and gate-drain overlap add
+nearly as much capacitance to XN, so the two nodes still fall at similar rates. The entropy
+bench on the patched copy at tt gave 2.9998, 3.0000 and 2.9832 bit, so the exponential row
+does not catch it, and it is not planted (`signoff/pending`, fault_strongarm_inn_4x).
+
+The planted fault is the same kind of slip on the other input: the signal-side device (XM1,
+gate INP) written at 1 um in place of 4 um, with its junction areas scaled
+(`tests/faults/strongarm_inp_quarter.patch`). XP then loses three quarters of its current
+but only part of its capacitance, because the cross-coupled pair and the precharge device
+stay. The layout script draws the narrower device from the schematic (its quad crossings
+were moved apart for it, and the good slice's extraction is unchanged), and the patched copy
+is DRC and LVS clean (`signoff run signoff/slice.toml --only drc,lvs` on a patched copy).
+The entropy bench on the patched copy (`signoff sim` at each corner, schematic) characterised
+offsets of 143.6, 152.2, 126.1 and 127.9 mV at tt, ss_hot, ss_cold and ff_cold, and gave:
+
+| Corner | t(0) | t(31) | uniform_bits | gaussian_bits | exponential_bits |
+|---|---|---|---|---|---|
+| tt | -258.6 mV | 520.3 mV | 2.9541 | 2.9999 | 1.9751 |
+| ss_hot | -262.4 mV | 538.2 mV | 2.9575 | 2.9999 | 2.0078 |
+| ss_cold | -298.4 mV | 519.2 mV | 2.9877 | 2.9999 | 2.3428 |
+| ff_cold | -258.1 mV | 489.8 mV | 2.9537 | 2.9999 | 1.9712 |
+
+The exponential row is missed at every corner, because T1 to T4 can no longer reach the
+input's lower quantiles.
+
+A slice with an offset large enough to fail the exponential row at ss_cold, where t(0) lies
+near -430 mV, puts t(31) beyond +450 mV at the slow corners. XM1 at half its width gave
+t(31) at 461 mV at ss_hot and 455 mV at ss_cold, and moved code 16 by only 66 mV at ss_cold,
+too little to fail the row there (a numpy run of the sign update with these offsets put the
+exponential entropy at 2.9 bit near 43 mV above tt's t(0)). The characterisation window is
+therefore +-650 mV in 13 steps (0.16 mV), which holds the planted fault's slice at every
+corner with at least 110 mV to spare, and a bracket at its edge still fails the bench.
