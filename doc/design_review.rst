@@ -39,8 +39,11 @@ not built yet and stands in ``signoff/pending``.
      - medium
      - The circuit faults are the dummy-side input device at four times its width and the dummy
        array tied to code 15 in the slice.
-     - ``fault_layout_wrong_bit`` in ``signoff/slice.toml``; later: the StrongARM fault with the
-       model. The dummy array is now held at VCM and has no code input, so it cannot be tied
+     - ``fault_layout_wrong_bit`` in ``signoff/slice.toml``; ``fault_strongarm_inp_quarter`` on
+       ``spec:entropy_exponential``. The dummy-side input at four times its width moved the
+       thresholds by only 14 to 23 mV, because XN's capacitance grows with its current, so the
+       planted StrongARM fault is the signal-side input at a quarter of its width
+       (``doc/design_notes.md``, planted StrongARM fault). The dummy array is now held at VCM and has no code input, so it cannot be tied
        to code 15, and ``fault_dummy_gate_narrow`` is the circuit fault aimed at the decision row
    * - R4
      - D0 passes two mux levels, so a capture clock late in the period takes a stale D0, and a new
@@ -120,7 +123,9 @@ not built yet and stands in ``signoff/pending``.
      - medium
      - A search whose bracket ends at a window edge widens its window, and fails if it still
        cannot bracket.
-     - ``codes`` and ``offset`` posts; later: entropy and agreement benches
+     - ``codes`` and ``offset`` posts; the ``entropy`` and ``agreement`` benches (a
+       characterisation bracket at the edge of its +-650 mV window fails the bench, and an
+       agreement bracket at the edge of its +-20 mV window counts as 20 mV)
    * - V4
      - A fault patched into the slice schematic never reaches the extracted netlist once the
        slice is drawn.
@@ -175,3 +180,13 @@ not built yet and stands in ``signoff/pending``.
        test and costs about 5 % (+5.1 and +4.9 mV in the same deck).
      - ``decision``, ``budget``, ``codes`` and ``offset``; the kickback deck reruns in
        ``doc/design_notes.md``
+   * - E1
+     - The model t0 + sum of b_i w_i takes its low weights from codes 1 to 8 and applies them at
+       codes 17 to 31, while the sample switch's p dummy makes the threshold nonlinear in the
+       DAC word. A charge model of the top plate gave a 13.4 mV model error at code 31 against
+       the 6 mV agreement row.
+     - high
+     - The model sums weights taken about code 16 (codes 15 - 2^i and 16 + 2^i) and passes the
+       word through a gain and a cubic term fitted at codes 0, 8, 15, 16, 24 and 31. The
+       agreement bench prints how many codes the characterisation used (13).
+     - ``agreement.max_error_mv`` at four corners; ``tests/test_characterisation.py``

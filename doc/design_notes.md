@@ -685,8 +685,8 @@ The exponential row is missed at every corner, because T1 to T4 can no longer re
 input's lower quantiles.
 
 A slice with an offset large enough to fail the exponential row at ss_cold, where t(0) lies
-near -430 mV, puts t(31) beyond +450 mV at the slow corners. XM1 at half its width gave
-t(31) at 461 mV at ss_hot and 455 mV at ss_cold, and moved code 16 by only 66 mV at ss_cold,
+near -430 mV, puts t(31) beyond +450 mV at the slow corners. XM1 at half its width (its junction areas left at
+the 4 um values, codes 15, 16, 30 and 31 bisected at 0.3125 mV) gave t(31) at 461 mV at ss_hot and 455 mV at ss_cold, and moved code 16 by only 66 mV at ss_cold,
 too little to fail the row there (a numpy run of the sign update with these offsets put the
 exponential entropy at 2.9 bit near 43 mV above tt's t(0)). The characterisation window is
 therefore +-650 mV in 13 steps (0.16 mV), which holds the planted fault's slice at every
