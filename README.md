@@ -264,6 +264,8 @@ difference over the 32 codes, where a code not bracketed in its window counts as
 | budget | kickback, track and DAC settling, 32-code bisection, .noise | 4 corners |
 | loop | 128 conversions of a seeded Gaussian input, logic acting, capture flops | 4 corners |
 | equalize | 768 conversions of a seeded Gaussian input from uniform codes | tt |
+| entropy | characterisation of 13 codes, .noise and a decision run, then the model with the equalizer for three input shapes | 4 corners |
+| agreement | the same characterisation, then all 32 codes bisected about the model's prediction | 4 corners |
 
 Each bench drives the IP through the source impedances of the specification: 100 ohm on VIN,
 10 ohm and 1 nH on each reference and on VCM, 50 ohm and 100 ps edges on CLK. Slice benches
@@ -464,8 +466,9 @@ to be set about 12 % wider for that view. `signoff/pending` keeps this open
 |---|---|
 | `circuits/` | one SPICE subcircuit for each block |
 | `rtl/` | the equalization logic |
-| `benches/` | ngspice decks, and `benches/lib/` for their fixtures and the replay program |
-| `kilhist/` | measurements and the budget bench (Python) |
+| `model/` | the real-number model of the bank |
+| `benches/` | ngspice decks, and `benches/lib/` for their fixtures, the replay program and the model's testbenches |
+| `kilhist/` | measurements, the budget bench and the model benches (Python) |
 | `tests/` | pytest tests, seeded input cases and planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `layout/` | the slice layout script and its picture script |
