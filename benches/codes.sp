@@ -4,7 +4,8 @@ threshold codes by bisection
 .csparam last_code=31
 .csparam window=0.04
 .csparam steps=7
-.csparam follow_window=0
+.csparam follow_window=0.01
+.csparam follow_steps=5
 .csparam vdd_level={vdd}
 .csparam vcm_level={vcm}
 

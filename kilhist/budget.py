@@ -379,14 +379,15 @@ def step_deck(setup):
 
 
 def bisection_deck(setup):
-    """All 32 codes by bisection, with the control script of the codes bench."""
+    """All 32 codes by bisection, with the control script and the following windows of the codes bench."""
     deck = fixture_deck("threshold codes by bisection", setup,
                         code_sources([0]) + "\nVSRC SRC 0 DC {vcm}", "")
     search = f""".csparam first_code=0
 .csparam last_code=31
 .csparam window={2 * figures.SEARCH_HALF_WIDTH}
 .csparam steps={figures.SEARCH_STEPS}
-.csparam follow_window=0
+.csparam follow_window={2 * figures.FOLLOW_HALF_WIDTH}
+.csparam follow_steps={figures.FOLLOW_STEPS}
 .include {setup['root']}/{BISECTION}
 .end
 """
@@ -622,7 +623,7 @@ def threshold_errors(codes, lows, highs):
     codes = np.asarray(codes)
     if sorted(codes.tolist()) != list(range(UNIT_COUNT)):
         raise MeasurementError(f"the bisection must cover codes 0 to {UNIT_COUNT - 1} once each")
-    thresholds = figures.bracket_thresholds(codes, lows, highs)
+    thresholds = figures.bracket_thresholds(codes, lows, highs, follow=True)
     order = np.argsort(codes)
     codes, thresholds = codes[order], thresholds[order]
     gain = gain_error({int(code): float(value) for code, value in zip(codes, thresholds)})

@@ -12,6 +12,8 @@ GUARD = 0.025
 SEARCH_HALF_WIDTH = 0.020
 SEARCH_STEPS = 7
 SEARCH_SHIFTS = 3
+FOLLOW_HALF_WIDTH = 0.005
+FOLLOW_STEPS = 5
 OFFSET_HALF_WIDTH = 0.080
 OFFSET_STEPS = 9
 
@@ -131,13 +133,16 @@ def equalize_figures(codes, adapting=256, judged=512):
     }
 
 
-def bracket_thresholds(codes, lows, highs, half_width=SEARCH_HALF_WIDTH, steps=SEARCH_STEPS, shifts=SEARCH_SHIFTS):
+def bracket_thresholds(codes, lows, highs, half_width=SEARCH_HALF_WIDTH, steps=SEARCH_STEPS, shifts=SEARCH_SHIFTS,
+                       follow=False):
     """Threshold of each searched code, the middle of its bisection bracket.
 
     Both ends of a bracket must be inputs that the search tried. Those lie on the grid of
     its windows and never on a window edge, which a bracket reaches only when every
     decision fell on one side. A bracket is one grid step wide, or two where the search
-    closed across the edge between two windows.
+    closed across the edge between two windows. With follow set, a code whose predecessor
+    was searched may instead hold one step inside the window that follows the predecessor's
+    bracket, from STEP - FOLLOW_HALF_WIDTH above its low end.
     """
     codes = np.asarray(codes)
     lows = np.asarray(lows, dtype=float)
@@ -159,8 +164,25 @@ def bracket_thresholds(codes, lows, highs, half_width=SEARCH_HALF_WIDTH, steps=S
         raise MeasurementError(f"the bracket of code {code} is off the {resolution * 1e3:g} mV grid of its search")
     grid = grid.astype(int)
 
+    # Find each following window on the same grid
+    following = {}
+    if follow:
+        if len(set(codes.tolist())) != codes.size:
+            raise MeasurementError("a following search holds a code twice")
+        follow_span = 2**FOLLOW_STEPS
+        if not np.isclose(2 * FOLLOW_HALF_WIDTH / follow_span, resolution, rtol=0, atol=1e-12):
+            raise MeasurementError("a following window must keep the grid of the first window")
+        lowest = dict(zip(codes.tolist(), lows.tolist()))
+        for code in codes.tolist():
+            if code - 1 in lowest:
+                start = (lowest[code - 1] + STEP - FOLLOW_HALF_WIDTH - (threshold_volts(code) - half_width)) / resolution
+                following[code] = int(np.rint(start))
+
     # Check each bracket against its windows
-    for code, (low, high) in zip(codes, grid):
+    for code, (low, high) in zip(codes.tolist(), grid):
+        start = following.get(code)
+        if start is not None and high - low == 1 and start < low and high < start + follow_span:
+            continue
         if low < -shifts * span or high > (shifts + 1) * span:
             raise MeasurementError(f"the bracket of code {code} lies beyond its search window shifted {shifts} times")
         if low % span == 0 or high % span == 0:
@@ -178,7 +200,7 @@ def codes_figures(codes, lows, highs):
     if sorted(codes.tolist()) != list(range(CODE_COUNT)):
         raise MeasurementError(f"the search must cover codes 0 to {CODE_COUNT - 1} once each")
     order = np.argsort(codes)
-    thresholds = bracket_thresholds(codes, lows, highs)[order]
+    thresholds = bracket_thresholds(codes, lows, highs, follow=True)[order]
     steps = np.diff(thresholds) * 1e3
     shifted = np.abs(thresholds - threshold_volts(np.arange(CODE_COUNT))) > SEARCH_HALF_WIDTH
     return {

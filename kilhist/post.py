@@ -158,7 +158,8 @@ def codes():
     searched, lows, highs = parse_bisection(path.read_text(errors="replace"), str(path))
     result = figures.codes_figures(searched, lows, highs)
     for code in result["shifted"]:
-        print(f"code {code} was found outside its first search window, at {result['thresholds'][code] * 1e3:.1f} mV")
+        print(f"code {code} lies outside the window about its programmed threshold, at "
+              f"{result['thresholds'][code] * 1e3:.1f} mV")
     print(f"thresholds (mV), codes 0 to 31: {millivolts(result['thresholds'])}")
     for name in ("monotonic", "step_min_mv", "step_max_mv"):
         emit(name, result[name])

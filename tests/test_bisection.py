@@ -1,5 +1,6 @@
 """Bisection deck with an ideal comparator"""
 
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -21,6 +22,15 @@ RANGE = f""".csparam first_code=0
 .csparam window={2 * figures.SEARCH_HALF_WIDTH}
 .csparam steps={figures.SEARCH_STEPS}
 .csparam follow_window=0
+.include {ROOT}/benches/lib/bisection.spice
+"""
+
+FOLLOWING = f""".csparam first_code={{first}}
+.csparam last_code={{last}}
+.csparam window={2 * figures.SEARCH_HALF_WIDTH}
+.csparam steps={figures.SEARCH_STEPS}
+.csparam follow_window={2 * figures.FOLLOW_HALF_WIDTH}
+.csparam follow_steps={figures.FOLLOW_STEPS}
 .include {ROOT}/benches/lib/bisection.spice
 """
 
@@ -69,6 +79,11 @@ def searched(tmp_path_factory):
     return run_search(tmp_path_factory.mktemp("range"), RANGE)
 
 
+@pytest.fixture(scope="module")
+def followed(tmp_path_factory):
+    return run_search(tmp_path_factory.mktemp("following"), FOLLOWING.format(first=0, last=31))
+
+
 # Search about the programmed thresholds
 
 def test_every_code_is_written_once(searched):
@@ -109,6 +124,60 @@ def test_post_refuses_the_codes_never_bracketed(searched):
     _, text, _ = searched
     with pytest.raises(MeasurementError, match="code 1 decided high .* down to -514.7 mV; code 30 decided low .* up to 489.7 mV"):
         parse_bisection(text)
+
+
+# Following search
+
+def test_following_finds_the_same_brackets(searched, followed):
+    rows, _, _ = searched
+    following, _, _ = followed
+    assert list(following) == list(range(32))
+    for code in range(32):
+        if rows[code][0] in ("below", "above"):
+            assert following[code][0] == rows[code][0], code
+            assert float(following[code][1]) == pytest.approx(float(rows[code][1]), abs=1e-6), code
+        else:
+            assert list(map(float, following[code])) == pytest.approx(list(map(float, rows[code])), abs=2e-6), code
+
+
+def test_following_saves_two_steps_a_code(tmp_path):
+    rows, _, conversions = run_search(tmp_path, FOLLOWING.format(first=17, last=29))
+    assert list(rows) == list(range(17, 30))
+    assert conversions == 7 + 12 * 5
+
+
+def test_following_falls_back_to_the_first_window(followed):
+    # Codes 0, 2 and 31 start in their first window, because code 0 is first and codes 1 and
+    # 30 are never bracketed. The planted codes and the codes after them fall back.
+    _, _, conversions = followed
+    fallback = {1: 4 * 7, 3: 2 * 7, 4: 7, 7: 7, 8: 7, 16: 2 * 7, 17: 7, 30: 4 * 7}
+    assert conversions == 3 * 7 + 29 * 5 + sum(fallback.values())
+
+
+def test_following_brackets_pass_their_check(followed):
+    _, text, _ = followed
+    kept = "\n".join(line for line in text.splitlines() if line.split()[1] not in ("below", "above"))
+    codes, lows, highs = parse_bisection(kept)
+    found = figures.bracket_thresholds(codes, lows, highs, follow=True)
+
+    # Code 16 closes across the edge of two windows, so its middle may lie a whole step away
+    assert found == pytest.approx([threshold(code) for code in codes], abs=RESOLUTION + 1e-6)
+
+
+# Bench decks
+
+@pytest.mark.parametrize("bench, window, steps, follow_window, follow_steps", [
+    ("codes", 2 * figures.SEARCH_HALF_WIDTH, figures.SEARCH_STEPS, 2 * figures.FOLLOW_HALF_WIDTH, figures.FOLLOW_STEPS),
+    ("offset", 2 * figures.OFFSET_HALF_WIDTH, figures.OFFSET_STEPS, 0, None),
+])
+def test_bench_searches_on_the_grid_that_its_post_checks(bench, window, steps, follow_window, follow_steps):
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    found = dict(re.findall(r"^\.csparam (\w+)=(\S+)$", text, re.MULTILINE))
+    assert float(found["window"]) == pytest.approx(window) and int(found["steps"]) == steps
+    assert float(found["follow_window"]) == pytest.approx(follow_window)
+    if follow_steps is not None:
+        assert int(found["follow_steps"]) == follow_steps
+        assert float(found["follow_window"]) / 2**follow_steps == pytest.approx(window / 2**steps)
 
 
 # Listed search

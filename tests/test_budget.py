@@ -312,11 +312,26 @@ def test_threshold_errors_refuse_an_edge_bracket_or_missing_code():
         budget.threshold_errors(codes[:-1], lows[:-1], highs[:-1])
 
 
+def test_threshold_errors_take_a_following_bracket():
+    # Code 30 lies 19.6875 mV low, so code 31 is searched from 350.3125 mV and ends at 355 mV
+    codes, lows, highs = ideal_bisection()
+    lows[30:] = [0.3303125, 0.355]
+    highs[30:] = lows[30:] + RESOLUTION
+    gain, step, thresholds = budget.threshold_errors(codes, lows, highs)
+    assert thresholds[31] == pytest.approx(0.35515625)
+    assert gain == pytest.approx(0.02, abs=1e-9)
+
+    # The line through codes 0 and 31 drops by 20 mV over 31 codes, and code 29 keeps its place
+    assert step == pytest.approx(0.02 * 29 / 31, abs=1e-9)
+
+
 def test_bisection_deck_searches_with_the_figures_grid():
     setup = {"root": "/root", "header": "/h.spice", "netlist": "/n.spice", "support": "/s.spice"}
     deck = budget.bisection_deck(setup)
     assert f".csparam window={2 * figures.SEARCH_HALF_WIDTH}" in deck
     assert f".csparam steps={figures.SEARCH_STEPS}" in deck
+    assert f".csparam follow_window={2 * figures.FOLLOW_HALF_WIDTH}" in deck
+    assert f".csparam follow_steps={figures.FOLLOW_STEPS}" in deck
     assert deck.rstrip().endswith(".end") and ".include /root/benches/lib/bisection.spice" in deck
 
 

@@ -270,6 +270,62 @@ def test_bracket_off_grid_wide_inverted_or_nan_raises(low, high, message):
         bracket_thresholds(np.array([16]), np.array([low]), np.array([high]))
 
 
+def test_bracket_in_a_following_window_at_the_first_window_edge():
+    # Code 15 lies 18.75 mV low, so the window after it runs from -23.75 to -13.75 mV
+    print("checking following windows")
+    codes = np.array([15, 16])
+    lows = np.array([-0.04375, -0.020])
+    thresholds = bracket_thresholds(codes, lows, lows + STEP, follow=True)
+    assert thresholds == pytest.approx([-0.04359375, -0.01984375], abs=1e-12)
+    with pytest.raises(MeasurementError, match="code 16 ends at a window edge"):
+        bracket_thresholds(codes, lows, lows + STEP)
+    with pytest.raises(MeasurementError, match="code 16 ends at a window edge"):
+        bracket_thresholds(codes[1:], lows[1:], lows[1:] + STEP, follow=True)
+
+
+def test_bracket_at_a_following_window_edge_comes_from_the_first_window():
+    # The window after code 15 runs from -5.3125 to 4.6875 mV, so this bracket came from a fallback
+    codes = np.array([15, 16])
+    lows = np.array([-0.0253125, 0.0046875])
+    assert bracket_thresholds(codes, lows, lows + STEP, follow=True) == pytest.approx([-0.02515625, 0.00484375])
+
+
+@pytest.mark.parametrize("low, high, message", [
+    (-0.0190625, -0.0184375, "2 grid steps"),
+    (-0.0184375, -0.0190625, "-2 grid steps"),
+    (-0.0190625, -0.0190625, "0 grid steps"),
+])
+def test_bracket_in_a_following_window_must_be_one_step(low, high, message):
+    with pytest.raises(MeasurementError, match=message):
+        bracket_thresholds(np.array([15, 16]), np.array([-0.04375, low]), np.array([-0.04375 + STEP, high]),
+                           follow=True)
+
+
+def test_following_search_refuses_a_code_twice():
+    with pytest.raises(MeasurementError, match="twice"):
+        bracket_thresholds(np.array([15, 15]), np.array([-0.0253125] * 2), np.array([-0.025] * 2), follow=True)
+
+
+def test_codes_take_steps_found_in_following_windows():
+    # Steps of 86 grid steps (26.875 mV) carry codes 11 to 31 outside their first windows
+    codes = np.arange(32)
+    lows = -0.4003125 + 0.026875 * codes
+    result = codes_figures(codes, lows, lows + STEP)
+    assert result["monotonic"] == 1
+    assert result["step_min_mv"] == pytest.approx(26.875, abs=1e-9)
+    assert result["step_max_mv"] == pytest.approx(26.875, abs=1e-9)
+    assert result["shifted"].tolist() == list(range(11, 32))
+
+
+def test_codes_accept_a_following_bracket_at_the_first_window_edge():
+    codes, lows, highs = ideal_brackets()
+    lows[:2] = [-0.4196875, -0.395]
+    highs[:2] = lows[:2] + STEP
+    result = codes_figures(codes, lows, highs)
+    assert result["step_min_mv"] == pytest.approx(24.6875, abs=1e-9)
+    assert result["step_max_mv"] == pytest.approx(45.0, abs=1e-9)
+
+
 def test_codes_on_ideal_steps():
     result = codes_figures(*ideal_brackets())
     assert result["monotonic"] == 1

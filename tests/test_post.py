@@ -173,6 +173,15 @@ def test_codes_refuse_a_bracket_at_a_window_edge(run_folder, capsys):
     fails("codes", capsys, "code 0 ends at a window edge")
 
 
+def test_codes_take_a_following_bracket_at_a_window_edge(run_folder, capsys):
+    # Code 0 lies 0.3125 mV above -420 mV, so code 1 is searched from -399.6875 mV and ends at -395 mV
+    text = f"0 {-0.4196875:.7e} {-0.4196875 + STEP:.7e}\n1 {-0.395:.7e} {-0.395 + STEP:.7e}\n"
+    (run_folder / "bisection.txt").write_text(text + bisection_text({code: 0.0 for code in range(2, 32)}))
+    found = figures_of(post("codes", capsys))
+    assert found["step_min_mv"] == pytest.approx(24.6875, abs=1e-3)
+    assert found["step_max_mv"] == pytest.approx(45.0, abs=1e-3)
+
+
 def test_codes_fail_on_a_code_never_bracketed(run_folder, capsys):
     text = bisection_text({code: 0.0 for code in range(31)}) + "31 above 0.514375\n"
     (run_folder / "bisection.txt").write_text(text)
@@ -184,7 +193,7 @@ def test_codes_name_a_code_found_in_a_shifted_window(run_folder, capsys):
     offsets[0] = -0.0432
     (run_folder / "bisection.txt").write_text(bisection_text(offsets))
     output = post("codes", capsys)
-    assert "code 0 was found outside its first search window, at -443.3 mV" in output
+    assert "code 0 lies outside the window about its programmed threshold, at -443.3 mV" in output
     assert figures_of(output)["step_max_mv"] == pytest.approx(68.4375, abs=1e-3)
 
 

@@ -186,7 +186,7 @@ cycle. Otherwise a loaded code returns toward the uniform codes when TRAIN falls
 | Bench | What it runs | Corners, samples |
 |---|---|---|
 | decision | three conversions at code 16, 5 mV below, above and below the threshold, and the phase times | 4 corners |
-| codes | 32 codes by bisection, 7 steps in a 40 mV window each | 4 corners, 20 mismatch samples at tt |
+| codes | 32 codes by bisection, code 0 in 7 steps in a 40 mV window, each later code first in 5 steps in a 10 mV window after the threshold below it | 4 corners, 20 mismatch samples at tt |
 | offset | code 16 by bisection, 9 steps in a 160 mV window | 30 mismatch samples at tt |
 | ramp | -350 mV to +350 mV in 2 mV steps, uniform codes, 351 conversions | 4 corners |
 | power | 64 conversions of a seeded Gaussian input, uniform codes | tt |
@@ -246,15 +246,26 @@ CLK_EQ. ngspice's d_cosim was tried first and is not used, for the reasons in
 
 The threshold searches (codes, offset and the bisection of the budget bench) run one
 conversion for each step and read the decision during the track phase that follows. The codes
-search takes 7 steps in a 40 mV window about each programmed threshold, a resolution of
-0.3125 mV against the 17.5 mV and 32.5 mV step limits. The offset search takes 9 steps in a
-160 mV window, the same resolution against the 10 mV limit on sigma. A search reports a
-bracket of its grid, so a figure moves by whole grid steps, and the resolution lies below the
-0.5 mV of the step criterion below, which a move of one step may then meet. A search whose decisions
-all fall on one side has not bracketed its threshold, so its window moves by its own width
-toward that side and the search starts again, at most three times. A code that is still not
-bracketed is written as `code below|above volts`, and the post fails on it. The post also
-refuses a bracket that ends at a window edge or lies off the grid of its search.
+search (and the budget's bisection) takes 7 steps in a 40 mV window about the programmed
+threshold of code 0, a resolution of 0.3125 mV against the 17.5 mV and 32.5 mV step limits.
+Each later code is searched first in a 10 mV window of 5 steps on the same grid, which follows
+the threshold just found: its low edge lies 20 mV above the low end of the previous code's
+bracket, so it is centred within half a grid step of 25 mV above the previous threshold. A
+following window that does not bracket its threshold is dropped with its decisions, and the
+code is searched again in the 40 mV window about its programmed threshold, as code 0 is. The
+offset search takes 9 steps in a 160 mV window, the same resolution against the 10 mV limit
+on sigma. A search reports a bracket of its grid, so a figure moves by whole grid steps, and
+the resolution lies below the 0.5 mV of the step criterion below, which a move of one step
+may then meet. A 40 mV or 160 mV window whose decisions all fall on one side has not
+bracketed its threshold, so it moves by its own width toward that side and the search starts
+again, at most three times. A code that is still not bracketed is written as
+`code below|above volts`, and the post fails on it. The post also refuses a bracket that ends
+at a window edge, lies off the grid of its search or lies in no window that the search could
+have used.
+
+`kilhist.search` builds a listed search for the fixture: each code of a list is searched
+once in a window of a given width and step count about a centre of its own, with no shift,
+and a code that it does not bracket is reported apart instead of failing the run.
 
 Every transient states its time-step ceiling: 10 ps in the decision bench, 50 ps in the
 quantizer benches and 25 ps in the bisection. The budget decks run with 10 ps and 20 ps
