@@ -72,7 +72,7 @@ def parse_bisection(text, source="bisection", unbracketed_ok=False):
         for code, (side, last) in unbracketed.items():
             decided, way = ("high", "down") if side == "below" else ("low", "up")
             reasons.append(f"code {code} decided {decided} at every input tried, {way} to {last * 1e3:.1f} mV")
-        raise MeasurementError(f"{source}: the search did not bracket every threshold, even with its window shifted: "
+        raise MeasurementError(f"{source}: the search did not bracket every threshold: "
                                + "; ".join(reasons))
     if not rows and not unbracketed:
         raise MeasurementError(f"{source} holds no bracket")

@@ -36,8 +36,9 @@ def listed_search(root, codes, centres, window, steps):
     from VCM, and a code whose decisions all fall on one side is written as unbracketed.
     """
     codes, centres, window, steps = _plan(codes, centres, window, steps)
-    # Each value stands in brackets, because compose reads "a -b" as a difference
     code_words = " ".join(str(code) for code in codes)
+
+    # Put each centre in brackets, because compose reads "a -b" as a difference
     centre_words = " ".join(f"({centre!r})" for centre in centres)
     return f"""* listed search
 .control

@@ -290,9 +290,9 @@ at ss_hot unless another corner is named.
 
 - The decision bench's 10 ps holds, on the schematic and on the extracted slice of
   `signoff/slice.toml`, and so do the budget's decks and its bisection.
-- The threshold searches at 25 ps hold: the codes search moved 12 of 32 thresholds by one grid
-  step and none by more, and the 30 offset samples at tt moved by one grid step at most (sigma
-  6.156 and 6.147 mV).
+- The threshold searches at 25 ps hold: the codes search with its following windows moved 11
+  of 32 thresholds by one grid step and none by more, and the 30 offset samples at tt moved by
+  one grid step at most (sigma 6.156 and 6.147 mV).
 - The quantizer benches' 50 ps: the loop and the power bench (at tt) held. The ramp kept every
   count and its transition error (8.09 and 8.08 mV) but moved one transition by one 2 mV step
   of the ramp, which the 0.5 mV criterion does not allow, because the ramp's transitions lie on

@@ -610,3 +610,50 @@ thresholds along another path, so every later code may differ too. Which convers
 went the other way, and by how much its input cleared the threshold, was not traced. The
 bench's figure moved by 0.003 bit. The ramp and the equalize bench stay in `signoff/pending` (`step_convergence`) with these
 figures.
+
+## Following search windows
+
+The codes search spent 7 conversions on every code, although each threshold lies within a
+few millivolts of 25 mV above the one below it. Code 0 is still searched in 7 steps in a 40 mV
+window about its programmed threshold. Every later code is searched first in 5 steps in a
+10 mV window on the same 0.3125 mV grid, from 20 mV above the low end of the previous code's
+bracket, so a code costs 5 conversions instead of 7. A following window that does not bracket
+its threshold is dropped with its decisions, and the code is searched again as before, in the
+40 mV window about its programmed threshold with up to three shifts. Every threshold that the
+earlier search could find is still found, and a step outside about 20 to 30 mV costs 5
+conversions more than before. The budget's bisection uses the same search, and the offset
+search keeps its 160 mV window.
+
+The table compares single runs of `signoff sim signoff/kilhist.toml codes --corner C -j 1
+--samples 0` (schematic) of this version and of the version before it, the two of each corner
+run side by side. CPU time is the user time that `time` measured, with other simulations on
+the machine. No following window fell back at either corner.
+
+| Figure | tt, before | tt, following | ss_hot, before | ss_hot, following |
+|---|---|---|---|---|
+| Conversions judged | 224 | 162 | 224 | 162 |
+| CPU seconds | 276 | 187 | 278 | 212 |
+| step_min_mv | 24.375 | 24.375 | 25.000 | 25.625 |
+| step_max_mv | 26.562 | 26.562 | 27.187 | 27.188 |
+| Thresholds moved | | 7 of 32 by one grid step | | code 14 by two grid steps |
+
+Code 14 at ss_hot moved from -49.84 to -50.47 mV. Both searches try the first input of a
+code about 25 mV above the last input of the code before. The earlier search tried -50.0 mV
+first, its programmed threshold, and decided low, while the following search tried it third,
+after -51.25 and -48.75 mV, and decided high. Conversions at code 14 and -50.0 mV, run by hand
+from the run's deck at ss_hot, put the top-plate difference at CMP at 0.59 mV after a
+conversion of code 13 at -76.25 mV and 0.62 mV after one of code 14 at that input, both
+decided low, and at 1.06 mV after code 13 at -50.0 mV and 1.07 to 1.15 mV after conversions of
+code 14 near -50 mV, all decided high. The decision therefore depends on the input of the
+conversion before (the track settling of the error budget) and not on its code. A first input
+that lands within about half a millivolt of the threshold can go either way, as code 14's
+did in the earlier search, and the following search's bracket agrees with the decision
+after a repeated input.
+
+The quarter-step rerun of the following search at ss_hot (`python3 scripts/step_check.py
+build/signoff/kilhist.sim.codes/spec/codes/ss_hot`, 6.25 ps against 25 ps, 584 CPU seconds)
+holds. It moved 11 of 32 thresholds by one grid step (10 up, 1 down) and none by more, with
+the largest move 0.313 mV at code 0 (-417.656 to -417.969 mV). step_min_mv went from 25.625
+to 25.313 and step_max_mv from 27.188 to 27.500, and no count changed. The budget with the
+following search (`signoff sim signoff/kilhist.toml budget --corner tt`) gave a gain error of
+5.625 mV, a step error of 7.390 mV and a total of 20.619 mV.
