@@ -8,11 +8,11 @@
 * of first_code to last_code the window then moves by its own width toward that side and the
 * search starts again, at most three times.
 * With follow_window above zero, each code after the first is searched first in a window of
-* follow_window and follow_steps whose low edge lies 20 mV above the low end of the previous
-* bracket, which centres it within half a grid step of 25 mV above the previous threshold. A
-* following window that does not bracket its threshold is dropped with its decisions, and the
-* code is searched about its programmed threshold as without following, so following can
-* never lose a threshold.
+* follow_window and follow_steps whose low edge lies 25 mV less half that width above the low
+* end of the previous bracket, which centres it within half a grid step of 25 mV above the
+* previous threshold. A following window that does not bracket its threshold is dropped with
+* its decisions, and the code is searched about its programmed threshold as without
+* following, so following can never lose a threshold.
 * A code still not bracketed is written as "code below|above volts", with the last input
 * tried.
 .control

@@ -656,4 +656,6 @@ holds. It moved 11 of 32 thresholds by one grid step (10 up, 1 down) and none by
 the largest move 0.313 mV at code 0 (-417.656 to -417.969 mV). step_min_mv went from 25.625
 to 25.313 and step_max_mv from 27.188 to 27.500, and no count changed. The budget with the
 following search (`signoff sim signoff/kilhist.toml budget --corner tt`) gave a gain error of
-5.625 mV, a step error of 7.390 mV and a total of 20.619 mV.
+5.625 mV, a step error of 7.390 mV and a total of 20.619 mV, and at ss_hot 18.438, 5.414 and
+37.118 mV. Its quarter-step rerun at ss_hot moved no bisected threshold, and total_mv went to
+36.906 mV.
