@@ -36,10 +36,12 @@ def listed_search(root, codes, centres, window, steps):
     from VCM, and a code whose decisions all fall on one side is written as unbracketed.
     """
     codes, centres, window, steps = _plan(codes, centres, window, steps)
-    code_words = " ".join(str(code) for code in codes)
+    # Repeat the last entry as the spare that the search skips, because ngspice cannot index
+    # a vector of length one
+    code_words = " ".join(str(code) for code in codes + codes[-1:])
 
     # Put each centre in brackets, because compose reads "a -b" as a difference
-    centre_words = " ".join(f"({centre!r})" for centre in centres)
+    centre_words = " ".join(f"({centre!r})" for centre in centres + centres[-1:])
     return f"""* listed search
 .control
 set listed_search

@@ -208,3 +208,27 @@ def test_listed_search_about_its_own_centres(tmp_path):
     thresholds = search.listed_thresholds(found, lows, highs, centres, 0.04, 7)
     assert thresholds == pytest.approx([threshold(code) for code in found], abs=0.04 / 2**8 + 1e-9)
     assert sorted(found.tolist() + list(unbracketed)) == list(range(32))
+
+
+def test_offset_search_of_one_code(tmp_path):
+    lines = f""".csparam first_code=16
+.csparam last_code=16
+.csparam window={2 * figures.OFFSET_HALF_WIDTH}
+.csparam steps={figures.OFFSET_STEPS}
+.csparam follow_window=0
+.include {ROOT}/benches/lib/bisection.spice
+"""
+    rows, text, conversions = run_search(tmp_path, lines)
+    assert list(rows) == [16]
+    assert conversions == figures.OFFSET_STEPS
+    result = figures.offset_figures(*parse_bisection(text))
+    assert result["offset_mv"] == pytest.approx(-20.3, abs=2 * figures.OFFSET_HALF_WIDTH / 2**figures.OFFSET_STEPS * 1e3)
+
+
+def test_listed_search_of_one_code(tmp_path):
+    rows, text, conversions = run_search(tmp_path, search.listed_search(ROOT, [7], [0.0], 0.9, 12))
+    assert list(rows) == [7]
+    assert conversions == 12
+    codes, lows, highs, unbracketed = parse_bisection(text, unbracketed_ok=True)
+    assert unbracketed == {}
+    assert search.listed_thresholds(codes, lows, highs, {7: 0.0}, 0.9, 12)[0] == pytest.approx(threshold(7), abs=0.9 / 2**13)

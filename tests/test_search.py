@@ -16,8 +16,8 @@ def test_listed_search_lines():
     text = search.listed_search("/root", [0, 7, 31], [0.0, -0.2125, 1 / 3], 0.04, 7)
     lines = text.splitlines()
     assert lines[1:3] == [".control", "set listed_search"]
-    assert "compose search_codes values 0 7 31" in lines
-    assert "compose search_centres values (0.0) (-0.2125) (0.3333333333333333)" in lines
+    assert "compose search_codes values 0 7 31 31" in lines
+    assert "compose search_centres values (0.0) (-0.2125) (0.3333333333333333) (0.3333333333333333)" in lines
     assert "let window = 0.04" in lines and "let steps = 7" in lines
     assert lines[-2:] == [".endc", ".include /root/benches/lib/bisection.spice"]
 

@@ -20,15 +20,18 @@ set num_threads=1
 shell rm -f bisection.txt
 
 * codes, the middles of their first windows, and the shifts allowed
+* Every list carries one spare entry at its end, because ngspice cannot index a vector of
+* length one, and a search of one code would stop.
 if $?listed_search
   let shifts_allowed = 0
   let follow_window = 0
+  let count = length(search_codes) - 1
 else
-  let search_codes = first_code + vector(last_code - first_code + 1)
+  let count = last_code - first_code + 1
+  let search_codes = first_code + vector(count + 1)
   let search_centres = 0.025*(search_codes - 16)
   let shifts_allowed = 3
 end
-let count = length(search_codes)
 
 * stop time for the longest search, every code shifted to its limit
 let total = count*steps*(shifts_allowed + 1)
