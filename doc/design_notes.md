@@ -659,6 +659,7 @@ following search (`signoff sim signoff/kilhist.toml budget --corner tt`) gave a 
 5.625 mV, a step error of 7.390 mV and a total of 20.619 mV, and at ss_hot 18.438, 5.414 and
 37.118 mV. Its quarter-step rerun at ss_hot moved no bisected threshold, and total_mv went to
 36.906 mV.
+
 ## Model of the bank
 
 The model takes each slice's threshold as the offset plus the DAC word through a gain and a
