@@ -3,6 +3,7 @@
 
 import argparse
 import contextlib
+import functools
 import io
 import math
 import os
@@ -17,15 +18,24 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kilhist import MeasurementError, budget, post  # noqa: E402
+from kilhist import MeasurementError, budget, model, post  # noqa: E402
 
 THRESHOLD_LIMIT_MV = 0.5
 MARKER = "step_check.txt"
 BUDGET_DECKS = ("kickback", "settling", "steps", "bisection", "track_noise", "comparator_noise")
+MODEL_DECKS = {"entropy": ("characterisation", "track_noise", "comparator_noise", "decision"),
+               "agreement": ("characterisation", "track_noise", "comparator_noise", "decision", "agreement")}
+MODEL_SEARCHES = {"entropy": ("characterisation",), "agreement": ("characterisation", "agreement")}
+
+# Figure limits, by the end of the name
+# This script held no limit for bits, so 0.01 bit is used. The agreement error is the
+# difference of two thresholds that may each move by the threshold limit.
+FIGURE_LIMITS = {"_bits": 0.01, "max_error_mv": 2 * THRESHOLD_LIMIT_MV}
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", re.IGNORECASE)
 TRAN = re.compile(r"^(\s*\.?tran\s+)(.*?)\s*$", re.IGNORECASE | re.MULTILINE)
 INCLUDE = re.compile(r"^\s*\.(?:include|inc)\s+(?:\"([^\"]+)\"|'([^']+)'|(\S+))", re.IGNORECASE | re.MULTILINE)
+INCLUDE_LINE = re.compile(INCLUDE.pattern + r".*$", re.IGNORECASE | re.MULTILINE)
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)(.*)$")
 INTEGER = re.compile(r"[-+]?\d+")
 TRANSITIONS = re.compile(r"^code transitions \(mV\):(.*)$", re.MULTILINE)
@@ -83,6 +93,33 @@ def quarter_ceilings(text, source="deck"):
     return TRAN.sub(quarter, text), changed
 
 
+def inline_transients(text, base, source="deck", depth=0):
+    """Deck text with each included file that runs a transient read in at its .include line.
+
+    The budget and the model include the bisection's control script, whose transient would
+    otherwise keep its ceiling.
+    """
+    if depth > 8:
+        raise MeasurementError(f"{source}: the includes nest too deep")
+
+    def read_in(match):
+        name = next(word for word in match.groups() if word)
+        path = Path(name) if os.path.isabs(name) else Path(base) / name
+        if not path.is_file():
+            raise MeasurementError(f"{source} includes {path}, which does not exist")
+        content = path.read_text(errors="replace")
+        if not TRAN.search(content):
+            return match.group(0)
+        return f"* {match.group(0).strip()}\n" + inline_transients(content, path.parent, str(path), depth + 1).rstrip("\n")
+
+    return INCLUDE_LINE.sub(read_in, text)
+
+
+def quarter_deck(text, base, source="deck"):
+    """quarter_ceilings of the deck with its included transients read in."""
+    return quarter_ceilings(inline_transients(text, base, source), source)
+
+
 # Figures
 
 def read_figures(*paths):
@@ -124,6 +161,41 @@ def read_thresholds(folder):
     return {}
 
 
+def read_searches(folder, names):
+    """{label: volts} of the bracketed codes and {label: side} of the unbracketed ones, from NAME_bisection.txt."""
+    thresholds = {}
+    edges = {}
+    for name in names:
+        path = folder / f"{name}_bisection.txt"
+        if not path.is_file():
+            raise MeasurementError(f"{path} does not exist")
+        codes, lows, highs, unbracketed = post.parse_bisection(path.read_text(errors="replace"), str(path),
+                                                               unbracketed_ok=True)
+        for code, low, high in zip(codes, lows, highs):
+            thresholds[f"{name} code {code}"] = (low + high) / 2
+        for code, (side, _) in unbracketed.items():
+            edges[f"{name} code {code}"] = side
+    return thresholds, edges
+
+
+def settle_edges(thresholds_before, thresholds_after, edges_before, edges_after):
+    """Thresholds bracketed in both runs, and the codes that changed between bracketed, below and above."""
+    if set(thresholds_before) | set(edges_before) != set(thresholds_after) | set(edges_after):
+        raise MeasurementError("the two runs searched different thresholds")
+    changed = []
+    for key in sorted(set(edges_before) | set(edges_after)):
+        first, second = edges_before.get(key, "bracketed"), edges_after.get(key, "bracketed")
+        if first != second:
+            changed.append(f"{key} ({first} to {second})")
+    both = set(thresholds_before) & set(thresholds_after)
+    return ({key: value for key, value in thresholds_before.items() if key in both},
+            {key: value for key, value in thresholds_after.items() if key in both}, changed)
+
+
+def figure_limit(name):
+    return next((limit for end, limit in FIGURE_LIMITS.items() if name.endswith(end)), None)
+
+
 def compare(before, after, thresholds_before, thresholds_after):
     """Rows of the side-by-side table, the largest threshold move in mV and the changed counts."""
     missing = sorted(set(before) ^ set(after))
@@ -142,7 +214,8 @@ def compare(before, after, thresholds_before, thresholds_after):
         is_count = INTEGER.fullmatch(first) and INTEGER.fullmatch(second)
         if is_count and change != 0:
             counts.append(name)
-        rows.append((name, first, second, f"{change:+.4g}"))
+        limit = figure_limit(name)
+        rows.append((name, first, second, f"{change:+.4g}" + (f" (limit {limit:g})" if limit else "")))
 
     if set(thresholds_before) != set(thresholds_after):
         raise MeasurementError("the two runs searched different thresholds")
@@ -150,7 +223,20 @@ def compare(before, after, thresholds_before, thresholds_after):
     return rows, (max(moves) if moves else None), counts
 
 
-def report(rows, largest, counts, thresholds_before, thresholds_after):
+def beyond_limits(before, after):
+    """Figures that moved by more than their own limit."""
+    found = []
+    for name, first in before.items():
+        limit = figure_limit(name)
+        if limit is None or "failed" in (first, after[name]):
+            continue
+        # Round off the printed digits, so a move of exactly the limit passes
+        if round(abs(float(after[name]) - float(first)), 9) > limit:
+            found.append(name)
+    return found
+
+
+def report(rows, largest, counts, thresholds_before, thresholds_after, beyond=(), edges=()):
     width = max(len(row[0]) for row in rows)
     print(f"{'figure':<{width}}  {'as run':>14}  {'quarter step':>14}  change")
     for name, first, second, change in rows:
@@ -161,10 +247,13 @@ def report(rows, largest, counts, thresholds_before, thresholds_after):
               f"({thresholds_before[worst] * 1e3:.3f} to {thresholds_after[worst] * 1e3:.3f} mV)")
     else:
         print("thresholds: none in this bench")
-    print("counts changed: " + (" ".join(counts) if counts else "none"))
-    within = (largest is None or largest <= THRESHOLD_LIMIT_MV) and not counts
+    if edges:
+        print(f"unbracketed at the same side in both runs: {', '.join(edges)}")
+    print("counts changed: " + (", ".join(counts) if counts else "none"))
+    print("figures beyond their limit: " + (", ".join(beyond) if beyond else "none"))
+    within = (largest is None or largest <= THRESHOLD_LIMIT_MV) and not counts and not beyond
     print(f"step ceiling {'holds' if within else 'too coarse'}: a threshold may move by at most "
-          f"{THRESHOLD_LIMIT_MV} mV and no count may change")
+          f"{THRESHOLD_LIMIT_MV} mV, no count may change and no figure may pass its limit")
     return within
 
 
@@ -281,16 +370,57 @@ class Copy(io.StringIO):
         return super().write(text)
 
 
-def rerun_budget(folder, out):
-    """Budget command again, each of its decks taken from the finished run with a quarter of its ceiling."""
-    for name in BUDGET_DECKS:
-        if not (folder / f"{name}.sp").is_file():
-            raise MeasurementError(f"{folder / name}.sp does not exist")
+def run_environment(folder, out, levels):
+    """SIGNOFF_ variables of a command run, from its decks and its log."""
     includes = included((folder / "comparator_noise.sp").read_text(errors="replace"))
     if len(includes) < 2:
         raise MeasurementError(f"{folder / 'comparator_noise.sp'} does not include the header and the netlist")
-    levels = budget.read_values(folder / "kickback_levels.txt", ["vdd", "vcm", "vr"])
-    corner = re.search(r"^budget: corner (\w+),", (folder / "command.log").read_text(errors="replace"), re.MULTILINE)
+    values = budget.read_values(folder / levels, ["vdd", "vcm", "vr"])
+    log = folder / "command.log"
+    if not log.is_file():
+        raise MeasurementError(f"{log} does not exist")
+    corner = re.search(r"^(?:budget|model): corner (\w+),", log.read_text(errors="replace"), re.MULTILINE)
+    return {"SIGNOFF_DIR": str(out), "SIGNOFF_HEADER": includes[0], "SIGNOFF_NETLIST": includes[1],
+            "SIGNOFF_VDD": repr(values["vdd"]), "SIGNOFF_VCM": repr(values["vcm"]),
+            "SPICE_USERINIT_DIR": str(start_up(folder)), "SIGNOFF_CORNER": corner.group(1) if corner else "?"}
+
+
+def run_command(function, out, environment, simulate):
+    """Run a bench command in this process with budget.simulate replaced, and keep its output in command.log."""
+    saved = {key: os.environ.get(key) for key in environment}
+    output = Copy(sys.stdout)
+    original = budget.simulate, budget.TIMEOUT
+    start = Path.cwd()
+    os.environ.update(environment)
+    budget.simulate = simulate
+
+    # Allow each deck four times its time-out, because it runs with a quarter of its ceiling
+    budget.TIMEOUT = 4 * original[1]
+    try:
+        os.chdir(ROOT)
+        with contextlib.redirect_stdout(output):
+            function()
+    finally:
+        os.chdir(start)
+        budget.simulate, budget.TIMEOUT = original
+        for key, value in saved.items():
+            if value is None:
+                os.environ.pop(key, None)
+            else:
+                os.environ[key] = value
+        (out / "command.log").write_text(output.getvalue())
+
+
+def require_decks(folder, names):
+    for name in names:
+        if not (folder / f"{name}.sp").is_file():
+            raise MeasurementError(f"{folder / name}.sp does not exist")
+
+
+def rerun_budget(folder, out):
+    """Budget command again, each of its decks taken from the finished run with a quarter of its ceiling."""
+    require_decks(folder, BUDGET_DECKS)
+    environment = run_environment(folder, out, "kickback_levels.txt")
     changed = 0
     original = budget.simulate
 
@@ -299,31 +429,53 @@ def rerun_budget(folder, out):
         deck = folder / f"{name}.sp"
         if not deck.is_file():
             raise MeasurementError(f"{deck} does not exist")
-        scaled, count = quarter_ceilings(deck.read_text(errors="replace"), str(deck))
+        scaled, count = quarter_deck(deck.read_text(errors="replace"), folder, str(deck))
         changed += count
         original(name, scaled, work, outputs, noise)
 
-    environment = {"SIGNOFF_DIR": str(out), "SIGNOFF_HEADER": includes[0], "SIGNOFF_NETLIST": includes[1],
-                   "SIGNOFF_VDD": repr(levels["vdd"]), "SIGNOFF_VCM": repr(levels["vcm"]),
-                   "SPICE_USERINIT_DIR": str(start_up(folder)), "SIGNOFF_CORNER": corner.group(1) if corner else "?"}
-    saved = {key: os.environ.get(key) for key in environment}
-    output = Copy(sys.stdout)
-    os.environ.update(environment)
-    budget.simulate = quarter_simulate
-    try:
-        with contextlib.redirect_stdout(output):
-            budget.run()
-    finally:
-        budget.simulate = original
-        for key, value in saved.items():
-            if value is None:
-                os.environ.pop(key, None)
-            else:
-                os.environ[key] = value
-        (out / "command.log").write_text(output.getvalue())
+    run_command(budget.run, out, environment, quarter_simulate)
     if changed == 0:
         raise MeasurementError("no budget deck runs a transient")
     return [out / "command.log"]
+
+
+def rerun_model(folder, out, bench):
+    """Model bench again, each deck that it writes run with a quarter of its ceiling.
+
+    The rerun writes its own decks, because the decision run and the agreement search are
+    placed about thresholds that the rerun finds. Each must quarter as many transients as the
+    run's own copy holds.
+    """
+    names = MODEL_DECKS[bench]
+    require_decks(folder, names)
+    environment = run_environment(folder, out, "track_noise_levels.txt")
+    counts = {}
+    original = budget.simulate
+
+    def quarter_simulate(name, text, work, outputs, noise=False):
+        if name not in names:
+            raise MeasurementError(f"the {bench} bench runs a {name} deck, which the finished run does not hold")
+        scaled, counts[name] = quarter_deck(text, work, f"{name} deck")
+        original(name, scaled, work, outputs, noise)
+
+    run_command(model.BENCHES[bench], out, environment, quarter_simulate)
+
+    # Check that each deck ran, with every transient quartered
+    for name in names:
+        deck = folder / f"{name}.sp"
+        held = quarter_deck(deck.read_text(errors="replace"), folder, str(deck))[1]
+        if name not in counts:
+            raise MeasurementError(f"the rerun did not run the {name} deck")
+        if counts[name] != held:
+            raise MeasurementError(f"the rerun quartered {counts[name]} transient(s) of the {name} deck, "
+                                   f"and {deck} holds {held}")
+    if not any(counts.values()):
+        raise MeasurementError(f"no {bench} deck runs a transient")
+    return [out / "command.log"]
+
+
+def plain_thresholds(folder):
+    return read_thresholds(folder), {}
 
 
 def check(folder, out):
@@ -334,21 +486,32 @@ def check(folder, out):
     start_up(folder)
 
     # Read the finished run first, because signoff empties its folder on the next run of the bench
+    searches = plain_thresholds
     if (folder / "run.sp").is_file():
         before = read_figures(folder / "run.log", *([folder / "post.log"] if post_command(folder) else []))
         rerun = rerun_deck
     elif (folder / "bisection.sp").is_file() and (folder / "kickback.sp").is_file():
         before = read_figures(folder / "command.log")
         rerun = rerun_budget
+    elif (folder / "characterisation.sp").is_file():
+        bench = "agreement" if (folder / "agreement.sp").is_file() else "entropy"
+        progress(f"{bench} bench of the model")
+        before = read_figures(folder / "command.log")
+        rerun = functools.partial(rerun_model, bench=bench)
+        searches = functools.partial(read_searches, names=MODEL_SEARCHES[bench])
     else:
-        raise MeasurementError(f"{folder} holds neither run.sp nor the budget decks")
-    thresholds_before = read_thresholds(folder)
+        raise MeasurementError(f"{folder} holds neither run.sp nor the decks of the budget or the model")
+    thresholds_before, edges_before = searches(folder)
 
     fresh_folder(out)
     after = read_figures(*rerun(folder, out))
-    thresholds_after = read_thresholds(out)
+    thresholds_after, edges_after = searches(out)
+    thresholds_before, thresholds_after, moved = settle_edges(thresholds_before, thresholds_after,
+                                                              edges_before, edges_after)
     rows, largest, counts = compare(before, after, thresholds_before, thresholds_after)
-    return report(rows, largest, counts, thresholds_before, thresholds_after)
+    kept = sorted(key for key, side in edges_before.items() if edges_after.get(key) == side)
+    return report(rows, largest, counts + moved, thresholds_before, thresholds_after,
+                  beyond_limits(before, after), kept)
 
 
 def main(argv=None):

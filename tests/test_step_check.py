@@ -1,5 +1,6 @@
 """Quarter-step rerun script"""
 
+import os
 import shutil
 import sys
 from pathlib import Path
@@ -9,7 +10,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
 import step_check  # noqa: E402
-from kilhist import MeasurementError  # noqa: E402
+from kilhist import MeasurementError, budget, model  # noqa: E402
 
 
 # Ceilings
@@ -183,3 +184,259 @@ def test_whole_run_keeps_a_foreign_folder(tmp_path):
     write(tmp_path / "other", "notes.txt", "keep\n")
     assert step_check.main([str(run), "--out", str(tmp_path / "other")]) == 2
     assert (tmp_path / "other" / "notes.txt").is_file()
+
+
+# Included transients
+
+def test_quarter_deck_reads_in_an_included_transient(tmp_path):
+    print("checking an included transient")
+    search = write(tmp_path / "lib", "search.spice", ".control\n    tran 25p $&tstop 0 25p\n.endc\n")
+    header = write(tmp_path, "header.spice", ".temp 100\n")
+    deck = f"search\n.include {header}\n.include \"{search}\"\n.end\n"
+    text, changed = step_check.quarter_deck(deck, tmp_path)
+    assert changed == 1
+    assert f".include {header}\n" in text
+    assert f'* .include "{search}"\n.control\n    tran 25p $&tstop 0 6.25p\n.endc\n.end\n' in text
+    assert step_check.quarter_deck("noise\n.include lib/search.spice\n", tmp_path)[1] == 1
+
+
+def test_quarter_deck_refuses_a_missing_include(tmp_path):
+    with pytest.raises(MeasurementError, match="does not exist"):
+        step_check.quarter_deck(f"search\n.include {tmp_path / 'absent.spice'}\n", tmp_path)
+
+
+# Model searches
+
+def test_read_searches_labels_both_searches(tmp_path):
+    print("checking the labels of both searches")
+    write(tmp_path, "characterisation_bisection.txt", "16 0.0017 0.0019\n0 -0.4039 -0.4037\n")
+    write(tmp_path, "agreement_bisection.txt", "16 0.0016 0.0019\n31 above 0.3955\n")
+    thresholds, edges = step_check.read_searches(tmp_path, ("characterisation", "agreement"))
+    assert thresholds == pytest.approx({"characterisation code 16": 0.0018, "characterisation code 0": -0.4038,
+                                        "agreement code 16": 0.00175})
+    assert edges == {"agreement code 31": "above"}
+
+
+@pytest.mark.parametrize("text", ["16 0.0017 x\n", "16 0.0017\n", "sixteen 0.0017 0.0019\n", "",
+                                  "16 0.0017 0.0019\n16 0.0017 0.0019\n"])
+def test_read_searches_refuses_a_garbled_file(tmp_path, text):
+    write(tmp_path, "characterisation_bisection.txt", text)
+    with pytest.raises(MeasurementError):
+        step_check.read_searches(tmp_path, ("characterisation",))
+
+
+def test_read_searches_refuses_a_missing_file(tmp_path):
+    write(tmp_path, "characterisation_bisection.txt", "16 0.0017 0.0019\n")
+    with pytest.raises(MeasurementError, match="does not exist"):
+        step_check.read_searches(tmp_path, ("characterisation", "agreement"))
+
+
+def test_settle_edges_in_both_orders():
+    print("checking codes that reach a window edge")
+    bracketed = {"agreement code 16": 0.0018, "agreement code 31": 0.3757}
+    edged = {"agreement code 16": 0.0019}
+    for first, second, first_edges, second_edges, expected in (
+            (bracketed, edged, {}, {"agreement code 31": "above"}, "bracketed to above"),
+            (edged, bracketed, {"agreement code 31": "above"}, {}, "above to bracketed")):
+        before, after, changed = step_check.settle_edges(first, second, first_edges, second_edges)
+        assert set(before) == set(after) == {"agreement code 16"}
+        assert changed == [f"agreement code 31 ({expected})"]
+    kept = step_check.settle_edges(edged, edged, {"agreement code 31": "below"}, {"agreement code 31": "below"})
+    assert kept[2] == []
+    moved = step_check.settle_edges(edged, edged, {"agreement code 31": "below"}, {"agreement code 31": "above"})
+    assert moved[2] == ["agreement code 31 (below to above)"]
+    with pytest.raises(MeasurementError, match="different thresholds"):
+        step_check.settle_edges(edged, {}, {}, {})
+
+
+def test_figure_limits_in_both_orders():
+    print("checking the figure limits")
+    for first, second in (("2.9900", "3.0000"), ("3.0000", "2.9900")):
+        assert step_check.beyond_limits({"uniform_bits": first}, {"uniform_bits": second}) == []
+    for first, second in (("2.9800", "3.0000"), ("3.0000", "2.9800")):
+        assert step_check.beyond_limits({"uniform_bits": first}, {"uniform_bits": second}) == ["uniform_bits"]
+    assert step_check.beyond_limits({"max_error_mv": "2.6564"}, {"max_error_mv": "3.6564"}) == []
+    assert step_check.beyond_limits({"max_error_mv": "2.6564"}, {"max_error_mv": "3.7"}) == ["max_error_mv"]
+    assert step_check.beyond_limits({"total_mv": "37.12"}, {"total_mv": "39.12"}) == []
+    rows = step_check.compare({"uniform_bits": "2.9997"}, {"uniform_bits": "2.9990"}, {}, {})[0]
+    assert rows == [("uniform_bits", "2.9997", "2.9990", "-0.0007 (limit 0.01)")]
+
+
+# Whole model runs, with the ngspice runs and the bench replaced
+
+MODEL_FIGURES = {"entropy": {"uniform_bits": "2.9997", "gaussian_bits": "3.0000", "exponential_bits": "2.9998"},
+                 "agreement": {"max_error_mv": "2.6564", "codes_used": "13"}}
+SEARCH = {"characterisation": "0 -0.403774 -0.403461\n16 0.001758 0.002071\n31 0.374917 0.37523\n",
+          "agreement": "0 -0.403774 -0.403461\n16 0.001758 0.002071\n31 0.374917 0.37523\n"}
+
+
+class FakeModel:
+    """Finished model run and a bench that writes its decks again, with no simulator."""
+
+    def __init__(self, tmp_path, bench):
+        self.bench = bench
+        self.init = write(tmp_path / "spice", ".spiceinit", "set num_threads=1\n").parent
+        self.folder = tmp_path / "spec" / bench / "ss_hot"
+        self.header = write(self.folder, "header.spice", "* ss_hot\n.temp 100\n")
+        self.cells = write(self.folder, "cells.spice", "* slice\n")
+        search = write(tmp_path / "lib", "search.spice", ".control\n    tran 25p 100n 0 25p\n.endc\n")
+        top = f".include {self.header}\n.include {self.cells}\n"
+        self.decks = {"characterisation": f"characterisation\n{top}.include {search}\n.end\n",
+                      "track_noise": f"track noise\n{top}.control\nop\n.endc\n.end\n",
+                      "comparator_noise": f"comparator noise\n{top}.control\nop\n.endc\n.end\n",
+                      "decision": f"decision\n{top}.control\ntran 10p 19n 0 10p\n.endc\n.end\n",
+                      "agreement": f"agreement\n{top}.include {search}\n.end\n"}
+        self.order = step_check.MODEL_DECKS[bench]
+        self.searches = step_check.MODEL_SEARCHES[bench]
+        self.figures = dict(MODEL_FIGURES[bench])
+        self.results = {name: SEARCH[name] for name in self.searches}
+        self.ran = {}
+        self.environment = {}
+
+        # Leave the folder as the bench does
+        for name in self.order:
+            write(self.folder, f"{name}.sp", self.decks[name])
+        for name in self.searches:
+            write(self.folder, f"{name}_bisection.txt", self.results[name])
+        write(self.folder, "track_noise_levels.txt", "vdd 1.6\nvcm 0.8\nvr 0.479\n")
+        write(self.folder, "command.log", f"model: corner ss_hot, runs in {self.folder}\n" + self.printed())
+
+    def printed(self):
+        return "".join(f"{name} = {value}\n" for name, value in self.figures.items())
+
+    def simulate(self, name, text, folder, outputs, noise=False):
+        self.ran[name] = text
+        (folder / f"{name}.sp").write_text(text)
+        for output in outputs:
+            (folder / output).write_text(self.results[name] if output == "bisection.txt" else "")
+
+    def run(self):
+        self.environment = {key: value for key, value in os.environ.items() if key.startswith(("SIGNOFF_", "SPICE_"))}
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        for name in self.order:
+            budget.simulate(name, self.decks[name], folder, ["bisection.txt"] if name in self.searches else [])
+            if name in self.searches:
+                (folder / "bisection.txt").replace(folder / f"{name}_bisection.txt")
+        print(self.printed(), end="")
+
+
+@pytest.fixture
+def fake_model(tmp_path, monkeypatch):
+    def make(bench):
+        fake = FakeModel(tmp_path, bench)
+        monkeypatch.setattr(budget, "simulate", fake.simulate)
+        monkeypatch.setitem(model.BENCHES, bench, fake.run)
+        return fake
+    return make
+
+
+def test_model_rerun_quarters_every_deck(fake_model, tmp_path, capsys):
+    print("checking a model rerun")
+    fake = fake_model("entropy")
+    fake.results["characterisation"] = SEARCH["characterisation"].replace("0.001758 0.002071", "0.002071 0.002383")
+    fake.figures["gaussian_bits"] = "2.9950"
+    timeout = budget.TIMEOUT
+    assert step_check.main([str(fake.folder), "--out", str(tmp_path / "quarter")]) == 0
+    output = capsys.readouterr().out
+    assert "largest move 0.312 mV at characterisation code 16" in output
+    assert "gaussian_bits" in output and "step ceiling holds" in output
+    assert set(fake.ran) == set(step_check.MODEL_DECKS["entropy"])
+    assert "tran 25p 100n 0 6.25p" in fake.ran["characterisation"]
+    assert "tran 10p 19n 0 2.5p" in fake.ran["decision"]
+    assert fake.ran["track_noise"] == fake.decks["track_noise"]
+    assert fake.environment["SIGNOFF_DIR"] == str(tmp_path / "quarter")
+    assert fake.environment["SIGNOFF_HEADER"] == str(fake.header)
+    assert fake.environment["SIGNOFF_NETLIST"] == str(fake.cells)
+    assert (fake.environment["SIGNOFF_VDD"], fake.environment["SIGNOFF_VCM"]) == ("1.6", "0.8")
+    assert fake.environment["SIGNOFF_CORNER"] == "ss_hot"
+    assert fake.environment["SPICE_USERINIT_DIR"] == str(fake.init)
+    assert budget.TIMEOUT == timeout and "SIGNOFF_DIR" not in os.environ
+    assert "gaussian_bits = 2.9950" in (tmp_path / "quarter" / "command.log").read_text()
+
+
+def test_model_rerun_fails_on_entropy_beyond_its_limit(fake_model, tmp_path, capsys):
+    fake = fake_model("entropy")
+    fake.figures["uniform_bits"] = "2.9800"
+    assert step_check.main([str(fake.folder), "--out", str(tmp_path / "quarter")]) == 1
+    output = capsys.readouterr().out
+    assert "figures beyond their limit: uniform_bits" in output and "too coarse" in output
+
+
+def test_agreement_rerun_keeps_both_searches_apart(fake_model, tmp_path, capsys):
+    print("checking the agreement's two searches")
+    fake = fake_model("agreement")
+    fake.results["agreement"] = SEARCH["agreement"].replace("0.001758 0.002071", "0.002383 0.002696")
+    assert step_check.main([str(fake.folder), "--out", str(tmp_path / "quarter")]) == 1
+    output = capsys.readouterr().out
+    assert "thresholds: 6, the largest move 0.625 mV at agreement code 16" in output
+    assert "tran 25p 100n 0 6.25p" in fake.ran["agreement"]
+
+
+def test_agreement_rerun_counts_a_code_that_reaches_an_edge(fake_model, tmp_path, capsys):
+    fake = fake_model("agreement")
+    fake.results["agreement"] = SEARCH["agreement"].replace("31 0.374917 0.37523", "31 above 0.394917")
+    assert step_check.main([str(fake.folder), "--out", str(tmp_path / "quarter")]) == 1
+    assert "counts changed: agreement code 31 (bracketed to above)" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("where", ["run", "rerun"])
+def test_model_rerun_fails_on_a_garbled_search(fake_model, tmp_path, capsys, where):
+    print(f"checking a garbled search file in the {where}")
+    fake = fake_model("agreement")
+    garbled = SEARCH["agreement"].replace("0.001758 0.002071", "0.001758 0.00x")
+    if where == "run":
+        write(fake.folder, "agreement_bisection.txt", garbled)
+    else:
+        fake.results["agreement"] = garbled
+    assert step_check.main([str(fake.folder), "--out", str(tmp_path / "quarter")]) == 2
+    assert "agreement_bisection.txt line 2" in capsys.readouterr().err
+    assert bool(fake.ran) == (where == "rerun")
+
+
+def test_model_rerun_fails_on_a_missing_deck_or_an_unquartered_transient(fake_model, tmp_path, capsys):
+    fake = fake_model("entropy")
+    (fake.folder / "decision.sp").unlink()
+    assert step_check.main([str(fake.folder), "--out", str(tmp_path / "quarter")]) == 2
+    assert "decision.sp does not exist" in capsys.readouterr().err
+
+    write(fake.folder, "decision.sp", fake.decks["decision"])
+    fake.decks["decision"] = fake.decks["decision"].replace("tran 10p 19n 0 10p\n", "")
+    assert step_check.main([str(fake.folder), "--out", str(tmp_path / "quarter")]) == 2
+    assert "quartered 0 transient(s) of the decision deck" in capsys.readouterr().err
+
+
+def test_model_rerun_fails_on_missing_figures(fake_model, tmp_path, capsys):
+    fake = fake_model("entropy")
+    write(fake.folder, "command.log", "model: corner ss_hot, runs in x\nmodel: error: the deck failed\n")
+    assert step_check.main([str(fake.folder), "--out", str(tmp_path / "quarter")]) == 2
+    assert "no figure" in capsys.readouterr().err
+
+
+def test_budget_rerun_quarters_its_included_bisection(tmp_path, monkeypatch, capsys):
+    print("checking the budget's included bisection")
+    write(tmp_path / "spice", ".spiceinit", "set num_threads=1\n")
+    folder = tmp_path / "spec" / "budget" / "ss_hot"
+    header = write(folder, "header.spice", "* ss_hot\n")
+    cells = write(folder, "cells.spice", "* slice\n")
+    search = write(tmp_path / "lib", "search.spice", ".control\n    tran 25p 100n 0 25p\n.endc\n")
+    for name in step_check.BUDGET_DECKS:
+        body = f".include {search}\n" if name == "bisection" else ".control\ntran 10p 20n\n.endc\n"
+        write(folder, f"{name}.sp", f"{name}\n.include {header}\n.include {cells}\n{body}.end\n")
+    write(folder, "kickback_levels.txt", "vdd 1.6\nvcm 0.8\nvr 0.479\n")
+    write(folder, "command.log", "budget: corner ss_hot, runs in x\ntotal_mv = 37.1200\n")
+    ran = {}
+
+    def simulate(name, text, work, outputs, noise=False):
+        ran[name] = text
+
+    def run():
+        for name in step_check.BUDGET_DECKS:
+            budget.simulate(name, "ignored", Path(os.environ["SIGNOFF_DIR"]), [])
+        print("total_mv = 36.9100")
+
+    monkeypatch.setattr(budget, "simulate", simulate)
+    monkeypatch.setattr(budget, "run", run)
+    assert step_check.main([str(folder), "--out", str(tmp_path / "quarter")]) == 0
+    assert "tran 25p 100n 0 6.25p" in ran["bisection"]
+    assert "tran 10p 20n 0 2.5p" in ran["kickback"]
+    assert "total_mv" in capsys.readouterr().out

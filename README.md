@@ -343,13 +343,18 @@ python3 scripts/step_check.py build/signoff/kilhist.sim.codes/spec/codes/ss_hot
 which copies the run's deck with every ceiling divided by four into a new folder (the run
 folder with `_quarter` appended, or `--out`), runs it and the same post, and prints both sets
 of figures with the largest threshold move and any changed count. For the budget command it
-reruns the decks that the budget wrote. It exits with 0 when the ceiling holds, 1 when it does
-not, and 2 when a file is missing, a run fails or a figure does not parse. A move of one grid
-step (0.3125 mV) stays within 0.5 mV. All reruns below are on the schematic of this version,
-at ss_hot unless another corner is named.
+reruns the decks that the budget wrote, and for the entropy and agreement benches it runs the
+bench again with each of its decks quartered, the bisection script that they include as well.
+A figure in bits may move by 0.01 bit and max_error_mv by 1 mV. It exits with 0 when the
+ceiling holds, 1 when it does not, and 2 when a file is missing, a run fails or a figure does
+not parse. A move of one grid step (0.3125 mV) stays within 0.5 mV. All reruns below are on
+the schematic of this version, at ss_hot unless another corner is named.
 
 - The decision bench's 10 ps holds, on the schematic and on the extracted slice of
-  `signoff/slice.toml`, and so do the budget's decks and its bisection.
+  `signoff/slice.toml`, and so do the budget's decks. The budget's bisection kept its 25 ps
+  in that rerun, because the script did not then quarter an included transient.
+- The model benches: the entropy bench holds, and the agreement bench does not, because code 29
+  of its 32-code search moved by 0.99 mV.
 - The threshold searches at 25 ps hold: the codes search moved 12 of 32 thresholds by one grid
   step and none by more, and the 30 offset samples at tt moved by one grid step at most (sigma
   6.156 and 6.147 mV).

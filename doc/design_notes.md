@@ -597,7 +597,7 @@ Quarter-step reruns with these settings, from `scripts/step_check.py` on `signof
 | decision on the extracted slice (`signoff/slice.toml`, run folder of the CI run of this version) | 10 ps, 2.5 ps | holds: time_ns 0.9232 and 0.9225 ns, every phase time within 2 ps; `scripts/step_check.py` first stopped on the quoted `.include` lines of that deck, and now reads them |
 | codes | 25 ps, 6.25 ps | holds: 12 of 32 thresholds moved by one grid step (0.3125 mV) and none by more; step_min_mv 25.0 at both, step_max_mv 27.187 and 27.188 |
 | offset, 30 samples at tt | 25 ps, 6.25 ps | holds: 16 samples unmoved and 14 moved up by one grid step; sigma 6.156 and 6.147 mV |
-| budget | decks at 10 and 20 ps, bisection at 25 ps; a quarter of each | holds: no bisected threshold moved, total_mv 37.12 and 36.91, settling_mv 9.94 and 9.63 |
+| budget | decks at 10 and 20 ps, a quarter of each; bisection at 25 ps in both runs (see the quarter-step reruns of the model benches) | holds: no bisected threshold moved, total_mv 37.12 and 36.91, settling_mv 9.94 and 9.63 |
 | power at tt | 50 ps, 12.5 ps | holds: power_mw 1.5649 and 1.5627 |
 | loop | 50 ps, 12.5 ps | holds: no code error of 71 checked at both |
 | ramp | 50 ps, 12.5 ps | counts hold (no bubble, no missing code at both) and transition_error_mv 8.09 and 8.08; transition 3 moved by one 2 mV step of the ramp (-101.8 to -99.8 mV), which the 0.5 mV criterion does not allow; the rerun took 49 minutes |
@@ -610,3 +610,45 @@ thresholds along another path, so every later code may differ too. Which convers
 went the other way, and by how much its input cleared the threshold, was not traced. The
 bench's figure moved by 0.003 bit. The ramp and the equalize bench stay in `signoff/pending` (`step_convergence`) with these
 figures.
+
+## Quarter-step reruns of the model benches
+
+The entropy and agreement benches characterise the slice with a listed bisection at 25 ps,
+run the budget's two noise decks and the decision deck at 10 ps, and the agreement bench then
+searches all 32 codes about the model's thresholds, again at 25 ps. `scripts/step_check.py`
+reruns such a run folder by running the bench again in its own process, with every deck that
+the bench writes given a quarter of its ceiling. It compares the printed figures and the
+thresholds of both searches, labelled `characterisation code N` and `agreement code N`. A
+figure in bits may move by 0.01 bit and max_error_mv by 1 mV, twice the threshold limit,
+because it is the difference of two thresholds.
+
+Until the model benches were added, the script quartered only the transients written in a
+deck itself. The budget and the model include the bisection's control script, so the budget
+rerun in the table above ran its bisection at 25 ps both times, and its unmoved thresholds do
+not check that ceiling. The codes search runs the same script, and its rerun did check it, because signoff
+reads a deck's includes into run.sp.
+
+The runs below are on the schematic at ss_hot: `signoff sim signoff/kilhist.toml entropy
+--corner ss_hot` and the same for agreement, then `python3 scripts/step_check.py` on each run
+folder. The searches ran at 6.25 ps and the decision deck at 2.5 ps in the reruns.
+
+| Bench | Figures, as run and at a quarter step | Thresholds | Result |
+|---|---|---|---|
+| entropy | uniform_bits 2.9997 and 2.9997, gaussian_bits 2.9999 and 2.9999, exponential_bits 2.9997 and 2.9997 | 8 of 13 characterisation thresholds moved by one or two grid steps (0.159 mV), the largest by 0.317 mV at code 7 (-230.658 to -230.340 mV) | holds |
+| agreement | max_error_mv 2.0314 and 2.3439, codes_used 13 and 13 | characterisation as in the entropy bench; all 32 agreement thresholds moved, because each window is centred on the model's threshold, by at most 0.46 mV except code 29 | does not hold: code 29 moved by 0.992 mV (334.414 to 335.406 mV) |
+
+In the rerun, the bracket of code 29 starts exactly at its window centre (335.25 mV). The
+first decision of that code, 0.8 mV above the threshold of the first run, came out low, so the
+search never went below the centre. A search of codes 28 and 29 alone, about the rerun's model
+thresholds, put code 29 at 334.47 mV at both 25 ps and 6.25 ps, and at 334.47 and 334.78 mV
+with the window of code 29 centred 5 mV lower. The move therefore comes from the conversions
+that precede code 29 in the whole search together with the step. Because the first decision of
+each code lies within a few millivolts of its threshold, a first decision that turns over
+moves the bracket to the other side of the centre. What in the earlier conversions turned that
+decision was not traced. Until it is, the agreement bench's ceiling is not shown to hold, and
+its max_error_mv (2.03 mV against 6 mV) should be read as uncertain by about 1 mV.
+
+The entropy bench took 5.4 CPU-minutes and its rerun 11.6, the agreement bench 6.8 and its
+rerun 22.9, from `time` with two runs side by side. The characterisation took 204 and 228 s at
+25 ps and 540 and 553 s at 6.25 ps, and the agreement search 200 s and 811 s. The rerun allows
+each deck four times the budget's time-out of 900 s.
