@@ -232,3 +232,15 @@ def test_listed_search_of_one_code(tmp_path):
     codes, lows, highs, unbracketed = parse_bisection(text, unbracketed_ok=True)
     assert unbracketed == {}
     assert search.listed_thresholds(codes, lows, highs, {7: 0.0}, 0.9, 12)[0] == pytest.approx(threshold(7), abs=0.9 / 2**13)
+
+
+def test_listed_search_warms_up_each_later_code(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    (tmp_path / "check.sp").write_text(comparator_deck(search.listed_search(ROOT, [3, 7, 16], [0.0] * 3, 0.9, 3)))
+    done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    stops = [float(value) for value in re.findall(r"condition met: stop\s+when time > (\S+)", done.stdout + done.stderr)]
+    gaps = np.round(np.diff(stops) * 1e9, 3).tolist()
+    assert stops[0] == pytest.approx(13e-9)
+    assert gaps == [5, 5, 10, 5, 5, 10, 5, 5]
+

@@ -33,8 +33,9 @@ else
   let shifts_allowed = 3
 end
 
-* stop time for the longest search, every code shifted to its limit
-let total = count*steps*(shifts_allowed + 1)
+* stop time for the longest search, every code shifted to its limit, with a warm-up for
+* each listed code
+let total = count*steps*(shifts_allowed + 1) + count
 if follow_window > 0
   let total = total + (count - 1)*follow_steps
 end
@@ -43,6 +44,8 @@ let tstop = 5e-9 + (total + 2)*5e-9
 let index = 0
 let new_code = 1
 let conversion = 0
+let started = 0
+let warm = 0
 let follow_ready = 0
 let previous_low = 0
 
@@ -86,6 +89,14 @@ while index < count
     let level = bit4*vdd_level
     alter vc4 dc = $&level
     let new_code = 0
+
+    * Warm up at a listed code's first input, which lies within millivolts of its threshold,
+    * because the track settling of the previous input would otherwise turn that decision
+    if $?listed_search
+      if index > 0
+        let warm = 1
+      end
+    end
   end
 
   * set the input to the middle of the bracket, then run to the next track phase
@@ -93,9 +104,11 @@ while index < count
   let mid = (lo+hi)/2
   let input = vcm_level + mid
   alter vsrc dc = $&input
-  let conversion = conversion + 1
+  let conversion = conversion + 1 + warm
+  let warm = 0
   let tbreak = 5e-9 + conversion*5e-9 + 3e-9
-  if conversion = 1
+  if started = 0
+    let started = 1
     stop when time > $&tbreak
     * 25 ps step ceiling
     tran 25p $&tstop 0 25p
