@@ -53,35 +53,41 @@ buffer and their charge injection cancels.
 
 ## Results
 
-The table gives every row of `signoff/kilhist.toml` at every corner. Each figure comes from the
-schematic (transistors with junction areas, and estimated wire loads outside the slice) and was
-printed by `signoff run signoff/kilhist.toml` in the CI run of this version on a clean clone.
-The slice is drawn, and its own configuration (`signoff/slice.toml`) judges it extracted, but
-the quantizer's rows still simulate the slice's schematic, for the reasons at the end of the
-section on the slice layout. The model of the bank and the logic's benches are not built yet.
+The table gives every row of `signoff/kilhist.toml` at every corner, as printed by `signoff run
+signoff/kilhist.toml` in the CI run of commit CI_COMMIT on a clean clone. The transistor rows
+come from the schematic (transistors with junction areas, and estimated wire loads outside the
+slice). The entropy rows come from the model, with parameters that the same bench took from the
+slice's schematic at that corner, and the agreement row compares the model with that
+schematic. The slice is drawn, and its own configuration (`signoff/slice.toml`) judges it
+extracted, but the quantizer's rows still simulate the slice's schematic, for the reasons at the
+end of the section on the slice layout. The logic's benches are not built yet.
 `signoff/pending` lists every row that is not met or not built, with its reason.
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | Decision time at 5 mV, code 16 (at most 1.5 ns) | 0.35 ns | 0.47 ns | 0.50 ns | 0.27 ns |
 | Thresholds monotonic over 32 codes | yes | yes | yes | yes |
-| Smallest step (at least 17.5 mV) | 24.4 mV | 25.0 mV | 25.3 mV | 23.1 mV |
+| Smallest step (at least 17.5 mV) | 24.4 mV | 25.6 mV | 25.3 mV | 23.1 mV |
 | Largest step (at most 32.5 mV) | 26.6 mV | 27.2 mV | 27.5 mV | 25.9 mV |
 | Monotonic in 20 mismatch samples | 20 of 20 | | | |
 | Offset sigma, 30 samples (at most 10 mV) | 6.16 mV | | | |
 | Ramp bubbles (none) | 0 | 0 | 0 | 0 |
 | Ramp missing codes (none) | 0 | 0 | 0 | 0 |
 | Ramp transition error (at most 25 mV) | 6.5 mV | 8.1 mV | 17.8 mV | 18.6 mV |
-| Power at 200 MS/s (at most 2.0 mW) | 1.57 mW | | | |
-| Error budget (at most 25 mV) | 20.6 mV | 37.1 mV | 53.1 mV | 32.4 mV |
+| Power at 200 MS/s (at most 2.0 mW) | 1.56 mW | | | |
+| Error budget (at most 25 mV) | 20.6 mV | 37.1 mV | 53.0 mV | 32.4 mV |
 | Noise from .noise, stretch (1 mV) | 0.55 mV | 0.65 mV | 0.53 mV | 0.48 mV |
 | Kickback, stretch (4 mV) | 2.69 mV | 1.37 mV | 1.45 mV | 2.92 mV |
 | Closed-loop code errors (none) | 0 | 0 | 0 | 0 |
 | Equalized entropy, Gaussian (at least 2.9 bit) | 2.96 bit | | | |
+| Entropy, uniform input, model (at least 2.9 bit) | ENT_U |
+| Entropy, Gaussian input, model (at least 2.9 bit) | ENT_G |
+| Entropy, exponential input, model (at least 2.9 bit) | ENT_E |
+| Model against slice, 32 thresholds (at most 6 mV) | AGREE |
 
-Blank cells are rows that the specification judges at typical only. The rows of the model
-(entropy, agreement) and of the logic (bench, reset, flow) are not built and are not in the
-table. The benches that print each figure are named in the Benches section below.
+Blank cells are rows that the specification judges at typical only. The rows of the logic
+(bench, reset, flow) are not built and are not in the table. The benches that print each
+figure are named in the Benches section below.
 
 The error budget is met at typical only. Its terms, in mV, come from the same budget runs:
 
@@ -89,17 +95,22 @@ The error budget is met at typical only. Its terms, in mV, come from the same bu
 |---|---|---|---|---|---|---|
 | tt | 2.7 | 3.3 | 5.6 | 7.4 | 1.7 | 20.6 |
 | ss_hot | 1.4 | 9.9 | 18.4 | 5.4 | 1.9 | 37.1 |
-| ss_cold | 1.4 | 11.6 | 29.7 | 8.8 | 1.6 | 53.1 |
+| ss_cold | 1.4 | 11.6 | 29.4 | 8.9 | 1.6 | 53.0 |
 | ff_cold | 2.9 | 3.6 | 15.9 | 8.5 | 1.4 | 32.4 |
 
 The gain error comes from the top-plate parasitic, about 22 % of the plate, against MIM units
 that move by -19.5 % and +22.6 % at the cap corners, and `doc/design_notes.md` records the
 attempts on it.
 
-The planted fault `fault_dummy_gate_narrow` writes the dummy array's n common-mode device at a
-tenth of its width in the schematic, which the layout script follows, and the decision row on
-the schematic catches it at every corner. The slice's configuration plants
-`fault_layout_wrong_bit`, one matrix unit strapped to the wrong bit, which LVS catches.
+Two planted circuit faults run in the sign-off of `signoff/kilhist.toml`, and both were caught
+in that run. `fault_dummy_gate_narrow` writes the dummy array's n common-mode device at a tenth
+of its width, and the decision row catches it at every corner.
+`fault_strongarm_inp_quarter` writes the StrongARM's signal-side input device at a quarter of its
+width, which raises every threshold of the slice by 126 to 152 mV, and the model's exponential
+row catches it at every corner (design notes, planted StrongARM fault). The layout script
+draws both from the schematic, so each faulted copy's layout carries the slip. The slice's
+configuration plants `fault_layout_wrong_bit`, one matrix unit strapped to the wrong bit, which
+LVS catches.
 
 ## Tools you need
 
@@ -364,10 +375,10 @@ not parse. A move of one grid step (0.3125 mV) stays within 0.5 mV. All reruns b
 the schematic of this version, at ss_hot unless another corner is named.
 
 - The decision bench's 10 ps holds, on the schematic and on the extracted slice of
-  `signoff/slice.toml`, and so do the budget's decks. The budget's bisection kept its 25 ps
-  in that rerun, because the script did not then quarter an included transient.
-- The model benches: the entropy bench holds, and the agreement bench does not, because code 29
-  of its 32-code search moved by 0.99 mV.
+  `signoff/slice.toml`, and so do the budget's decks and its bisection (at most 0.313 mV).
+- The model benches hold: the entropy bench moved no figure, and the agreement bench, with a
+  warm-up conversion at each code's first input, moved its 45 thresholds by at most 0.462 mV.
+  Without the warm-up, code 29 of the agreement search moved by 0.99 mV.
 - The threshold searches at 25 ps hold: the codes search with its following windows moved 11
   of 32 thresholds by one grid step and none by more, and the 30 offset samples at tt moved by
   one grid step at most (sigma 6.156 and 6.147 mV).

@@ -782,3 +782,22 @@ The entropy bench took 5.4 CPU-minutes and its rerun 11.6, the agreement bench 6
 rerun 22.9, from `time` with two runs side by side. The characterisation took 204 and 228 s at
 25 ps and 540 and 553 s at 6.25 ps, and the agreement search 200 s and 811 s. The rerun allows
 each deck four times the budget's time-out of 900 s.
+
+The agreement search's first input of each code is the model's threshold, within a few
+millivolts of the slice's, and it follows the last input of the code below, about 25 mV away.
+The track settling of that step (the settling term of the error budget) moves the sampled
+difference by about half a millivolt, which is enough to turn a first decision so close to the
+threshold. The listed search now runs a warm-up conversion at each later code's first input
+before it judges that input, as the first code already had (13 and 31 more conversions in the
+characterisation and the agreement search). With it, the agreement bench at ss_hot
+(`signoff sim`, schematic) gave max_error_mv 2.3436, and its quarter-step rerun 2.0314: the 45
+thresholds of both searches moved by at most 0.462 mV (agreement code 31, 386.008 to
+386.470 mV), no count changed, and the ceiling holds. The entropy bench shares the
+characterisation deck that this rerun covers. Its own rerun above was made before the warm-up.
+
+With the bisection quartered as well, the budget's quarter-step rerun at ss_hot (`signoff sim
+signoff/kilhist.toml budget --corner ss_hot`, then `scripts/step_check.py`, schematic) moved the
+32 bisected thresholds by at most 0.313 mV (code 0, -417.656 to -417.969 mV), and no count
+changed, so its ceilings hold. gain_error_mv went from 18.438 to 18.750, step_error_mv from
+5.414 to 5.867 and total_mv from 37.118 to 37.672 mV, each within its limit of the check.
+
