@@ -242,9 +242,11 @@ slice netlist that the other slice benches simulate, with the decks of the slice
 | noise | the budget bench's sampled noise of both plates and the StrongARM's input-referred noise, from .noise |
 | delay | CMP rise plus the slower decision, 5 mV either side of the threshold found at code 16, from the decision deck |
 
-The 13 codes (0, 7, 8, 11, 13, 14, 15, 16, 17, 18, 20, 24 and 31) are bisected over +-450 mV in
-12 steps (0.22 mV), one conversion a step. A code whose decisions all fall on one side leaves
-its threshold outside the window, and the bench fails.
+The 13 codes (0, 7, 8, 11, 13, 14, 15, 16, 17, 18, 20, 24 and 31) are bisected over +-650 mV in
+13 steps (0.16 mV), one conversion a step, with a warm-up conversion at each code's first
+input. A code whose decisions all fall on one side leaves its threshold outside the window,
+and the bench fails. The window is wider than the input range so that a slice with a large
+offset, such as the planted StrongARM fault, is still characterised.
 
 ### Entropy and agreement
 
@@ -259,7 +261,8 @@ equalization.
 
 The agreement bench predicts all 32 thresholds with the model
 (`benches/lib/model_thresholds_tb.sv`), then bisects each on the slice in a +-20 mV window
-about its prediction, in 7 steps (0.3125 mV). It prints `max_error_mv`, the largest
+about its prediction, in 7 steps (0.3125 mV), again with a warm-up conversion at each code's
+first input. It prints `max_error_mv`, the largest
 difference over the 32 codes, where a code not bracketed in its window counts as 20 mV, and
 `codes_used`, the 13 codes of the characterisation. The other 19 codes were never fitted.
 
