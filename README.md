@@ -54,7 +54,7 @@ buffer and their charge injection cancels.
 ## Results
 
 The table gives every row of `signoff/kilhist.toml` at every corner, as printed by `signoff run
-signoff/kilhist.toml` in the CI run of commit CI_COMMIT on a clean clone. The transistor rows
+signoff/kilhist.toml` in the CI run of commit f2113d9 on a clean clone. The transistor rows
 come from the schematic (transistors with junction areas, and estimated wire loads outside the
 slice). The entropy rows come from the model, with parameters that the same bench took from the
 slice's schematic at that corner, and the agreement row compares the model with that
@@ -80,10 +80,10 @@ end of the section on the slice layout. The logic's benches are not built yet.
 | Kickback, stretch (4 mV) | 2.69 mV | 1.37 mV | 1.45 mV | 2.92 mV |
 | Closed-loop code errors (none) | 0 | 0 | 0 | 0 |
 | Equalized entropy, Gaussian (at least 2.9 bit) | 2.96 bit | | | |
-| Entropy, uniform input, model (at least 2.9 bit) | ENT_U |
-| Entropy, Gaussian input, model (at least 2.9 bit) | ENT_G |
-| Entropy, exponential input, model (at least 2.9 bit) | ENT_E |
-| Model against slice, 32 thresholds (at most 6 mV) | AGREE |
+| Entropy, uniform input, model (at least 2.9 bit) | 2.9997 bit | 2.9997 bit | 2.9997 bit | 2.9998 bit |
+| Entropy, Gaussian input, model (at least 2.9 bit) | 3.0000 bit | 2.9999 bit | 2.9999 bit | 3.0000 bit |
+| Entropy, exponential input, model (at least 2.9 bit) | 2.9998 bit | 2.9996 bit | 2.9997 bit | 2.9882 bit |
+| Model against slice, 32 thresholds (at most 6 mV) | 2.97 mV | 2.34 mV | 3.91 mV | 2.66 mV |
 
 Blank cells are rows that the specification judges at typical only. The rows of the logic
 (bench, reset, flow) are not built and are not in the table. The benches that print each
@@ -291,34 +291,36 @@ of the rest of their loads. Seeded inputs are in `tests/cases/`, written by
 
 ### CPU time
 
-The CI run of this version on a clean clone took 91 minutes on 8 cores and 362 CPU-minutes
-(user time of the whole `.ci/run`, from `time`). Both configurations ran side by side, so in
-the first minutes up to 16 runs shared the 8 cores, and two other simulations of the same work
-ran on the machine beside it: the equalize bench for its first 36 minutes and that bench's
-quarter-step rerun throughout. The wall time of each run below is therefore longer than its CPU
-time, and the column on the right gives the user time that `time` measured for single `signoff
-sim signoff/kilhist.toml BENCH --corner C` runs of this version's circuits (schematic), made
-while the machine was less loaded.
+The CI run of commit f2113d9 on a clean clone took 50 minutes on 8 cores and 332 CPU-minutes
+(user time of the whole `.ci/run`, from `time`), with both configurations side by side and
+nothing else on the machine. signoff starts a configuration's runs in the order of its locked
+rows, longest first, so the equalize bench starts at once and runs alone on one core for its
+45 minutes, while the other runs of the quantizer share the rest. The planted faults run after
+the last bench and took 5 minutes.
 
-The equalize bench comes last in the specification's row order, so it started after 45
-minutes and then ran alone for about 46 minutes. It sets the length of CI, which is 91 minutes
-against the 45 minutes that CI must keep to, and the 362 CPU-minutes are over the 200 that a
-2-core machine could finish within CI's 120 minutes. Both stand in `signoff/pending`
-(`ci_time`). The searches at 25 ps and 0.3125 mV cost about three times the CPU time of the
-earlier 100 ps and 0.625 mV (see the section on threshold searches below), and the 28 searches
-of 32 codes (24 in the codes bench, 4 in the budget bench) are now the largest part.
+The wall time of each run below is longer than its CPU time, because up to 16 runs shared the
+8 cores in the first minutes. The column on the right gives the user time that `time`
+measured for single `signoff sim signoff/kilhist.toml BENCH --corner C` runs (schematic),
+made while other simulations shared the machine.
 
 | Bench | Runs | Wall minutes in CI, all runs | CPU minutes of single runs |
 |---|---|---|---|
-| codes | 24 | 179 | 5.8, 5.7 at tt, ss_hot |
-| ramp | 4 | 103 | not measured singly in this version; 16.0 to 19.9 a corner in the version before, whose solver settings took about 5 % less |
-| loop | 4 | 47 | 8.9 at ss_hot |
-| equalize | 1 | 46 | 53.5 |
-| budget | 4 | 40 | 6.3 at ss_hot |
-| offset | 30 | 12 | 9.3 for all 30 |
-| power | 1 | 6 | 3.5 |
-| decision | 4 | 2 | 0.2 at ss_cold |
-| all benches | 72 | 434 | |
+| codes | 24 | 92 | 3.1, 3.5 at tt, ss_hot |
+| ramp | 4 | 65 | not measured singly in this version; 16.0 to 19.9 a corner in an earlier version, whose solver settings took about 5 % less |
+| equalize | 1 | 45 | 53.5 in the version before, which had the same circuits and deck |
+| agreement | 4 | 35 | 11.1 at ss_hot |
+| loop | 4 | 33 | 8.9 at ss_hot, in the version before |
+| entropy | 4 | 20 | 5.1 to 5.4, before the warm-up conversions of the characterisation |
+| budget | 4 | 17 | 4.6 at ss_hot |
+| offset | 30 | 8 | 6.2 for all 30 |
+| power | 1 | 3 | 3.5 |
+| decision | 4 | 1 | 0.2 at ss_cold |
+| all benches | 80 | 319 | |
+
+The planted faults add 4 entropy runs and 4 decision runs. On a machine with 2 cores the same
+332 CPU-minutes would need about 170 minutes, over CI's 120, so `signoff/pending` keeps this
+open (`ci_time`). The following search windows took the codes search from 224 to 162
+conversions a run (design notes, following search windows).
 
 ### Closed loop
 
