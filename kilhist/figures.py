@@ -133,6 +133,18 @@ def equalize_figures(codes, adapting=256, judged=512):
     }
 
 
+def bracket_arrays(codes, lows, highs):
+    """Codes and bracket ends as 1-D arrays of equal length, every end finite."""
+    codes = np.asarray(codes)
+    lows = np.asarray(lows, dtype=float)
+    highs = np.asarray(highs, dtype=float)
+    if not (codes.shape == lows.shape == highs.shape) or codes.ndim != 1:
+        raise MeasurementError("codes and brackets must be 1-D arrays of equal length")
+    if not np.all(np.isfinite(lows) & np.isfinite(highs)):
+        raise MeasurementError("every bracket must have finite ends")
+    return codes, lows, highs
+
+
 def bracket_thresholds(codes, lows, highs, half_width=SEARCH_HALF_WIDTH, steps=SEARCH_STEPS, shifts=SEARCH_SHIFTS,
                        follow=False):
     """Threshold of each searched code, the middle of its bisection bracket.
@@ -144,13 +156,7 @@ def bracket_thresholds(codes, lows, highs, half_width=SEARCH_HALF_WIDTH, steps=S
     was searched may instead hold one step inside the window that follows the predecessor's
     bracket, from STEP - FOLLOW_HALF_WIDTH above its low end.
     """
-    codes = np.asarray(codes)
-    lows = np.asarray(lows, dtype=float)
-    highs = np.asarray(highs, dtype=float)
-    if not (codes.shape == lows.shape == highs.shape) or codes.ndim != 1:
-        raise MeasurementError("codes and brackets must be 1-D arrays of equal length")
-    if not np.all(np.isfinite(lows) & np.isfinite(highs)):
-        raise MeasurementError("every bracket must have finite ends")
+    codes, lows, highs = bracket_arrays(codes, lows, highs)
 
     # Place both ends on the grid of the first window
     span = 2**steps

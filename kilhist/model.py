@@ -1,6 +1,5 @@
 """Bank model characterisation, entropy and agreement"""
 
-import argparse
 import math
 import os
 import re
@@ -354,15 +353,8 @@ BENCHES = {"entropy": entropy, "agreement": agreement}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m kilhist.model", description="Run a model bench.")
-    parser.add_argument("bench", choices=sorted(BENCHES))
-    bench = parser.parse_args(argv).bench
-    try:
-        BENCHES[bench]()
-    except (MeasurementError, OSError) as error:
-        print(f"model: error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post.run_bench(BENCHES, argv, "python3 -m kilhist.model", "Run a model bench.",
+                          lambda bench: "model: error")
 
 
 if __name__ == "__main__":

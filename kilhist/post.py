@@ -192,16 +192,22 @@ BENCHES = {
 }
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m kilhist.post", description="Print a bench's figures.")
-    parser.add_argument("bench", choices=sorted(BENCHES))
+def run_bench(benches, argv, prog, description, label):
+    """Run the bench named on the command line; 1 and a message on stderr when it fails."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
+    parser.add_argument("bench", choices=sorted(benches))
     bench = parser.parse_args(argv).bench
     try:
-        BENCHES[bench]()
+        benches[bench]()
     except (MeasurementError, OSError) as error:
-        print(f"kilhist.post {bench} failed: {error}", file=sys.stderr)
+        print(f"{label(bench)}: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv=None):
+    return run_bench(BENCHES, argv, "python3 -m kilhist.post", "Print a bench's figures.",
+                     lambda bench: f"kilhist.post {bench} failed")
 
 
 if __name__ == "__main__":

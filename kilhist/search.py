@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from kilhist import MeasurementError, budget
+from kilhist import MeasurementError, budget, figures
 
 MAX_STEPS = 16
 
@@ -67,13 +67,7 @@ def listed_thresholds(codes, lows, highs, centres, window, steps):
     its window, with both ends inside it, because a search that reached an edge has every
     decision on one side and is written as unbracketed.
     """
-    codes = np.asarray(codes)
-    lows = np.asarray(lows, dtype=float)
-    highs = np.asarray(highs, dtype=float)
-    if not (codes.shape == lows.shape == highs.shape) or codes.ndim != 1:
-        raise MeasurementError("codes and brackets must be 1-D arrays of equal length")
-    if not np.all(np.isfinite(lows) & np.isfinite(highs)):
-        raise MeasurementError("every bracket must have finite ends")
+    codes, lows, highs = figures.bracket_arrays(codes, lows, highs)
     missing = [int(code) for code in codes if int(code) not in centres]
     if missing:
         raise MeasurementError(f"no centre for code(s) {' '.join(map(str, missing))}")

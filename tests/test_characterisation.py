@@ -141,3 +141,10 @@ def test_agreement_edge_counts_as_the_half_window():
         model.agreement_error(predicted, measured)
     with pytest.raises(MeasurementError):
         model.agreement_error(predicted, dict(predicted), [5])
+
+
+def test_bench_without_its_run_folder_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert model.main(["entropy"]) == 1
+    assert "model: error: the environment variable SIGNOFF_DIR is not set" in capsys.readouterr().err
