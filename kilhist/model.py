@@ -36,6 +36,7 @@ OFFSET_SEED = 130
 SHAPES = {"uniform": 11, "gaussian": 12, "exponential": 13}
 ADAPTED = 65536
 JUDGED = 65536
+HELD = 16384
 
 MODEL = "model/quantizer_model.sv"
 EQUALIZER = "rtl/equalizer.sv"
@@ -296,10 +297,11 @@ def write_parameters(setup, name, parameters, offsets, noise, delay):
 
 def run_shape(setup, parameter_path, shape):
     arguments = [f"+parameters={parameter_path}", f"+shape={shape}", f"+seed={SHAPES[shape]}",
-                 f"+adapt={ADAPTED}", f"+judged={JUDGED}"]
+                 f"+adapt={ADAPTED}", f"+judged={JUDGED}", f"+held={HELD}"]
     output = icarus(setup, f"entropy_{shape}", [MODEL, EQUALIZER, ENTROPY_BENCH], arguments)
     counts = parse_histogram(output, "histogram", JUDGED)
-    return counts, output
+    held = parse_histogram(output, "histogram_held", HELD)
+    return counts, held, output
 
 
 def entropy():
@@ -313,16 +315,19 @@ def entropy():
     results = {}
     for shape in SHAPES:
         progress(f"running the model with the equalizer, {shape} input")
-        counts, output = run_shape(setup, path, shape)
-        results[shape] = entropy_from_counts(counts)
+        counts, held, output = run_shape(setup, path, shape)
+        results[shape] = entropy_from_counts(counts), entropy_from_counts(held)
         for line in output.splitlines():
-            if line.split()[:1] in (["start_codes"], ["final_codes"], ["histogram_before"]):
+            if line.split()[:1] in (["start_codes"], ["final_codes"], ["histogram_before"], ["held_codes"]):
                 progress(f"{shape} {line.strip()}")
-        progress(f"{shape} histogram {' '.join(map(str, counts))}, {results[shape]:.4f} bit")
+        progress(f"{shape} histogram {' '.join(map(str, counts))}, {results[shape][0]:.4f} bit")
+        progress(f"{shape} histogram with the codes held {' '.join(map(str, held))}, {results[shape][1]:.4f} bit")
 
     progress(f"done in {time.monotonic() - started:.0f} s")
-    for shape, bits in results.items():
+    for shape, (bits, held_bits) in results.items():
         print(f"{shape}_bits = {bits:.4f}")
+    for shape, (bits, held_bits) in results.items():
+        print(f"{shape}_held_bits = {held_bits:.4f}")
 
 
 def predicted_thresholds(setup, parameters, noise, delay):

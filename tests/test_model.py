@@ -1,5 +1,6 @@
 """Bank model and entropy testbench tests"""
 
+import math
 import re
 import shutil
 import subprocess
@@ -76,11 +77,12 @@ def thresholds(benches, folder, parameters):
     return table
 
 
-def entropy(benches, folder, parameters, shape="uniform", seed=1, adapt=4096, judged=4096):
+def entropy(benches, folder, parameters, shape="uniform", seed=1, adapt=4096, judged=4096, held=1024):
     output = run_ok(benches["entropy"], folder, f"+parameters={parameters}", f"+shape={shape}", f"+seed={seed}",
-                    f"+adapt={adapt}", f"+judged={judged}")
+                    f"+adapt={adapt}", f"+judged={judged}", f"+held={held}")
     lines = {}
-    for name in ("histogram", "start_codes", "final_codes"):
+    names = ("histogram", "start_codes", "final_codes") + (("held_codes", "histogram_held") if held else ())
+    for name in names:
         found = re.findall(rf"^{name}((?: \d+)+)$", output, re.MULTILINE)
         assert len(found) == 1, output
         lines[name] = [int(word) for word in found[0].split()]
@@ -167,6 +169,30 @@ def test_equalized_histogram_uses_every_code(benches, tmp_path, shape):
         assert all(0.06 < count / 4096 < 0.19 for count in histogram), histogram
     for name in ("start_codes", "final_codes"):
         assert len(lines[name]) == 7 and all(0 <= code <= 31 for code in lines[name])
+
+
+def test_held_codes_sit_near_the_uniform_codes_for_a_uniform_input(benches, tmp_path):
+    print("holding the codes after a uniform input on ideal slices")
+    lines = entropy(benches, tmp_path, write_parameters(tmp_path), adapt=8192, judged=1024, held=2048)
+    uniform = [4, 8, 12, 16, 20, 24, 28]
+    assert all(abs(code - target) <= 1 for code, target in zip(lines["held_codes"], uniform)), lines["held_codes"]
+    assert sum(lines["histogram_held"]) == 2048
+    # a bin between two codes each one off spans 2 to 6 codes of its nominal 4
+    assert all(0.06 < count / 2048 < 0.19 for count in lines["histogram_held"]), lines["histogram_held"]
+
+
+def test_exponential_held_codes_follow_the_input(benches, tmp_path):
+    print("holding the codes after an exponential input on ideal slices")
+    lines = entropy(benches, tmp_path, write_parameters(tmp_path), shape="exponential", adapt=8192, judged=1024)
+    # medians of the partitions of an exponential of mean 160 mV from -400 mV, in 25 mV codes about 16
+    expected = [16 + (-0.4 - 0.160 * math.log(1 - k / 8)) / 0.025 for k in range(1, 8)]
+    assert all(abs(code - target) <= 2 for code, target in zip(lines["held_codes"], expected)), lines["held_codes"]
+
+
+def test_no_held_histogram_without_held_conversions(benches, tmp_path):
+    output = run_ok(benches["entropy"], tmp_path, f"+parameters={write_parameters(tmp_path)}", "+adapt=256",
+                    "+judged=256", "+held=0")
+    assert "histogram_held" not in output and "held_codes" not in output
 
 
 def test_entropy_run_repeats_with_its_seed(benches, tmp_path):

@@ -28,7 +28,9 @@ module entropy_tb;
     int    adapt = 65536;
     int    judged = 65536;
     int    unequalized = 4096;
+    int    holding = 16384;
     int    histogram [0:2**LEVELS-1];
+    int    starting [0:2**LEVELS-1];
     int    held [0:2**LEVELS-1];
 
     quantizer_model #(.BITS(BITS), .SLICES(SLICES)) model (.vin, .clk, .thresholds, .code);
@@ -80,12 +82,13 @@ module entropy_tb;
         void'($value$plusargs("adapt=%d", adapt));
         void'($value$plusargs("judged=%d", judged));
         void'($value$plusargs("before=%d", unequalized));
+        void'($value$plusargs("held=%d", holding));
         if (shape != "uniform" && shape != "gaussian" && shape != "exponential") begin
             $display("entropy_tb: error: unknown shape %s", shape);
             $fatal(1);
         end
-        if (adapt < 0 || judged < 1 || unequalized < 0) begin
-            $display("entropy_tb: error: needs adapt >= 0, judged >= 1 and before >= 0");
+        if (adapt < 0 || judged < 1 || unequalized < 0 || holding < 0) begin
+            $display("entropy_tb: error: needs adapt >= 0, judged >= 1, before >= 0 and held >= 0");
             $fatal(1);
         end
 
@@ -96,6 +99,7 @@ module entropy_tb;
             start[k] = BITS'($rtoi(uniform() * 2 ** BITS));
         foreach (histogram[i]) begin
             histogram[i] = 0;
+            starting[i] = 0;
             held[i] = 0;
         end
 
@@ -116,11 +120,11 @@ module entropy_tb;
         @(posedge clk);
         repeat (unequalized) begin
             @(posedge clk);
-            held[code]++;
+            starting[code]++;
         end
         text = "histogram_before";
-        foreach (held[i])
-            text = $sformatf("%s %0d", text, held[i]);
+        foreach (starting[i])
+            text = $sformatf("%s %0d", text, starting[i]);
         $display("%s", text);
         train = 1'b1;
         $display("shape %s, seed %0d, %0d conversions of adaptation and %0d judged", shape, seed, adapt, judged);
@@ -141,6 +145,22 @@ module entropy_tb;
         foreach (histogram[i])
             text = $sformatf("%s %0d", text, histogram[i]);
         $display("%s", text);
+
+        // Drop TRAIN, so the next CLK_EQ edge loads the rounded averages, then count again
+        if (holding > 0) begin
+            train = 1'b0;
+            @(posedge clk_eq);
+            repeat (2) @(posedge clk);
+            $display("held_codes%s", codes());
+            repeat (holding) begin
+                @(posedge clk);
+                held[code]++;
+            end
+            text = "histogram_held";
+            foreach (held[i])
+                text = $sformatf("%s %0d", text, held[i]);
+            $display("%s", text);
+        end
         $finish;
     end
 
