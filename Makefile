@@ -8,7 +8,7 @@ CORNER ?= tt
 REPLAY := build/equalizer_replay.vvp
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: setup replay demo closed-loop test bench signoff layout picture clean
+.PHONY: setup replay demo closed-loop test bench signoff layout picture plots clean
 
 # Python packages that the measurements and tests import
 setup: replay
@@ -48,6 +48,12 @@ layout:
 # doc/slice_layout.png, drawn by KLayout's LayoutView from the layout
 picture: layout
 	$(LAYOUT_PYTHON) layout/picture.py build/layout/slice.gds doc/slice_layout.png
+
+# doc/thresholds.png and doc/histograms.png from finished run folders, for example
+# make plots THRESHOLDS=build/signoff/kilhist/spec THRESHOLDS_RUN="CI run of f2113d9" HISTOGRAMS=... HISTOGRAMS_RUN=...
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) scripts/datasheet_plots.py "$(THRESHOLDS)" "$(THRESHOLDS_RUN)" "$(HISTOGRAMS)" "$(HISTOGRAMS_RUN)"
 
 clean:
 	rm -rf build

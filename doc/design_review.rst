@@ -22,9 +22,14 @@ not built yet and stands in ``signoff/pending``.
        wrong.
      - high
      - Decision time is measured at code 16, where gain error vanishes. The unit is 1.8 um
-       square (7.6 fF), the parasitic is held under 7 % of the plate, and the end-code gain error
-       has its own 7 mV budget line.
-     - ``decision`` bench at four corners, ``budget.gain_error_mv`` at four corners
+       square (7.6 fF), and the end-code gain error has its own 7 mV budget line. The parasitic
+       was to stay under 7 % of the plate, but on the schematic it is about 22 % (the step fell
+       to 23.0 mV at vr = 426.7 mV before the references were widened), so the gain error is
+       18.4, 29.4 and 15.9 mV at ss_hot, ss_cold and ff_cold (schematic, CI run of f2113d9)
+       and the error budget misses at those corners. The sample switch is resized with the
+       front end (D1).
+     - ``decision`` bench at four corners; ``budget.gain_error_mv`` at four corners, listed as
+       missed in ``signoff/pending``
    * - R2
      - A slice bench with only the package between the reference sources and the slice rings at
        10 to 15 GHz and leaves the references tens of millivolts off when the comparator fires.
@@ -57,7 +62,7 @@ not built yet and stands in ``signoff/pending``.
      - Dropping TRAIN freezes a random point of the sign dither and costs up to 0.7 bit.
      - medium
      - A running average of each code is loaded when TRAIN falls.
-     - later: running-average hold, entropy bench and logic bench
+     - ``logic`` bench; ``entropy`` prints the entropy with the codes held for each shape
    * - R6
      - The reference droop at the slow corner fills the settling line with 200 pF of decoupling,
        and a MOS gate on VREFN gives a fraction of its drawn value.
@@ -78,7 +83,8 @@ not built yet and stands in ``signoff/pending``.
      - LOAD writes LOAD_CODE into the code and into its average with a zero fraction. A hold
        changes codes only on the falling edge of TRAIN and never the code being loaded in that
        cycle.
-     - later: running-average hold and its two logic bench sequences
+     - ``logic`` bench: both sequences, with every update, LOAD and hold compared with the
+       testbench's reference
    * - C1
      - At ss_hot a 200 ps step ceiling moved bisected thresholds by up to 12.5 mV and made them
        depend on the conversions before, because the StrongARM's regeneration escapes the
@@ -103,7 +109,9 @@ not built yet and stands in ``signoff/pending``.
      - high
      - Low-threshold transmission gates return every group to VCM, and the one-unit groups get
        twice their share.
-     - ``budget`` steps deck at four corners (plate levels at TRACK fall)
+     - ``budget`` steps deck at four corners. It reads the bottom plates when CMP rises (the
+       DAC error at the comparison), not when TRACK falls. The plate levels at TRACK fall and
+       rise come with the front-end redesign (D4)
    * - V1
      - Seven plates share the 100 ohm column buffer, so a bench with one plate hides most of the
        track settling error (10.6 mV of memory at tt and 52 mV at ss_hot in the whole quantizer).
@@ -116,7 +124,7 @@ not built yet and stands in ``signoff/pending``.
      - A fixed 1/256 running average lags a LOAD by four to five codes.
      - medium
      - A geared average with 12 fraction bits.
-     - later: running-average hold and its logic bench sequences
+     - ``logic`` bench (the LOAD T4 = 5 sequence); held entropies printed by ``entropy``
    * - V3
      - A 40 mV search window clamps a slice that is 60 mV off, so a planted offset fault could
        read as a small one.
@@ -190,3 +198,124 @@ not built yet and stands in ``signoff/pending``.
        word through a gain and a cubic term fitted at codes 0, 8, 15, 16, 24 and 31. The
        agreement bench prints how many codes the characterisation used (13).
      - ``agreement.max_error_mv`` at four corners; ``tests/test_characterisation.py``
+   * - D1
+     - The half-size p dummy of the sample switch is 26.5 fF of the 46 fF of device parasitic on
+       each top plate at tt, and its channel forms inside the signal range (5.8 fF at 0.5 V,
+       30 fF at 1.28 V at ss_cold), which bends the threshold steps (step error 8.8 mV at
+       ss_cold).
+     - high
+     - The switch is sized at all four corners for the step error and the track settling
+       together, with the half-size dummies kept.
+     - later: the front-end redesign; ``budget.step_error_mv`` and ``gain_error_mv`` at four
+       corners
+   * - D2
+     - The slice's schematic carries no wire load, while the extracted top plate carries 43 fF,
+       29.3 fF of it to fixed nets, so every quantizer row and the reference span rest on the
+       schematic.
+     - high
+     - The slice's layout key in ``signoff/kilhist.toml``, references set for the extracted
+       view, and a top plate drawn over its own units only.
+     - later: the drawn slice in every row (``slice_layout_key`` in ``signoff/pending``)
+   * - D3
+     - The settling deck steps only between -380 and +380 mV, while the switch is weakest at 0.95
+       to 1.0 V at ss_cold (13.6 mV left after a step to +75 mV, 11.0 mV after the full-scale
+       step).
+     - medium
+     - The deck also steps to mid-scale, and the worst case is the figure.
+     - later: the front-end redesign; ``budget.settling_mv`` at four corners
+   * - D4
+     - The return switches sit inside the track-settling loop. After a code-0 conversion at
+       ss_cold bot4 was 106 mV above VCM when TRACK rose.
+     - medium
+     - Doubled n return gates in both arrays, and plate levels at TRACK fall and rise printed
+       by the budget bench.
+     - later: the front-end redesign; ``budget.settling_mv`` at four corners
+   * - D5
+     - The loop post compares each code with the thresholds at the T pins, so an equalizer that
+       never updates passes with 0 errors, and a failed call of the RTL silently reloads the
+       previous thresholds.
+     - medium
+     - The post checks that T4 moves by exactly one code at every CLK_EQ edge while TRAIN is
+       high. The replay's output is removed before each call, and a failed call stops the run.
+     - ``loop`` bench at four corners; a post test with frozen thresholds that must fail
+       (``tests/test_post.py``)
+   * - D6
+     - The planted decision fault (the dummy's n gate at a tenth of its width) fails the
+       schematic only. On the extracted slice it only slows the decision (0.61 to 0.99 ns). The
+       layout script also carried an input-width option.
+     - high
+     - The input-width option is removed, and the StrongARM fault is a patch of the schematic
+       that the fault's build redraws. A decision fault that fails the extracted slice comes with
+       the layout key.
+     - ``fault_strongarm_inp_quarter`` (``make layout`` in its build); later: the decision
+       fault on the drawn slice
+   * - D7
+     - The quarter-step check judged only thresholds and counts, so time_ns moved from 0.4653 to
+       1.4000 ns passed. The crossed-corner script copied the kit's model calls and judged
+       nothing.
+     - medium
+     - Every figure has a tolerance, and a figure without one fails the check. The crossed
+       corners run through ``signoff sim`` from a configuration of their own outside
+       ``signoff/`` (``make crossed-corners``).
+     - ``tests/test_step_check.py`` (the moved time_ns must fail); ``make crossed-corners``
+   * - D8
+     - Records claimed runs that did not exist: row C3 named plate levels at TRACK fall, row R1
+       a parasitic under 7 %, and the design notes and the README gave different budget sums
+       for an unnamed version.
+     - medium
+     - Rows R1 and C3 say what is measured today, and every figure in the README names the
+       commit of its run.
+     - this table and the README, read in full at this landing
+   * - D9
+     - The layout script (about 1,270 lines) parses the schematic, generates split fingers and
+       routes pins by a slot search.
+     - medium
+     - A short script that places devices and wires at explicit coordinates, with one transistor
+       template and no router.
+     - later: the front-end redesign and its layout; LVS and DRC of the slice
+   * - D10
+     - The decision deck's in-deck judgment, the track-settling pick, the bit weights read from
+       the waves and the corner check of the budget's levels had no test, and the corner check
+       was skipped when SIGNOFF_VDD was missing or garbled.
+     - medium
+     - A known-answer test for each, both orders where a worst is picked, and a failure on a
+       missing or garbled input.
+     - pytest (``tests/test_control_fragments.py``, ``tests/test_budget.py``)
+   * - D11
+     - CI ran 84 to 91 minutes, because the longest run was submitted last, and the extracted
+       slice would cost 1.3 to 1.75 times more in every bench.
+     - medium
+     - The rows stand longest run first, the searches follow the thresholds already found, and
+       CI stays within 420 CPU-minutes and 75 minutes on 8 cores. The merged extraction comes
+       with the layout key.
+     - the CPU table of the README, from the CI run; later: the merged extraction
+   * - E2
+     - On the extracted slice at ss_cold the plates are 0.95 mV the wrong way when CMP rises, and
+       Q is valid only tens of picoseconds before the fixed chain resets the StrongARM.
+     - high
+     - CMP is timed on the extracted view, and the conversion ends once every slice has
+       decided, or keeps a margin that a bench figure shows at every corner.
+     - later: the front-end redesign and the drawn slice in every row; ``decision`` on the
+       extracted slice
+   * - E3
+     - A p device narrowed from 14 to 10 um raises the switch resistance at the top of the range
+       at ss_hot to about 1.27 kohm, which leaves about 19 mV of a full-scale step, and every
+       bench steps its input as CLK falls.
+     - medium
+     - The switch is sized at all four corners, and the input's timing is part of the interface,
+       stated in the datasheet.
+     - later: the front-end redesign; ``budget.settling_mv`` at four corners;
+       ``doc/datasheet.md`` (input timing)
+   * - E4
+     - A bound of 330 CPU-minutes and 60 minutes cannot hold once the extracted slice and the
+       model benches run.
+     - medium
+     - CI stays within 420 CPU-minutes and 75 minutes on 8 cores, and ``.ci/run`` starts the
+       quantizer's configuration before the slice's.
+     - the CPU table of the README, from the CI run (``ci_time`` in ``signoff/pending`` for a
+       2-core machine)
+   * - E5
+     - A fault's build that only redraws the layout leaves the merged extraction unfaulted.
+     - medium
+     - Every slice fault's build reruns the layout, the extraction and the merge.
+     - later: the circuit faults with the layout key

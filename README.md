@@ -140,59 +140,20 @@ one corner, `make layout` draws the slice, and `make signoff` runs the whole sig
 quantizer. `.ci/run` builds everything, runs the tests and both sign-off configurations side by
 side, and prints the pending list.
 
-## Ports
+## Datasheet
 
-| Port | Direction | Function |
-|---|---|---|
-| VIN | in | column voltage, about VCM +- 0.4 V, through the column buffer |
-| VCM | in | common mode, 0.9 V |
-| VREFP, VREFN | in | references, VCM +- 479 mV (schematic) |
-| CLK | in | 200 MHz clock, rising edge starts a conversion |
-| T1_0 .. T7_4 | in | threshold codes, bit 4 the most significant |
-| D2 D1 D0 | out | output code |
-| CLK_EQ | out | clock of the equalization logic, every fourth conversion |
-| VDD, VSS | supply | 1.71 to 1.89 V |
-
-The threshold of slice k relative to VCM is 25 mV x (Tk - 16), and Qk is 1 when VIN lies above
-it. Uniform codes (4, 8, ..., 28) place the thresholds at -300 mV to +300 mV. The reference
-half-span of 479 mV cancels the attenuation by the top-plate parasitic and centres the gain
-between the cap-high and cap-low corners (schematic). It must be set again once the quantizer
-simulates the extracted slice, whose top plates carry more parasitic.
-
-## Timing
-
-Every phase follows the rising edge of CLK. The times below are in ns after CLK crosses half
-the supply at the pin, on the conversion at 10 ns of the decision bench, where CLK_EQ also
-rises. They are figures of the decision bench with no row (`track_fall_ns`, `dac_rise_ns`,
-`clk_eq_rise_ns`, `cmp_rise_ns`, `q_valid_ns`, `track_rise_ns`), from the slice's schematic with
-the whole clock generator, printed by the CI run of this version.
-
-| Event | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| TRACK falls, the code latches close | 0.22 | 0.28 | 0.26 | 0.16 |
-| DAC rises, the bottom plates leave VCM | 0.39 | 0.48 | 0.46 | 0.29 |
-| CLK_EQ rises, every fourth period | 0.49 | 0.62 | 0.60 | 0.37 |
-| CMP rises | 1.38 | 1.77 | 1.73 | 1.04 |
-| Q valid, 5 mV past the threshold | 1.72 | 2.19 | 2.18 | 1.30 |
-| TRACK rises, the code latches open | 2.16 | 2.74 | 2.70 | 1.64 |
-
-CMP and DAC fall together once the decision is latched, about 0.3 ns after Q is valid at the
-slow corners, and the track phase lasts from TRACK rising to the next CLK rise (2.5 ns at the
-slow corners). The equalizer samples the code of the previous conversion, which the SR latches
-hold until the current decision. A new code waits in the closed code latches and takes effect
-from the next conversion. The bench inputs step as CLK falls, after every decision is latched.
+`doc/datasheet.md` gives the pins, the operating conditions, the conversion timing at every
+corner, the electrical characteristics, the operation of the equalization logic and the known
+limitations, with the runs that made each figure. Its plots are drawn by `make plots` from the
+run folders that it names.
 
 ## Equalization logic
 
-`rtl/equalizer.sv` updates three thresholds on each rising edge of CLK_EQ while TRAIN is high:
-T4 moves toward D2, T2 or T6 (as D2 selects) toward D1, and T1, T3, T5 or T7 (as D2 and D1
-select) toward D0. Codes saturate at 0 and 31. Reset loads the uniform codes, and LOAD writes
-LOAD_CODE into threshold LOAD_INDEX. The word width and the slice count are parameters.
-
-The hold of codes at their running averages when TRAIN falls is not built yet. When it is,
-LOAD must write LOAD_CODE into the code and into its average with a zero fraction, and a hold
-must change codes only on the falling edge of TRAIN and never the code being loaded in that
-cycle. Otherwise a loaded code returns toward the uniform codes when TRAIN falls.
+`rtl/equalizer.sv` updates three thresholds on each rising edge of CLK_EQ while TRAIN is high,
+one at each level of the mux tree, and keeps a geared running average of each code with 12
+fraction bits. When TRAIN falls, the next edge loads every code with its rounded average. LOAD
+writes LOAD_CODE into threshold LOAD_INDEX and into its average, and reset loads the uniform
+codes. The word width and the slice count are parameters.
 
 ## Model of the bank
 
@@ -257,7 +218,9 @@ conversions of adaptation and 65,536 judged, with training on throughout. The th
 uniform over +-0.4 V, a zero-mean Gaussian with sigma 132 mV, and an exponential with mean
 160 mV starting at -0.4 V. It prints `uniform_bits`, `gaussian_bits` and `exponential_bits`,
 the entropy of each judged histogram, and logs each histogram at the start codes and after
-equalization.
+equalization. It then drops TRAIN, so that the codes are held at their running averages, and
+prints the entropy of 16,384 more conversions for each shape (`uniform_held_bits`,
+`gaussian_held_bits`, `exponential_held_bits`), which no row judges.
 
 The agreement bench predicts all 32 thresholds with the model
 (`benches/lib/model_thresholds_tb.sv`), then bisects each on the slice in a +-20 mV window
@@ -306,7 +269,7 @@ made while other simulations shared the machine.
 | Bench | Runs | Wall minutes in CI, all runs | CPU minutes of single runs |
 |---|---|---|---|
 | codes | 24 | 92 | 3.1, 3.5 at tt, ss_hot |
-| ramp | 4 | 65 | not measured singly in this version; 16.0 to 19.9 a corner in an earlier version, whose solver settings took about 5 % less |
+| ramp | 4 | 65 | not measured singly at f2113d9; 16.0 to 19.9 a corner in runs recorded before commit 753ad57, whose solver settings took about 5 % less |
 | equalize | 1 | 45 | 53.5 in the version before, which had the same circuits and deck |
 | agreement | 4 | 35 | 11.1 at ss_hot |
 | loop | 4 | 33 | 8.9 at ss_hot, in the version before |
@@ -376,8 +339,9 @@ reruns the decks that the budget wrote, and for the entropy and agreement benche
 bench again with each of its decks quartered, the bisection script that they include as well.
 A figure in bits may move by 0.01 bit and max_error_mv by 1 mV. It exits with 0 when the
 ceiling holds, 1 when it does not, and 2 when a file is missing, a run fails or a figure does
-not parse. A move of one grid step (0.3125 mV) stays within 0.5 mV. All reruns below are on
-the schematic of this version, at ss_hot unless another corner is named.
+not parse. A move of one grid step (0.3125 mV) stays within 0.5 mV. The reruns below are on
+the schematic, at ss_hot unless another corner is named, each on the commit that recorded it
+(from 753ad57 to 0094906, `git log -- README.md`), with the circuits of f2113d9.
 
 - The decision bench's 10 ps holds, on the schematic and on the extracted slice of
   `signoff/slice.toml`, and so do the budget's decks and its bisection (at most 0.313 mV).
@@ -408,7 +372,7 @@ power that each delivers (`supply_mw`, `vrefp_mw`, `vrefn_mw`, `common_mode_mw`)
 VCM absorb power on average, because the charge that the arrays take from the supply and
 VREFP returns through them. A source that absorbs power is counted as zero in `power_mw`,
 with no credit, because the external source that sinks that current burns the power, and the
-energy was already counted where it left VDD or VREFP. At tt (schematic, this CI run) the
+energy was already counted where it left VDD or VREFP. At tt (schematic, CI run of f2113d9) the
 supply delivers 1.362 mW and VREFP 0.203 mW, VREFN absorbs 0.040 mW and VCM 0.048 mW, so
 `power_mw` is 1.565 mW, where a sum with signs would give 1.477 mW.
 
@@ -456,7 +420,7 @@ leave it.
 | `signoff extract signoff/slice.toml slice` | matches the layout against the schematic and writes `build/extracted/slice.spice` in seconds |
 | `signoff run signoff/slice.toml` | DRC in both decks, LVS, extraction, the decision row at every corner and the planted layout fault |
 
-The figures below come from the extracted layout of this version: the wiring from the netlist
+The figures below come from the extracted layout of commit f2113d9: the wiring from the netlist
 that `signoff extract signoff/slice.toml slice` writes, which `signoff run` simulates, and the
 decision times from `signoff run signoff/slice.toml` in the CI run. The slice measures
 102.2 um x 84.3 um (8,620 um2). It is clean in the KLayout deck and in Magic's full rules, and
@@ -504,5 +468,5 @@ to be set about 12 % wider for that view. `signoff/pending` keeps this open
 | `tests/` | pytest tests, seeded input cases and planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `layout/` | the slice layout script and its picture script |
-| `scripts/` | stimulus cases, the quarter-step check and the crossed-corner reruns |
-| `doc/` | design notes and the design review table |
+| `scripts/` | stimulus cases, the quarter-step check and the datasheet plots |
+| `doc/` | datasheet, design notes and the design review table |

@@ -359,8 +359,8 @@ parasitic raises the gain term again. A bootstrapped switch, or sampling onto th
 plates, would break the trade, and the specification rules out both. The row stands in
 `signoff/pending` with these attempts and its best figures. With the dummy array's one gate and
 the budget's decks at reltol=1e-4 the sums are 21.3, 37.7, 53.8 and 32.4 mV at tt, ss_hot,
-ss_cold and ff_cold (`signoff run signoff/kilhist.toml` in the CI run of this version,
-schematic), within 2 mV of the figures above.
+ss_cold and ff_cold (`signoff run signoff/kilhist.toml` in the CI run that commit f8a9b28
+recorded, schematic), within 2 mV of the figures above.
 
 ## Planted faults
 
@@ -418,7 +418,7 @@ side as mirror images. Three further changes came out of the extracted runs:
   instead of 3.8 um. In the inner main columns the top bit-4 unit joins the outer column's
   bit-4 wire, so bit 4 no longer runs up past the tabs of the groups that move against it.
 
-The figures below are extracted wiring from `signoff run signoff/slice.toml` on this version,
+The figures below are extracted wiring from `signoff run signoff/slice.toml` as commit eed4430 recorded them,
 against `signoff extract signoff/slice.toml slice` on the earlier floorplan. The slice is DRC
 clean in both decks, LVS matches it, and LVS catches the planted layout fault. For each main
 array group, the MIM fringe to TOPP and the metal inside the group's own driver and switches
@@ -455,7 +455,8 @@ single transmission gate right of the main array's groups. The slice shrank from
 87.3 um to 102.2 um x 84.3 um (8,620 um2), and the top plates carry 43.0 and 42.7 fF
 (`signoff extract signoff/slice.toml slice`, extracted). With the decision bench at
 reltol=1e-4 the extracted slice decides in 0.69 ns at tt, 0.92 ns at ss_hot, 0.97 ns at ss_cold
-and 0.54 ns at ff_cold (`signoff run signoff/slice.toml` in the CI run of this version).
+and 0.54 ns at ff_cold (`signoff run signoff/slice.toml` in the CI run that commit f8a9b28
+recorded, and again in the CI run of f2113d9).
 
 ## Extracted slice in the quantizer benches
 
@@ -594,7 +595,7 @@ Quarter-step reruns with these settings, from `scripts/step_check.py` on `signof
 | Bench | Ceiling, rerun | Result |
 |---|---|---|
 | decision | 10 ps, 2.5 ps | holds: time_ns 0.4653 and 0.4668 ns, every phase time within 4 ps |
-| decision on the extracted slice (`signoff/slice.toml`, run folder of the CI run of this version) | 10 ps, 2.5 ps | holds: time_ns 0.9232 and 0.9225 ns, every phase time within 2 ps; `scripts/step_check.py` first stopped on the quoted `.include` lines of that deck, and now reads them |
+| decision on the extracted slice (`signoff/slice.toml`, run folder of the CI run that commit 27bfa04 recorded) | 10 ps, 2.5 ps | holds: time_ns 0.9232 and 0.9225 ns, every phase time within 2 ps; `scripts/step_check.py` first stopped on the quoted `.include` lines of that deck, and now reads them |
 | codes | 25 ps, 6.25 ps | holds: 12 of 32 thresholds moved by one grid step (0.3125 mV) and none by more; step_min_mv 25.0 at both, step_max_mv 27.187 and 27.188 |
 | offset, 30 samples at tt | 25 ps, 6.25 ps | holds: 16 samples unmoved and 14 moved up by one grid step; sigma 6.156 and 6.147 mV |
 | budget | decks at 10 and 20 ps, a quarter of each; bisection at 25 ps in both runs (see the quarter-step reruns of the model benches) | holds: no bisected threshold moved, total_mv 37.12 and 36.91, settling_mv 9.94 and 9.63 |
@@ -625,7 +626,7 @@ conversions more than before. The budget's bisection uses the same search, and t
 search keeps its 160 mV window.
 
 The table compares single runs of `signoff sim signoff/kilhist.toml codes --corner C -j 1
---samples 0` (schematic) of this version and of the version before it, the two of each corner
+--samples 0` (schematic) of the version that commit 72f2c28 recorded and of the version before it, the two of each corner
 run side by side. CPU time is the user time that `time` measured, with other simulations on
 the machine. No following window fell back at either corner.
 
