@@ -57,7 +57,7 @@ not built yet and stands in ``signoff/pending``.
      - Dropping TRAIN freezes a random point of the sign dither and costs up to 0.7 bit.
      - medium
      - A running average of each code is loaded when TRAIN falls.
-     - later: running-average hold, entropy bench and logic bench
+     - ``logic`` bench, sequence (a) and every hold
    * - R6
      - The reference droop at the slow corner fills the settling line with 200 pF of decoupling,
        and a MOS gate on VREFN gives a fraction of its drawn value.
@@ -78,7 +78,7 @@ not built yet and stands in ``signoff/pending``.
      - LOAD writes LOAD_CODE into the code and into its average with a zero fraction. A hold
        changes codes only on the falling edge of TRAIN and never the code being loaded in that
        cycle.
-     - later: running-average hold and its two logic bench sequences
+     - ``logic`` bench, sequences (a) and (b)
    * - C1
      - At ss_hot a 200 ps step ceiling moved bisected thresholds by up to 12.5 mV and made them
        depend on the conversions before, because the StrongARM's regeneration escapes the
@@ -116,7 +116,7 @@ not built yet and stands in ``signoff/pending``.
      - A fixed 1/256 running average lags a LOAD by four to five codes.
      - medium
      - A geared average with 12 fraction bits.
-     - later: running-average hold and its logic bench sequences
+     - ``logic`` bench, every average against its reference and sequence (a)
    * - V3
      - A 40 mV search window clamps a slice that is 60 mV off, so a planted offset fault could
        read as a small one.

@@ -60,7 +60,8 @@ slice). The entropy rows come from the model, with parameters that the same benc
 slice's schematic at that corner, and the agreement row compares the model with that
 schematic. The slice is drawn, and its own configuration (`signoff/slice.toml`) judges it
 extracted, but the quantizer's rows still simulate the slice's schematic, for the reasons at the
-end of the section on the slice layout. The logic's benches are not built yet.
+end of the section on the slice layout. The logic's bench and reset rows came after that run,
+and their figures are in the section on the equalization logic.
 `signoff/pending` lists every row that is not met or not built, with its reason.
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_cold |
@@ -86,8 +87,9 @@ end of the section on the slice layout. The logic's benches are not built yet.
 | Model against slice, 32 thresholds (at most 6 mV) | 2.97 mV | 2.34 mV | 3.91 mV | 2.66 mV |
 
 Blank cells are rows that the specification judges at typical only. The rows of the logic
-(bench, reset, flow) are not built and are not in the table. The benches that print each
-figure are named in the Benches section below.
+are not in the table: its bench and reset rows are given with the equalization logic, and its
+flow rows are not built yet. The benches that print each figure are named in the Benches
+section below.
 
 The error budget is met at typical only. Its terms, in mV, come from the same budget runs:
 
@@ -110,7 +112,8 @@ width, which raises every threshold of the slice by 126 to 152 mV, and the model
 row catches it at every corner (design notes, planted StrongARM fault). The layout script
 draws both from the schematic, so each faulted copy's layout carries the slip. The slice's
 configuration plants `fault_layout_wrong_bit`, one matrix unit strapped to the wrong bit, which
-LVS catches.
+LVS catches. The logic's planted fault, `fault_logic_level2_sign`, came after that run, and the
+section on the equalization logic gives its catch.
 
 ## Tools you need
 
@@ -135,7 +138,8 @@ make test
 ```
 
 `make closed-loop` runs the same equalization closed around the transistors of the whole
-quantizer at typical (about an hour). `make bench BENCH=ramp CORNER=ss_hot` runs one bench at
+quantizer at typical (about an hour). `make logic` runs the two benches of the equalization
+logic in Icarus (about 20 seconds). `make bench BENCH=ramp CORNER=ss_hot` runs one bench at
 one corner, `make layout` draws the slice, and `make signoff` runs the whole sign-off of the
 quantizer. `.ci/run` builds everything, runs the tests and both sign-off configurations side by
 side, and prints the pending list.
@@ -184,15 +188,102 @@ from the next conversion. The bench inputs step as CLK falls, after every decisi
 
 ## Equalization logic
 
-`rtl/equalizer.sv` updates three thresholds on each rising edge of CLK_EQ while TRAIN is high:
-T4 moves toward D2, T2 or T6 (as D2 selects) toward D1, and T1, T3, T5 or T7 (as D2 and D1
-select) toward D0. Codes saturate at 0 and 31. Reset loads the uniform codes, and LOAD writes
-LOAD_CODE into threshold LOAD_INDEX. The word width and the slice count are parameters.
+`rtl/equalizer.sv` updates three thresholds on each rising edge of CLK_EQ while TRAIN is high
+and LOAD is low: T4 moves one code toward D2, T2 or T6 (as D2 selects) toward D1, and T1, T3,
+T5 or T7 (as D2 and D1 select) toward D0. Codes saturate at 0 and 31. The word width and the
+slice count are parameters.
 
-The hold of codes at their running averages when TRAIN falls is not built yet. When it is,
-LOAD must write LOAD_CODE into the code and into its average with a zero fraction, and a hold
-must change codes only on the falling edge of TRAIN and never the code being loaded in that
-cycle. Otherwise a loaded code returns toward the uniform codes when TRAIN falls.
+| TRAIN | LOAD | Operation |
+|---|---|---|
+| 1 | 0 | on-line equalization |
+| 0 | 0 | codes held at their running averages |
+| either | 1 | LOAD_CODE written into threshold LOAD_INDEX (1 to 7), nothing trains |
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | CLK_EQ, rising edge active |
+| rst_n | in | asynchronous reset, active low |
+| train, load | in | operation, as in the table above |
+| load_index, load_code | in | threshold number and code that LOAD writes |
+| code | in | D2 D1 D0 of the previous conversion |
+| thresholds | out | T1 to T7, 5 bits each, T1 in the low bits |
+
+| Register (each threshold) | Width | Reset value |
+|---|---|---|
+| code Tk | 5 bits | 4k (4, 8, ..., 28) |
+| running average | 5 bits and 12 fraction bits | 4k, zero fraction |
+| update count | 9 bits, stops at 256 | 0 |
+
+One registered copy of TRAIN, reset to 0, is shared by all seven thresholds.
+
+On the n-th update of a threshold since reset or since its last LOAD, the average moves by
+(new code - average) x 2^-g with g = floor(log2 n), limited to 8, so the weight is 1 on the
+first update, 1/2 on the next two, 1/4 on the four after them, and 1/256 from the 256th.
+The shift is rounded: (difference + 2^(g-1)) >>> g for g above 0. An update at a saturated
+code still counts and still moves the average.
+
+The clock edge that first sees TRAIN low after it was high (the registered copy high, TRAIN
+low) loads every code with its average rounded to the nearest code, except a code that LOAD
+writes on the same edge. LOAD writes LOAD_CODE into the code and into its average with a zero
+fraction and restarts its update count, so a code loaded while TRAIN is high stays when TRAIN
+falls.
+
+### Logic benches
+
+Two benches run the RTL in Icarus, through `python3 -m kilhist.logic logic` and `python3 -m
+kilhist.logic reset`. `make logic` runs both through `signoff sim`. Each works in
+`$SIGNOFF_DIR`, or in `build/logic` when you run it by hand, and fails with a message on
+stderr when Icarus fails to compile or run or its last count line is missing or garbled.
+
+The logic bench (`benches/lib/logic_tb.sv`) closes the loop through the model of the bank,
+with the parameters of `tests/cases/logic_model.txt` (ideal 25 mV steps, offsets of -2.6 to
++2.1 mV, 1 mV rms noise) and seed 5. The testbench holds its own reference of the logic,
+written from the rules above with integer codes and averages, which steps on every CLK_EQ edge. Every
+code and every running average is compared with it 1 ns after each edge and 0.1 ns after each
+assertion of reset. The reference is never set back to the RTL's state, so a wrong step keeps
+counting until a LOAD or a reset clears it. The first 40 misses are printed with their time
+and phase.
+
+| Phase | Input | CLK_EQ cycles | What it drives |
+|---|---|---|---|
+| reset | Gaussian, TRAIN low | 11 | reset asserted at 1 ns, 8 idle cycles after release |
+| uniform, gaussian, exponential, bimodal | the entropy bench's three shapes, then two 40 mV Gaussians at +-200 mV | 1500 each | training from the uniform codes onward |
+| saturation at 0 and at 31 | -1 V, then +1 V | 200 each | T1, T2 and T4 held at 0, then T4, T6 and T7 held at 31 |
+| loads while training, loads while idle | Gaussian, uniform | 2000, 300 | a LOAD in 15 % and 30 % of cycles, random index 0 to 7 and code (index 0 writes nothing and stops training) |
+| train toggled | exponential | 3000 | TRAIN inverted in 20 % of cycles, a LOAD in 5 % |
+| resets | Gaussian | 681 | 12 resets asserted between clock edges while training, each held for 1 to 3 cycles |
+| sequence a | Gaussian, 50 mV rms, median at slice 4's threshold at code 16 | 262 | T4 loaded with 5, 256 updates, then TRAIN dropped |
+| sequence b | Gaussian | 415 | for each threshold, a LOAD with TRAIN high and TRAIN dropped on the next edge, then a LOAD on the edge that drops TRAIN |
+
+In sequence (a) the held T4 must lie within one code of the centre of its dither, which is
+taken as the mean of T4 after updates 129 to 256. In sequence (b) the loaded code must stay
+for 4 cycles after TRAIN falls. Both are counted as checks beside the comparisons. The bench
+prints `failures`, the misses, and `checks`, the comparisons made, so that a bench that checks
+nothing shows it.
+
+The reset bench (`benches/lib/reset_tb.sv`) leaves every input of the equalizer, the clock
+among them, at x until reset is asserted. The clock then starts and the other inputs are
+driven to 0, and reset is released between clock edges. The bench counts the x or z bits of
+the thresholds after each of the next 12 cycles (4 idle, 4 training on known codes and 4
+after TRAIN falls, so that the hold shows any unknown average) and prints their sum as
+`unknown_outputs`, a bit unknown in 3 cycles counting 3 times.
+
+The figures below come from the RTL in Icarus at commit 834c771 (`make logic`).
+
+| Figure | Value |
+|---|---|
+| logic.failures | 0 |
+| logic.checks | 193,577 |
+| reset.unknown_outputs | 0 of 420 sampled bits |
+| Sequence (a), held T4 | 16 |
+| Sequence (a), T4 after updates 129 to 256 | 12 to 18, mean 15.41 |
+| Sequence (a), running average of T4 at the hold | 15.79 |
+| Sequence (b) | all 14 loaded codes stayed |
+| Updates held at a saturated code | 576 at 0 and 560 at 31 |
+
+The planted fault `fault_logic_level2_sign` inverts the direction of T2 and T6, so that both
+step away from their decision. On a patched copy of the same commit the logic bench printed
+48,810 failures.
 
 ## Model of the bank
 
@@ -280,6 +371,8 @@ difference over the 32 codes, where a code not bracketed in its window counts as
 | equalize | 768 conversions of a seeded Gaussian input from uniform codes | tt |
 | entropy | characterisation of 13 codes, .noise and a decision run, then the model with the equalizer for three input shapes | 4 corners |
 | agreement | the same characterisation, then all 32 codes bisected about the model's prediction | 4 corners |
+| logic | the equalizer RTL around the model, compared with a reference on every CLK_EQ edge, in Icarus | none |
+| reset | the equalizer RTL from unknown inputs through reset, in Icarus | none |
 
 Each bench drives the IP through the source impedances of the specification: 100 ohm on VIN,
 10 ohm and 1 nH on each reference and on VCM, 50 ohm and 100 ps edges on CLK. Slice benches
@@ -499,8 +592,8 @@ to be set about 12 % wider for that view. `signoff/pending` keeps this open
 | `circuits/` | one SPICE subcircuit for each block |
 | `rtl/` | the equalization logic |
 | `model/` | the real-number model of the bank |
-| `benches/` | ngspice decks, and `benches/lib/` for their fixtures, the replay program and the model's testbenches |
-| `kilhist/` | measurements, the budget bench and the model benches (Python) |
+| `benches/` | ngspice decks, and `benches/lib/` for their fixtures, the replay program and the testbenches of the model and the logic |
+| `kilhist/` | measurements, the budget bench, the model benches and the logic benches (Python) |
 | `tests/` | pytest tests, seeded input cases and planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `layout/` | the slice layout script and its picture script |

@@ -801,3 +801,12 @@ signoff/kilhist.toml budget --corner ss_hot`, then `scripts/step_check.py`, sche
 changed, so its ceilings hold. gain_error_mv went from 18.438 to 18.750, step_error_mv from
 5.414 to 5.867 and total_mv from 37.118 to 37.672 mV, each within its limit of the check.
 
+## Unknown test in the logic bench
+
+The first run of the logic bench counted a miss on every comparison, although each printed
+code equalled its expected value. The comparison tested the field with `$isunknown` on an
+indexed part-select, `thresholds[k*BITS-1 -: BITS]` with k a loop variable, and Icarus 13
+returns 1 for that expression whatever the bits hold. The same call on a plain variable is
+right. The testbench now copies each field into a variable before it tests it, and the
+reset bench compares each bit with 0 and 1. With the fix the bench printed no failure on the
+RTL (commit 834c771), and it printed 48,810 on the copy with the planted level-2 sign fault.
