@@ -2,11 +2,11 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from kilhist import MeasurementError, post
+from kilhist import icarus as icarus_run
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = "model/quantizer_model.sv"
@@ -16,6 +16,7 @@ RESET_BENCH = "benches/lib/reset_tb.sv"
 PARAMETERS = "tests/cases/logic_model.txt"
 SEED = 5
 TIMEOUT = 900
+BENCH_ERROR = re.compile(r"^\S+: error:", re.MULTILINE)
 DEFAULT_FOLDER = "build/logic"
 
 
@@ -32,24 +33,7 @@ def run_folder():
 
 def icarus(folder, name, top, sources, arguments=()):
     """Compile and run one testbench in folder; its output, or MeasurementError."""
-    program = folder / f"{name}.vvp"
-    commands = [["iverilog", "-g2012", "-s", top, "-o", str(program), *map(str, sources)],
-                ["vvp", "-n", str(program), *arguments]]
-    output = ""
-    for command in commands:
-        try:
-            result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                    text=True, errors="replace", timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise MeasurementError(f"{command[0]} ran longer than {TIMEOUT} s on {name}") from None
-        except OSError as error:
-            raise MeasurementError(f"{command[0]} does not start: {error}") from None
-        output += result.stdout
-        (folder / f"{name}.log").write_text(output)
-        if result.returncode != 0 or re.search(r"^\S+: error:", result.stdout, re.MULTILINE):
-            raise MeasurementError(f"{command[0]} failed on {name} (exit {result.returncode}); "
-                                   f"see {folder / name}.log")
-    return output
+    return icarus_run.run(folder, name, sources, arguments, top=top, error=BENCH_ERROR, timeout=TIMEOUT)
 
 
 def parse_counts(text, prefix, names):

@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -11,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from kilhist import MeasurementError, budget, post, search
+from kilhist import icarus as icarus_run
 
 BITS = 5
 SLICES = 7
@@ -268,25 +268,8 @@ def slice_model(setup):
 
 def icarus(setup, name, sources, arguments):
     """Compile and run one testbench in the run folder; its output, checked."""
-    folder = setup["folder"]
-    program = folder / f"{name}.vvp"
-    paths = [str(setup["root"] / source) for source in sources]
-    commands = [["iverilog", "-g2012", "-o", str(program), *paths], ["vvp", "-n", str(program), *arguments]]
-    output = ""
-    for command in commands:
-        try:
-            result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                    text=True, errors="replace", timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise MeasurementError(f"{command[0]} ran longer than {TIMEOUT} s on {name}") from None
-        except OSError as error:
-            raise MeasurementError(f"{command[0]} does not start: {error}") from None
-        output += result.stdout
-        if result.returncode != 0 or re.search(r"\berror\b", result.stdout, re.IGNORECASE):
-            (folder / f"{name}.log").write_text(output)
-            raise MeasurementError(f"{command[0]} failed on {name} (exit {result.returncode}); see {name}.log")
-    (folder / f"{name}.log").write_text(output)
-    return output
+    return icarus_run.run(setup["folder"], name, [setup["root"] / source for source in sources], arguments,
+                          timeout=TIMEOUT)
 
 
 def write_parameters(setup, name, parameters, offsets, noise, delay):
