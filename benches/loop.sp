@@ -81,6 +81,7 @@ stop when time > $&tbreak
 tran 50p 646n 0 50p
 while edge < edges
   * update the thresholds from the codes captured before this edge
+  shell rm -f replay.raw
   shell vvp -n $ROOT/build/equalizer_replay.vvp +codes=codes.txt +raw=replay.raw > replay.log
   .include $ROOT/benches/lib/replay_update.control
 

@@ -16,6 +16,10 @@ FOLLOW_HALF_WIDTH = 0.005
 FOLLOW_STEPS = 5
 OFFSET_HALF_WIDTH = 0.080
 OFFSET_STEPS = 9
+# CLK_EQ rises at conversion 1 in reset, then every fourth conversion, and each update
+# reaches the slices' codes in the conversion after its edge.
+EQ_PERIOD = 4
+FIRST_UPDATE = 6
 
 
 def threshold_volts(code):
@@ -108,16 +112,53 @@ def ramp_figures(inputs, codes, thresholds):
     }
 
 
+def middle_threshold_moves(thresholds, first=FIRST_UPDATE, period=EQ_PERIOD):
+    """Edges where T4 should step, those where it did not step by exactly one, and its moves between edges.
+
+    With training on, every update moves T4 one code toward the input's median, so a T4 that
+    stands still or jumps at an edge is a dead or wrong update, even where every code is right.
+    """
+    thresholds = np.asarray(thresholds)
+    if thresholds.ndim != 2 or thresholds.shape[1] != 7:
+        raise MeasurementError(f"thresholds must have shape (conversions, 7), not {thresholds.shape}")
+    steps = np.diff(thresholds[:, 3].astype(int))
+
+    # Split the conversions into those where an update takes effect and the rest
+    index = np.arange(1, len(thresholds))
+    at_edge = (index >= first) & ((index - first) % period == 0)
+    edges = int(np.count_nonzero(at_edge))
+    if edges == 0:
+        raise MeasurementError(f"the run holds {len(thresholds)} conversions, so no update of T4 takes effect "
+                               f"(conversion {first}, then every {period})")
+    return {
+        "edges": edges,
+        "missed": index[at_edge & (np.abs(steps) != 1)],
+        "stray": index[~at_edge & (steps != 0)],
+    }
+
+
 def loop_figures(inputs, thresholds, codes, guard=GUARD):
-    """Code errors against the mux tree at the thresholds in effect, outside the guard band."""
+    """Code errors against the mux tree at the thresholds in effect, outside the guard band.
+
+    Each CLK_EQ edge where T4 did not move by exactly one code, and each move of T4 between
+    edges, counts as one more code error.
+    """
     inputs, codes = _matched(inputs, codes)
     expected, margin = tree_codes(inputs, thresholds)
     checked = margin >= guard
     if not np.any(checked):
         raise MeasurementError("every conversion lies inside the guard band, so none could be checked")
+    moves = middle_threshold_moves(thresholds)
+    wrong = int(np.count_nonzero(codes[checked] != expected[checked]))
+    threshold_errors = len(moves["missed"]) + len(moves["stray"])
     return {
-        "code_errors": int(np.count_nonzero(codes[checked] != expected[checked])),
+        "code_errors": wrong + threshold_errors,
         "checked": int(np.count_nonzero(checked)),
+        "wrong_codes": wrong,
+        "edges": moves["edges"],
+        "threshold_errors": threshold_errors,
+        "missed": moves["missed"],
+        "stray": moves["stray"],
     }
 
 

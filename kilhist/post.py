@@ -140,9 +140,18 @@ def ramp():
 def loop():
     run = load_conversions()
     result = figures.loop_figures(run.inputs, run.thresholds, run.codes)
-    print(f"{result['checked']} of {len(run)} conversions lie outside the guard band and were checked")
+    print(f"{result['checked']} of {len(run)} conversions lie outside the guard band and were checked, "
+          f"{result['wrong_codes']} with a wrong code")
+    print(f"T4 moved by exactly one code at {result['edges'] - len(result['missed'])} of {result['edges']} "
+          f"CLK_EQ edges")
+    if len(result["missed"]):
+        print(f"T4 did not move by one code in conversion(s) {' '.join(map(str, result['missed']))}")
+    if len(result["stray"]):
+        print(f"T4 moved between edges in conversion(s) {' '.join(map(str, result['stray']))}")
     emit("code_errors", result["code_errors"])
     emit("checked", result["checked"])
+    emit("edges", result["edges"])
+    emit("threshold_errors", result["threshold_errors"])
 
 
 def equalize():

@@ -16,7 +16,7 @@ from kilhist.figures import (
     threshold_volts,
     tree_codes,
 )
-from kilhist.figures import OFFSET_HALF_WIDTH, OFFSET_STEPS, SEARCH_HALF_WIDTH, SEARCH_STEPS
+from kilhist.figures import EQ_PERIOD, FIRST_UPDATE, OFFSET_HALF_WIDTH, OFFSET_STEPS, SEARCH_HALF_WIDTH, SEARCH_STEPS
 
 UNIFORM = np.array([4, 8, 12, 16, 20, 24, 28])
 STEP = 2 * SEARCH_HALF_WIDTH / 2**SEARCH_STEPS
@@ -159,10 +159,21 @@ def test_ramp_rejects_moving_thresholds():
 
 # Closed loop
 
-def loop_case(seed=3, count=400):
+def middle_steps(count, jump=None):
+    """T4 of an acting equalizer: up, up, down, down at the conversions where each update takes effect."""
+    steps = np.zeros(count, dtype=int)
+    edges = np.arange(FIRST_UPDATE, count, EQ_PERIOD)
+    steps[edges] = np.resize([1, 1, -1, -1], len(edges))
+    if jump is not None:
+        steps[jump] *= 2
+    return 16 + np.cumsum(steps)
+
+
+def loop_case(seed=3, count=400, middle=None):
     generator = np.random.default_rng(seed)
     inputs = generator.normal(0, 0.132, count)
     thresholds = generator.integers(0, 32, size=(count, 7))
+    thresholds[:, 3] = middle_steps(count) if middle is None else middle
     codes, margin = tree_codes(inputs, thresholds)
     return inputs, thresholds, codes, margin
 
@@ -173,6 +184,7 @@ def test_loop_counts_no_error_on_tree_codes():
     assert result["code_errors"] == 0
     assert result["checked"] == np.count_nonzero(margin >= 0.025)
     assert 0 < result["checked"] < len(inputs)
+    assert result["edges"] == 99
 
 
 def test_loop_counts_errors_outside_the_guard_band_only():
@@ -183,6 +195,36 @@ def test_loop_counts_errors_outside_the_guard_band_only():
     wrong[outside] = (wrong[outside] + 1) % 8
     wrong[inside] = (wrong[inside] + 1) % 8
     assert loop_figures(inputs, thresholds, wrong)["code_errors"] == 3
+
+
+def test_loop_counts_every_edge_of_frozen_thresholds():
+    print("checking the loop with an equalizer that never updates")
+    inputs, thresholds, codes, _ = loop_case(middle=np.full(400, 16))
+    result = loop_figures(inputs, thresholds, codes)
+    assert result["wrong_codes"] == 0
+    assert result["code_errors"] == result["threshold_errors"] == result["edges"] == 99
+
+
+def test_loop_counts_a_step_of_two():
+    inputs, thresholds, codes, _ = loop_case(middle=middle_steps(400, jump=30))
+    result = loop_figures(inputs, thresholds, codes)
+    assert result["code_errors"] == 1
+    assert list(result["missed"]) == [30]
+
+
+def test_loop_counts_a_move_between_edges():
+    middle = middle_steps(400)
+    middle[31:] += 1
+    inputs, thresholds, codes, _ = loop_case(middle=middle)
+    result = loop_figures(inputs, thresholds, codes)
+    assert result["code_errors"] == 1
+    assert list(result["stray"]) == [31]
+
+
+def test_loop_fails_without_an_update():
+    inputs, thresholds, codes, _ = loop_case(count=FIRST_UPDATE)
+    with pytest.raises(MeasurementError, match="no update of T4"):
+        loop_figures(inputs, thresholds, codes)
 
 
 def test_loop_fails_when_nothing_can_be_checked():

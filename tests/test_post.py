@@ -98,9 +98,15 @@ def test_ramp_with_a_bubble(run_folder, capsys):
 
 # Closed loop
 
-def loop_run(seed=7):
+def loop_run(seed=7, jump=None):
+    """Random thresholds, with T4 up, up, down, down at every update, as the equalizer moves it."""
     inputs = case_values("gauss128.spice")[:128]
     thresholds = np.random.default_rng(seed).integers(0, 32, size=(128, 7))
+    steps = np.zeros(128, dtype=int)
+    steps[6::4] = np.resize([1, 1, -1, -1], 31)
+    if jump is not None:
+        steps[jump] = 2
+    thresholds[:, 3] = 16 + np.cumsum(steps)
     codes, margin = tree_codes(inputs, thresholds)
     return codes, thresholds, inputs, margin
 
@@ -108,9 +114,12 @@ def loop_run(seed=7):
 def test_loop_on_tree_codes(run_folder, capsys):
     codes, thresholds, inputs, margin = loop_run()
     write_run(run_folder, codes, thresholds, inputs)
-    found = figures_of(post("loop", capsys))
-    assert found == {"code_errors": 0, "checked": np.count_nonzero(margin >= 0.025)}
+    output = post("loop", capsys)
+    found = figures_of(output)
+    assert found == {"code_errors": 0, "checked": np.count_nonzero(margin >= 0.025), "edges": 31,
+                     "threshold_errors": 0}
     assert 20 < found["checked"] < 128
+    assert "T4 moved by exactly one code at 31 of 31 CLK_EQ edges" in output
 
 
 def test_loop_counts_a_wrong_code(run_folder, capsys):
@@ -119,6 +128,32 @@ def test_loop_counts_a_wrong_code(run_folder, capsys):
     codes[wrong] ^= 1
     write_run(run_folder, codes, thresholds, inputs)
     assert figures_of(post("loop", capsys))["code_errors"] == 2
+
+
+def test_loop_fails_on_frozen_thresholds(run_folder, capsys):
+    print("checking the loop post on a record with frozen thresholds")
+    inputs = case_values("gauss128.spice")[:128]
+    thresholds = np.tile(UNIFORM, (128, 1))
+    write_run(run_folder, tree_codes(inputs, thresholds)[0], thresholds, inputs)
+    output = post("loop", capsys)
+    assert figures_of(output)["code_errors"] == 31
+    assert "T4 moved by exactly one code at 0 of 31 CLK_EQ edges" in output
+
+
+def test_loop_fails_on_a_step_of_two(run_folder, capsys):
+    codes, thresholds, inputs, _ = loop_run(jump=50)
+    write_run(run_folder, codes, thresholds, inputs)
+    output = post("loop", capsys)
+    assert figures_of(output)["code_errors"] == 1
+    assert "T4 did not move by one code in conversion(s) 50" in output
+
+
+def test_loop_fails_without_the_middle_threshold(run_folder, capsys):
+    codes, thresholds, inputs, _ = loop_run()
+    columns = run_columns(codes, thresholds, inputs)
+    del columns["t4"]
+    (run_folder / "waves.txt").write_text(wrdata_text(columns))
+    fails("loop", capsys, "t4")
 
 
 def test_loop_rejects_a_stray_common_mode(run_folder, capsys):

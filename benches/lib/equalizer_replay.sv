@@ -4,7 +4,8 @@
 // The bench stops at every CLK_EQ edge and calls this program with every code that
 // the capture flops have taken so far. It resets the equalizer, clocks it once for
 // each code with training on, and writes the threshold bits as an ngspice rawfile,
-// which the bench loads to move its threshold sources.
+// which the bench loads to move its threshold sources. The rawfile also gives the
+// number of codes replayed, so that the bench can tell a fresh file from a stale one.
 module equalizer_replay;
 
     localparam int WIDTH  = 5;
@@ -59,15 +60,17 @@ module equalizer_replay;
         $fdisplay(raw_file, "Date: none");
         $fdisplay(raw_file, "Plotname: thresholds");
         $fdisplay(raw_file, "Flags: real");
-        $fdisplay(raw_file, "No. Variables: %0d", SLICES * WIDTH);
+        $fdisplay(raw_file, "No. Variables: %0d", SLICES * WIDTH + 1);
         $fdisplay(raw_file, "No. Points: 1");
         $fdisplay(raw_file, "Variables:");
         for (int k = 1; k <= SLICES; k++)
             for (int i = 0; i < WIDTH; i++)
                 $fdisplay(raw_file, "\t%0d\tbit%0d_%0d\tnotype", (k - 1) * WIDTH + i, k, i);
+        $fdisplay(raw_file, "\t%0d\treplayed\tnotype", SLICES * WIDTH);
         $fdisplay(raw_file, "Values:");
         for (int n = 0; n < SLICES * WIDTH; n++)
             $fdisplay(raw_file, "%s\t%0d", n == 0 ? " 0" : "", thresholds[n]);
+        $fdisplay(raw_file, "\t%0d", count);
         $fdisplay(raw_file, "");
         $fclose(raw_file);
         $finish;
