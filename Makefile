@@ -3,12 +3,13 @@
 PYTHON ?= python3
 IVERILOG ?= iverilog
 CONFIG := signoff/kilhist.toml
+CROSSED := crossed/kilhist_crossed.toml
 BENCH ?= ramp
 CORNER ?= tt
 REPLAY := build/equalizer_replay.vvp
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: setup replay demo closed-loop test bench signoff layout picture clean
+.PHONY: setup replay demo closed-loop crossed-corners test bench signoff layout picture clean
 
 # Python packages that the measurements and tests import
 setup: replay
@@ -30,6 +31,10 @@ demo: setup
 closed-loop: setup
 	signoff sim $(CONFIG) equalize --corner tt
 	@grep -h histogram build/signoff/kilhist.sim.equalize/spec/equalize/tt/post.log
+
+# Shortest bench of each block at the three crossed corners, outside CI
+crossed-corners: setup
+	signoff sim $(CROSSED) loop power decision
 
 test: setup
 	$(PYTHON) -m pytest -v

@@ -27,10 +27,42 @@ MODEL_DECKS = {"entropy": ("characterisation", "track_noise", "comparator_noise"
                "agreement": ("characterisation", "track_noise", "comparator_noise", "decision", "agreement")}
 MODEL_SEARCHES = {"entropy": ("characterisation",), "agreement": ("characterisation", "agreement")}
 
-# Figure limits, by the end of the name
-# This script held no limit for bits, so 0.01 bit is used. The agreement error is the
-# difference of two thresholds that may each move by the threshold limit.
-FIGURE_LIMITS = {"_bits": 0.01, "max_error_mv": 2 * THRESHOLD_LIMIT_MV}
+TIME_LIMIT_NS = 0.01
+BITS_LIMIT = 0.01
+RELATIVE_LIMIT = 0.01
+LEVEL_LIMIT_V = 0.01
+
+# Figure tolerances, by name and then by the end of the name
+# A figure that neither names is refused, so a new figure needs its own line here.
+
+# counts
+COUNTS = ("bubbles", "missing_codes", "monotonic", "code_errors", "checked", "edges", "threshold_errors",
+          "codes_used")
+
+# differences of two thresholds, each of which may move by the threshold limit
+DIFFERENCES = ("step_min_mv", "step_max_mv", "gain_error_mv", "step_error_mv", "max_error_mv")
+
+# edges of the decision bench's meas lines, in seconds
+EDGE_TIMES = ("tpos", "tneg", "track_fall", "dac_rise", "clk_eq_rise", "cmp_rise", "q_valid", "track_rise")
+
+# Q at the decision bench's checks, which sits at a rail unless the decision changes
+LATCH_LEVELS = ("qpos", "qneg")
+
+# The budget's total may move by the sum of its terms' limits, noise counted three times.
+TOTAL_LIMIT_MV = THRESHOLD_LIMIT_MV + THRESHOLD_LIMIT_MV + 2 * THRESHOLD_LIMIT_MV + 2 * THRESHOLD_LIMIT_MV \
+    + 3 * THRESHOLD_LIMIT_MV
+
+FIGURE_LIMITS = {
+    **{name: 0 for name in COUNTS},
+    **{name: 2 * THRESHOLD_LIMIT_MV for name in DIFFERENCES},
+    **{name: TIME_LIMIT_NS * 1e-9 for name in EDGE_TIMES},
+    **{name: LEVEL_LIMIT_V for name in LATCH_LEVELS},
+    "total_mv": TOTAL_LIMIT_MV,
+}
+ENDING_LIMITS = (("_ns", TIME_LIMIT_NS), ("_mv", THRESHOLD_LIMIT_MV), ("_bits", BITS_LIMIT))
+
+# power in mW and source currents in A, as a share of the run's own value
+RELATIVE_ENDINGS = ("_mw", "_ma")
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", re.IGNORECASE)
 TRAN = re.compile(r"^(\s*\.?tran\s+)(.*?)\s*$", re.IGNORECASE | re.MULTILINE)
@@ -192,8 +224,22 @@ def settle_edges(thresholds_before, thresholds_after, edges_before, edges_after)
             {key: value for key, value in thresholds_after.items() if key in both}, changed)
 
 
-def figure_limit(name):
-    return next((limit for end, limit in FIGURE_LIMITS.items() if name.endswith(end)), None)
+def figure_limit(name, value):
+    """Largest move allowed to the figure `name` that the run gave as `value`."""
+    if name in FIGURE_LIMITS:
+        return FIGURE_LIMITS[name]
+    for end, limit in ENDING_LIMITS:
+        if name.endswith(end):
+            return limit
+    if name.endswith(RELATIVE_ENDINGS):
+        return RELATIVE_LIMIT * abs(float(value))
+    raise MeasurementError(f"no tolerance for figure {name}")
+
+
+def check_tolerances(figures):
+    """Fail on the first figure that has no tolerance, before any rerun is started."""
+    for name, value in figures.items():
+        figure_limit(name, "0" if value == "failed" else value)
 
 
 def compare(before, after, thresholds_before, thresholds_after):
@@ -214,8 +260,8 @@ def compare(before, after, thresholds_before, thresholds_after):
         is_count = INTEGER.fullmatch(first) and INTEGER.fullmatch(second)
         if is_count and change != 0:
             counts.append(name)
-        limit = figure_limit(name)
-        rows.append((name, first, second, f"{change:+.4g}" + (f" (limit {limit:g})" if limit else "")))
+        limit = figure_limit(name, first)
+        rows.append((name, first, second, f"{change:+.4g} (limit {limit:.4g})"))
 
     if set(thresholds_before) != set(thresholds_after):
         raise MeasurementError("the two runs searched different thresholds")
@@ -227,11 +273,12 @@ def beyond_limits(before, after):
     """Figures that moved by more than their own limit."""
     found = []
     for name, first in before.items():
-        limit = figure_limit(name)
-        if limit is None or "failed" in (first, after[name]):
+        if "failed" in (first, after[name]):
             continue
-        # Round off the printed digits, so a move of exactly the limit passes
-        if round(abs(float(after[name]) - float(first)), 9) > limit:
+        limit = figure_limit(name, first)
+        # Allow for rounding in the difference, so a move of exactly the limit passes
+        first_value, second_value = float(first), float(after[name])
+        if abs(second_value - first_value) - limit > 1e-9 * max(abs(first_value), abs(second_value)):
             found.append(name)
     return found
 
@@ -501,6 +548,7 @@ def check(folder, out):
         searches = functools.partial(read_searches, names=MODEL_SEARCHES[bench])
     else:
         raise MeasurementError(f"{folder} holds neither run.sp nor the decks of the budget or the model")
+    check_tolerances(before)
     thresholds_before, edges_before = searches(folder)
 
     fresh_folder(out)

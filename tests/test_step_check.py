@@ -99,14 +99,14 @@ def test_compare_catches_a_changed_count_and_reports_signed_change():
     rows, largest, counts = step_check.compare(before, after, {}, {})
     assert counts == ["bubbles"]
     assert largest is None
-    assert ("transition_error_mv", "13.7000", "12.2000", "-1.5") in rows
+    assert ("transition_error_mv", "13.7000", "12.2000", "-1.5 (limit 0.5)") in rows
 
 
 def test_compare_refuses_unmatched_figures_or_thresholds():
     with pytest.raises(MeasurementError, match="one run only"):
-        step_check.compare({"a": "1"}, {"b": "1"}, {}, {})
+        step_check.compare({"bubbles": "1"}, {"edges": "1"}, {}, {})
     with pytest.raises(MeasurementError, match="different thresholds"):
-        step_check.compare({"a": "1"}, {"a": "1"}, {"code 0": 0.0}, {"code 1": 0.0})
+        step_check.compare({"bubbles": "1"}, {"bubbles": "1"}, {"code 0": 0.0}, {"code 1": 0.0})
 
 
 def test_report_verdict(capsys):
@@ -125,9 +125,9 @@ R1 a b 1k
 C1 b 0 1p
 .control
 tran 10p 20n 0 100p
-meas tran rise_time trig v(b) val=0.2 rise=1 targ v(b) val=0.8 rise=1
-let rise_ns = rise_time*1e9
-echo "rise_ns = $&rise_ns"
+meas tran tpos trig v(b) val=0.2 rise=1 targ v(b) val=0.8 rise=1
+let time_ns = tpos*1e9
+echo "time_ns = $&time_ns"
 .endc
 .end
 """
@@ -149,7 +149,7 @@ def test_whole_run_of_a_deck(tmp_path, capsys):
     run = finished_run(tmp_path)
     assert step_check.main([str(run), "--out", str(tmp_path / "quarter")]) == 0
     output = capsys.readouterr().out
-    assert "rise_ns" in output and "thresholds: none in this bench" in output
+    assert "time_ns" in output and "thresholds: none in this bench" in output
     assert "tran 10p 20n 0 25p" in (tmp_path / "quarter" / "run.sp").read_text()
 
 
@@ -161,7 +161,7 @@ def test_whole_run_copies_a_relative_include_and_reads_a_quoted_one(tmp_path, ca
     (run / "run.sp").write_text(deck)
     assert step_check.main([str(run), "--out", str(tmp_path / "quarter")]) == 0
     assert (tmp_path / "quarter" / "part.spice").read_text() == "R2 b 0 1meg\n"
-    assert "rise_ns" in capsys.readouterr().out
+    assert "time_ns" in capsys.readouterr().out
 
 
 def test_whole_run_fails_on_a_missing_folder_or_a_failed_rerun(tmp_path, capsys):
@@ -257,9 +257,55 @@ def test_figure_limits_in_both_orders():
         assert step_check.beyond_limits({"uniform_bits": first}, {"uniform_bits": second}) == ["uniform_bits"]
     assert step_check.beyond_limits({"max_error_mv": "2.6564"}, {"max_error_mv": "3.6564"}) == []
     assert step_check.beyond_limits({"max_error_mv": "2.6564"}, {"max_error_mv": "3.7"}) == ["max_error_mv"]
-    assert step_check.beyond_limits({"total_mv": "37.12"}, {"total_mv": "39.12"}) == []
+    assert step_check.beyond_limits({"total_mv": "37.12"}, {"total_mv": "41.62"}) == []
+    assert step_check.beyond_limits({"total_mv": "37.12"}, {"total_mv": "41.63"}) == ["total_mv"]
     rows = step_check.compare({"uniform_bits": "2.9997"}, {"uniform_bits": "2.9990"}, {}, {})[0]
     assert rows == [("uniform_bits", "2.9997", "2.9990", "-0.0007 (limit 0.01)")]
+
+
+@pytest.mark.parametrize("first, second", [("0.4653", "1.4000"), ("1.4000", "0.4653")])
+def test_decision_time_beyond_its_limit_in_both_orders(first, second, capsys):
+    print(f"checking a decision time that moves from {first} to {second} ns")
+    before, after = {"time_ns": first, "tpos": "3.1e-10"}, {"time_ns": second, "tpos": "3.1e-10"}
+    beyond = step_check.beyond_limits(before, after)
+    assert beyond == ["time_ns"]
+    rows, largest, counts = step_check.compare(before, after, {}, {})
+    assert not step_check.report(rows, largest, counts, {}, {}, beyond)
+    assert "figures beyond their limit: time_ns" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("name, first, within, beyond", [
+    ("time_ns", "0.4653", "0.4753", "0.4764"),
+    ("tpos", "4.653e-10", "4.753e-10", "4.764e-10"),
+    ("offset_mv", "1.2500", "1.7500", "1.7600"),
+    ("transition_error_mv", "8.0900", "7.5900", "7.5800"),
+    ("step_min_mv", "24.4000", "23.4000", "23.3900"),
+    ("power_mw", "1.5650", "1.5806", "1.5810"),
+    ("vrefn_mw", "-0.0400", "-0.0404", "-0.0405"),
+    ("supply_ma", "-7.5e-04", "-7.57e-04", "-7.6e-04"),
+    ("gaussian_bits", "2.9600", "2.9700", "2.9710"),
+    ("qpos", "1.8000", "1.7900", "1.7800"),
+    ("bubbles", "0", "0", "1"),
+    ("checked", "80", "80", "79"),
+])
+def test_every_figure_kind_has_its_tolerance(name, first, within, beyond):
+    for second, expected in ((within, []), (beyond, [name])):
+        assert step_check.beyond_limits({name: first}, {name: second}) == expected
+        assert step_check.beyond_limits({name: second}, {name: first}) == expected
+
+
+def test_a_figure_without_a_tolerance_fails():
+    with pytest.raises(MeasurementError, match="no tolerance for figure rise_time"):
+        step_check.beyond_limits({"rise_time": "1e-9"}, {"rise_time": "1e-9"})
+    with pytest.raises(MeasurementError, match="no tolerance for figure gain_db"):
+        step_check.compare({"gain_db": "40"}, {"gain_db": "40"}, {}, {})
+
+
+def test_whole_run_refuses_a_figure_without_a_tolerance_before_the_rerun(tmp_path, capsys):
+    run = finished_run(tmp_path, deck=DECK.replace("tpos", "rise_time"))
+    assert step_check.main([str(run), "--out", str(tmp_path / "quarter")]) == 2
+    assert "no tolerance for figure rise_time" in capsys.readouterr().err
+    assert not (tmp_path / "quarter").exists()
 
 
 # Whole model runs, with the ngspice runs and the bench replaced
