@@ -566,8 +566,8 @@ def levels(folder, name):
     """Bench levels that a deck wrote, checked against the corner."""
     values = read_values(folder / f"{name}_levels.txt", ["vdd", "vcm", "vr"])
     for key in ("vdd", "vcm"):
-        corner = os.environ.get(f"SIGNOFF_{key.upper()}", "").strip()
-        if corner and waves.NUMBER.fullmatch(corner) and abs(float(corner) - values[key]) > 1e-6:
+        corner = post.environment_number(f"SIGNOFF_{key.upper()}")
+        if abs(corner - values[key]) > 1e-6:
             raise MeasurementError(f"the {name} deck ran with {key} = {values[key]}, not the corner's {corner}")
     return values
 

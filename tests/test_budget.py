@@ -135,6 +135,32 @@ def test_track_settling_compares_with_the_held_run():
         budget.track_settling(samples[:9])
 
 
+def settling_samples(errors):
+    """Held samples at +-380 mV and each stepped sample off its reference by errors[stepped]."""
+    samples = np.full(11, 0.5)
+    for held in set(budget.SETTLING_CASES.values()):
+        samples[held] = 0.38 * budget.SETTLING_INPUTS[held]
+    for stepped, held in budget.SETTLING_CASES.items():
+        samples[stepped] = samples[held] + errors.get(stepped, 0.001)
+    return samples
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("stepped", sorted(budget.SETTLING_CASES))
+def test_track_settling_finds_the_worst_case_in_every_position(stepped, sign):
+    assert budget.track_settling(settling_samples({stepped: sign * 0.004})) == pytest.approx(0.004)
+
+
+def test_track_settling_ignores_the_warm_up_and_keeps_the_sign_of_the_step():
+    samples = settling_samples({})
+    samples[[0, 1, 2, 6, 9]] = 0.9
+    assert budget.track_settling(samples) == pytest.approx(0.001)
+
+    # A stepped sample that lands on the other polarity is off by the whole swing
+    samples[4] = -samples[4]
+    assert budget.track_settling(samples) == pytest.approx(0.759)
+
+
 # Worst case, noise and total
 
 @pytest.mark.parametrize("values", [[1.0, -3.0], [-3.0, 1.0], [3.0, -1.0], [-1.0, 3.0]])
@@ -178,6 +204,55 @@ def test_codes_at_refuses_a_moving_code():
         budget.codes_at(ramp, np.array([7.5 / 31 * 4e-9]), 1.8)
     with pytest.raises(MeasurementError):
         budget.check_codes([0, 31], [0, 30], "test")
+
+
+# Code bits
+
+@pytest.mark.parametrize("code, bits", [(1, [1, 0, 0, 0, 0]), (6, [0, 1, 1, 0, 0]), (16, [0, 0, 0, 0, 1]),
+                                        (22, [0, 1, 1, 0, 1]), (31, [1, 1, 1, 1, 1])])
+def test_code_bits_start_from_the_least_significant(code, bits):
+    assert budget.code_bits(code) == bits
+
+
+@pytest.mark.parametrize("code", [-1, 32, 2.5])
+def test_code_bits_refuse_codes_outside_the_array(code):
+    with pytest.raises(MeasurementError):
+        budget.code_bits(code)
+
+
+# Corner of the decks
+
+def write_levels(folder, vdd=1.8, vcm=0.9):
+    (folder / "steps_levels.txt").write_text(f"vdd {vdd}\nvcm {vcm}\nvr 0.479\n")
+
+
+def test_levels_match_the_corner(tmp_path, monkeypatch):
+    print("checking the corner check of the budget decks")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    monkeypatch.setenv("SIGNOFF_VCM", "0.9")
+    write_levels(tmp_path, vdd=1.71)
+    assert budget.levels(tmp_path, "steps") == {"vdd": 1.71, "vcm": 0.9, "vr": 0.479}
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("SIGNOFF_VDD", None, "SIGNOFF_VDD is not set"),
+    ("SIGNOFF_VCM", None, "SIGNOFF_VCM is not set"),
+    ("SIGNOFF_VDD", "", "SIGNOFF_VDD is not set"),
+    ("SIGNOFF_VDD", "1.8V", "not a number"),
+    ("SIGNOFF_VCM", "vcm", "not a number"),
+    ("SIGNOFF_VDD", "1.71", "vdd = 1.8, not the corner's 1.71"),
+    ("SIGNOFF_VCM", "0.85", "vcm = 0.9, not the corner's 0.85"),
+])
+def test_levels_fail_on_a_missing_garbled_or_other_corner(tmp_path, monkeypatch, name, value, message):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VCM", "0.9")
+    if value is None:
+        monkeypatch.delenv(name)
+    else:
+        monkeypatch.setenv(name, value)
+    write_levels(tmp_path)
+    with pytest.raises(MeasurementError, match=message):
+        budget.levels(tmp_path, "steps")
 
 
 # Files from ngspice

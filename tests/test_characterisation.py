@@ -38,6 +38,29 @@ def test_linear_slice_recovers_its_parameters():
     assert found["cubic"] == pytest.approx(0.0, abs=1e-6)
 
 
+def test_code_bits_start_from_the_least_significant():
+    assert model.code_bits(1) == [1, 0, 0, 0, 0]
+    assert model.code_bits(6) == [0, 1, 1, 0, 0]
+    assert model.code_bits(16) == [0, 0, 0, 0, 1]
+
+
+def test_weights_of_known_thresholds():
+    print("checking the bit weights read from known thresholds")
+    # Each threshold written out from its own bits, without model.code_bits
+    values = {code: 0.012 - UNITS[4] + sum(UNITS[bit] for bit in range(5) if code >> bit & 1)
+              for code in model.CHARACTERISATION_CODES}
+    assert model.bit_weights(values) == pytest.approx(UNITS, abs=1e-12)
+
+    # Bits 0 and 1 exchanged in the array show up as exchanged weights
+    swapped = {code: 0.012 - UNITS[4] + sum(UNITS[[1, 0, 2, 3, 4][bit]] for bit in range(5) if code >> bit & 1)
+               for code in model.CHARACTERISATION_CODES}
+    assert model.bit_weights(swapped) == pytest.approx(UNITS[[1, 0, 2, 3, 4]], abs=1e-12)
+
+    # A top bit of twice its weight
+    doubled = {code: value + (UNITS[4] if code >= 16 else 0) for code, value in values.items()}
+    assert model.bit_weights(doubled) == pytest.approx([*UNITS[:4], 2 * UNITS[4]], abs=1e-12)
+
+
 def test_weights_take_the_mean_of_both_sides():
     values = thresholds(offset=0.0, gain=1.0)
     values[17] += 0.002
