@@ -331,6 +331,15 @@ clock-to-output time. The loop bench captures D with `sky130_fd_sc_hd__dfxtp_1` 
 CLK_EQ. ngspice's d_cosim was tried first and is not used, for the reasons in
 `doc/design_notes.md`.
 
+The bench removes the replay's rawfile before each call, and the replay writes the number of
+codes that it replayed beside the threshold bits. If that number is not the count of codes
+captured so far, or no rawfile loads, the deck prints `replay failed at edge N` and quits
+with exit code 1, so the run gives no figure. With training on, every update moves T4 by
+exactly one code, so the loop post also checks T4 at each conversion where an update takes
+effect (conversion 6 and every fourth after it). Each such edge where T4 did not move by one
+code, and each move of T4 between edges, counts as a code error, and the post prints the
+number of edges checked (`edges`).
+
 ### Threshold searches and the time step
 
 The threshold searches (codes, offset and the bisection of the budget bench) run one
@@ -374,10 +383,26 @@ folder with `_quarter` appended, or `--out`), runs it and the same post, and pri
 of figures with the largest threshold move and any changed count. For the budget command it
 reruns the decks that the budget wrote, and for the entropy and agreement benches it runs the
 bench again with each of its decks quartered, the bisection script that they include as well.
-A figure in bits may move by 0.01 bit and max_error_mv by 1 mV. It exits with 0 when the
-ceiling holds, 1 when it does not, and 2 when a file is missing, a run fails or a figure does
-not parse. A move of one grid step (0.3125 mV) stays within 0.5 mV. All reruns below are on
-the schematic of this version, at ss_hot unless another corner is named.
+Every figure has a tolerance, given in the table below, and a figure that the table does not
+cover stops the check before the rerun with `no tolerance for figure NAME`. It exits with 0
+when the ceiling holds, 1 when it does not, and 2 when a file is missing, a run fails, a
+figure does not parse or has no tolerance. A move of one grid step (0.3125 mV) stays within
+0.5 mV.
+
+| Figures | Largest move |
+|---|---|
+| thresholds, transitions, and figures in mV that hold one threshold (`offset_mv`, `transition_error_mv`, the budget's `kickback_mv`, `settling_mv`, `noise_mv`) | 0.5 mV |
+| differences of two thresholds (`step_min_mv`, `step_max_mv`, `gain_error_mv`, `step_error_mv`, `max_error_mv`) | 1.0 mV |
+| the budget's `total_mv` | 4.5 mV, the sum of its terms' moves with noise counted three times |
+| times (`time_ns` and the phase times in ns, the decision bench's meas lines in seconds) | 0.01 ns |
+| power in mW and source currents | 1 % of the run's value |
+| entropy in bits | 0.01 bit |
+| Q at the decision bench's checks | 10 mV |
+| counts (`bubbles`, `missing_codes`, `monotonic`, `code_errors`, `checked`, `edges`, `threshold_errors`, `codes_used`) | none |
+
+The reruns below were judged before every figure had a tolerance, when only thresholds,
+counts, bits and `max_error_mv` had one. All are on the schematic of that version, at
+ss_hot unless another corner is named.
 
 - The decision bench's 10 ps holds, on the schematic and on the extracted slice of
   `signoff/slice.toml`, and so do the budget's decks and its bisection (at most 0.313 mV).
@@ -397,9 +422,22 @@ the schematic of this version, at ss_hot unless another corner is named.
 The design notes (Newton tolerance, search ceiling and search resolution) give every figure,
 and the ramp and the equalize bench stand in `signoff/pending` (`step_convergence`).
 
-`scripts/crossed_corners.py` reruns a finished run folder at three crossings of the
-specification's ranges that the locked corners leave out. The design notes give what it
-printed for the decision, power and loop benches.
+`crossed/kilhist_crossed.toml` runs the shortest bench of each block (decision for the slice,
+loop and power for the quantizer) at three crossings of the specification's ranges that the
+locked corners leave out, with rows of its own at the specification's limits:
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| `ff_low_hot` | ff | 1.71 V | 85 C | typical |
+| `ss_passives_low` | ss | 1.71 V | 85 C | low |
+| `ff_passives_high` | ff | 1.89 V | -20 C | high |
+
+It reuses the benches, cells and solver settings of `signoff/kilhist.toml`. The locked limits
+file cannot be included, because its corners would be added to the crossings, so each row
+repeats the limit of the locked row of the same name, and a test compares the two. The power
+row is a stretch row there, because the specification gives power at 1.8 V and 27 C only.
+`make crossed-corners` runs it with `signoff sim` (about 13 CPU-minutes a corner), and CI
+does not run it.
 
 ### Power
 
@@ -504,5 +542,6 @@ to be set about 12 % wider for that view. `signoff/pending` keeps this open
 | `tests/` | pytest tests, seeded input cases and planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `layout/` | the slice layout script and its picture script |
-| `scripts/` | stimulus cases, the quarter-step check and the crossed-corner reruns |
+| `scripts/` | stimulus cases and the quarter-step check |
+| `crossed/` | the crossed-corner configuration |
 | `doc/` | design notes and the design review table |

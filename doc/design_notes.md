@@ -311,6 +311,8 @@ reltol=1e-4 with trtol=70.
 
 ## Crossed corners
 
+The note on the crossed-corner configuration replaces the script of this note.
+
 Beside the four locked corners, the shortest bench of each block ran once at three crossings
 of the specification's ranges, through `scripts/crossed_corners.py` on runs at tt of the
 present circuits: the decision bench for the slice, and the power and loop benches for the
@@ -750,7 +752,8 @@ reruns such a run folder by running the bench again in its own process, with eve
 the bench writes given a quarter of its ceiling. It compares the printed figures and the
 thresholds of both searches, labelled `characterisation code N` and `agreement code N`. A
 figure in bits may move by 0.01 bit and max_error_mv by 1 mV, twice the threshold limit,
-because it is the difference of two thresholds.
+because it is the difference of two thresholds. The note on quarter-step tolerances gives
+every figure a limit.
 
 Until the model benches were added, the script quartered only the transients written in a
 deck itself. The budget and the model include the bisection's control script, so the budget
@@ -801,3 +804,111 @@ signoff/kilhist.toml budget --corner ss_hot`, then `scripts/step_check.py`, sche
 changed, so its ceilings hold. gain_error_mv went from 18.438 to 18.750, step_error_mv from
 5.414 to 5.867 and total_mv from 37.118 to 37.672 mV, each within its limit of the check.
 
+## Closed loop with a dead equalizer
+
+The loop post compared each code with the input quantized at the thresholds read at the T
+pins. An equalizer that never updated therefore left the uniform codes in place and gave no
+code error. The deck also removed `replay.raw` once per run, so a failed call of the replay
+let the next `load` read the previous edge's file, and a `load` of a missing file leaves the
+bench's plot current with only a warning, so the bits of the old plot would have been read.
+
+The closed-loop decks now remove `replay.raw` before every call, and the replay writes the
+number of codes that it replayed (`replayed`) beside the threshold bits. The update script
+compares that number with the codes captured so far, and on a mismatch or a failed load it
+prints `replay failed at edge N` and quits ngspice with exit code 1. A copy of the loop deck
+whose replay path was broken stopped at edge 0 with exit code 1 (`replay.raw holds -1
+codes`), and a copy whose replay served the first edge's file again from the third call
+stopped at edge 2 (`holds 0 codes`). The first run of this change met the same path by
+accident: ngspice's `shell` command refused the redirect `2>&1` (ambiguous output redirect),
+vvp did not run, the deck stopped at edge 0, and signoff reported the row with no value. The
+decks keep the plain `> replay.log`.
+
+With training on, every update moves T4 by exactly one code, unless it stands at 0 or 31.
+CLK_EQ rises at conversion 1 in reset and then every fourth conversion, and the sources move
+1.5 ns after the CLK rise, so each update is first read by the conversion after its edge
+(conversion 6, then every fourth). The post counts each such edge where T4 did not move by
+exactly one code, and each move of T4 between edges, as a code error on the row's figure. A
+dead equalizer is a fault of the design under test, so it fails the row with a figure, not
+the post, which stops only on a record that it cannot read (no T4 column, or too short for
+one update). The post prints the edges checked (`edges`) and the T4 errors
+(`threshold_errors`).
+
+The loop bench at tt (schematic, `signoff sim signoff/kilhist.toml loop --corner tt` on commit
+7c779d3, 9.2 CPU-minutes) gave these figures:
+
+| Figure | Value |
+|---|---|
+| code_errors | 0 |
+| checked | 66 of 128 conversions |
+| edges | 31, T4 moved by one code at all 31 |
+| threshold_errors | 0 |
+
+T4 ran between 14 and 18 and followed the captured codes step by step.
+
+## Quarter-step tolerances
+
+`scripts/step_check.py` judged only thresholds, counts, bits and max_error_mv. Every other
+figure was printed and never compared, so a decision time that moved from 0.4653 to 1.4000 ns
+passed the check. Every figure now has a tolerance, by name or by the end of its name, and a
+figure that has none stops the check with exit code 2 before the rerun starts.
+
+| Figures | Tolerance | Reason |
+|---|---|---|
+| thresholds, and figures in mV that hold one threshold | 0.5 mV | the rule of the time step section, about one grid step of the searches |
+| differences of two thresholds (steps, gain and step error, model against slice) | 1.0 mV | both ends may move by 0.5 mV |
+| budget total | 4.5 mV | the sum of its terms' tolerances, noise counted three times, because each term is judged on its own |
+| times (ns, and the meas lines in seconds) | 10 ps | the decision bench's own ceiling, by which an edge read between time points may move when the step changes |
+| power and source currents | 1 % of the run's value | 16 uW at tt, against 440 uW of margin to the 2.0 mW row |
+| entropy | 0.01 bit | a tenth of the margin between 3 bits and the 2.9 bit row |
+| Q at the decision checks | 10 mV | a settled latch sits at a rail, and a changed decision moves it by the supply |
+| counts | none | |
+
+The quarter-step reruns listed in the section on threshold searches and the time step were
+judged before this change, so their power and time figures were not compared. They were not
+run again.
+
+## Crossed-corner configuration
+
+`scripts/crossed_corners.py` wrote the kit's model and corner lines into copies of finished
+decks by hand. Those lines would have gone stale without notice whenever the kit or signoff
+changed the header that it writes. The crossings are now the corners of a configuration of
+their own, `crossed/kilhist_crossed.toml`, which signoff reads with its own headers. It reuses
+the loop, power and decision benches, the cells and the solver settings of
+`signoff/kilhist.toml`, and repeats the limits of the locked rows of the same name, because
+including the locked limits file would add its four corners to the crossings. A test checks
+that the rows, benches, cells and solver settings still match. Power is a stretch row there,
+because the specification gives power at 1.8 V and 27 C only.
+
+The decision bench at `ss_passives_low` (schematic, `signoff sim crossed/kilhist_crossed.toml
+decision --corner ss_passives_low` on commit 7c779d3) gave time_ns 0.4711 (0.418 ns positive,
+0.471 ns negative), with CMP 1.77 ns, Q valid 2.19 ns and TRACK rise 2.74 ns after CLK. The
+header that signoff wrote reads ss, 1.71 V, 85 C, res low and cap low, and the time agrees with
+the script's 0.471 ns in the crossed-corners note. The other benches and crossings have not
+been run through the configuration.
+
+## Measurements without tests
+
+Several measurements had no known-answer test. The decision bench's in-deck judgment was
+tested only through whole slice runs, and the budget's code readback only at codes 0 and 31,
+where every bit is equal, so a swapped or doubled bit weight in the deck's sum would have
+passed. The budget's corner check skipped itself when SIGNOFF_VDD or SIGNOFF_VCM was missing
+or not a number.
+
+The tests now drive the decision bench's own control block with PWL edges on CMP and Q and
+read `decision.txt` for a right decision, a wrong one in each polarity, swapped polarities and
+a missing CMP edge. They run the budget decks' code sum through ngspice at codes 13, 22, 1
+and 16, place the worst track-settling case in each of its four positions with both signs,
+and check the code bits and the bit weights of the characterisation with unequal weights.
+The corner check now fails on a missing, garbled or other value. signoff sets SIGNOFF_VDD and
+SIGNOFF_VCM (from the corner's params) for command benches, and the budget at tt (schematic,
+`signoff sim signoff/kilhist.toml budget --corner tt` on commit 7c779d3, 4.6 CPU-minutes)
+gave the figures of the CI run in the results table:
+
+| Figure | mV |
+|---|---|
+| kickback_mv | 2.6879 |
+| settling_mv | 3.2636 |
+| gain_error_mv | 5.6252 |
+| step_error_mv | 7.3895 |
+| noise_mv | 0.5509 |
+| total_mv | 20.6190 |
