@@ -3,12 +3,13 @@
 PYTHON ?= python3
 IVERILOG ?= iverilog
 CONFIG := signoff/kilhist.toml
+CROSSED := crossed/kilhist_crossed.toml
 BENCH ?= ramp
 CORNER ?= tt
 REPLAY := build/equalizer_replay.vvp
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: setup replay demo closed-loop logic test bench signoff layout picture plots clean
+.PHONY: setup replay demo closed-loop logic crossed-corners test bench signoff layout picture plots clean
 
 # Python packages that the measurements and tests import
 setup: replay
@@ -35,6 +36,10 @@ closed-loop: setup
 logic: setup
 	signoff sim $(CONFIG) logic --corner tt
 	signoff sim $(CONFIG) reset --corner tt
+
+# Shortest bench of each block at the three crossed corners, outside CI
+crossed-corners: setup
+	signoff sim $(CROSSED) loop power decision
 
 test: setup
 	$(PYTHON) -m pytest -v
