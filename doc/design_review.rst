@@ -238,8 +238,10 @@ not built yet and stands in ``signoff/pending``.
      - medium
      - The post checks that T4 moves by exactly one code at every CLK_EQ edge while TRAIN is
        high. The replay's output is removed before each call, and a failed call stops the run.
-     - ``loop`` bench at four corners; a post test with frozen thresholds that must fail
-       (``tests/test_post.py``)
+     - ``loop`` bench at four corners (``edges`` and ``threshold_errors`` beside
+       ``code_errors``); post tests with frozen thresholds and with a step of two, which must
+       fail (``tests/test_post.py``, ``tests/test_figures.py``); a missing or stale replay
+       output stops the run (``tests/test_control_fragments.py``)
    * - D6
      - The planted decision fault (the dummy's n gate at a tenth of its width) fails the
        schematic only. On the extracted slice it only slows the decision (0.61 to 0.99 ns). The
@@ -281,7 +283,10 @@ not built yet and stands in ``signoff/pending``.
      - medium
      - A known-answer test for each, both orders where a worst is picked, and a failure on a
        missing or garbled input.
-     - pytest (``tests/test_control_fragments.py``, ``tests/test_budget.py``)
+     - pytest: the decision judgment on known edges, a wrong decision, a swapped polarity and a
+       missing CMP edge (``tests/test_control_fragments.py``); the track-settling pick with its
+       worst case in every position, the code bits and the corner check of the levels
+       (``tests/test_budget.py``); the bit weights (``tests/test_characterisation.py``)
    * - D11
      - CI ran 84 to 91 minutes, because the longest run was submitted last, and the extracted
        slice would cost 1.3 to 1.75 times more in every bench.
