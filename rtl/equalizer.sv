@@ -57,61 +57,71 @@ module equalizer #(
         localparam int BIT = trailing_zeros(k);
         localparam logic [WIDTH-1:0] UNIFORM = WIDTH'(k * (2 ** WIDTH) / (SLICES + 1));
 
-        logic [WIDTH-1:0]             threshold;
-        logic [WIDTH-1:0]             next_threshold;
-        logic [AVERAGE_WIDTH-1:0]     average;
-        logic [COUNT_WIDTH-1:0]       updates;
-        logic [COUNT_WIDTH-1:0]       next_updates;
+        logic [WIDTH-1:0]              threshold;
+        logic [WIDTH-1:0]              plus;
+        logic [WIDTH-1:0]              minus;
+        logic [WIDTH-1:0]              held;
+        logic [AVERAGE_WIDTH-1:0]      average;
+        logic [COUNT_WIDTH-1:0]        updates;
+        logic [COUNT_WIDTH-1:0]        next_updates;
         logic signed [AVERAGE_WIDTH:0] difference;
         logic signed [AVERAGE_WIDTH:0] step;
-        logic [WIDTH:0]               rounded;
-        logic                         selected;
-        logic                         loaded;
-        logic                         update;
-        logic                         up;
-        logic [GEAR_WIDTH-1:0]        gear;
+        logic [WIDTH:0]                rounded;
+        logic [GEAR_WIDTH-1:0]         gear;
+        logic                          selected;
+        logic                          loaded;
+        logic                          update;
+        logic                          averaging;
 
         // Tk adapts on the partition it decides: the code bits above its own bit match k
         assign selected = (code >> (BIT + 1)) == LEVELS'(k >> (BIT + 1));
-        assign up       = code[BIT];
         assign loaded   = load && load_index == LEVELS'(k);
         assign update   = train && !load && selected;
 
-        // Move one code toward the decision, saturating at both ends
-        always_comb begin
-            next_threshold = threshold;
-            if (up && threshold != CODE_MAX)
-                next_threshold = threshold + 1'b1;
-            else if (!up && threshold != '0)
-                next_threshold = threshold - 1'b1;
+        // Both neighbours come from the register alone, because the code arrives late in the period
+        assign plus  = threshold == CODE_MAX ? threshold : threshold + 1'b1;
+        assign minus = threshold == '0 ? threshold : threshold - 1'b1;
+
+        // Round the average to the nearest code
+        assign rounded = (WIDTH + 1)'((average + (AVERAGE_WIDTH'(1) << (FRACTION - 1))) >> FRACTION);
+        assign held    = rounded > CODE_MAX ? CODE_MAX : rounded[WIDTH-1:0];
+
+        always_ff @(posedge clk or negedge rst_n) begin
+            if (!rst_n)
+                threshold <= UNIFORM;
+            else if (loaded)
+                threshold <= load_code;
+            else if (hold)
+                threshold <= held;
+            else if (update)
+                threshold <= code[BIT] ? plus : minus;
         end
 
         // Geared weight: 1 on the first update, halved each time the update count doubles.
         // Rounding the shift keeps the average from settling a fraction below a held code.
         assign next_updates = updates == COUNT_MAX ? updates : updates + 1'b1;
         assign gear         = GEAR_WIDTH'(highest_bit(next_updates));
-        assign difference   = $signed({1'b0, next_threshold, FRACTION'(0)}) - $signed({1'b0, average});
+        assign difference   = $signed({1'b0, threshold, FRACTION'(0)}) - $signed({1'b0, average});
         assign step         = gear == 0 ? difference
                                         : (difference + $signed((AVERAGE_WIDTH + 1)'(1) <<< (gear - 1))) >>> gear;
 
-        // Round the average to the nearest code
-        assign rounded = (WIDTH + 1)'((average + (AVERAGE_WIDTH'(1) << (FRACTION - 1))) >> FRACTION);
-
+        // The average follows its code one edge after each update, so that no adder hangs on the
+        // late code input. A hold in that edge rounds the average from before the last update.
         always_ff @(posedge clk or negedge rst_n) begin
             if (!rst_n) begin
-                threshold <= UNIFORM;
                 average   <= {UNIFORM, FRACTION'(0)};
                 updates   <= '0;
+                averaging <= 1'b0;
             end else if (loaded) begin
-                threshold <= load_code;
                 average   <= {load_code, FRACTION'(0)};
                 updates   <= '0;
-            end else if (hold) begin
-                threshold <= rounded > CODE_MAX ? CODE_MAX : rounded[WIDTH-1:0];
-            end else if (update) begin
-                threshold <= next_threshold;
-                average   <= AVERAGE_WIDTH'($signed({1'b0, average}) + step);
-                updates   <= next_updates;
+                averaging <= 1'b0;
+            end else begin
+                if (averaging) begin
+                    average <= AVERAGE_WIDTH'($signed({1'b0, average}) + step);
+                    updates <= next_updates;
+                end
+                averaging <= update;
             end
         end
 

@@ -113,6 +113,7 @@ module logic_tb;
     int reference_code    [1:SLICES];
     int reference_average [1:SLICES];
     int reference_updates [1:SLICES];
+    bit reference_pending [1:SLICES];
     bit reference_train;
 
     task automatic reference_reset();
@@ -120,6 +121,7 @@ module logic_tb;
             reference_code[k] = 4 * k;
             reference_average[k] = 4 * k * ONE;
             reference_updates[k] = 0;
+            reference_pending[k] = 1'b0;
         end
         reference_train = 1'b0;
     endtask
@@ -142,10 +144,9 @@ module logic_tb;
         return value > TOP ? TOP : value;
     endfunction
 
+    // Move one code toward the decision; the average follows on the next edge
     task automatic advance(int k, bit up);
-        int  target = reference_code[k] + (up ? 1 : -1);
-        int  g, difference;
-        real half;
+        int target = reference_code[k] + (up ? 1 : -1);
 
         if (target < 0) begin
             target = 0;
@@ -155,27 +156,40 @@ module logic_tb;
             target = TOP;
             ceiling_hits++;
         end
+        reference_code[k] = target;
+        reference_pending[k] = 1'b1;
+    endtask
+
+    // Average of the code that the previous edge's update set, with the geared weight
+    task automatic follow(int k);
+        int  g, difference;
+        real half;
 
         reference_updates[k]++;
         g = gear(reference_updates[k]);
-        difference = target * ONE - reference_average[k];
+        difference = reference_code[k] * ONE - reference_average[k];
         half = g > 0 ? 2.0 ** (g - 1) : 0.0;
         reference_average[k] += $rtoi($floor((difference + half) / 2.0 ** g));
-        reference_code[k] = target;
     endtask
 
     task automatic reference_edge(int sampled, bit training, bit loading, int index, int value);
         bit falling = reference_train && !training;
         for (int k = 1; k <= SLICES; k++) begin
+            int earlier = reference_average[k];
             if (loading && index == k) begin
                 reference_code[k] = value;
                 reference_average[k] = value * ONE;
                 reference_updates[k] = 0;
-            end else if (falling) begin
-                reference_code[k] = nearest(reference_average[k]);
-            end else if (training && !loading && decides(k, sampled)) begin
-                advance(k, sampled >= k);
+                reference_pending[k] = 1'b0;
+                continue;
             end
+            if (reference_pending[k])
+                follow(k);
+            reference_pending[k] = 1'b0;
+            if (falling)
+                reference_code[k] = nearest(earlier);
+            else if (training && !loading && decides(k, sampled))
+                advance(k, sampled >= k);
         end
         phase_loads += loading;
         phase_holds += falling;
