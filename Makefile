@@ -8,7 +8,7 @@ CORNER ?= tt
 REPLAY := build/equalizer_replay.vvp
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: setup replay demo closed-loop test bench signoff layout picture clean
+.PHONY: setup replay demo closed-loop flow test bench signoff layout picture clean
 
 # Python packages that the measurements and tests import
 setup: replay
@@ -30,6 +30,10 @@ demo: setup
 closed-loop: setup
 	signoff sim $(CONFIG) equalize --corner tt
 	@grep -h histogram build/signoff/kilhist.sim.equalize/spec/equalize/tt/post.log
+
+# Equalization logic through the OpenROAD flow, with the routed block's violations and slacks
+flow: setup
+	signoff sim $(CONFIG) flow --corner tt
 
 test: setup
 	$(PYTHON) -m pytest -v
