@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -11,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from kilhist import MeasurementError, budget, post, search
+from kilhist import icarus as icarus_run
 
 BITS = 5
 SLICES = 7
@@ -36,6 +36,7 @@ OFFSET_SEED = 130
 SHAPES = {"uniform": 11, "gaussian": 12, "exponential": 13}
 ADAPTED = 65536
 JUDGED = 65536
+HELD = 16384
 
 MODEL = "model/quantizer_model.sv"
 EQUALIZER = "rtl/equalizer.sv"
@@ -267,25 +268,8 @@ def slice_model(setup):
 
 def icarus(setup, name, sources, arguments):
     """Compile and run one testbench in the run folder; its output, checked."""
-    folder = setup["folder"]
-    program = folder / f"{name}.vvp"
-    paths = [str(setup["root"] / source) for source in sources]
-    commands = [["iverilog", "-g2012", "-o", str(program), *paths], ["vvp", "-n", str(program), *arguments]]
-    output = ""
-    for command in commands:
-        try:
-            result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                    text=True, errors="replace", timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise MeasurementError(f"{command[0]} ran longer than {TIMEOUT} s on {name}") from None
-        except OSError as error:
-            raise MeasurementError(f"{command[0]} does not start: {error}") from None
-        output += result.stdout
-        if result.returncode != 0 or re.search(r"\berror\b", result.stdout, re.IGNORECASE):
-            (folder / f"{name}.log").write_text(output)
-            raise MeasurementError(f"{command[0]} failed on {name} (exit {result.returncode}); see {name}.log")
-    (folder / f"{name}.log").write_text(output)
-    return output
+    return icarus_run.run(setup["folder"], name, [setup["root"] / source for source in sources], arguments,
+                          timeout=TIMEOUT)
 
 
 def write_parameters(setup, name, parameters, offsets, noise, delay):
@@ -296,10 +280,11 @@ def write_parameters(setup, name, parameters, offsets, noise, delay):
 
 def run_shape(setup, parameter_path, shape):
     arguments = [f"+parameters={parameter_path}", f"+shape={shape}", f"+seed={SHAPES[shape]}",
-                 f"+adapt={ADAPTED}", f"+judged={JUDGED}"]
+                 f"+adapt={ADAPTED}", f"+judged={JUDGED}", f"+held={HELD}"]
     output = icarus(setup, f"entropy_{shape}", [MODEL, EQUALIZER, ENTROPY_BENCH], arguments)
     counts = parse_histogram(output, "histogram", JUDGED)
-    return counts, output
+    held = parse_histogram(output, "histogram_held", HELD)
+    return counts, held, output
 
 
 def entropy():
@@ -313,16 +298,19 @@ def entropy():
     results = {}
     for shape in SHAPES:
         progress(f"running the model with the equalizer, {shape} input")
-        counts, output = run_shape(setup, path, shape)
-        results[shape] = entropy_from_counts(counts)
+        counts, held, output = run_shape(setup, path, shape)
+        results[shape] = entropy_from_counts(counts), entropy_from_counts(held)
         for line in output.splitlines():
-            if line.split()[:1] in (["start_codes"], ["final_codes"], ["histogram_before"]):
+            if line.split()[:1] in (["start_codes"], ["final_codes"], ["histogram_before"], ["held_codes"]):
                 progress(f"{shape} {line.strip()}")
-        progress(f"{shape} histogram {' '.join(map(str, counts))}, {results[shape]:.4f} bit")
+        progress(f"{shape} histogram {' '.join(map(str, counts))}, {results[shape][0]:.4f} bit")
+        progress(f"{shape} histogram with the codes held {' '.join(map(str, held))}, {results[shape][1]:.4f} bit")
 
     progress(f"done in {time.monotonic() - started:.0f} s")
-    for shape, bits in results.items():
+    for shape, (bits, held_bits) in results.items():
         print(f"{shape}_bits = {bits:.4f}")
+    for shape, (bits, held_bits) in results.items():
+        print(f"{shape}_held_bits = {held_bits:.4f}")
 
 
 def predicted_thresholds(setup, parameters, noise, delay):

@@ -60,7 +60,8 @@ slice). The entropy rows come from the model, with parameters that the same benc
 slice's schematic at that corner, and the agreement row compares the model with that
 schematic. The slice is drawn, and its own configuration (`signoff/slice.toml`) judges it
 extracted, but the quantizer's rows still simulate the slice's schematic, for the reasons at the
-end of the section on the slice layout. The logic's benches are not built yet.
+end of the section on the slice layout. The logic's bench and reset rows came after that run,
+and their figures are in the section on the equalization logic.
 `signoff/pending` lists every row that is not met or not built, with its reason.
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_cold |
@@ -86,8 +87,9 @@ end of the section on the slice layout. The logic's benches are not built yet.
 | Model against slice, 32 thresholds (at most 6 mV) | 2.97 mV | 2.34 mV | 3.91 mV | 2.66 mV |
 
 Blank cells are rows that the specification judges at typical only. The rows of the logic
-(bench, reset, flow) are not built and are not in the table. The benches that print each
-figure are named in the Benches section below.
+are not in the table: its bench and reset rows are given with the equalization logic, and its
+flow rows are not built yet. The benches that print each figure are named in the Benches
+section below.
 
 The error budget is met at typical only. Its terms, in mV, come from the same budget runs:
 
@@ -110,7 +112,8 @@ width, which raises every threshold of the slice by 126 to 152 mV, and the model
 row catches it at every corner (design notes, planted StrongARM fault). The layout script
 draws both from the schematic, so each faulted copy's layout carries the slip. The slice's
 configuration plants `fault_layout_wrong_bit`, one matrix unit strapped to the wrong bit, which
-LVS catches.
+LVS catches. The logic's planted fault, `fault_logic_level2_sign`, came after that run, and the
+section on the equalization logic gives its catch.
 
 ## Tools you need
 
@@ -135,64 +138,104 @@ make test
 ```
 
 `make closed-loop` runs the same equalization closed around the transistors of the whole
-quantizer at typical (about an hour). `make bench BENCH=ramp CORNER=ss_hot` runs one bench at
+quantizer at typical (about an hour). `make logic` runs the two benches of the equalization
+logic in Icarus (about 20 seconds). `make bench BENCH=ramp CORNER=ss_hot` runs one bench at
 one corner, `make layout` draws the slice, and `make signoff` runs the whole sign-off of the
 quantizer. `.ci/run` builds everything, runs the tests and both sign-off configurations side by
 side, and prints the pending list.
 
-## Ports
+## Datasheet
 
-| Port | Direction | Function |
-|---|---|---|
-| VIN | in | column voltage, about VCM +- 0.4 V, through the column buffer |
-| VCM | in | common mode, 0.9 V |
-| VREFP, VREFN | in | references, VCM +- 479 mV (schematic) |
-| CLK | in | 200 MHz clock, rising edge starts a conversion |
-| T1_0 .. T7_4 | in | threshold codes, bit 4 the most significant |
-| D2 D1 D0 | out | output code |
-| CLK_EQ | out | clock of the equalization logic, every fourth conversion |
-| VDD, VSS | supply | 1.71 to 1.89 V |
-
-The threshold of slice k relative to VCM is 25 mV x (Tk - 16), and Qk is 1 when VIN lies above
-it. Uniform codes (4, 8, ..., 28) place the thresholds at -300 mV to +300 mV. The reference
-half-span of 479 mV cancels the attenuation by the top-plate parasitic and centres the gain
-between the cap-high and cap-low corners (schematic). It must be set again once the quantizer
-simulates the extracted slice, whose top plates carry more parasitic.
-
-## Timing
-
-Every phase follows the rising edge of CLK. The times below are in ns after CLK crosses half
-the supply at the pin, on the conversion at 10 ns of the decision bench, where CLK_EQ also
-rises. They are figures of the decision bench with no row (`track_fall_ns`, `dac_rise_ns`,
-`clk_eq_rise_ns`, `cmp_rise_ns`, `q_valid_ns`, `track_rise_ns`), from the slice's schematic with
-the whole clock generator, printed by the CI run of this version.
-
-| Event | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| TRACK falls, the code latches close | 0.22 | 0.28 | 0.26 | 0.16 |
-| DAC rises, the bottom plates leave VCM | 0.39 | 0.48 | 0.46 | 0.29 |
-| CLK_EQ rises, every fourth period | 0.49 | 0.62 | 0.60 | 0.37 |
-| CMP rises | 1.38 | 1.77 | 1.73 | 1.04 |
-| Q valid, 5 mV past the threshold | 1.72 | 2.19 | 2.18 | 1.30 |
-| TRACK rises, the code latches open | 2.16 | 2.74 | 2.70 | 1.64 |
-
-CMP and DAC fall together once the decision is latched, about 0.3 ns after Q is valid at the
-slow corners, and the track phase lasts from TRACK rising to the next CLK rise (2.5 ns at the
-slow corners). The equalizer samples the code of the previous conversion, which the SR latches
-hold until the current decision. A new code waits in the closed code latches and takes effect
-from the next conversion. The bench inputs step as CLK falls, after every decision is latched.
+`doc/datasheet.md` gives the pins, the operating conditions, the conversion timing at every
+corner, the electrical characteristics, the operation of the equalization logic and the known
+limitations, with the runs that made each figure. Its plots are drawn by `make plots` from the
+run folders that it names.
 
 ## Equalization logic
 
-`rtl/equalizer.sv` updates three thresholds on each rising edge of CLK_EQ while TRAIN is high:
-T4 moves toward D2, T2 or T6 (as D2 selects) toward D1, and T1, T3, T5 or T7 (as D2 and D1
-select) toward D0. Codes saturate at 0 and 31. Reset loads the uniform codes, and LOAD writes
-LOAD_CODE into threshold LOAD_INDEX. The word width and the slice count are parameters.
+`rtl/equalizer.sv` updates three thresholds on each rising edge of CLK_EQ while TRAIN is high
+and LOAD is low: T4 moves one code toward D2, T2 or T6 (as D2 selects) toward D1, and T1, T3,
+T5 or T7 (as D2 and D1 select) toward D0. Codes saturate at 0 and 31. The word width and the
+slice count are parameters.
 
-The hold of codes at their running averages when TRAIN falls is not built yet. When it is,
-LOAD must write LOAD_CODE into the code and into its average with a zero fraction, and a hold
-must change codes only on the falling edge of TRAIN and never the code being loaded in that
-cycle. Otherwise a loaded code returns toward the uniform codes when TRAIN falls.
+The operation table and the ports are in the datasheet.
+
+| Register (each threshold) | Width | Reset value |
+|---|---|---|
+| code Tk | 5 bits | 4k (4, 8, ..., 28) |
+| running average | 5 bits and 12 fraction bits | 4k, zero fraction |
+| update count | 9 bits, stops at 256 | 0 |
+
+One registered copy of TRAIN, reset to 0, is shared by all seven thresholds.
+
+On the n-th update of a threshold since reset or since its last LOAD, the average moves by
+(new code - average) x 2^-g with g = floor(log2 n), limited to 8, so the weight is 1 on the
+first update, 1/2 on the next two, 1/4 on the four after them, and 1/256 from the 256th.
+The shift is rounded: (difference + 2^(g-1)) >>> g for g above 0. An update at a saturated
+code still counts and still moves the average.
+
+The clock edge that first sees TRAIN low after it was high (the registered copy high, TRAIN
+low) loads every code with its average rounded to the nearest code, except a code that LOAD
+writes on the same edge. LOAD writes LOAD_CODE into the code and into its average with a zero
+fraction and restarts its update count, so a code loaded while TRAIN is high stays when TRAIN
+falls.
+
+### Logic benches
+
+Two benches run the RTL in Icarus, through `python3 -m kilhist.logic logic` and `python3 -m
+kilhist.logic reset`. `make logic` runs both through `signoff sim`. Each works in
+`$SIGNOFF_DIR`, or in `build/logic` when you run it by hand, and fails with a message on
+stderr when Icarus fails to compile or run or its last count line is missing or garbled.
+
+The logic bench (`benches/lib/logic_tb.sv`) closes the loop through the model of the bank,
+with the parameters of `tests/cases/logic_model.txt` (ideal 25 mV steps, offsets of -2.6 to
++2.1 mV, 1 mV rms noise) and seed 5. The testbench holds its own reference of the logic,
+written from the rules above with integer codes and averages, which steps on every CLK_EQ edge. Every
+code and every running average is compared with it 1 ns after each edge and 0.1 ns after each
+assertion of reset. The reference is never set back to the RTL's state, so a wrong step keeps
+counting until a LOAD or a reset clears it. The first 40 misses are printed with their time
+and phase.
+
+| Phase | Input | CLK_EQ cycles | What it drives |
+|---|---|---|---|
+| reset | Gaussian, TRAIN low | 11 | reset asserted at 1 ns, 8 idle cycles after release |
+| uniform, gaussian, exponential, bimodal | the entropy bench's three shapes, then two 40 mV Gaussians at +-200 mV | 1500 each | training from the uniform codes onward |
+| saturation at 0 and at 31 | -1 V, then +1 V | 200 each | T1, T2 and T4 held at 0, then T4, T6 and T7 held at 31 |
+| loads while training, loads while idle | Gaussian, uniform | 2000, 300 | a LOAD in 15 % and 30 % of cycles, random index 0 to 7 and code (index 0 writes nothing and stops training) |
+| train toggled | exponential | 3000 | TRAIN inverted in 20 % of cycles, a LOAD in 5 % |
+| resets | Gaussian | 681 | 12 resets asserted between clock edges while training, each held for 1 to 3 cycles |
+| sequence a | Gaussian, 50 mV rms, median at slice 4's threshold at code 16 | 262 | T4 loaded with 5, 256 updates, then TRAIN dropped |
+| sequence b | Gaussian | 415 | for each threshold, a LOAD with TRAIN high and TRAIN dropped on the next edge, then a LOAD on the edge that drops TRAIN |
+
+In sequence (a) the held T4 must lie within one code of the centre of its dither, which is
+taken as the mean of T4 after updates 129 to 256. In sequence (b) the loaded code must stay
+for 4 cycles after TRAIN falls. Both are counted as checks beside the comparisons. The bench
+prints `failures`, the misses, and `checks`, the comparisons made, so that a bench that checks
+nothing shows it.
+
+The reset bench (`benches/lib/reset_tb.sv`) leaves every input of the equalizer, the clock
+among them, at x until reset is asserted. The clock then starts and the other inputs are
+driven to 0, and reset is released between clock edges. The bench counts the x or z bits of
+the thresholds after each of the next 12 cycles (4 idle, 4 training on known codes and 4
+after TRAIN falls, so that the hold shows any unknown average) and prints their sum as
+`unknown_outputs`, a bit unknown in 3 cycles counting 3 times.
+
+The figures below come from the RTL in Icarus at commit 834c771 (`make logic`).
+
+| Figure | Value |
+|---|---|
+| logic.failures | 0 |
+| logic.checks | 193,577 |
+| reset.unknown_outputs | 0 of 420 sampled bits |
+| Sequence (a), held T4 | 16 |
+| Sequence (a), T4 after updates 129 to 256 | 12 to 18, mean 15.41 |
+| Sequence (a), running average of T4 at the hold | 15.79 |
+| Sequence (b) | all 14 loaded codes stayed |
+| Updates held at a saturated code | 576 at 0 and 560 at 31 |
+
+The planted fault `fault_logic_level2_sign` inverts the direction of T2 and T6, so that both
+step away from their decision. On a patched copy of the same commit the logic bench printed
+48,810 failures.
 
 ## Model of the bank
 
@@ -257,7 +300,9 @@ conversions of adaptation and 65,536 judged, with training on throughout. The th
 uniform over +-0.4 V, a zero-mean Gaussian with sigma 132 mV, and an exponential with mean
 160 mV starting at -0.4 V. It prints `uniform_bits`, `gaussian_bits` and `exponential_bits`,
 the entropy of each judged histogram, and logs each histogram at the start codes and after
-equalization.
+equalization. It then drops TRAIN, so that the codes are held at their running averages, and
+prints the entropy of 16,384 more conversions for each shape (`uniform_held_bits`,
+`gaussian_held_bits`, `exponential_held_bits`), which no row judges.
 
 The agreement bench predicts all 32 thresholds with the model
 (`benches/lib/model_thresholds_tb.sv`), then bisects each on the slice in a +-20 mV window
@@ -280,6 +325,8 @@ difference over the 32 codes, where a code not bracketed in its window counts as
 | equalize | 768 conversions of a seeded Gaussian input from uniform codes | tt |
 | entropy | characterisation of 13 codes, .noise and a decision run, then the model with the equalizer for three input shapes | 4 corners |
 | agreement | the same characterisation, then all 32 codes bisected about the model's prediction | 4 corners |
+| logic | the equalizer RTL around the model, compared with a reference on every CLK_EQ edge, in Icarus | none |
+| reset | the equalizer RTL from unknown inputs through reset, in Icarus | none |
 
 Each bench drives the IP through the source impedances of the specification: 100 ohm on VIN,
 10 ohm and 1 nH on each reference and on VCM, 50 ohm and 100 ps edges on CLK. Slice benches
@@ -306,7 +353,7 @@ made while other simulations shared the machine.
 | Bench | Runs | Wall minutes in CI, all runs | CPU minutes of single runs |
 |---|---|---|---|
 | codes | 24 | 92 | 3.1, 3.5 at tt, ss_hot |
-| ramp | 4 | 65 | not measured singly in this version; 16.0 to 19.9 a corner in an earlier version, whose solver settings took about 5 % less |
+| ramp | 4 | 65 | not measured singly at f2113d9; 16.0 to 19.9 a corner in runs recorded before commit 753ad57, whose solver settings took about 5 % less |
 | equalize | 1 | 45 | 53.5 in the version before, which had the same circuits and deck |
 | agreement | 4 | 35 | 11.1 at ss_hot |
 | loop | 4 | 33 | 8.9 at ss_hot, in the version before |
@@ -330,6 +377,15 @@ before their `sky130_fd_sc_hd__buf_2` drivers, as the routed logic would after i
 clock-to-output time. The loop bench captures D with `sky130_fd_sc_hd__dfxtp_1` flops on
 CLK_EQ. ngspice's d_cosim was tried first and is not used, for the reasons in
 `doc/design_notes.md`.
+
+The bench removes the replay's rawfile before each call, and the replay writes the number of
+codes that it replayed beside the threshold bits. If that number is not the count of codes
+captured so far, or no rawfile loads, the deck prints `replay failed at edge N` and quits
+with exit code 1, so the run gives no figure. With training on, every update moves T4 by
+exactly one code, so the loop post also checks T4 at each conversion where an update takes
+effect (conversion 6 and every fourth after it). Each such edge where T4 did not move by one
+code, and each move of T4 between edges, counts as a code error, and the post prints the
+number of edges checked (`edges`).
 
 ### Threshold searches and the time step
 
@@ -374,10 +430,27 @@ folder with `_quarter` appended, or `--out`), runs it and the same post, and pri
 of figures with the largest threshold move and any changed count. For the budget command it
 reruns the decks that the budget wrote, and for the entropy and agreement benches it runs the
 bench again with each of its decks quartered, the bisection script that they include as well.
-A figure in bits may move by 0.01 bit and max_error_mv by 1 mV. It exits with 0 when the
-ceiling holds, 1 when it does not, and 2 when a file is missing, a run fails or a figure does
-not parse. A move of one grid step (0.3125 mV) stays within 0.5 mV. All reruns below are on
-the schematic of this version, at ss_hot unless another corner is named.
+Every figure has a tolerance, given in the table below, and a figure that the table does not
+cover stops the check before the rerun with `no tolerance for figure NAME`. It exits with 0
+when the ceiling holds, 1 when it does not, and 2 when a file is missing, a run fails, a
+figure does not parse or has no tolerance. A move of one grid step (0.3125 mV) stays within
+0.5 mV.
+
+| Figures | Largest move |
+|---|---|
+| thresholds, transitions, and figures in mV that hold one threshold (`offset_mv`, `transition_error_mv`, the budget's `kickback_mv`, `settling_mv`, `noise_mv`) | 0.5 mV |
+| differences of two thresholds (`step_min_mv`, `step_max_mv`, `gain_error_mv`, `step_error_mv`, `max_error_mv`) | 1.0 mV |
+| the budget's `total_mv` | 4.5 mV, the sum of its terms' moves with noise counted three times |
+| times (`time_ns` and the phase times in ns, the decision bench's meas lines in seconds) | 0.01 ns |
+| power in mW and source currents | 1 % of the run's value |
+| entropy in bits | 0.01 bit |
+| Q at the decision bench's checks | 10 mV |
+| counts (`bubbles`, `missing_codes`, `monotonic`, `code_errors`, `checked`, `edges`, `threshold_errors`, `codes_used`) | none |
+
+The reruns below were judged before every figure had a tolerance, when only thresholds,
+counts, bits and `max_error_mv` had one. All are on the schematic, at
+ss_hot unless another corner is named, each on the commit that recorded it (from 753ad57
+to 0094906, `git log -- README.md`), with the circuits of f2113d9.
 
 - The decision bench's 10 ps holds, on the schematic and on the extracted slice of
   `signoff/slice.toml`, and so do the budget's decks and its bisection (at most 0.313 mV).
@@ -397,9 +470,22 @@ the schematic of this version, at ss_hot unless another corner is named.
 The design notes (Newton tolerance, search ceiling and search resolution) give every figure,
 and the ramp and the equalize bench stand in `signoff/pending` (`step_convergence`).
 
-`scripts/crossed_corners.py` reruns a finished run folder at three crossings of the
-specification's ranges that the locked corners leave out. The design notes give what it
-printed for the decision, power and loop benches.
+`crossed/kilhist_crossed.toml` runs the shortest bench of each block (decision for the slice,
+loop and power for the quantizer) at three crossings of the specification's ranges that the
+locked corners leave out, with rows of its own at the specification's limits:
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| `ff_low_hot` | ff | 1.71 V | 85 C | typical |
+| `ss_passives_low` | ss | 1.71 V | 85 C | low |
+| `ff_passives_high` | ff | 1.89 V | -20 C | high |
+
+It reuses the benches, cells and solver settings of `signoff/kilhist.toml`. The locked limits
+file cannot be included, because its corners would be added to the crossings, so each row
+repeats the limit of the locked row of the same name, and a test compares the two. The power
+row is a stretch row there, because the specification gives power at 1.8 V and 27 C only.
+`make crossed-corners` runs it with `signoff sim` (about 13 CPU-minutes a corner), and CI
+does not run it.
 
 ### Power
 
@@ -408,7 +494,7 @@ power that each delivers (`supply_mw`, `vrefp_mw`, `vrefn_mw`, `common_mode_mw`)
 VCM absorb power on average, because the charge that the arrays take from the supply and
 VREFP returns through them. A source that absorbs power is counted as zero in `power_mw`,
 with no credit, because the external source that sinks that current burns the power, and the
-energy was already counted where it left VDD or VREFP. At tt (schematic, this CI run) the
+energy was already counted where it left VDD or VREFP. At tt (schematic, CI run of f2113d9) the
 supply delivers 1.362 mW and VREFP 0.203 mW, VREFN absorbs 0.040 mW and VCM 0.048 mW, so
 `power_mw` is 1.565 mW, where a sum with signs would give 1.477 mW.
 
@@ -456,7 +542,7 @@ leave it.
 | `signoff extract signoff/slice.toml slice` | matches the layout against the schematic and writes `build/extracted/slice.spice` in seconds |
 | `signoff run signoff/slice.toml` | DRC in both decks, LVS, extraction, the decision row at every corner and the planted layout fault |
 
-The figures below come from the extracted layout of this version: the wiring from the netlist
+The figures below come from the extracted layout of commit f2113d9: the wiring from the netlist
 that `signoff extract signoff/slice.toml slice` writes, which `signoff run` simulates, and the
 decision times from `signoff run signoff/slice.toml` in the CI run. The slice measures
 102.2 um x 84.3 um (8,620 um2). It is clean in the KLayout deck and in Magic's full rules, and
@@ -499,10 +585,11 @@ to be set about 12 % wider for that view. `signoff/pending` keeps this open
 | `circuits/` | one SPICE subcircuit for each block |
 | `rtl/` | the equalization logic |
 | `model/` | the real-number model of the bank |
-| `benches/` | ngspice decks, and `benches/lib/` for their fixtures, the replay program and the model's testbenches |
-| `kilhist/` | measurements, the budget bench and the model benches (Python) |
+| `benches/` | ngspice decks, and `benches/lib/` for their fixtures, the replay program and the testbenches of the model and the logic |
+| `kilhist/` | measurements, the budget bench, the model benches and the logic benches (Python) |
 | `tests/` | pytest tests, seeded input cases and planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `layout/` | the slice layout script and its picture script |
-| `scripts/` | stimulus cases, the quarter-step check and the crossed-corner reruns |
-| `doc/` | design notes and the design review table |
+| `scripts/` | stimulus cases, the quarter-step check and the datasheet plots |
+| `crossed/` | the crossed-corner configuration |
+| `doc/` | datasheet, design notes and the design review table |
