@@ -141,7 +141,7 @@ def run_flow(work):
                                    env=environment)
         while process.poll() is None:
             time.sleep(POLL_SECONDS)
-            steps = {path.stem for path in logs.glob("*.log")} if logs.is_dir() else set()
+            steps = {path.name.split(".")[0] for path in logs.glob("*.log")} if logs.is_dir() else set()
             for step in sorted(steps - seen):
                 progress(f"step {step}")
             seen |= steps
