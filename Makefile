@@ -9,7 +9,7 @@ CORNER ?= tt
 REPLAY := build/equalizer_replay.vvp
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: setup replay demo closed-loop logic crossed-corners test bench signoff layout picture plots clean
+.PHONY: setup replay demo closed-loop logic flow crossed-corners test bench signoff layout picture plots clean
 
 # Python packages that the measurements and tests import
 setup: replay
@@ -36,6 +36,10 @@ closed-loop: setup
 logic: setup
 	signoff sim $(CONFIG) logic --corner tt
 	signoff sim $(CONFIG) reset --corner tt
+
+# Equalization logic through the OpenROAD flow, with the routed block's violations and slacks
+flow: setup
+	signoff sim $(CONFIG) flow --corner tt
 
 # Shortest bench of each block at the three crossed corners, outside CI
 crossed-corners: setup
