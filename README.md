@@ -168,17 +168,20 @@ The operation table and the ports are in the datasheet.
 
 One registered copy of TRAIN, reset to 0, is shared by all seven thresholds.
 
-On the n-th update of a threshold since reset or since its last LOAD, the average moves by
-(new code - average) x 2^-g with g = floor(log2 n), limited to 8, so the weight is 1 on the
-first update, 1/2 on the next two, 1/4 on the four after them, and 1/256 from the 256th.
-The shift is rounded: (difference + 2^(g-1)) >>> g for g above 0. An update at a saturated
-code still counts and still moves the average.
+On the edge after the n-th update of a threshold since reset or since its last LOAD, the
+average moves by (new code - average) x 2^-g with g = floor(log2 n), limited to 8, so the
+weight is 1 on the first update, 1/2 on the next two, 1/4 on the four after them, and 1/256
+from the 256th. The shift is rounded: (difference + 2^(g-1)) >>> g for g above 0. An update
+at a saturated code still counts and still moves the average. The average trails its code by
+one edge because the code input arrives 2 ns before the edge (the flow's input delay), which
+leaves time for the one-code step of the threshold but not for the average's adders.
 
 The clock edge that first sees TRAIN low after it was high (the registered copy high, TRAIN
 low) loads every code with its average rounded to the nearest code, except a code that LOAD
-writes on the same edge. LOAD writes LOAD_CODE into the code and into its average with a zero
-fraction and restarts its update count, so a code loaded while TRAIN is high stays when TRAIN
-falls.
+writes on the same edge. A hold on the edge right after an update rounds the average from
+before that update. LOAD writes LOAD_CODE into the code and into its average with a zero
+fraction, restarts its update count and drops a pending average step, so a code loaded while
+TRAIN is high stays when TRAIN falls.
 
 ### Logic benches
 
@@ -220,7 +223,7 @@ the thresholds after each of the next 12 cycles (4 idle, 4 training on known cod
 after TRAIN falls, so that the hold shows any unknown average) and prints their sum as
 `unknown_outputs`, a bit unknown in 3 cycles counting 3 times.
 
-The figures below come from the RTL in Icarus at commit 834c771 (`make logic`).
+The figures below come from the RTL in Icarus at commit 3637dd2 (`make logic`).
 
 | Figure | Value |
 |---|---|
@@ -231,11 +234,11 @@ The figures below come from the RTL in Icarus at commit 834c771 (`make logic`).
 | Sequence (a), T4 after updates 129 to 256 | 12 to 18, mean 15.41 |
 | Sequence (a), running average of T4 at the hold | 15.79 |
 | Sequence (b) | all 14 loaded codes stayed |
-| Updates held at a saturated code | 576 at 0 and 560 at 31 |
+| Updates held at a saturated code | 570 at 0 and 558 at 31 |
 
 The planted fault `fault_logic_level2_sign` inverts the direction of T2 and T6, so that both
 step away from their decision. On a patched copy of the same commit the logic bench printed
-48,810 failures.
+48,618 failures.
 
 ## Model of the bank
 

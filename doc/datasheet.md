@@ -162,8 +162,9 @@ in which training runs.
 Beside each code the logic keeps a running average with 12 fraction bits, which the update
 never reads. Its weight is 1 on the first update after reset or after a LOAD of that threshold,
 halves each time the number of updates doubles, and stays at 1/256 from the 256th update on.
-When train falls, the next CLK_EQ edge loads every code with its rounded average, so the held
-codes sit at the centre of the dither. LOAD writes the code and its average, restarts its
+The average follows its code one CLK_EQ edge after each update. When train falls, the next
+CLK_EQ edge loads every code with its rounded average, so the held codes sit at the centre of
+the dither. LOAD writes the code and its average, restarts its
 weight, and takes priority over the hold in the same cycle. Reset loads the uniform codes 4, 8,
 12, 16, 20, 24 and 28.
 
@@ -184,6 +185,17 @@ codes held:
 | exponential | 2.9998 bit | 2.9538 bit |
 
 ![Code histograms](histograms.png)
+
+The logic is checked in Icarus by a self-checking testbench around the model, which compares
+every code and every running average with a reference on each CLK_EQ edge, and by a reset test
+that starts with every input unknown (RTL, commit 3637dd2):
+
+| Check | Result |
+|---|---|
+| comparisons of the self-checking testbench | 193,577, no failure |
+| LOAD T4 = 5, 256 updates, TRAIN dropped | T4 held at 16, its dither 12 to 18 with mean 15.41 |
+| LOAD with TRAIN high, then TRAIN dropped | all 14 loaded codes kept |
+| threshold bits unknown after reset | none of 420 sampled |
 
 ## Known limitations
 

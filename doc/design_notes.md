@@ -815,6 +815,18 @@ right. The testbench now copies each field into a variable before it tests it, a
 reset bench compares each bit with 0 and 1. With the fix the bench printed no failure on the
 RTL (commit 834c771), and it printed 48,810 on the copy with the planted level-2 sign fault.
 
+## Late code input and the running average
+
+The first flow run of the equalizer with its running average (commit 3c0c537, slow and fast
+Liberty, 5 % derate) ended 13.9 ns short of setup at the slow corner, with 217 endpoints
+failing before repair, and took 35 minutes on 2 cores, most of it in timing repair and
+routing. The code input arrives 18 ns into the 20 ns CLK_EQ period, and each average's
+subtraction, rounded shift and addition hung on it through the new code. The threshold now
+takes one of two neighbours, both formed from its own register, with the code as the mux
+select, and the average follows on the next edge from the threshold register. A hold in the
+edge right after an update rounds the average from before that update, which moves it by at
+most one update's weight. The logic bench's reference follows the same rule.
+
 ## Closed loop with a dead equalizer
 
 The loop post compared each code with the input quantized at the thresholds read at the T
