@@ -10,12 +10,17 @@ set_input_delay -clock CLK_EQ -max 18.0 [get_ports {code[*]}]
 set_input_delay -clock CLK_EQ -min 0.3 [get_ports {code[*]}]
 
 # Control inputs
-# The controller launches these on CLK_EQ like the encoder, so they get the
-# code's budget. They seldom change, but no multicycle path is taken, to keep
-# every register input timed in a single cycle.
-set controls [get_ports {rst_n train load load_index[*] load_code[*]}]
-set_input_delay -clock CLK_EQ -max 18.0 $controls
+# TRAIN, LOAD and the load word come from registers of the host on CLK_EQ and change
+# seldom, so they are given half the period. The datasheet states this budget.
+set controls [get_ports {train load load_index[*] load_code[*]}]
+set_input_delay -clock CLK_EQ -max 10.0 $controls
 set_input_delay -clock CLK_EQ -min 0.3 $controls
+
+# Reset
+# rst_n asserts at once and is released through the equalizer's own two-stage
+# synchronizer, so only the synchronizer sees it.
+set_input_delay -clock CLK_EQ 0.0 [get_ports rst_n]
+set_false_path -from [get_ports rst_n]
 
 # Thresholds to the slices
 set_output_delay -clock CLK_EQ 16.0 [get_ports {thresholds[*]}]

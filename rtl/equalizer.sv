@@ -41,12 +41,25 @@ module equalizer #(
                 highest_bit = i;
     endfunction
 
+    // Synchronize the release of reset, so that every register leaves reset on the same edge.
+    // Reset still asserts at once, and the first two edges after release only move the synchronizer.
+    logic [1:0] release_stages;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            release_stages <= '0;
+        else
+            release_stages <= {release_stages[0], 1'b1};
+
+    assign reset_n = release_stages[1];
+
     // The hold acts on the clock edge that first sees TRAIN low
     logic trained;
     logic hold;
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)
             trained <= 1'b0;
         else
             trained <= train;
@@ -61,6 +74,7 @@ module equalizer #(
         logic [WIDTH-1:0]              plus;
         logic [WIDTH-1:0]              minus;
         logic [WIDTH-1:0]              held;
+        logic [WIDTH-1:0]              unmoved;
         logic [AVERAGE_WIDTH-1:0]      average;
         logic [COUNT_WIDTH-1:0]        updates;
         logic [COUNT_WIDTH-1:0]        next_updates;
@@ -86,16 +100,14 @@ module equalizer #(
         assign rounded = (WIDTH + 1)'((average + (AVERAGE_WIDTH'(1) << (FRACTION - 1))) >> FRACTION);
         assign held    = rounded > CODE_MAX ? CODE_MAX : rounded[WIDTH-1:0];
 
-        always_ff @(posedge clk or negedge rst_n) begin
-            if (!rst_n)
+        // Select by the code last, after every other choice is made
+        assign unmoved = loaded ? load_code : hold ? held : threshold;
+
+        always_ff @(posedge clk or negedge reset_n)
+            if (!reset_n)
                 threshold <= UNIFORM;
-            else if (loaded)
-                threshold <= load_code;
-            else if (hold)
-                threshold <= held;
-            else if (update)
-                threshold <= code[BIT] ? plus : minus;
-        end
+            else
+                threshold <= !update ? unmoved : code[BIT] ? plus : minus;
 
         // Geared weight: 1 on the first update, halved each time the update count doubles.
         // Rounding the shift keeps the average from settling a fraction below a held code.
@@ -107,8 +119,8 @@ module equalizer #(
 
         // The average follows its code one edge after each update, so that no adder hangs on the
         // late code input. A hold in that edge rounds the average from before the last update.
-        always_ff @(posedge clk or negedge rst_n) begin
-            if (!rst_n) begin
+        always_ff @(posedge clk or negedge reset_n) begin
+            if (!reset_n) begin
                 average   <= {UNIFORM, FRACTION'(0)};
                 updates   <= '0;
                 averaging <= 1'b0;

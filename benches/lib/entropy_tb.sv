@@ -106,6 +106,7 @@ module entropy_tb;
         // Reset, then load random start codes
         repeat (2) @(negedge clk_eq);
         rst_n = 1'b1;
+        repeat (2) @(negedge clk_eq);
         for (int k = 1; k <= SLICES; k++) begin
             @(negedge clk_eq);
             load = 1'b1;

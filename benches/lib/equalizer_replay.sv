@@ -30,10 +30,14 @@ module equalizer_replay;
             $fatal(1);
         end
 
-        // reset with one clock edge
+        // reset with one clock edge, then two edges for the reset synchronizer
         #1 clk = 1'b1;
         #1 clk = 1'b0;
         rst_n = 1'b1;
+        repeat (2) begin
+            #1 clk = 1'b1;
+            #1 clk = 1'b0;
+        end
 
         // apply each captured code on its own edge
         count = 0;

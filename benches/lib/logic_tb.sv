@@ -212,11 +212,17 @@ module logic_tb;
     endtask
 
     // Step the reference on every CLK_EQ edge out of reset, then compare once the flops settle
+    // The first two edges after reset is released only move the equalizer's reset synchronizer
+    int released = 0;
+
     always @(posedge clk_eq) begin
         string moment;
         moment = "in reset";
         phase_cycles++;
-        if (rst_n === 1'b1) begin
+        if (rst_n === 1'b1 && released < 2) begin
+            moment = "reset release";
+            released++;
+        end else if (rst_n === 1'b1) begin
             moment = load ? "load" : reference_train && !train ? "hold" : train ? "update" : "idle";
             if (train && !load)
                 verify(!$isunknown(code), "code unknown while training");
@@ -226,6 +232,7 @@ module logic_tb;
     end
 
     always @(negedge rst_n) begin
+        released = 0;
         reference_reset();
         phase_resets++;
         #(0.1) compare("reset asserted");
