@@ -76,15 +76,20 @@ module equalizer #(
         logic [WIDTH-1:0]              held;
         logic [WIDTH-1:0]              unmoved;
         logic [AVERAGE_WIDTH-1:0]      average;
+        logic [AVERAGE_WIDTH-1:0]      next_average;
+        logic [AVERAGE_WIDTH-1:0]      quotient;
+        logic [AVERAGE_WIDTH-1:0]      share;
+        logic [GEAR_MAX-1:0]           remainder;
+        logic                          above_half;
         logic [COUNT_WIDTH-1:0]        updates;
         logic [COUNT_WIDTH-1:0]        next_updates;
-        logic signed [AVERAGE_WIDTH:0] difference;
-        logic signed [AVERAGE_WIDTH:0] step;
-        logic [WIDTH:0]                rounded;
         logic [GEAR_WIDTH-1:0]         gear;
+        logic [WIDTH:0]                rounded;
         logic                          selected;
         logic                          loaded;
         logic                          update;
+        logic                          rise;
+        logic                          fall;
         logic                          averaging;
 
         // Tk adapts on the partition it decides: the code bits above its own bit match k
@@ -100,22 +105,32 @@ module equalizer #(
         assign rounded = (WIDTH + 1)'((average + (AVERAGE_WIDTH'(1) << (FRACTION - 1))) >> FRACTION);
         assign held    = rounded > CODE_MAX ? CODE_MAX : rounded[WIDTH-1:0];
 
-        // Select by the code last, after every other choice is made
+        // Select by the code last, after every other choice is made. The select is written as
+        // and-or terms, because synthesis moves a multiplexer of plus and minus ahead of one
+        // shared adder, which puts the late code in front of the carry chain.
         assign unmoved = loaded ? load_code : hold ? held : threshold;
+        assign rise    = update && code[BIT];
+        assign fall    = update && !code[BIT];
 
         always_ff @(posedge clk or negedge reset_n)
             if (!reset_n)
                 threshold <= UNIFORM;
             else
-                threshold <= !update ? unmoved : code[BIT] ? plus : minus;
+                threshold <= ({WIDTH{!update}} & unmoved) | ({WIDTH{rise}} & plus) | ({WIDTH{fall}} & minus);
 
-        // Geared weight: 1 on the first update, halved each time the update count doubles.
-        // Rounding the shift keeps the average from settling a fraction below a held code.
+        // Geared weight 2^-gear: 1 on the first update, halved each time the update count doubles.
+        // The gear of the next step is kept in a register, off the path of the average.
         assign next_updates = updates == COUNT_MAX ? updates : updates + 1'b1;
-        assign gear         = GEAR_WIDTH'(highest_bit(next_updates));
-        assign difference   = $signed({1'b0, threshold, FRACTION'(0)}) - $signed({1'b0, average});
-        assign step         = gear == 0 ? difference
-                                        : (difference + $signed((AVERAGE_WIDTH + 1)'(1) <<< (gear - 1))) >>> gear;
+
+        // Rounded step: average + round((code - average) 2^-gear), half up, equals
+        // average - floor(average 2^-gear) - [remainder above half] + code 2^(FRACTION - gear),
+        // because the code has no fraction bits. The terms sum in one carry-save adder, where
+        // three adders in a row missed the slow corner.
+        assign quotient     = average >> gear;
+        assign remainder    = GEAR_MAX'(average) & GEAR_MAX'((1 << gear) - 1);
+        assign above_half   = gear != 0 && remainder > (GEAR_MAX'(1) << (gear - 1));
+        assign share        = {threshold, FRACTION'(0)} >> gear;
+        assign next_average = average - quotient + share - AVERAGE_WIDTH'(above_half);
 
         // The average follows its code one edge after each update, so that no adder hangs on the
         // late code input. A hold in that edge rounds the average from before the last update.
@@ -123,15 +138,18 @@ module equalizer #(
             if (!reset_n) begin
                 average   <= {UNIFORM, FRACTION'(0)};
                 updates   <= '0;
+                gear      <= '0;
                 averaging <= 1'b0;
             end else if (loaded) begin
                 average   <= {load_code, FRACTION'(0)};
                 updates   <= '0;
+                gear      <= '0;
                 averaging <= 1'b0;
             end else begin
                 if (averaging) begin
-                    average <= AVERAGE_WIDTH'($signed({1'b0, average}) + step);
+                    average <= next_average;
                     updates <= next_updates;
+                    gear    <= GEAR_WIDTH'(highest_bit(next_updates + 1'b1));
                 end
                 averaging <= update;
             end
