@@ -66,6 +66,48 @@ module equalizer #(
 
     assign hold = trained && !train;
 
+    // Registers of each threshold that the shared average steps read
+    logic [AVERAGE_WIDTH-1:0] average_of   [1:SLICES];
+    logic [WIDTH-1:0]         threshold_of [1:SLICES];
+    logic [GEAR_WIDTH-1:0]    gear_of      [1:SLICES];
+    logic [SLICES:1]          averaging_of;
+    logic [AVERAGE_WIDTH-1:0] level_average [0:LEVELS-1];
+
+    // One average step for each level of the tree, because at most one threshold of a level
+    // updates on an edge. Rounded step: average + round((code - average) 2^-gear), half up,
+    // equals average - floor(average 2^-gear) - [remainder above half] + code 2^(FRACTION - gear),
+    // because the code has no fraction bits. The terms sum in one carry-save adder, where
+    // three adders in a row missed the slow corner.
+    for (genvar level = 0; level < LEVELS; level++) begin : level_step
+        logic [AVERAGE_WIDTH-1:0] average;
+        logic [WIDTH-1:0]         threshold;
+        logic [GEAR_WIDTH-1:0]    gear;
+        logic [AVERAGE_WIDTH-1:0] quotient;
+        logic [AVERAGE_WIDTH-1:0] share;
+        logic [GEAR_MAX-1:0]      remainder;
+        logic                     above_half;
+
+        // Take the registers of the one threshold of this level that is averaging
+        always_comb begin
+            average   = '0;
+            threshold = '0;
+            gear      = '0;
+            for (int k = 1; k <= SLICES; k++)
+                if (trailing_zeros(k) == level && averaging_of[k]) begin
+                    average   |= average_of[k];
+                    threshold |= threshold_of[k];
+                    gear      |= gear_of[k];
+                end
+        end
+
+        assign quotient   = average >> gear;
+        assign remainder  = GEAR_MAX'(average) & GEAR_MAX'((1 << gear) - 1);
+        assign above_half = gear != 0 && remainder > (GEAR_MAX'(1) << (gear - 1));
+        assign share      = {threshold, FRACTION'(0)} >> gear;
+
+        assign level_average[level] = average - quotient + share - AVERAGE_WIDTH'(above_half);
+    end
+
     for (genvar k = 1; k <= SLICES; k++) begin : slice
         localparam int BIT = trailing_zeros(k);
         localparam logic [WIDTH-1:0] UNIFORM = WIDTH'(k * (2 ** WIDTH) / (SLICES + 1));
@@ -76,11 +118,6 @@ module equalizer #(
         logic [WIDTH-1:0]              held;
         logic [WIDTH-1:0]              unmoved;
         logic [AVERAGE_WIDTH-1:0]      average;
-        logic [AVERAGE_WIDTH-1:0]      next_average;
-        logic [AVERAGE_WIDTH-1:0]      quotient;
-        logic [AVERAGE_WIDTH-1:0]      share;
-        logic [GEAR_MAX-1:0]           remainder;
-        logic                          above_half;
         logic [COUNT_WIDTH-1:0]        updates;
         logic [COUNT_WIDTH-1:0]        next_updates;
         logic [GEAR_WIDTH-1:0]         gear;
@@ -122,16 +159,6 @@ module equalizer #(
         // The gear of the next step is kept in a register, off the path of the average.
         assign next_updates = updates == COUNT_MAX ? updates : updates + 1'b1;
 
-        // Rounded step: average + round((code - average) 2^-gear), half up, equals
-        // average - floor(average 2^-gear) - [remainder above half] + code 2^(FRACTION - gear),
-        // because the code has no fraction bits. The terms sum in one carry-save adder, where
-        // three adders in a row missed the slow corner.
-        assign quotient     = average >> gear;
-        assign remainder    = GEAR_MAX'(average) & GEAR_MAX'((1 << gear) - 1);
-        assign above_half   = gear != 0 && remainder > (GEAR_MAX'(1) << (gear - 1));
-        assign share        = {threshold, FRACTION'(0)} >> gear;
-        assign next_average = average - quotient + share - AVERAGE_WIDTH'(above_half);
-
         // The average follows its code one edge after each update, so that no adder hangs on the
         // late code input. A hold in that edge rounds the average from before the last update.
         always_ff @(posedge clk or negedge reset_n) begin
@@ -147,13 +174,18 @@ module equalizer #(
                 averaging <= 1'b0;
             end else begin
                 if (averaging) begin
-                    average <= next_average;
+                    average <= level_average[BIT];
                     updates <= next_updates;
                     gear    <= GEAR_WIDTH'(highest_bit(next_updates + 1'b1));
                 end
                 averaging <= update;
             end
         end
+
+        assign average_of[k]   = average;
+        assign threshold_of[k] = threshold;
+        assign gear_of[k]      = gear;
+        assign averaging_of[k] = averaging;
 
         assign thresholds[k*WIDTH-1 -: WIDTH] = threshold;
     end
