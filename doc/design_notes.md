@@ -818,14 +818,31 @@ RTL (commit 834c771), and it printed 48,810 on the copy with the planted level-2
 ## Late code input and the running average
 
 The first flow run of the equalizer with its running average (commit 3c0c537, slow and fast
-Liberty, 5 % derate) ended 13.9 ns short of setup at the slow corner, with 217 endpoints
-failing before repair, and took 35 minutes on 2 cores, most of it in timing repair and
-routing. The code input arrives 18 ns into the 20 ns CLK_EQ period, and each average's
-subtraction, rounded shift and addition hung on it through the new code. The threshold now
-takes one of two neighbours, both formed from its own register, with the code as the mux
-select, and the average follows on the next edge from the threshold register. A hold in the
-edge right after an update rounds the average from before that update, which moves it by at
-most one update's weight. The logic bench's reference follows the same rule.
+Liberty, 5 % derate) ended 13.9 ns short of setup at the slow corner and took 35 minutes on 2
+cores, most of it in timing repair and routing. The code input arrives 18 ns into the 20 ns
+CLK_EQ period, and each average's subtraction, rounded shift and addition hung on it through
+the new code. Four changes, each run through the flow, closed the timing:
+
+- The average follows its code on the next edge, from the threshold register. A hold in the
+  edge right after an update rounds the average from before that update, which moves it by
+  at most one update's weight. The logic bench's reference follows the same rule.
+- The threshold takes one of its two neighbours, formed from its own register, with the code
+  as the last select. Written as a multiplexer of plus and minus, synthesis shared one adder
+  behind a multiplexer of +1 and -1, which put the code in front of the carry chain and left
+  the slow corner 0.215 ns short after repair (flow run of commit b70f437). The select is now
+  written as and-or terms.
+- The reset is released through a two-stage synchronizer. Timed as an input, rst_n failed
+  removal at the fast corner on all 225 registers, and the repair of it ran for minutes.
+- With the code path short, the average's own path from the update counter through the gear,
+  the subtraction, the rounding addition and the final addition took more than the period at
+  the slow corner (ripple adders of about 0.9 ns a bit), 0.053 ns short after repair in a run
+  with the and-or select alone. The gear of the next step is now a
+  register, and the step is written as average - floor(average 2^-gear) - [remainder above
+  half] + code 2^(12 - gear), which equals the rounded step because the code has no fraction
+  bits, so its terms sum in one carry-save adder.
+
+The control inputs (TRAIN, LOAD and the load word) are constrained to half the period, as
+registers of the host on CLK_EQ, and the datasheet states it.
 
 ## Closed loop with a dead equalizer
 
