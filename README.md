@@ -60,8 +60,8 @@ slice). The entropy rows come from the model, with parameters that the same benc
 slice's schematic at that corner, and the agreement row compares the model with that
 schematic. The slice is drawn, and its own configuration (`signoff/slice.toml`) judges it
 extracted, but the quantizer's rows still simulate the slice's schematic, for the reasons at the
-end of the section on the slice layout. The logic's bench and reset rows came after that run,
-and their figures are in the section on the equalization logic.
+end of the section on the slice layout. The logic's bench, reset and flow rows came after that
+run, and their figures are in the section on the equalization logic.
 `signoff/pending` lists every row that is not met or not built, with its reason.
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_cold |
@@ -87,8 +87,8 @@ and their figures are in the section on the equalization logic.
 | Model against slice, 32 thresholds (at most 6 mV) | 2.97 mV | 2.34 mV | 3.91 mV | 2.66 mV |
 
 Blank cells are rows that the specification judges at typical only. The rows of the logic
-are not in the table: its bench and reset rows are given with the equalization logic, and its
-flow rows are not built yet. The benches that print each figure are named in the Benches
+are not in the table: its bench, reset and flow rows are given with the equalization logic.
+The benches that print each figure are named in the Benches
 section below.
 
 The error budget is met at typical only. Its terms, in mV, come from the same budget runs:
@@ -123,7 +123,9 @@ and judges each figure against the specification, and `signoff run signoff/slice
 DRC, LVS and extraction for the drawn slice. Only a run whose last line is `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failure is on the pending list. The benches also
 need ngspice 45, Icarus Verilog, KLayout's Python module (`$PYTHON_EXE`) for the layout, and
-Python 3 with numpy and pytest, all of which this machine provides or `make` installs.
+Python 3 with numpy and pytest, all of which this machine provides or `make` installs. The
+flow bench of the logic needs OpenROAD-flow-scripts in `$FLOW_HOME`, Yosys, OpenROAD and
+KLayout on the path, and the sky130_fd_sc_hd Liberty under `$PDK_ROOT`.
 
 ## Quick start
 
@@ -139,7 +141,8 @@ make test
 
 `make closed-loop` runs the same equalization closed around the transistors of the whole
 quantizer at typical (about an hour). `make logic` runs the two benches of the equalization
-logic in Icarus (about 20 seconds). `make bench BENCH=ramp CORNER=ss_hot` runs one bench at
+logic in Icarus (about 20 seconds), and `make flow` takes the logic through the OpenROAD flow
+to a routed block (about 35 minutes). `make bench BENCH=ramp CORNER=ss_hot` runs one bench at
 one corner, `make layout` draws the slice, and `make signoff` runs the whole sign-off of the
 quantizer. `.ci/run` builds everything, runs the tests and both sign-off configurations side by
 side, and prints the pending list.
@@ -237,6 +240,62 @@ The planted fault `fault_logic_level2_sign` inverts the direction of T2 and T6, 
 step away from their decision. On a patched copy of the same commit the logic bench printed
 48,810 failures.
 
+### Flow
+
+`python3 -m kilhist.flow` takes `rtl/equalizer.sv` through the stock OpenROAD-flow-scripts
+flow in `$FLOW_HOME` for sky130hd, from synthesis in Yosys (slang frontend) to the routed and
+filled block and its final report. `make flow` runs it through `signoff sim`. The flow works in
+`$SIGNOFF_DIR/orfs`, or in `build/flow/orfs` when you run the module by hand, and that folder
+is emptied first. Nothing that the flow writes belongs in the repository. Its settings are
+`flow/config.mk` and `flow/constraint.sdc`, and `flow/corner_slack.tcl` writes the two slack
+reports at the end of the flow. The flow uses 2 cores, a core utilization of 40 % and seed 1
+for the detailed router.
+
+Both Liberty corners are loaded in one session, so placement, the clock tree and routing
+repair setup and hold against both, each with 0.1 ns of margin.
+
+| Constraint | Value |
+|---|---|
+| CLK_EQ (port clk) | 20 ns period |
+| code, input delay | 18.0 ns max, 0.3 ns min |
+| rst_n, train, load, load_index, load_code, input delay | 18.0 ns max, 0.3 ns min |
+| thresholds, output delay | 16.0 ns |
+| Input drive | sky130_fd_sc_hd__buf_2 |
+| Derate, cells and wires | 0.95 early, 1.05 late |
+| Slow corner | ss, 100 C, 1.60 V |
+| Fast corner | ff, -40 C, 1.95 V |
+
+The control inputs are given the code's budget, because the controller launches them on
+CLK_EQ as well. The release of rst_n is timed as a recovery and removal check like any other
+input, with no false path.
+
+The bench prints three figures. It fails with a message on stderr when the flow fails, when
+the SDC that the flow wrote has lost either derate, or when a log, a report or a count is
+missing or cannot be read.
+
+| Figure | What it counts |
+|---|---|
+| violations | DRC violations after the detailed router's last iteration, plus the nets that fail the antenna check after routing |
+| setup_slack_ns | worst setup or recovery slack at the slow corner, derated, on the extracted routed block |
+| hold_slack_ns | worst hold or removal slack at the fast corner, derated, on the same block |
+
+The figures below come from the routed logic (sky130hd, slow and fast Liberty) at commit
+523e58d, which holds the running average and its hold.
+
+| Figure | Value |
+|---|---|
+| flow.violations | 0 |
+| flow.setup_slack_ns | -13.9208 ns |
+| flow.hold_slack_ns | 0.1954 ns |
+
+Setup is missed at the slow corner, and `signoff/pending` keeps that row open. The running
+average takes the next code, and so the code input, through a 17-bit difference, a rounded
+shift and a 17-bit sum within the same cycle. That path is 16.8 ns long at the slow corner,
+where the input delay leaves 2 ns. In the same routed block the path from code to a threshold
+misses by 0.92 ns and the longest path between registers, into the average, by 2.10 ns. The
+run through `signoff sim` took 37 minutes on 2 cores and 68 CPU-minutes (user and system time
+from `time`), most of them in the timing repair of the missed paths and in detailed routing.
+
 ## Model of the bank
 
 `model/quantizer_model.sv` is a real-number SystemVerilog model of the seven slices and the
@@ -327,6 +386,7 @@ difference over the 32 codes, where a code not bracketed in its window counts as
 | agreement | the same characterisation, then all 32 codes bisected about the model's prediction | 4 corners |
 | logic | the equalizer RTL around the model, compared with a reference on every CLK_EQ edge, in Icarus | none |
 | reset | the equalizer RTL from unknown inputs through reset, in Icarus | none |
+| flow | the equalizer RTL through OpenROAD-flow-scripts to a routed sky130hd block, timed with slow and fast Liberty | none |
 
 Each bench drives the IP through the source impedances of the specification: 100 ohm on VIN,
 10 ohm and 1 nH on each reference and on VCM, 50 ohm and 100 ps edges on CLK. Slice benches
@@ -584,6 +644,7 @@ to be set about 12 % wider for that view. `signoff/pending` keeps this open
 |---|---|
 | `circuits/` | one SPICE subcircuit for each block |
 | `rtl/` | the equalization logic |
+| `flow/` | the OpenROAD flow settings and constraints of the equalization logic |
 | `model/` | the real-number model of the bank |
 | `benches/` | ngspice decks, and `benches/lib/` for their fixtures, the replay program and the testbenches of the model and the logic |
 | `kilhist/` | measurements, the budget bench, the model benches and the logic benches (Python) |
