@@ -251,7 +251,7 @@ filled block and its final report. `make flow` runs it through `signoff sim`. Th
 `$SIGNOFF_DIR/orfs`, or in `build/flow/orfs` when you run the module by hand, and that folder
 is emptied first. Nothing that the flow writes belongs in the repository. Its settings are
 `flow/config.mk` and `flow/constraint.sdc`, and `flow/corner_slack.tcl` writes the two slack
-reports at the end of the flow. The flow uses 2 cores, a core utilization of 40 % and seed 1
+reports at the end of the flow. The flow uses 2 cores, a core utilization of 30 % and seed 1
 for the detailed router.
 
 Both Liberty corners are loaded in one session, so placement, the clock tree and routing
@@ -261,16 +261,18 @@ repair setup and hold against both, each with 0.1 ns of margin.
 |---|---|
 | CLK_EQ (port clk) | 20 ns period |
 | code, input delay | 18.0 ns max, 0.3 ns min |
-| rst_n, train, load, load_index, load_code, input delay | 18.0 ns max, 0.3 ns min |
+| train, load, load_index, load_code, input delay | 10.0 ns max, 0.3 ns min |
+| rst_n | false path |
 | thresholds, output delay | 16.0 ns |
 | Input drive | sky130_fd_sc_hd__buf_2 |
 | Derate, cells and wires | 0.95 early, 1.05 late |
 | Slow corner | ss, 100 C, 1.60 V |
 | Fast corner | ff, -40 C, 1.95 V |
 
-The control inputs are given the code's budget, because the controller launches them on
-CLK_EQ as well. The release of rst_n is timed as a recovery and removal check like any other
-input, with no false path.
+TRAIN, LOAD and the load word come from registers of the host on CLK_EQ and change seldom, so
+they are given half the period. rst_n asserts at once and is released through the equalizer's
+own two-stage synchronizer, so no path from it is timed. The synchronizer's output is timed as
+the reset of every other register.
 
 The bench prints three figures. It fails with a message on stderr when the flow fails, when
 the SDC that the flow wrote has lost either derate, or when a log, a report or a count is
@@ -283,21 +285,22 @@ missing or cannot be read.
 | hold_slack_ns | worst hold or removal slack at the fast corner, derated, on the same block |
 
 The figures below come from the routed logic (sky130hd, slow and fast Liberty) at commit
-523e58d, which holds the running average and its hold.
+6d06703, in which the average follows its code one edge later and the code input only selects
+the threshold's next value.
 
 | Figure | Value |
 |---|---|
 | flow.violations | 0 |
-| flow.setup_slack_ns | -13.9208 ns |
-| flow.hold_slack_ns | 0.1954 ns |
+| flow.setup_slack_ns | -0.1387 ns |
+| flow.hold_slack_ns | 0.1424 ns |
 
-Setup is missed at the slow corner, and `signoff/pending` keeps that row open. The running
-average takes the next code, and so the code input, through a 17-bit difference, a rounded
-shift and a 17-bit sum within the same cycle. That path is 16.8 ns long at the slow corner,
-where the input delay leaves 2 ns. In the same routed block the path from code to a threshold
-misses by 0.92 ns and the longest path between registers, into the average, by 2.10 ns. The
-run through `signoff sim` took 37 minutes on 2 cores and 68 CPU-minutes (user and system time
-from `time`), most of them in the timing repair of the missed paths and in detailed routing.
+Setup is missed at the slow corner, and `signoff/pending` keeps that row open. The worst path
+runs from code[1] to bit 4 of T6 through 2.92 ns of buffers and gates. The input delay leaves
+2 ns, and the clock tree adds 0.97 ns less the register's 0.15 ns setup time. The buffers that
+spread code over the seven thresholds take 0.83 ns of it, and synthesis folds the selection by
+code into the step logic. The run through `signoff sim` took 19 minutes on 2 cores and
+32 CPU-minutes (user and system time from `time`). At commit 523e58d, where the average took
+the code within the same cycle, setup was missed by 13.92 ns and the run took 37 minutes.
 
 ## Model of the bank
 
