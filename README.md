@@ -168,8 +168,14 @@ The operation table and the ports are in the datasheet.
 | code Tk | 5 bits | 4k (4, 8, ..., 28) |
 | running average | 5 bits and 12 fraction bits | 4k, zero fraction |
 | update count | 9 bits, stops at 256 | 0 |
+| gear of the next average step | 4 bits | 0 |
+| pending average step | 1 bit | 0 |
 
-One registered copy of TRAIN, reset to 0, is shared by all seven thresholds.
+One registered copy of TRAIN and a two-stage synchronizer that releases reset are shared by
+all seven thresholds. Reset asserts at once, and the registers leave reset on the second
+CLK_EQ edge after rst_n rises. Because at most one threshold of each tree level updates on an
+edge, the average step is computed once for each level (T4, T2 or T6, and T1, T3, T5 or T7)
+and written into the threshold that updated.
 
 On the edge after the n-th update of a threshold since reset or since its last LOAD, the
 average moves by (new code - average) x 2^-g with g = floor(log2 n), limited to 8, so the

@@ -32,7 +32,19 @@ estimated wire loads), the extracted slice, the model of the bank or the RTL.
 | VDD, VSS | supply | 1.71 V to 1.89 V |
 
 The equalization logic (`rtl/equalizer.sv`, module `equalizer`) is placed beside the quantizer
-and clocked by CLK_EQ.
+and clocked by CLK_EQ. Its inputs must meet the timing below, relative to the rising edge of
+CLK_EQ at the block.
+
+| Input | Valid after the edge, at most | Held after the edge, at least |
+|---|---|---|
+| code | 18.0 ns | 0.3 ns |
+| train, load, load_index, load_code | 10.0 ns | 0.3 ns |
+| rst_n | asynchronous | |
+
+rst_n asserts the reset at once. Its release passes a two-stage synchronizer, so the logic
+leaves reset on the second CLK_EQ edge after rst_n rises. The thresholds settle within 4 ns of
+each edge at the slow corner, which leaves 16 ns of the period to the route, the buffers and
+the slices' code latches.
 
 | Port | Direction | Function |
 |---|---|---|
