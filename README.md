@@ -142,7 +142,7 @@ make test
 `make closed-loop` runs the same equalization closed around the transistors of the whole
 quantizer at typical (about an hour). `make logic` runs the two benches of the equalization
 logic in Icarus (about 20 seconds), and `make flow` takes the logic through the OpenROAD flow
-to a routed block (about 35 minutes). `make bench BENCH=ramp CORNER=ss_hot` runs one bench at
+to a routed block (about 16 minutes). `make bench BENCH=ramp CORNER=ss_hot` runs one bench at
 one corner, `make layout` draws the slice, and `make signoff` runs the whole sign-off of the
 quantizer. `.ci/run` builds everything, runs the tests and both sign-off configurations side by
 side, and prints the pending list.
@@ -291,22 +291,20 @@ missing or cannot be read.
 | hold_slack_ns | worst hold or removal slack at the fast corner, derated, on the same block |
 
 The figures below come from the routed logic (sky130hd, slow and fast Liberty) at commit
-6d06703, in which the average follows its code one edge later and the code input only selects
-the threshold's next value.
+84495b2, run as `python3 -m kilhist.flow` in a folder of its own.
 
 | Figure | Value |
 |---|---|
 | flow.violations | 0 |
-| flow.setup_slack_ns | -0.1387 ns |
-| flow.hold_slack_ns | 0.1424 ns |
+| flow.setup_slack_ns | 0.3732 ns |
+| flow.hold_slack_ns | 0.1662 ns |
+| cells, without fill | 3,709 |
+| cell area, die area | 25,764 um2, 77,201 um2 |
 
-Setup is missed at the slow corner, and `signoff/pending` keeps that row open. The worst path
-runs from code[1] to bit 4 of T6 through 2.92 ns of buffers and gates. The input delay leaves
-2 ns, and the clock tree adds 0.97 ns less the register's 0.15 ns setup time. The buffers that
-spread code over the seven thresholds take 0.83 ns of it, and synthesis folds the selection by
-code into the step logic. The run through `signoff sim` took 19 minutes on 2 cores and
-32 CPU-minutes (user and system time from `time`). At commit 523e58d, where the average took
-the code within the same cycle, setup was missed by 13.92 ns and the run took 37 minutes.
+The worst setup path runs from code[2] into T4, and the worst hold path from the reset
+synchronizer into the update counter of T1. The run took 16 minutes on 2 cores and
+27.9 CPU-minutes, most of them in detailed routing. The design notes (late code input and the
+running average) give the runs before it, which missed setup at the slow corner.
 
 ## Model of the bank
 

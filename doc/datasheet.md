@@ -209,6 +209,13 @@ that starts with every input unknown (RTL, commit 3637dd2):
 | LOAD with TRAIN high, then TRAIN dropped | all 14 loaded codes kept |
 | threshold bits unknown after reset | none of 420 sampled |
 
+The logic goes through the stock OpenROAD flow on sky130hd with slow (ss, 100 C, 1.60 V) and
+fast (ff, -40 C, 1.95 V) Liberty and a 5 % derate on cells and wires, constrained as in the
+input timing table above and an output delay of 16 ns on the thresholds. At commit 84495b2 the
+routed block has 3,709 cells in 25,764 um2 on a die of 77,201 um2, no routing or antenna
+violation, 0.373 ns of setup slack at the slow corner and 0.166 ns of hold slack at the fast
+corner.
+
 ## Known limitations
 
 - The error budget misses its 25 mV limit at ss_hot, ss_cold and ff_cold (above).

@@ -842,7 +842,12 @@ the new code. Four changes, each run through the flow, closed the timing:
   bits, so its terms sum in one carry-save adder.
 
 The control inputs (TRAIN, LOAD and the load word) are constrained to half the period, as
-registers of the host on CLK_EQ, and the datasheet states it.
+registers of the host on CLK_EQ, and the datasheet states it. With these changes the flow met
+setup by 0.349 ns (commit 8bced5d) but took 43.5 CPU-minutes, 33 of them in detailed routing.
+Because at most one threshold of a tree level updates on an edge, the average step is now
+computed once for each level and shared. That took the block from 3,905 to 2,651 cells in
+synthesis and the flow run to 27.9 CPU-minutes, with setup met by 0.373 ns and hold by
+0.166 ns (commit 84495b2).
 
 ## Closed loop with a dead equalizer
 
