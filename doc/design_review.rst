@@ -57,7 +57,9 @@ not built yet and stands in ``signoff/pending``.
      - CLK_EQ rises after TRACK falls and before CMP, so the flops take the code that the SR
        latches still hold from the previous conversion. Each slice keeps its code in latches that
        are transparent only while TRACK is high.
-     - ``loop`` bench (``code_errors``) at four corners; later: slack of the flow
+     - ``loop`` bench (``code_errors``) at four corners; ``flow.setup_slack_ns`` and
+       ``flow.hold_slack_ns`` with the code's 18.0 ns and 0.3 ns input delays and the 16.0 ns
+       output delay
    * - R5
      - Dropping TRAIN freezes a random point of the sign dither and costs up to 0.7 bit.
      - medium
