@@ -270,7 +270,8 @@ not built yet and stands in ``signoff/pending``.
      - medium
      - Rows R1 and C3 say what is measured today, and every figure in the README names the
        commit of its run.
-     - this table and the README, read in full at this landing
+     - this table, and the README and design notes, where every figure that named no run
+       ("this version") now names the commit of its run
    * - D9
      - The layout script (about 1,270 lines) parses the schematic, generates split fingers and
        routes pins by a slot search.
@@ -296,7 +297,8 @@ not built yet and stands in ``signoff/pending``.
      - The rows stand longest run first, the searches follow the thresholds already found, and
        CI stays within 420 CPU-minutes and 75 minutes on 8 cores. The merged extraction comes
        with the layout key.
-     - the CPU table of the README, from the CI run; later: the merged extraction
+     - the CPU table of the README, from the CI run of f2bf02a, which took 78 minutes and 438
+       CPU-minutes (``ci_time`` in ``signoff/pending``); later: the merged extraction
    * - E2
      - On the extracted slice at ss_cold the plates are 0.95 mV the wrong way when CMP rises, and
        Q is valid only tens of picoseconds before the fixed chain resets the StrongARM.
@@ -320,8 +322,8 @@ not built yet and stands in ``signoff/pending``.
      - medium
      - CI stays within 420 CPU-minutes and 75 minutes on 8 cores, and ``.ci/run`` starts the
        quantizer's configuration before the slice's.
-     - the CPU table of the README, from the CI run (``ci_time`` in ``signoff/pending`` for a
-       2-core machine)
+     - the CPU table of the README, from the CI run of f2bf02a (78 minutes and 438 CPU-minutes,
+       over the bound, ``ci_time`` in ``signoff/pending``)
    * - E5
      - A fault's build that only redraws the layout leaves the merged extraction unfaulted.
      - medium

@@ -54,14 +54,15 @@ buffer and their charge injection cancels.
 ## Results
 
 The table gives every row of `signoff/kilhist.toml` at every corner, as printed by `signoff run
-signoff/kilhist.toml` in the CI run of commit f2113d9 on a clean clone. The transistor rows
+signoff/kilhist.toml` in the CI run of commit f2bf02a on a clean clone, whose transistor
+figures are the same as those of the CI run of f2113d9. The transistor rows
 come from the schematic (transistors with junction areas, and estimated wire loads outside the
 slice). The entropy rows come from the model, with parameters that the same bench took from the
 slice's schematic at that corner, and the agreement row compares the model with that
 schematic. The slice is drawn, and its own configuration (`signoff/slice.toml`) judges it
 extracted, but the quantizer's rows still simulate the slice's schematic, for the reasons at the
-end of the section on the slice layout. The logic's bench, reset and flow rows came after that
-run, and their figures are in the section on the equalization logic.
+end of the section on the slice layout. The rows of the logic come from the RTL in Icarus and
+from the routed logic on sky130hd.
 `signoff/pending` lists every row that is not met or not built, with its reason.
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_cold |
@@ -81,15 +82,30 @@ run, and their figures are in the section on the equalization logic.
 | Kickback, stretch (4 mV) | 2.69 mV | 1.37 mV | 1.45 mV | 2.92 mV |
 | Closed-loop code errors (none) | 0 | 0 | 0 | 0 |
 | Equalized entropy, Gaussian (at least 2.9 bit) | 2.96 bit | | | |
-| Entropy, uniform input, model (at least 2.9 bit) | 2.9997 bit | 2.9997 bit | 2.9997 bit | 2.9998 bit |
-| Entropy, Gaussian input, model (at least 2.9 bit) | 3.0000 bit | 2.9999 bit | 2.9999 bit | 3.0000 bit |
-| Entropy, exponential input, model (at least 2.9 bit) | 2.9998 bit | 2.9996 bit | 2.9997 bit | 2.9882 bit |
+| Entropy, uniform input, model (at least 2.9 bit) | 2.9997 bit | 2.9999 bit | 2.9998 bit | 2.9997 bit |
+| Entropy, Gaussian input, model (at least 2.9 bit) | 2.9998 bit | 2.9999 bit | 3.0000 bit | 2.9999 bit |
+| Entropy, exponential input, model (at least 2.9 bit) | 2.9997 bit | 2.9998 bit | 2.9997 bit | 2.9883 bit |
 | Model against slice, 32 thresholds (at most 6 mV) | 2.97 mV | 2.34 mV | 3.91 mV | 2.66 mV |
+| Logic bench failures, RTL (none) | 0 of 193,569 checks | | | |
+| Unknown outputs after reset, RTL (none) | 0 | | | |
+| Flow violations, routed logic (none) | 0 | | | |
+| Setup slack, slow corner (at least 0) | 0.373 ns | | | |
+| Hold slack, fast corner (at least 0) | 0.166 ns | | | |
 
-Blank cells are rows that the specification judges at typical only. The rows of the logic
-are not in the table: its bench, reset and flow rows are given with the equalization logic.
-The benches that print each figure are named in the Benches
-section below.
+Blank cells are rows that the specification judges at typical only, and the logic's rows run
+once, with no transistor corner. The benches that print each figure are named in the Benches
+section below. With the codes held after training, the entropy bench printed these figures,
+which no row judges:
+
+| Held codes, model | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| uniform | 2.9936 bit | 2.9921 bit | 2.9903 bit | 2.9951 bit |
+| Gaussian | 2.9556 bit | 2.9859 bit | 2.9490 bit | 2.9824 bit |
+| exponential | 2.9538 bit | 2.8640 bit | 2.9172 bit | 2.8504 bit |
+
+The held exponential input gives less than 2.9 bit at ss_hot and ff_cold. The held codes are
+a snapshot at the end of training and are judged over 16,384 conversions after it, so use
+on-line training where the entropy matters.
 
 The error budget is met at typical only. Its terms, in mV, come from the same budget runs:
 
@@ -104,16 +120,16 @@ The gain error comes from the top-plate parasitic, about 22 % of the plate, agai
 that move by -19.5 % and +22.6 % at the cap corners, and `doc/design_notes.md` records the
 attempts on it.
 
-Two planted circuit faults run in the sign-off of `signoff/kilhist.toml`, and both were caught
+Three planted faults run in the sign-off of `signoff/kilhist.toml`, and all three were caught
 in that run. `fault_dummy_gate_narrow` writes the dummy array's n common-mode device at a tenth
-of its width, and the decision row catches it at every corner.
-`fault_strongarm_inp_quarter` writes the StrongARM's signal-side input device at a quarter of its
-width, which raises every threshold of the slice by 126 to 152 mV, and the model's exponential
-row catches it at every corner (design notes, planted StrongARM fault). The layout script
-draws both from the schematic, so each faulted copy's layout carries the slip. The slice's
-configuration plants `fault_layout_wrong_bit`, one matrix unit strapped to the wrong bit, which
-LVS catches. The logic's planted fault, `fault_logic_level2_sign`, came after that run, and the
-section on the equalization logic gives its catch.
+of its width, and the decision row catches it at every corner (5 ns, a wrong decision).
+`fault_strongarm_inp_quarter` writes the StrongARM's signal-side input device at a quarter of
+its width, which raises every threshold of the slice by 126 to 152 mV, and the model's
+exponential row catches it at every corner (1.97 to 2.34 bit; design notes, planted StrongARM
+fault). The layout script draws both from the schematic, so each faulted copy's layout carries
+the slip. `fault_logic_level2_sign` turns the step of T2 and T6 away from their decision, and
+the logic bench counted 48,486 failures. The slice's configuration plants
+`fault_layout_wrong_bit`, one matrix unit strapped to the wrong bit, which LVS catches.
 
 ## Tools you need
 
@@ -232,12 +248,12 @@ the thresholds after each of the next 12 cycles (4 idle, 4 training on known cod
 after TRAIN falls, so that the hold shows any unknown average) and prints their sum as
 `unknown_outputs`, a bit unknown in 3 cycles counting 3 times.
 
-The figures below come from the RTL in Icarus at commit 3637dd2 (`make logic`).
+The figures below come from the RTL in Icarus in the CI run of commit f2bf02a.
 
 | Figure | Value |
 |---|---|
 | logic.failures | 0 |
-| logic.checks | 193,577 |
+| logic.checks | 193,569 |
 | reset.unknown_outputs | 0 of 420 sampled bits |
 | Sequence (a), held T4 | 16 |
 | Sequence (a), T4 after updates 129 to 256 | 12 to 18, mean 15.41 |
@@ -246,8 +262,8 @@ The figures below come from the RTL in Icarus at commit 3637dd2 (`make logic`).
 | Updates held at a saturated code | 570 at 0 and 558 at 31 |
 
 The planted fault `fault_logic_level2_sign` inverts the direction of T2 and T6, so that both
-step away from their decision. On a patched copy of the same commit the logic bench printed
-48,618 failures.
+step away from their decision. In the same CI run the logic bench printed 48,486 failures on
+the patched copy.
 
 ### Flow
 
@@ -290,21 +306,23 @@ missing or cannot be read.
 | setup_slack_ns | worst setup or recovery slack at the slow corner, derated, on the extracted routed block |
 | hold_slack_ns | worst hold or removal slack at the fast corner, derated, on the same block |
 
-The figures below come from the routed logic (sky130hd, slow and fast Liberty) at commit
-84495b2, run as `python3 -m kilhist.flow` in a folder of its own.
+The figures below come from the routed logic (sky130hd, slow and fast Liberty) in the CI run
+of commit f2bf02a. A run of `python3 -m kilhist.flow` at commit 84495b2, with the same RTL and
+flow settings, gave the same three figures.
 
 | Figure | Value |
 |---|---|
 | flow.violations | 0 |
 | flow.setup_slack_ns | 0.3732 ns |
 | flow.hold_slack_ns | 0.1662 ns |
-| cells, without fill | 3,709 |
-| cell area, die area | 25,764 um2, 77,201 um2 |
+| cells, without fill | 3,709 (run of 84495b2) |
+| cell area, die area | 25,764 um2, 77,201 um2 (run of 84495b2) |
 
 The worst setup path runs from code[2] into T4, and the worst hold path from the reset
-synchronizer into the update counter of T1. The run took 16 minutes on 2 cores and
-27.9 CPU-minutes, most of them in detailed routing. The design notes (late code input and the
-running average) give the runs before it, which missed setup at the slow corner.
+synchronizer into the update counter of T1. The run of 84495b2 took 16 minutes on 2 cores and
+27.9 CPU-minutes, most of them in detailed routing, and the CI run 15.7 minutes. The design
+notes (late code input and the running average) give the runs before it, which missed setup
+at the slow corner.
 
 ## Model of the bank
 
@@ -408,36 +426,38 @@ of the rest of their loads. Seeded inputs are in `tests/cases/`, written by
 
 ### CPU time
 
-The CI run of commit f2113d9 on a clean clone took 50 minutes on 8 cores and 332 CPU-minutes
-(user time of the whole `.ci/run`, from `time`), with both configurations side by side and
-nothing else on the machine. signoff starts a configuration's runs in the order of its locked
-rows, longest first, so the equalize bench starts at once and runs alone on one core for its
-45 minutes, while the other runs of the quantizer share the rest. The planted faults run after
-the last bench and took 5 minutes.
+The CI run of commit f2bf02a on a clean clone took 78 minutes 20 seconds on 8 cores and 438
+CPU-minutes (user time of the whole `.ci/run`, from `time`), with both configurations side by
+side and nothing else on the machine. That is over the 75 minutes and 420 CPU-minutes that CI
+must keep to, and `signoff/pending` keeps it open (`ci_time`). The same transistor benches,
+with the same decks and figures, took 332 CPU-minutes in the CI run of f2113d9, and the equalize
+bench alone took 62.6 minutes here against 45 there, so the machine ran about a third slower
+in this run. signoff starts a configuration's runs in the order of its locked rows, so the flow
+bench started 50 minutes into the run, after the codes and budget runs, and ended 16 minutes
+later. The planted faults run after the last bench and took 11 minutes.
 
 The wall time of each run below is longer than its CPU time, because up to 16 runs shared the
-8 cores in the first minutes. The column on the right gives the user time that `time`
-measured for single `signoff sim signoff/kilhist.toml BENCH --corner C` runs (schematic),
-made while other simulations shared the machine.
+8 cores in the first minutes. The wall minutes are read from the first and last file that each
+run folder holds.
 
-| Bench | Runs | Wall minutes in CI, all runs | CPU minutes of single runs |
-|---|---|---|---|
-| codes | 24 | 92 | 3.1, 3.5 at tt, ss_hot |
-| ramp | 4 | 65 | not measured singly at f2113d9; 16.0 to 19.9 a corner in runs recorded before commit 753ad57, whose solver settings took about 5 % less |
-| equalize | 1 | 45 | 53.5 in the version before, which had the same circuits and deck |
-| agreement | 4 | 35 | 11.1 at ss_hot |
-| loop | 4 | 33 | 8.9 at ss_hot, in the version before |
-| entropy | 4 | 20 | 5.1 to 5.4, before the warm-up conversions of the characterisation |
-| budget | 4 | 17 | 4.6 at ss_hot |
-| offset | 30 | 8 | 6.2 for all 30 |
-| power | 1 | 3 | 3.5 |
-| decision | 4 | 1 | 0.2 at ss_cold |
-| all benches | 80 | 319 | |
+| Bench | Runs | Wall minutes in the CI run of f2bf02a, all runs | Longest run | Start after the run began |
+|---|---|---|---|---|
+| codes | 24 | 128 | 6.6 | 25 |
+| ramp | 4 | 100 | 27.9 | 0 |
+| equalize | 1 | 63 | 62.6 | 0 |
+| agreement | 4 | 58 | 16.2 | 13 |
+| loop | 4 | 52 | 13.7 | 0 |
+| budget | 4 | 28 | 7.5 | 28 |
+| entropy | 4 | 27 | 7.0 | 51 |
+| flow | 1 | 16 | 15.7 | 51 |
+| offset | 30 | 9 | 0.4 | 55 |
+| power | 1 | 4 | 3.6 | 54 |
+| decision | 4 | 1 | 0.3 | 59 |
+| logic, reset | 2 | 0.3 | 0.3 | 59 |
+| all benches | 83 | 485 | | |
 
-The planted faults add 4 entropy runs and 4 decision runs. On a machine with 2 cores the same
-332 CPU-minutes would need about 170 minutes, over CI's 120, so `signoff/pending` keeps this
-open (`ci_time`). The following search windows took the codes search from 224 to 162
-conversions a run (design notes, following search windows).
+The flow uses 2 cores, so its 16 wall minutes cost about 31 CPU-minutes. On a machine with 2
+cores the same 438 CPU-minutes would need about 220 minutes, over CI's 120.
 
 ### Closed loop
 

@@ -83,7 +83,7 @@ A full-scale step at that time settles within the figures of the error budget be
 step earlier in the period has not been characterised.
 
 The times below are in ns after CLK crosses half the supply at the pin, from the decision
-bench (slice schematic with the whole clock generator) in the CI run of commit f2113d9.
+bench (slice schematic with the whole clock generator) in the CI run of commit f2bf02a.
 
 | Event | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -108,7 +108,7 @@ conversion.
 
 ## Electrical characteristics
 
-Schematic of the whole quantizer or of one slice, CI run of commit f2113d9. The entropy rows
+Schematic of the whole quantizer or of one slice, CI run of commit f2bf02a. The entropy rows
 come from the model of the bank with parameters that the same bench took from the slice's
 schematic at each corner.
 
@@ -125,9 +125,9 @@ schematic at each corner.
 | input-referred noise, estimate from .noise | 1 mV (stretch) | 0.55 mV | 0.65 mV | 0.53 mV | 0.48 mV |
 | kickback | 4 mV (stretch) | 2.69 mV | 1.37 mV | 1.45 mV | 2.92 mV |
 | error budget | at most 25 mV | 20.6 mV | 37.1 mV | 53.0 mV | 32.4 mV |
-| entropy, uniform input, model | at least 2.9 bit | 2.9997 | 2.9997 | 2.9997 | 2.9998 |
-| entropy, Gaussian input, model | at least 2.9 bit | 3.0000 | 2.9999 | 2.9999 | 3.0000 |
-| entropy, exponential input, model | at least 2.9 bit | 2.9998 | 2.9996 | 2.9997 | 2.9882 |
+| entropy, uniform input, model | at least 2.9 bit | 2.9997 | 2.9999 | 2.9998 | 2.9997 |
+| entropy, Gaussian input, model | at least 2.9 bit | 2.9998 | 2.9999 | 3.0000 | 2.9999 |
+| entropy, exponential input, model | at least 2.9 bit | 2.9997 | 2.9998 | 2.9997 | 2.9883 |
 | model against slice, 32 thresholds | at most 6 mV | 2.97 mV | 2.34 mV | 3.91 mV | 2.66 mV |
 | closed-loop code errors, 128 conversions | none | none | none | none | none |
 | entropy closed around the transistors, Gaussian input | at least 2.9 bit | 2.96 bit | | | |
@@ -155,7 +155,7 @@ values:
 
 The drawn slice is judged on its own in `signoff/slice.toml`. Extracted, it decides in
 0.69 ns at tt, 0.92 ns at ss_hot, 0.97 ns at ss_cold and 0.54 ns at ff_cold (CI run of
-f2113d9). The quantizer's rows above still simulate the slice's schematic.
+f2bf02a). The quantizer's rows above still simulate the slice's schematic.
 
 ## Equalization
 
@@ -186,35 +186,38 @@ deep threshold, which updates on about one CLK_EQ edge in four, forgets its path
 start codes over a few hundred of its own updates, so allow some thousands of CLK_EQ edges
 after convergence. The entropy bench drops train after 131,072 conversions (32,768 CLK_EQ
 edges, 655 us). Held codes give less entropy than training on, because a snapshot of the
-codes is not balanced over the following inputs. The model run of commit 17856d3 at tt gave
-these entropies, with 65,536 conversions judged with training on and then 16,384 with the
-codes held:
+codes is not balanced over the following inputs. The entropy bench in the CI run of commit
+f2bf02a judged 16,384 conversions with the codes held after its 65,536 judged with training
+on (model, at each corner's slice parameters):
 
-| Input | Training on | Codes held |
-|---|---|---|
-| uniform | 2.9997 bit | 2.9936 bit |
-| Gaussian | 3.0000 bit | 2.9871 bit |
-| exponential | 2.9998 bit | 2.9538 bit |
+| Input, codes held | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| uniform | 2.9936 bit | 2.9921 bit | 2.9903 bit | 2.9951 bit |
+| Gaussian | 2.9556 bit | 2.9859 bit | 2.9490 bit | 2.9824 bit |
+| exponential | 2.9538 bit | 2.8640 bit | 2.9172 bit | 2.8504 bit |
+
+The held exponential input falls below 2.9 bit at ss_hot and ff_cold, so keep training on
+where the entropy matters.
 
 ![Code histograms](histograms.png)
 
 The logic is checked in Icarus by a self-checking testbench around the model, which compares
 every code and every running average with a reference on each CLK_EQ edge, and by a reset test
-that starts with every input unknown (RTL, commit 3637dd2):
+that starts with every input unknown (RTL, CI run of commit f2bf02a):
 
 | Check | Result |
 |---|---|
-| comparisons of the self-checking testbench | 193,577, no failure |
+| comparisons of the self-checking testbench | 193,569, no failure |
 | LOAD T4 = 5, 256 updates, TRAIN dropped | T4 held at 16, its dither 12 to 18 with mean 15.41 |
 | LOAD with TRAIN high, then TRAIN dropped | all 14 loaded codes kept |
 | threshold bits unknown after reset | none of 420 sampled |
 
 The logic goes through the stock OpenROAD flow on sky130hd with slow (ss, 100 C, 1.60 V) and
 fast (ff, -40 C, 1.95 V) Liberty and a 5 % derate on cells and wires, constrained as in the
-input timing table above and an output delay of 16 ns on the thresholds. At commit 84495b2 the
-routed block has 3,709 cells in 25,764 um2 on a die of 77,201 um2, no routing or antenna
-violation, 0.373 ns of setup slack at the slow corner and 0.166 ns of hold slack at the fast
-corner.
+input timing table above and an output delay of 16 ns on the thresholds. In the CI run of
+commit f2bf02a the routed block has no routing or antenna violation, 0.373 ns of setup slack at
+the slow corner and 0.166 ns of hold slack at the fast corner. A run at commit 84495b2 with the
+same RTL gave the same figures and 3,709 cells in 25,764 um2 on a die of 77,201 um2.
 
 ## Known limitations
 
