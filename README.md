@@ -44,9 +44,8 @@ One conversion takes one period of CLK. When CLK rises, TRACK falls and the swit
 column on the top plates. DAC then moves the bottom plates of the main array from VCM to VREFP
 or VREFN by the code, and CMP fires the StrongARM once the plates have settled. Three stages
 after CMP a latch in the clock generator ends the conversion: CMP and DAC fall, the plates
-return to VCM, and TRACK rises about 2.2 ns after CLK (2.75 ns at the slow corners, from the
-timing table below), without
-waiting for CLK to fall. The track phase then lasts until the next CLK rise. The dummy side
+return to VCM, and TRACK rises about 2.2 ns after CLK (2.74 ns at ss_hot, schematic, from the
+timing table of the datasheet), without waiting for CLK to fall. The track phase then lasts until the next CLK rise. The dummy side
 samples VCMS, which reaches VCM through a 100 ohm poly resistor shared by the seven dummy
 switches, so both switches of a slice open into the same source impedance as the column
 buffer and their charge injection cancels.
@@ -660,9 +659,8 @@ At ss_cold the slice decides with little margin: when CMP rises, the main array'
 still settling, and the top plates reach the right order only while the StrongARM regenerates.
 
 The quantizer's rows in `signoff/kilhist.toml` still simulate the slice's schematic, and the
-slice has no layout key there yet. With the key (hand runs, extracted slice), an 85 ns run of
-the quantizer at tt took
-twice as long (each extracted slice holds 164 transistor fingers where the schematic has 98
+slice has no layout key there yet. With the key (hand runs on the extracted slice, recorded by
+commit f8a9b28), an 85 ns run of the quantizer at tt took twice as long (each extracted slice holds 164 transistor fingers where the schematic has 98
 devices) and the codes search 2.6 times as long, which CI cannot absorb. The extracted top
 plates also carry about 37 fF more than the schematic's estimate, so the references would have
 to be set about 12 % wider for that view. `signoff/pending` keeps this open

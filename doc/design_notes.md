@@ -909,8 +909,13 @@ figure that has none stops the check with exit code 2 before the rerun starts.
 | counts | none | |
 
 The quarter-step reruns listed in the section on threshold searches and the time step were
-judged before this change, so their power and time figures were not compared. They were not
-run again.
+judged before this change. Their recorded figures, read against these tolerances, hold: power
+1.5649 and 1.5627 mW (0.14 %), the budget's total 37.12 and 36.91 mV and settling 9.94 and
+9.63 mV, step_max_mv 27.187 and 27.188 mV, and the equalize bench's 2.9636 and 2.9668 bit
+(which still stays open for its changed codes). The decision bench was run again at ss_hot on
+commit b8d4700 (schematic) with every figure judged: time_ns 0.4653 and 0.4668 ns, every
+phase time within 4 ps, Q within 0.01 mV, so its 10 ps ceiling holds. The ramp stays open as
+before.
 
 ## Crossed-corner configuration
 
@@ -957,3 +962,18 @@ gave the figures of the CI run in the results table:
 | step_error_mv | 7.3895 |
 | noise_mv | 0.5509 |
 | total_mv | 20.6190 |
+
+## Held codes after training
+
+The entropy bench drops TRAIN after its judged conversions and counts 16,384 more with the
+codes held at their rounded averages (model, CI run of commit f2bf02a). The uniform and
+Gaussian inputs gave 2.949 to 2.995 bit at the four corners, but the exponential input gave
+2.864 bit at ss_hot and 2.850 bit at ff_cold, under the 2.9 bit of the training rows, which
+no row applies to held codes. The exponential input packs T1 to T3 into the lowest codes,
+where one code of 25 mV moves a partition by a large share of its samples. At both corners T1
+and T2 were held at the same code (2 and 2 at ss_hot, 1 and 1 at ff_cold), so output code 1
+kept only the conversions that the two slices' offsets part (592 and 568 of 16,384 against
+2,048 for an even share). This is read from the held codes and histograms. No run has tested a
+finer hold, such as rounding that keeps neighbouring thresholds apart. With training on, the
+same inputs gave at least 2.9883 bit. The datasheet tells you to keep training on where the
+entropy matters.
