@@ -329,3 +329,9 @@ not built yet and stands in ``signoff/pending``.
      - medium
      - Every slice fault's build reruns the layout, the extraction and the merge.
      - later: the circuit faults with the layout key
+   * - E6
+     - The documents gave the schematic's references, power, step settling and closed loop for a
+       chip carrying the drawn slice.
+     - medium
+     - They give 537 mV and each row failing with the drawn slice.
+     - later: ``slice_layout_key``

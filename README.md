@@ -75,11 +75,11 @@ from the routed logic on sky130hd.
 | Ramp bubbles (none) | 0 | 0 | 0 | 0 |
 | Ramp missing codes (none) | 0 | 0 | 0 | 0 |
 | Ramp transition error (at most 25 mV) | 6.5 mV | 8.1 mV | 17.8 mV | 18.6 mV |
-| Power at 200 MS/s (at most 2.0 mW) | 1.56 mW | | | |
+| Power at 200 MS/s (at most 2.0 mW) | 1.56 mW, fails with the drawn slice | | | |
 | Error budget (at most 25 mV) | 20.6 mV | 37.1 mV | 53.0 mV | 32.4 mV |
 | Noise from .noise, stretch (1 mV) | 0.55 mV | 0.65 mV | 0.53 mV | 0.48 mV |
 | Kickback, stretch (4 mV) | 2.69 mV | 1.37 mV | 1.45 mV | 2.92 mV |
-| Closed-loop code errors (none) | 0 | 0 | 0 | 0 |
+| Closed-loop code errors (none) | 0 | 0 | 0, fails with the drawn slice | 0 |
 | Equalized entropy, Gaussian (at least 2.9 bit) | 2.96 bit | | | |
 | Entropy, uniform input, model (at least 2.9 bit) | 2.9997 bit | 2.9999 bit | 2.9998 bit | 2.9997 bit |
 | Entropy, Gaussian input, model (at least 2.9 bit) | 2.9998 bit | 2.9999 bit | 3.0000 bit | 2.9999 bit |
@@ -664,9 +664,10 @@ The quantizer's rows in `signoff/kilhist.toml` still simulate the slice's schema
 slice has no layout key there yet. With the key (hand runs on the extracted slice, recorded by
 commit f8a9b28), an 85 ns run of the quantizer at tt took twice as long (each extracted slice holds 164 transistor fingers where the schematic has 98
 devices) and the codes search 2.6 times as long, which CI cannot absorb. The extracted top
-plates also carry about 37 fF more than the schematic's estimate, so the references would have
-to be set about 12 % wider for that view. `signoff/pending` keeps this open
-(`slice_layout_key`), and the design notes give the figures.
+plates also carry about 37 fF more than the schematic's estimate, so the drawn slice takes
+references of VCM +- 537 mV (design notes, extracted slice in the quantizer benches), and with
+the schematic's 479 mV it fails the ramp row and the exponential entropy row.
+`signoff/pending` keeps this open (`slice_layout_key`), and the design notes give the figures.
 
 ## Layout of the repository
 

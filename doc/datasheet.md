@@ -24,7 +24,7 @@ estimated wire loads), the extracted slice, the model of the bank or the RTL.
 |---|---|---|
 | VIN | in | column voltage, VCM - 0.4 V to VCM + 0.4 V |
 | VCM | in | common mode, 0.9 V |
-| VREFP, VREFN | in | references, VCM + 479 mV and VCM - 479 mV |
+| VREFP, VREFN | in | references, VCM +- 537 mV for the drawn slice, VCM +- 479 mV for the slice's schematic |
 | CLK | in | 200 MHz clock, a conversion starts on each rising edge |
 | T1_0 .. T7_4 | in | threshold codes of slices 1 to 7, bit 4 the most significant |
 | D2 D1 D0 | out | output code, D2 the most significant |
@@ -64,7 +64,7 @@ the slices' code latches.
 | supply VDD | 1.71 V to 1.89 V |
 | temperature | -20 C to 85 C |
 | VCM | 0.9 V |
-| VREFP - VCM, VCM - VREFN | 479 mV (set for the slice's schematic) |
+| VREFP - VCM, VCM - VREFN | 537 mV for the drawn slice (design notes, codes search on the extracted slice recorded by commit 7f94805), 479 mV for the slice's schematic |
 | input range | VCM +- 0.4 V |
 | VIN source | column buffer of 100 ohm or less |
 | references and VCM sources | 10 ohm and 1 nH each, decoupled on chip by 458 pF on each node |
@@ -72,14 +72,15 @@ the slices' code latches.
 
 The threshold of slice k is 25 mV x (Tk - 16) about VCM, so codes 0 to 31 reach -400 mV to
 +375 mV, and Qk is 1 when VIN lies above it. The reference span cancels the attenuation of the
-top-plate parasitic and centres the gain between the MIM corners. It must be set again once
-the quantizer is judged on the extracted slice, whose top plates carry more parasitic.
+top-plate parasitic and centres the gain between the MIM corners. With 479 mV the drawn slice,
+whose top plates carry more parasitic, fails the ramp row and the exponential entropy row.
 
 ## Conversion timing
 
 Every phase follows the rising edge of CLK. The sample is taken when TRACK falls, and VIN may
 change from the falling edge of CLK (2.5 ns after the rising edge) until the next rising edge.
-A full-scale step at that time settles within the figures of the error budget below. An input
+At ss_hot and ss_cold a full-scale step at that time is not settled within the error budget's
+settling figure, so the previous sample still moves the threshold of the next decision. An input
 step earlier in the period has not been characterised.
 
 The times below are in ns after CLK crosses half the supply at the pin, from the decision
@@ -121,7 +122,7 @@ schematic at each corner.
 | offset sigma, 30 mismatch samples | at most 10 mV | 6.16 mV | | | |
 | ramp, bubbles and missing codes | none | none | none | none | none |
 | ramp, transition error with uniform codes | at most 25 mV | 6.5 mV | 8.1 mV | 17.8 mV | 18.6 mV |
-| power at 200 MS/s, logic excluded | at most 2.0 mW | 1.56 mW | | | |
+| power at 200 MS/s, logic excluded | at most 2.0 mW | 1.56 mW, fails with the drawn slice | | | |
 | input-referred noise, estimate from .noise | 1 mV (stretch) | 0.55 mV | 0.65 mV | 0.53 mV | 0.48 mV |
 | kickback | 4 mV (stretch) | 2.69 mV | 1.37 mV | 1.45 mV | 2.92 mV |
 | error budget | at most 25 mV | 20.6 mV | 37.1 mV | 53.0 mV | 32.4 mV |
@@ -129,7 +130,7 @@ schematic at each corner.
 | entropy, Gaussian input, model | at least 2.9 bit | 2.9998 | 2.9999 | 3.0000 | 2.9999 |
 | entropy, exponential input, model | at least 2.9 bit | 2.9997 | 2.9998 | 2.9997 | 2.9883 |
 | model against slice, 32 thresholds | at most 6 mV | 2.97 mV | 2.34 mV | 3.91 mV | 2.66 mV |
-| closed-loop code errors, 128 conversions | none | none | none | none | none |
+| closed-loop code errors, 128 conversions | none | none | none | none, fails with the drawn slice | none |
 | entropy closed around the transistors, Gaussian input | at least 2.9 bit | 2.96 bit | | | |
 
 The error budget misses its limit at ss_hot, ss_cold and ff_cold. Its terms, in mV:
@@ -224,6 +225,8 @@ same RTL gave the same figures and 3,709 cells in 25,764 um2 on a die of 77,201 
 - The error budget misses its 25 mV limit at ss_hot, ss_cold and ff_cold (above).
 - The quantizer's rows, the offset and the model agreement are judged on the slice's schematic.
   The drawn slice is judged extracted for its decision time only.
+- The power row fails with the drawn slice, whose wiring on the phase, bottom-plate and PR nets
+  switches every conversion.
 - The crossings of the supply, temperature and passive ranges outside the four corners have not
   been run.
 - An input step before the falling edge of CLK has not been characterised.
