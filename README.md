@@ -425,40 +425,39 @@ of the rest of their loads. Seeded inputs are in `tests/cases/`, written by
 
 ### CPU time
 
-The latest clean-clone CI run, of commit b8d4700 (HOME from mktemp), finished in 70 minutes 49 seconds and used 451 CPU-minutes of user time, exit 0: within the 75 minutes, over the 420 CPU-minutes. Its figures match those of the run of f2bf02a below, which the table breaks down.
+The CI run of commit b23912d on a clean clone (HOME from mktemp, nothing else on the machine)
+finished in 23 minutes 47 seconds on 8 cores and used 140 CPU-minutes of user time (from
+`time` around the whole `.ci/run`), exit 0, within the 75 minutes and 420 CPU-minutes that CI
+must keep to. The least and greatest figure of every row equal those of the results above,
+from the run of f2bf02a, whose decks are the same. That run and the run of b8d4700 took
+78 minutes 20 seconds and 438 CPU-minutes, and 70 minutes 49 seconds and 451 CPU-minutes, on a
+machine about three times slower (the equalize bench took 62.6 minutes there against 17.5
+here), so `signoff/pending` keeps the bound open (`ci_time`).
 
-The CI run of commit f2bf02a on a clean clone took 78 minutes 20 seconds on 8 cores and 438
-CPU-minutes (user time of the whole `.ci/run`, from `time`), with both configurations side by
-side and nothing else on the machine. That is over the 75 minutes and 420 CPU-minutes that CI
-must keep to, and `signoff/pending` keeps it open (`ci_time`). The same transistor benches,
-with the same decks and figures, took 332 CPU-minutes in the CI run of f2113d9, and the equalize
-bench alone took 62.6 minutes here against 45 there, so the machine ran about a third slower
-in this run. signoff starts a configuration's runs in the order of its locked rows, so the flow
-bench started 50 minutes into the run, after the codes and budget runs, and ended 16 minutes
-later. The planted faults run after the last bench and took 11 minutes.
+The wall minutes of each run are read from the first and last file that its run folder holds,
+and the start from the first file of any run. The ramp, loop and equalize runs, nine in all,
+start together on the 8 cores, so a run's wall time is longer than its CPU time. signoff starts a configuration's
+runs in the order of its locked rows, and the planted faults run after the last bench (19 to 23
+minutes after the first run began).
 
-The wall time of each run below is longer than its CPU time, because up to 16 runs shared the
-8 cores in the first minutes. The wall minutes are read from the first and last file that each
-run folder holds.
-
-| Bench | Runs | Wall minutes in the CI run of f2bf02a, all runs | Longest run | Start after the run began |
+| Bench | Runs | Wall minutes in the CI run of b23912d, all runs | Longest run | Start after the run began |
 |---|---|---|---|---|
-| codes | 24 | 128 | 6.6 | 25 |
-| ramp | 4 | 100 | 27.9 | 0 |
-| equalize | 1 | 63 | 62.6 | 0 |
-| agreement | 4 | 58 | 16.2 | 13 |
-| loop | 4 | 52 | 13.7 | 0 |
-| budget | 4 | 28 | 7.5 | 28 |
-| entropy | 4 | 27 | 7.0 | 51 |
-| flow | 1 | 16 | 15.7 | 51 |
-| offset | 30 | 9 | 0.4 | 55 |
-| power | 1 | 4 | 3.6 | 54 |
-| decision | 4 | 1 | 0.3 | 59 |
-| logic, reset | 2 | 0.3 | 0.3 | 59 |
-| all benches | 83 | 485 | | |
+| codes | 24 | 28.9 | 1.4 | 7 |
+| ramp | 4 | 28.4 | 7.8 | 0 |
+| equalize | 1 | 17.5 | 17.5 | 0 |
+| loop | 4 | 15.2 | 4.1 | 0 |
+| agreement | 4 | 13.3 | 3.6 | 4 |
+| entropy | 4 | 9.1 | 2.4 | 13 |
+| flow | 1 | 6.7 | 6.7 | 13 |
+| budget | 4 | 5.7 | 1.5 | 8 |
+| offset | 30 | 3.0 | 0.1 | 14 |
+| power | 1 | 1.2 | 1.2 | 13 |
+| decision | 4 | 0.3 | 0.1 | 15 |
+| logic, reset | 2 | 0.1 | 0.1 | 15 |
+| all benches | 83 | 129 | | |
 
-The flow uses 2 cores, so its 16 wall minutes cost about 31 CPU-minutes. On a machine with 2
-cores the same 438 CPU-minutes would need about 220 minutes, over CI's 120.
+The flow uses 2 cores. On a machine with 2 cores the 140 CPU-minutes of this run would need
+about 70 minutes, and the 451 of the slower machine about 225, over CI's 120.
 
 ### Closed loop
 
