@@ -664,9 +664,9 @@ slice has no layout key there yet. With the key (hand runs on the extracted slic
 commit f8a9b28), an 85 ns run of the quantizer at tt took twice as long (each extracted slice holds 164 transistor fingers where the schematic has 98
 devices) and the codes search 2.6 times as long, which CI cannot absorb. The extracted top
 plates also carry about 37 fF more than the schematic's estimate, so the drawn slice takes
-references of VCM +- 537 mV (design notes, extracted slice in the quantizer benches), and with
-the schematic's 479 mV it fails the ramp row and the exponential entropy row.
-`signoff/pending` keeps this open (`slice_layout_key`), and the design notes give the figures.
+references of VCM +- 537 mV (design notes, codes search on the extracted slice recorded by
+commit 7f94805), and with the schematic's 479 mV it fails the ramp row and the exponential
+entropy row. `signoff/pending` keeps this open (`slice_layout_key`), and the design notes give the figures.
 
 ## Layout of the repository
 

@@ -494,6 +494,15 @@ so a ramp on the extracted slice would keep only a few millivolts of its 25 mV l
 cold corners. The quantizer's rows therefore stay on the
 slice's schematic, and the layout key stands in `signoff/pending` (`slice_layout_key`).
 
+Runs of the whole quantizer with all seven slices extracted, which are not recorded in the
+project, failed four ways. At 479 mV the ramp and the exponential entropy rows failed, because
+the extracted top plates shrink the threshold scale, and 537 mV is the fix. The power row
+failed at tt, because the phase, bottom-plate and PR wiring of every slice switches each
+conversion. The closed-loop row failed once at ss_cold, and at ss_hot and ss_cold a full-scale
+step at the CLK fall moves the threshold of the next decision by more than the budget's
+settling figure, because the plate settling that the budget measures is not the threshold's.
+The power, settling and closed-loop failures have no fix yet and stay with the layout key.
+
 ## Input read in the quantizer posts
 
 The first ramp of the whole quantizer at tt put every transition 14 to 21 mV above its
