@@ -425,39 +425,39 @@ of the rest of their loads. Seeded inputs are in `tests/cases/`, written by
 
 ### CPU time
 
-The CI run of commit b23912d on a clean clone (HOME from mktemp, nothing else on the machine)
-finished in 23 minutes 47 seconds on 8 cores and used 140 CPU-minutes of user time (from
+The CI run of commit 284c252 in a fresh clone (HOME from mktemp, nothing else on the machine)
+finished in 24 minutes 10 seconds on 8 cores and used 146 CPU-minutes of user time (from
 `time` around the whole `.ci/run`), exit 0, within the 75 minutes and 420 CPU-minutes that CI
 must keep to. The least and greatest figure of every row equal those of the results above,
 from the run of f2bf02a, whose decks are the same. That run and the run of b8d4700 took
 78 minutes 20 seconds and 438 CPU-minutes, and 70 minutes 49 seconds and 451 CPU-minutes, on a
-machine about three times slower (the equalize bench took 62.6 minutes there against 17.5
+machine about three times slower (the equalize bench took 62.6 minutes there against 18.0
 here), so `signoff/pending` keeps the bound open (`ci_time`).
 
 The wall minutes of each run are read from the first and last file that its run folder holds,
 and the start from the first file of any run. The ramp, loop and equalize runs, nine in all,
-start together on the 8 cores, so a run's wall time is longer than its CPU time. signoff starts a configuration's
-runs in the order of its locked rows, and the planted faults run after the last bench (19 to 23
-minutes after the first run began).
+start together on the 8 cores, so a run's wall time is longer than its CPU time. signoff starts
+a configuration's runs in the order of its locked rows, and the planted faults run after the
+last bench (20 to 24 minutes after the first run began).
 
-| Bench | Runs | Wall minutes in the CI run of b23912d, all runs | Longest run | Start after the run began |
+| Bench | Runs | Wall minutes in the CI run of 284c252, all runs | Longest run | Start after the run began |
 |---|---|---|---|---|
-| codes | 24 | 28.9 | 1.4 | 7 |
-| ramp | 4 | 28.4 | 7.8 | 0 |
-| equalize | 1 | 17.5 | 17.5 | 0 |
-| loop | 4 | 15.2 | 4.1 | 0 |
-| agreement | 4 | 13.3 | 3.6 | 4 |
-| entropy | 4 | 9.1 | 2.4 | 13 |
-| flow | 1 | 6.7 | 6.7 | 13 |
-| budget | 4 | 5.7 | 1.5 | 8 |
-| offset | 30 | 3.0 | 0.1 | 14 |
-| power | 1 | 1.2 | 1.2 | 13 |
-| decision | 4 | 0.3 | 0.1 | 15 |
-| logic, reset | 2 | 0.1 | 0.1 | 15 |
-| all benches | 83 | 129 | | |
+| ramp | 4 | 31.5 | 8.8 | 0 |
+| codes | 24 | 29.7 | 1.3 | 8 |
+| equalize | 1 | 18.0 | 18.0 | 0 |
+| loop | 4 | 16.4 | 4.7 | 0 |
+| agreement | 4 | 13.7 | 3.6 | 4 |
+| entropy | 4 | 9.1 | 2.3 | 13 |
+| flow | 1 | 6.5 | 6.5 | 13 |
+| budget | 4 | 5.8 | 1.6 | 9 |
+| offset | 30 | 2.8 | 0.1 | 14 |
+| power | 1 | 1.1 | 1.1 | 14 |
+| decision | 4 | 0.3 | 0.1 | 16 |
+| logic, reset | 2 | 0.1 | 0.1 | 16 |
+| all benches | 83 | 135 | | |
 
-The flow uses 2 cores. On a machine with 2 cores the 140 CPU-minutes of this run would need
-about 70 minutes, and the 451 of the slower machine about 225, over CI's 120.
+The flow uses 2 cores. On a machine with 2 cores the 146 CPU-minutes of this run would need
+about 75 minutes, and the 451 of the slower machine about 225, over CI's 120.
 
 ### Closed loop
 
